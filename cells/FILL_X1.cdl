@@ -1,0 +1,3 @@
+.SUBCKT FILL_X1 VDD VSS
+*.PININFO VDD:B VSS:B
+.ENDS

@@ -1,0 +1,3 @@
+.SUBCKT FILL_X2 VDD VSS
+*.PININFO VDD:B VSS:B
+.ENDS

@@ -1,0 +1,29 @@
+import argparse
+import pathlib
+import sys
+
+from warden.layout import inverter, physical, tie
+
+GENERATORS = {**inverter.GENERATORS, **tie.GENERATORS, **physical.GENERATORS}
+CELL_INFO = {name: info for name, (_, info) in GENERATORS.items()}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="write the layout of each cell as GDS")
+    parser.add_argument("--out", default="build/gds")
+    parser.add_argument("cells", nargs="*")
+    args = parser.parse_args(argv)
+    out = pathlib.Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    names = args.cells or sorted(GENERATORS)
+    unknown = [name for name in names if name not in GENERATORS]
+    if unknown:
+        print(f"unknown cells: {' '.join(unknown)}", file=sys.stderr)
+        return 2
+    for name in names:
+        GENERATORS[name][0]().write(out / f"{name}.gds")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
