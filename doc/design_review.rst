@@ -1,0 +1,119 @@
+Design review
+=============
+
+The architecture was reviewed once before any design work, by three reviewers
+who each hunted one kind of failure across the whole plan. Their cases were run
+on schematic netlists with probe sizes, and the architecture was changed as the
+table states. This page keeps each finding with the test or run that must cover
+it and the state of that coverage. A state of planned means the part is not
+built yet and its row stands on signoff/pending.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 26 26 14
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+     - state
+   * - 1
+     - The nine-device stage leaves Y undriven while CLK is low. At tt and
+       5 fF, Y held at 0 charges to 0.57 V when an input rises in precharge,
+       and Y held at 1 falls to 0.41 V by charge sharing at 1 fF. An
+       inverter fanout on a drifting Y draws about 1 µA.
+     - serious
+     - An output keeper (sense inverter MPI, MNI and weak feedback MPH, MNH)
+       holds Y at its evaluated rail. Holding within 10 % of VDD is a
+       specification row, and leakage is measured with an INV_X1 on Y.
+     - Output-holding bench rows on the extracted SDOM_OR2 and SDOM_OR8 at
+       every corner and at −40 °C and 125 °C; leakage with fanout; the
+       nine-device stage as a bench netlist.
+     - planned
+   * - 2
+     - With function "A | B" and x_function "!CLK", signoff's state machine
+       sees Y unknown in every precharge state, so no CLK rise changes the
+       output and the arcs check fails for every SDOM cell.
+     - serious
+     - The output keeper makes Y hold, so the SDOM cells are modelled as a
+       latch enabled by CLK with the function as its data. The form is tried
+       on SDOM_OR2 alone first; a ``tool:`` row stands if signoff cannot judge
+       it.
+     - ``signoff run signoff/warden.toml --only models`` on SDOM_OR2.
+     - planned
+   * - 3
+     - SDOM_OR2 with A high in precharge falling 0.4 ns to 1.5 ns before CLK
+       rises: without the output keeper Y stands at 0.52 V to 0.75 V at the
+       CLK rise, so the setup criterion never passes, and the CLK-to-Y arc
+       starts mid-rail and fails its slew measure.
+     - serious
+     - Setup is judged on N_DYN above 90 % of VDD and Y within 10 % of VDD of
+       its held level. Every arc states the sequence that sets it up.
+     - Characteriser tests on the review's input sequences.
+     - planned
+   * - 4
+     - Setup and hold by bisection on a 4 by 4 grid need about 21,000 runs,
+       70 minutes to 4.4 hours on 2 cores, over the CI budget.
+     - serious
+     - Budget kept in run counts, trial offsets of one search step as copies
+       in one deck, small constraint tables, a row for the kit-reference
+       runs, and a timed first characterisation.
+     - A timed CI run on 2 cores with run counts.
+     - planned
+   * - 5
+     - Registers on an inverted clock from one inverter capture after the
+       domino output resets, with −140 ps of hold slack at tt.
+     - serious
+     - Registers run on CLKR, and the domino clock CLKD falls a delay d after
+       CLKR rises, with t_hold − t_precharge < d < t_clk-to-Q,min at every
+       corner.
+     - The block's own STA at three corners, failing on negative hold.
+     - planned
+   * - 6
+     - The only block needs CLKBUF_X4 and DFFR_X1, which may not be drawn
+       before the central cells route.
+     - moderate
+     - The central-stage block holds central cells only.
+     - signoff's routed check on the central-stage block.
+     - planned
+   * - 7
+     - The keeper margin falls from 14,000 at tt to 43 at ff 1.32 V 125 °C,
+       a combination the three corners never reach.
+     - moderate
+     - Keeper, leakage, holding and UNG rows run at every corner at −40 °C
+       and 125 °C.
+     - Specification rows with ``at = {temp = [-40, 125]}``.
+     - planned
+   * - 8
+     - Each NMOS faces a ring side at about 0.33 µm under the rail and one at
+       about 0.44 µm behind its gate contacts. Shortening the far side
+       changes nothing, so a single-distance rule catches the planted fault
+       only by chance.
+     - moderate
+     - Each dynamic diffusion needs opposite-type tap within d_max both above
+       and below it. d_max is the template's ring distance plus a margin,
+       0.54 µm, as the row template sets out.
+     - Spacing-rule tests on each side, the shrunk-ring fault.
+     - planned; the template's two distances are in warden/template.py and
+       tests/test_template.py
+   * - 9
+     - DOM_OR2's setup and hold of a falling input give the same Liberty
+       value in both event orders, so signoff's arcs check simulates
+       neither.
+     - moderate
+     - The project's own second simulation of one setup and one hold entry
+       per domino cell stands in.
+     - The second simulation and its tests.
+     - planned
+
+Rings and LVS
+-------------
+
+The row template adds a case of its own. A ring that is cut off its rail leaves
+the bodies of its devices on an untied substrate. The planted fault
+``tests/faults/inv_ring_cut.patch`` removes the ptap1 contacts of INV_X1, and
+signoff's faults check requires lvs to fail on it.

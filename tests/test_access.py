@@ -1,0 +1,51 @@
+import klayout.db as db
+import pytest
+
+from warden import access, lef
+from warden import template as t
+from warden.layout.build import GENERATORS
+
+
+def strip(x, low, high, half_width=105):
+    return db.Region(db.Box(x - half_width, low, x + half_width, high))
+
+
+@pytest.mark.parametrize("name", sorted(GENERATORS))
+def test_every_signal_pin_has_two_access_points(name, tmp_path):
+    builder = GENERATORS[name][0]()
+    path = tmp_path / f"{name}.gds"
+    builder.write(path)
+    layout, cell = lef.read_cell(path, name)
+    pins, _ = lef.pins_and_obstructions(layout, cell)
+    metal = {pin: by_metal["Metal1"] for pin, by_metal in pins.items()}
+    assert access.short_pins(metal, builder.width) == {}
+
+
+def test_strip_over_two_tracks_has_two_points():
+    x = t.track_x(1)
+    low = t.track_y(2) - t.VIA1_SIZE // 2 - t.VIA1_ENDCAP
+    high = t.track_y(3) + t.VIA1_SIZE // 2 + t.VIA1_ENDCAP
+    assert access.points(strip(x, low, high), 960) == [(x, t.track_y(2)), (x, t.track_y(3))]
+
+
+def test_strip_one_grid_short_loses_a_point():
+    x = t.track_x(1)
+    low = t.track_y(2) - t.VIA1_SIZE // 2 - t.VIA1_ENDCAP
+    high = t.track_y(3) + t.VIA1_SIZE // 2 + t.VIA1_ENDCAP - t.GRID
+    assert access.short_pins({"A": strip(x, low, high)}, 960) == {"A": [(x, t.track_y(2))]}
+
+
+def test_strip_off_track_has_no_point():
+    x = t.track_x(1) + 30
+    assert access.points(strip(x, 0, 2000), 960) == []
+
+
+def test_strip_too_narrow_for_enclosure():
+    x = t.track_x(1)
+    narrow = t.VIA1_SIZE // 2 + t.VIA1_ENCLOSURE - t.GRID
+    assert access.points(strip(x, 500, 700, narrow), 960) == []
+
+
+def test_no_pins_fails():
+    with pytest.raises(ValueError):
+        access.short_pins({}, 960)

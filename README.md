@@ -1,0 +1,55 @@
+# Domino-Warden
+
+Domino-Warden is warden_sg13g2, a hardened domino cell library for IHP SG13G2. It serves
+wide-fan-in OR and AO trees that must be fast, tolerate injected charge and leak little while the
+clock is parked. Every cell uses 1.2 V sg13_lv devices, is laid out by the project's own Python
+generators on klayout.db, and ties its own wells through guard rings.
+
+## Commands
+
+On a fresh machine, from the repository's root:
+
+| command | what it does |
+|---|---|
+| `make` | builds every cell from source (GDS in build/gds, LEF in build/lef) and runs the sign-off, `signoff run signoff/warden.toml` |
+| `make test` | installs the Python packages of requirements.txt and runs the tests with pytest |
+
+CI runs `.ci/run`, which installs what it uses, runs `make test`, rebuilds every cell, extracts
+them, runs the sign-off whole and prints the open items of signoff/pending. Other targets are
+`make gds`, `make lef`, `make views` (copies the built LEF into lef/ for committing) and
+`make extract` (netlists in build/extracted for characterisation).
+
+## Tools
+
+| tool | used for |
+|---|---|
+| `signoff` | the project's sign-off: DRC, abutment, LVS, extraction, LEF, originality, models and the project's faults |
+| Python 3.11 with klayout and pytest | layout generators, LEF writer, tests |
+| ngspice, Magic, Netgen, KLayout | run by signoff |
+| make, patch | the build, and the faults check's patches |
+
+The process kit is IHP SG13G2 under `$PDK_ROOT/ihp-sg13g2`.
+
+Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
+failed stands on signoff/pending with its reason, and no release is made while that list holds a
+row.
+
+## Layout of the repository
+
+| path | holds |
+|---|---|
+| warden/template.py | the row template's numbers |
+| warden/pcells.py | ringed transistor strips, contacts and vias on klayout.db |
+| warden/layout/ | one generator per cell topology |
+| warden/lef.py | the LEF writer |
+| cells/ | CDL, written apart from the layout |
+| lef/, verilog/ | committed views |
+| signoff/ | configuration, locked limits, open items |
+| tests/ | pytest; faults/ holds the planted faults |
+| doc/ | row template, design review |
+
+## Status
+
+The row template and the static central cells INV_X1, TIEHI, TIELO, TAP, FILL_X1, FILL_X2 and
+FILL_X4 pass drc, abutment, lvs, pex, lef and original in `signoff run signoff/warden.toml`. The
+domino cells, the characteriser, the block and the studies are open; signoff/pending lists them.
