@@ -73,6 +73,13 @@ def pins_and_obstructions(layout, cell):
             pins.setdefault(net, {}).setdefault(metal, db.Region())
             pins[net][metal] += metal_of_net
             labelled += metal_of_net
+        off = pin_shapes - drawn
+        if not off.is_empty():
+            raise AbstractError(f"the pin shape at {next(off.each()).bbox()} is off its net's {metal}")
+        named = pin_shapes.interacting(labelled)
+        unnamed = pin_shapes - named
+        if not unnamed.is_empty():
+            raise AbstractError(f"the {pin_layer} shape at {next(unnamed.each()).bbox()} has no label")
         for net, by_metal in pins.items():
             for other, by_other in pins.items():
                 if other < net and metal in by_metal and metal in by_other and not (by_metal[metal] & by_other[metal]).is_empty():

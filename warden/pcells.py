@@ -170,18 +170,18 @@ def draw_strip(builder, strip):
     x = strip.x
     strip.regions, strip.gate_spans = [], []
     for index, span in enumerate(strip.contacted):
-        contacted = span is not False
-        outer = index in (0, len(strip.gates))
-        if contacted:
-            size = outer_region if outer else contacted_region
-        else:
-            size = t.SD_EXTENSION if outer else t.POLY_SPACE
-        if contacted:
-            centre = x + size // 2 if not outer else (
-                x + t.CONT_ACTIV_ENCLOSURE + t.CONT_SIZE // 2 if index == 0
-                else x + t.CONT_GATE_SPACE + t.CONT_SIZE // 2)
-        else:
+        if span is False:
+            size = t.SD_EXTENSION if index in (0, len(strip.gates)) else t.POLY_SPACE
             centre = None
+        elif index == 0:
+            size = outer_region
+            centre = x + t.CONT_ACTIV_ENCLOSURE + t.CONT_SIZE // 2
+        elif index == len(strip.gates):
+            size = outer_region
+            centre = x + t.CONT_GATE_SPACE + t.CONT_SIZE // 2
+        else:
+            size = contacted_region
+            centre = x + size // 2
         strip.regions.append((x, x + size, centre))
         x += size
         if index < len(strip.gates):
