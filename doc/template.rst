@@ -180,6 +180,32 @@ apart, under Act.b), so FILL_X1 and TAP carry solid tap diffusion instead. TAP
 adds a column of contacts over its whole tap diffusion with Metal1 to each
 rail.
 
+Wells and implants
+------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - edge
+     - position
+     - reason
+   * - NWell, bottom
+     - y = 2.46 µm in every cell
+     - 0.24 µm above the ptap1 ring (NW.f) and 0.24 µm below the ntap1 ring
+       (NW.e). One height for every cell, so abutted wells merge.
+   * - NWell, sides and top
+     - 0.39 µm beyond the cell edge and the VDD rail
+     - The ring's half width plus NW.e. Neighbours and the flipped row above
+       carry the same NWell, so the overlaps merge.
+   * - pSD over the ptap1 ring
+     - 0.03 µm beyond the ring's Activ on every side
+     - pSD.c1. The ring of pSD is then 0.36 µm wide, above pSD.a.
+   * - pSD over a PMOS strip
+     - 0.18 µm beyond the diffusion at its ends, 0.30 µm beyond it above and
+       below
+     - pSD.c and pSD.i. It then keeps 0.03 µm from the ntap1 ring at the
+       top (pSD.d1) and 0.14 µm at the bottom.
+
 Dynamic-node spacing rule
 -------------------------
 
