@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG = signoff/warden.toml
 
-.PHONY: all install gds lef views extract signoff test clean
+.PHONY: all install gds lef views extract signoff test clean probes
 
 all: signoff
 
@@ -28,3 +28,6 @@ test: install
 
 clean:
 	rm -rf build
+
+probes:
+	$(MAKE) -f benches/probes/probes.mk probes
