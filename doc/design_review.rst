@@ -110,10 +110,103 @@ First review
      - The second simulation and its tests.
      - planned
 
-Rings and LVS
+Second review
 -------------
 
-The row template adds a case of its own. A ring that is cut off its rail leaves
-the bodies of its devices on an untied substrate. The planted fault
-``tests/faults/inv_ring_cut.patch`` removes the ptap1 contacts of INV_X1, and
-signoff's faults check requires lvs to fail on it.
+A second review read the plan and the specification and raised five cases
+about the semi-domino stage. Each was run as a short probe on schematic
+netlists at probe sizes, at tt unless stated, by ``make probes`` at commit
+b99b95c. The second review probes give the decks, the sizes and every figure.
+All five cases held for the plan. The parts they concern are not built yet, so
+each rule below binds the part when it is built, and each case stands on
+signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 28 22 12
+
+   * - #
+     - failing case
+     - severity
+     - fix or rule
+     - covering test or run
+     - state
+   * - 1
+     - SDOM_OR2 evaluates 0, CLK parks low and A rises. MPC, MNA, MNO and
+       MNH then form a path from VDD to VSS through Y. The probe drew
+       41 µA for the whole park, and Y sat at 0.29 V, 24 % of VDD. With Y
+       held at 1 there is no path.
+     - serious
+     - An NMOS gated by CLK between Y and MNO's drain, MNO's source staying
+       on N_FOOT. In the probe it brought the current back to 0.38 nA and Y
+       to 0, for 37.5 ps more CLK-to-Y fall. It changes the stage, so it is
+       reviewed before SDOM_OR2 is drawn. A specification row bounds the
+       parked supply current for every input state with Y held at 0 and
+       at 1.
+     - Parked-current and holding rows on the extracted SDOM cells.
+     - planned
+   * - 2
+     - SDOM_OR2 with CLK high, A = 1 and B = 0 discharges N_DYN and raises
+       Y. When A then falls with CLK still high, nothing recharges N_DYN,
+       and Y stayed at 1.19 V to the next CLK rise. A view in which Y
+       follows the function while CLK is high gives 0.
+     - serious
+     - Verilog models N_DYN as state, set while CLK is low and cleared when
+       the function is 1 with CLK high. Y of an SDOM cell is the inverse of
+       that state while CLK is high and holds while CLK is low. DOM_OR2 is
+       modelled the same way with Y at 0 while CLK is low. Liberty agrees,
+       or a ``tool:`` row says what signoff cannot express.
+     - A model test of this sequence against the extracted cell.
+     - planned
+   * - 3
+     - SDOM_OR2 holds Y = 0 and A rises shortly before CLK falls. The held
+       level depended on the offset: Y held 0 up to 40 ps before the fall,
+       pulsed up to 0.75 V at 60 ps to 100 ps, and held 1 from 100 ps
+       (1 fF) or 120 ps (with fanout). No constraint at the falling CLK
+       edge covers this.
+     - serious
+     - The characteriser gives setup_falling and hold_falling of a rising
+       input at the fall of CLK, and min_pulse_width for both CLK phases, in
+       Liberty and in the block's timing check.
+     - Characteriser tests on this sequence; the block's STA.
+     - planned
+   * - 4
+     - Setup judged only from Y held at 0. From Y held at 1, with A falling
+       before CLK rises, Y must fall. In the probe the held-1 sequence failed
+       first (60 ps after the edge against 80 ps), and N_DYN fell to 0.99 V
+       for every offset, so a rule that N_DYN stays above 90 % of VDD cannot
+       set this setup.
+     - moderate
+     - Setup is searched from both held levels and the larger is published.
+       From held 1, Y falls below 10 % of VDD and stays there, with N_DYN
+       ending above 90 % of VDD.
+     - Characteriser tests on both sequences; the second simulation of one
+       entry per cell.
+     - planned
+   * - 5
+     - A held 1 with one input high dips at each CLK rise, as MNO pulls Y
+       toward N_FOOT before N_DYN has fallen. SDOM_OR8 at 1 fF dipped to 71 %
+       of VDD at tt, ss and ff, for 60 ps to 149 ps below 90 %. No row
+       measures it.
+     - moderate
+     - A specification row bounds Y's lowest level in this sequence at the
+       smallest load and every corner. The datasheet and the cascade rules
+       state that an SDOM output must not drive a clock or an asynchronous
+       pin, even through gates.
+     - The dip row on the extracted SDOM_OR8.
+     - planned
+
+The probes showed two more levels that break the holding row of the
+architecture. At the start of the precharge after case 2, Y dipped to 0.87 V
+at 1 fF, which fits MNO sharing Y's charge with the discharged N_FOOT. With an
+input high in precharge and Y held at 0, Y stood at 0.29 V, against the
+0.10 V to 0.16 V that the architecture quotes from an earlier probe at other
+sizes. Both are cases for the holding rows of SDOM_OR2.
+
+Faults of the row template
+--------------------------
+
+A ring that is cut off its rail leaves the bodies of its devices on an untied
+substrate. The planted fault ``tests/faults/inv_ring_cut.patch`` removes the
+ptap1 contacts of INV_X1, and signoff's faults check requires lvs to fail on
+it.

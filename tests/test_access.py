@@ -1,7 +1,7 @@
 import klayout.db as db
 import pytest
 
-from warden import access, lef
+from warden import access, lef, pcells
 from warden import template as t
 from warden.layout.build import GENERATORS
 
@@ -49,3 +49,19 @@ def test_strip_too_narrow_for_enclosure():
 def test_no_pins_fails():
     with pytest.raises(ValueError):
         access.short_pins({}, 960)
+
+
+def test_via1_pad_is_one_access_point():
+    builder = pcells.Builder("nokit_via", 2)
+    x, y = t.track_x(1), t.track_y(5)
+    pcells.via1(builder, x, y)
+    assert access.points(builder.region("Metal1"), builder.width) == [(x, y)]
+    pad = builder.region("Metal2").bbox()
+    assert min(pad.width(), pad.height()) >= t.METAL2_WIDTH
+    assert builder.region("Via1").bbox() == db.Box(x - 95, y - 95, x + 95, y + 95)
+
+
+def test_via1_without_metal1_pad():
+    builder = pcells.Builder("nokit_via", 2)
+    pcells.via1(builder, t.track_x(0), t.track_y(3), metal1=False)
+    assert builder.region("Metal1").is_empty()

@@ -1,5 +1,3 @@
-"""Pin access points: a Via1 on a Metal2 track at a horizontal track, enclosed by the pin's Metal1."""
-
 import klayout.db as db
 
 from warden import template as t
@@ -8,7 +6,7 @@ MIN_POINTS = 2
 
 
 def points(metal, width):
-    """(x, y) of every access point of one pin's Metal1 region in a cell of this width."""
+    """(x, y) of each Via1 on a Metal2 track at a horizontal track that the pin's Metal1 encloses."""
     half = t.VIA1_SIZE // 2
     found = []
     for column in range(width // t.TRACK_X):

@@ -1,5 +1,3 @@
-"""LEF abstracts written from the drawn layout."""
-
 import argparse
 import pathlib
 import sys

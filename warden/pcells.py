@@ -1,8 +1,4 @@
-"""Parametric cells on klayout.db: ringed transistor groups, contacts and vias.
-
-Every coordinate is in database units of 1 nm. Device geometry follows the kit's
-layout rules through the numbers in warden.template.
-"""
+"""Every coordinate is in database units of 1 nm."""
 
 from dataclasses import dataclass, field
 

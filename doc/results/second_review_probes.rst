@@ -5,8 +5,8 @@ The second review of the plan raised five cases about the semi-domino stage. Thi
 short ngspice 45 probes of each case. They are probes on schematic netlists at the sizes stated
 below, with the kit's sg13_lv models, and they are not library figures. The netlists hold no
 layout, no extraction and no wiring capacitance. The command
-``make -f benches/probes/probes.mk probes``, run from the repository root, makes every figure
-here and collects them in build/probes/figures.txt. The decks are in benches/probes.
+``make -f benches/probes/probes.mk probes`` (or ``make probes``), run from the repository root
+at commit b99b95c, made every figure here and collected them in build/probes/figures.txt. The decks are in benches/probes.
 
 The stage is the semi-domino stage of the Domino-Warden architecture, section Circuits, with its
 output keeper. Case 5 uses eight inputs and the other cases use two.
