@@ -19,6 +19,21 @@ them, runs the sign-off whole and prints the open items of signoff/pending. Othe
 `make gds`, `make lef`, `make views` (copies the built LEF into lef/ for committing) and
 `make extract` (netlists in build/extracted for characterisation).
 
+## CI wall time
+
+`.ci/run` at commit 971ccee, pinned to 2 cores of an 8-core machine with `taskset -c 6,7` and
+an empty HOME, printed these times. The Python packages were already installed there, so the
+install step excludes the downloads of a fresh machine.
+
+| step | wall time (s) |
+|---|---|
+| install | 2 |
+| tests | 5 |
+| layout and LEF | 4 |
+| extraction | 9 |
+| signoff | 51 |
+| whole run | 72 |
+
 ## Tools
 
 | tool | used for |
