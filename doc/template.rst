@@ -254,9 +254,9 @@ Cells of this stage
      - none
      - 2.42, 4.84, 9.68
 
-The areas are the figures CELL.area_um2 of ``signoff run
-signoff/warden.toml``. The kit's sg13g2_inv_1 takes 1.44 µm by 3.78 µm,
-5.44 µm². INV_X1 takes 1.78 times that, for the two rings and their pSD
+The areas are the figures CELL.area_um2 that ``signoff run
+signoff/warden.toml`` printed at commit 971ccee. The kit's LEF gives
+sg13g2_inv_1 1.44 µm by 3.78 µm, 5.44 µm². INV_X1 takes 1.78 times that, for the two rings and their pSD
 spacing, which the kit's cells do not carry.
 
 The tie cells use a diode-connected device rather than a cross-coupled pair,

@@ -61,20 +61,14 @@ def strip(kind="nmos", width=740, gates=None, contacted=None, x=STRIP_X):
 
 # rings around device groups
 
+@pytest.mark.parametrize("ring, gates", [(ptap_ring, nmos_gates), (ntap_ring, pmos_gates)],
+                         ids=["ptap", "ntap"])
 @pytest.mark.parametrize("name", CELLS)
-def test_ptap_ring_encloses_every_nmos_gate(load, name):
+def test_ring_encloses_every_gate(load, name, ring, gates):
     cell = load(name)
-    ring = ptap_ring(cell)
-    assert ring.count() == 1
-    assert open_gates(ring, nmos_gates(cell)).is_empty()
-
-
-@pytest.mark.parametrize("name", CELLS)
-def test_ntap_ring_encloses_every_pmos_gate(load, name):
-    cell = load(name)
-    ring = ntap_ring(cell)
-    assert ring.count() == 1
-    assert open_gates(ring, pmos_gates(cell)).is_empty()
+    found = ring(cell)
+    assert found.count() == 1
+    assert open_gates(found, gates(cell)).is_empty()
 
 
 @pytest.mark.parametrize("name", CELLS)
