@@ -54,6 +54,7 @@ def pins_and_obstructions(layout, cell):
         drawn, pin_shapes = region(metal), region(pin_layer)
         index = layout.find_layer(*t.LAYERS[text_layer])
         labelled = db.Region()
+        shapes_of = {}
         for shape in ([] if index is None else cell.begin_shapes_rec(index)):
             if not shape.shape().is_text():
                 continue
@@ -63,17 +64,16 @@ def pins_and_obstructions(layout, cell):
             under = pin_shapes.interacting(db.Region(point))
             if under.is_empty():
                 raise AbstractError(f"the label {net} at ({_fmt(text.x)}, {_fmt(text.y)}) is on no {pin_layer} shape")
-            off = under - drawn
-            if not off.is_empty():
-                box = next(off.each()).bbox()
-                raise AbstractError(f"the pin shape of {net} at {box} is off its net's {metal}")
+            shapes_of[net] = shapes_of.get(net, db.Region()) + under
             metal_of_net = drawn.interacting(under)
             pins.setdefault(net, {}).setdefault(metal, db.Region())
             pins[net][metal] += metal_of_net
             labelled += metal_of_net
         off = pin_shapes - drawn
         if not off.is_empty():
-            raise AbstractError(f"the pin shape at {next(off.each()).bbox()} is off its net's {metal}")
+            piece = db.Region(next(off.each()))
+            owner = next((f" of {net}" for net, under in shapes_of.items() if not under.interacting(piece).is_empty()), "")
+            raise AbstractError(f"the pin shape{owner} at {piece.bbox()} is off its net's {metal}")
         named = pin_shapes.interacting(labelled)
         unnamed = pin_shapes - named
         if not unnamed.is_empty():
