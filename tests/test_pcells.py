@@ -101,24 +101,19 @@ def test_ring_with_gap_reports_open(load, tmp_path, ring, gates, gap):
     assert not open_gates(ring(cut), gates(cut)).is_empty()
 
 
-@pytest.mark.parametrize("name", DEVICE_CELLS)
-def test_nmos_activ_faces_ptap_ring_below_within_d_max(load, name):
-    cell = load(name)
-    boxes = [polygon.bbox() for polygon in nmos_activ(cell).each()]
-    assert boxes
-    assert all(faces_ring(ptap_ring(cell), box, above=False) for box in boxes)
-
-
-@pytest.mark.xfail(strict=True, reason=(
+NARROW_ABOVE = pytest.mark.xfail(strict=True, reason=(
     "listed miss: draw_strip puts an nmos strip on NMOS_BOTTOM whatever its width, so a device "
     "narrower than NMOS_ROW leaves PTAP_INNER_TOP - NMOS_BOTTOM - width (700 nm for INV_X1) to "
     "the ring above, beyond D_MAX = 540 nm; the spacing rule binds only N_DYN and N_FOOT"))
+
+
+@pytest.mark.parametrize("above", [False, pytest.param(True, marks=NARROW_ABOVE)], ids=["below", "above"])
 @pytest.mark.parametrize("name", DEVICE_CELLS)
-def test_nmos_activ_faces_ptap_ring_above_within_d_max(load, name):
+def test_nmos_activ_faces_ptap_ring_within_d_max(load, name, above):
     cell = load(name)
     boxes = [polygon.bbox() for polygon in nmos_activ(cell).each()]
     assert boxes
-    assert all(faces_ring(ptap_ring(cell), box, above=True) for box in boxes)
+    assert all(faces_ring(ptap_ring(cell), box, above=above) for box in boxes)
 
 
 def test_full_row_nmos_faces_ptap_ring_within_d_max():
