@@ -3,7 +3,7 @@ import pytest
 
 from warden import access, lef, pcells
 from warden import template as t
-from warden.layout.build import GENERATORS
+from warden.layout.build import CELL_INFO, GENERATORS
 
 
 def strip(x, low, high, half_width=105):
@@ -16,7 +16,7 @@ def test_every_signal_pin_has_two_access_points(name, tmp_path):
     path = tmp_path / f"{name}.gds"
     builder.write(path)
     layout, cell = lef.read_cell(path, name)
-    pins, _ = lef.pins_and_obstructions(layout, cell)
+    pins, _ = lef.pins_and_obstructions(layout, cell, set(CELL_INFO[name]["pins"]))
     metal = {pin: by_metal["Metal1"] for pin, by_metal in pins.items()}
     assert access.short_pins(metal, builder.width) == {}
 

@@ -105,10 +105,14 @@ NARROW_ABOVE = pytest.mark.xfail(strict=True, reason=(
     "listed miss: draw_strip puts an nmos strip on NMOS_BOTTOM whatever its width, so a device "
     "narrower than NMOS_ROW leaves PTAP_INNER_TOP - NMOS_BOTTOM - width (700 nm for INV_X1) to "
     "the ring above, beyond D_MAX = 540 nm; the spacing rule binds only N_DYN and N_FOOT"))
+# cells with an NMOS device narrower than the row: the static cells, and SDOM_OR2's keeper and clock delay
+NARROW_CELLS = {"INV_X1", "TIEHI", "TIELO", "SDOM_OR2"}
+RING_CASES = [pytest.param(name, above, id=f"{name}-{'above' if above else 'below'}",
+                           marks=NARROW_ABOVE if above and name in NARROW_CELLS else ())
+              for name in DEVICE_CELLS for above in (False, True)]
 
 
-@pytest.mark.parametrize("above", [False, pytest.param(True, marks=NARROW_ABOVE)], ids=["below", "above"])
-@pytest.mark.parametrize("name", DEVICE_CELLS)
+@pytest.mark.parametrize("name, above", RING_CASES)
 def test_nmos_activ_faces_ptap_ring_within_d_max(load, name, above):
     cell = load(name)
     boxes = [polygon.bbox() for polygon in nmos_activ(cell).each()]

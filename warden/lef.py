@@ -44,8 +44,12 @@ def read_cell(path, name):
     return layout, layout.cell(name)
 
 
-def pins_and_obstructions(layout, cell):
-    """{net: {metal: Region}} and {metal: Region} of the unlabelled metal."""
+def pins_and_obstructions(layout, cell, pin_names):
+    """{net: {metal: Region}} and {metal: Region} of the metal that is no pin.
+
+    A label that names no pin of the cell names an inner net, for probes and checks,
+    and must not sit on a pin shape.
+    """
     pins, obstructions = {}, {}
     for metal, pin_layer, text_layer in METALS:
         def region(key):
@@ -62,6 +66,10 @@ def pins_and_obstructions(layout, cell):
             net = text.string
             point = db.Box(text.x - 1, text.y - 1, text.x + 1, text.y + 1)
             under = pin_shapes.interacting(db.Region(point))
+            if net not in pin_names:
+                if not under.is_empty():
+                    raise AbstractError(f"the inner net {net} is labelled on a {pin_layer} shape")
+                continue
             if under.is_empty():
                 raise AbstractError(f"the label {net} at ({_fmt(text.x)}, {_fmt(text.y)}) is on no {pin_layer} shape")
             shapes_of[net] = shapes_of.get(net, db.Region()) + under
@@ -101,7 +109,7 @@ def macro_text(path, name):
         raise AbstractError(f"{name}: the boundary does not start at the origin")
     if box.width() % t.SITE_WIDTH or box.height() != t.ROW_HEIGHT:
         raise AbstractError(f"{name}: {box.width()} by {box.height()} nm is no whole number of sites")
-    pins, obstructions = pins_and_obstructions(layout, cell)
+    pins, obstructions = pins_and_obstructions(layout, cell, set(info["pins"]))
     missing = [pin for pin in info["pins"] if pin not in pins]
     extra = [net for net in pins if net not in info["pins"]]
     if missing or extra:

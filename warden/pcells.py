@@ -103,10 +103,15 @@ def via1(builder, x_centre, y_centre, metal1=True):
 
 @dataclass
 class Gate:
-    """One gate of a strip. pad is the x centre of its contact pad, or None for no pad."""
+    """One gate of a strip.
+
+    pad is the x centre of its contact pad. offset places the pad relative to the gate's
+    centre instead, once the strip is laid out. With neither, the gate has no pad.
+    """
 
     length: int = t.POLY_WIDTH
     pad: int | None = None
+    offset: int | None = None
 
 
 @dataclass
@@ -115,8 +120,9 @@ class Strip:
 
     contacted lists, for each diffusion region from left to right (one more than
     the gates), whether it carries a contact column: False, True for the full
-    width, or a (low, high) span that the cuts must keep within. x is the left
-    edge of the diffusion.
+    width, or a (low, high) span that the cuts must keep within. widen gives, for
+    each region, extra diffusion (before, after) the cut column, to keep a rising
+    column clear of the neighbouring gate pads. x is the left edge of the diffusion.
     """
 
     kind: str
@@ -124,6 +130,7 @@ class Strip:
     width: int
     gates: list
     contacted: list
+    widen: list = field(default_factory=list)
     regions: list = field(default_factory=list)
     gate_spans: list = field(default_factory=list)
     columns: list = field(default_factory=list)
@@ -139,6 +146,13 @@ def _check_strip(strip):
         raise LayoutError("a transistor strip needs at least one device")
     if len(strip.contacted) != len(strip.gates) + 1:
         raise LayoutError(f"{len(strip.gates)} gates need {len(strip.gates) + 1} diffusion regions")
+    if strip.widen and len(strip.widen) != len(strip.contacted):
+        raise LayoutError(f"widen gives {len(strip.widen)} regions, the strip has {len(strip.contacted)}")
+    for before, after in strip.widen:
+        _on_grid("region widening", before)
+        _on_grid("region widening", after)
+        if before < 0 or after < 0:
+            raise LayoutError(f"a region cannot be narrowed ({before}, {after})")
     _on_grid("device width", strip.width)
     _on_grid("strip x", strip.x)
     if strip.width < t.MIN_DEVICE_WIDTH:
@@ -154,36 +168,39 @@ def _check_strip(strip):
             raise LayoutError(f"gate length {gate.length} nm is under the minimum {t.POLY_WIDTH} nm")
 
 
-def draw_strip(builder, strip):
-    """Diffusion, gates, contacts and gate pads of one strip; fills its spans in place."""
+def plan_strip(strip):
+    """Regions, gate spans and the right edge of a strip, without drawing it."""
     _check_strip(strip)
     if strip.kind == "nmos":
         strip.bottom, strip.top = t.NMOS_BOTTOM, t.NMOS_BOTTOM + strip.width
     else:
         strip.bottom, strip.top = t.PMOS_TOP - strip.width, t.PMOS_TOP
-    contacted_region = 2 * t.CONT_GATE_SPACE + t.CONT_SIZE
-    outer_region = t.CONT_GATE_SPACE + t.CONT_SIZE + t.CONT_ACTIV_ENCLOSURE
+    last = len(strip.gates)
+    widen = strip.widen or [(0, 0)] * (last + 1)
     x = strip.x
     strip.regions, strip.gate_spans = [], []
-    for index, span in enumerate(strip.contacted):
+    for index, (span, (before, after)) in enumerate(zip(strip.contacted, widen)):
         if span is False:
-            size = t.SD_EXTENSION if index in (0, len(strip.gates)) else t.POLY_SPACE
+            size = t.SD_EXTENSION if index in (0, last) else t.POLY_SPACE
             centre = None
-        elif index == 0:
-            size = outer_region
-            centre = x + t.CONT_ACTIV_ENCLOSURE + t.CONT_SIZE // 2
-        elif index == len(strip.gates):
-            size = outer_region
-            centre = x + t.CONT_GATE_SPACE + t.CONT_SIZE // 2
         else:
-            size = contacted_region
-            centre = x + size // 2
+            left_clear = t.CONT_ACTIV_ENCLOSURE if index == 0 else t.CONT_GATE_SPACE
+            right_clear = t.CONT_ACTIV_ENCLOSURE if index == last else t.CONT_GATE_SPACE
+            size = left_clear + t.CONT_SIZE + right_clear
+            centre = x + before + left_clear + t.CONT_SIZE // 2
+        size += before + after
         strip.regions.append((x, x + size, centre))
         x += size
-        if index < len(strip.gates):
+        if index < last:
             strip.gate_spans.append((x, x + strip.gates[index].length))
             x += strip.gates[index].length
     strip.right = x
+    return strip
+
+
+def draw_strip(builder, strip):
+    """Diffusion, gates, contacts and gate pads of one strip; fills its spans in place."""
+    plan_strip(strip)
     builder.box("Activ", strip.x, strip.bottom, strip.right, strip.top)
     for (left, right), gate in zip(strip.gate_spans, strip.gates):
         _draw_gate(builder, strip, left, right, gate)
@@ -202,20 +219,30 @@ def draw_strip(builder, strip):
     return strip
 
 
+def pad_centre(gate, left, right):
+    """x of a gate's pad, or None."""
+    if gate.pad is not None:
+        return gate.pad
+    if gate.offset is not None:
+        return (left + right) // 2 // t.GRID * t.GRID + gate.offset
+    return None
+
+
 def _draw_gate(builder, strip, left, right, gate):
+    pad = pad_centre(gate, left, right)
     if strip.kind == "nmos":
         low = strip.bottom - t.POLY_ENDCAP
-        high = t.NMOS_PAD_TOP if gate.pad is not None else strip.top + t.POLY_ENDCAP
+        high = t.NMOS_PAD_TOP if pad is not None else strip.top + t.POLY_ENDCAP
         pad_low, pad_high, cut = t.NMOS_PAD_CONT - t.CONT_POLY_ENCLOSURE, t.NMOS_PAD_TOP, t.NMOS_PAD_CONT
     else:
-        low = t.PMOS_PAD_BOTTOM if gate.pad is not None else strip.bottom - t.POLY_ENDCAP
+        low = t.PMOS_PAD_BOTTOM if pad is not None else strip.bottom - t.POLY_ENDCAP
         high = strip.top + t.POLY_ENDCAP
         pad_low, pad_high, cut = t.PMOS_PAD_BOTTOM, t.PMOS_PAD_CONT + t.CONT_SIZE + t.CONT_POLY_ENCLOSURE, t.PMOS_PAD_CONT
     builder.box("GatPoly", left, low, right, high)
-    if gate.pad is not None:
+    if pad is not None:
         half = t.CONT_SIZE // 2 + t.CONT_POLY_ENCLOSURE
-        builder.box("GatPoly", min(left, gate.pad - half), pad_low, max(right, gate.pad + half), pad_high)
-        builder.box("Cont", gate.pad - t.CONT_SIZE // 2, cut, gate.pad + t.CONT_SIZE // 2, cut + t.CONT_SIZE)
+        builder.box("GatPoly", min(left, pad - half), pad_low, max(right, pad + half), pad_high)
+        builder.box("Cont", pad - t.CONT_SIZE // 2, cut, pad + t.CONT_SIZE // 2, cut + t.CONT_SIZE)
 
 
 def pad_metal(strip_kind):

@@ -2,9 +2,9 @@ import argparse
 import pathlib
 import sys
 
-from warden.layout import inverter, physical, tie
+from warden.layout import domino, inverter, physical, tie
 
-GENERATORS = {**inverter.GENERATORS, **tie.GENERATORS, **physical.GENERATORS}
+GENERATORS = {**inverter.GENERATORS, **tie.GENERATORS, **physical.GENERATORS, **domino.GENERATORS}
 CELL_INFO = {name: info for name, (_, info) in GENERATORS.items()}
 
 
