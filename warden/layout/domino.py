@@ -11,11 +11,11 @@ PMOS_WIDTH = t.PMOS_ROW
 
 # keeper, clock delay and keeper lengths, as in the schematics of cells/
 SIZES = {
-    "keeper_length": 1000,
-    "hold_length": 500,
+    "keeper_length": 600,
+    "hold_length": 1000,
     "keeper_nmos_width": 300,
     "keeper_pmos_width": 300,
-    "delay_length": 260,
+    "delay_length": 130,
     "delay_nmos_width": 300,
     "delay_pmos_width": 300,
 }
