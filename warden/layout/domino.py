@@ -515,7 +515,13 @@ def sdom(name="SDOM_OR2", network=NETWORKS["OR2"], sizes=SIZES):
     dyn = [wire.dyn_via(stage, index, HIGH) for index, net in enumerate(stage.nets) if net == "N_DYN"]
     dyn.append(wire.dyn_via(precharge, 1, HIGH))
     wire.lane(HIGH, [buffer_x], dyn)
-    wire.lane(MIDDLE, [keeper_input, keeper_output, keeper_gates, output_x])
+    # y crosses the cell over the pmos row, far from n_dyn, whose rise at each fall of CLK
+    # couples into a held 1; MPK's pad steps onto its gate, clear of the VDD column beside it
+    wire.lane(MIDDLE, [keeper_input, keeper_output])
+    keeper_up = precharge.gate_x(0)
+    wire.m1(keeper_gates - STUB_HALF, t.PMOS_PAD_CONT, keeper_up + STUB_HALF, t.PMOS_PAD_CONT + t.CONT_SIZE)
+    wire.m1(keeper_up - STUB_HALF, t.PMOS_PAD_CONT, keeper_up + STUB_HALF, PMOS_LANE_Y + VIA_REACH)
+    wire.lane(PMOS_LANE_Y, [keeper_output, keeper_up, output_x])
     label_inner(wire, nmos + pmos)
     return builder
 
