@@ -53,7 +53,8 @@ def test_bench_stages_follow_the_cell(subckt):
 
 
 def test_size_mismatch_is_seen():
-    changed = CELL.replace("MPK N_DYN Y VDD VDD sg13_lv_pmos w=1.12u l=600n", "MPK N_DYN Y VDD VDD sg13_lv_pmos w=1.12u l=700n")
+    changed = re.sub(r"^(MPK .* l=)\S+", r"\g<1>2u", CELL, flags=re.MULTILINE)
+    assert changed != CELL
     assert devices(changed, "SDOM_OR2")["MPK"] != devices(CELL, "SDOM_OR2")["MPK"]
 
 

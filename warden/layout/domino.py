@@ -9,15 +9,17 @@ from warden import template as t
 NMOS_WIDTH = t.NMOS_ROW
 PMOS_WIDTH = t.PMOS_ROW
 
-# keeper, clock delay and keeper lengths, as in the schematics of cells/
+# the free sizes of cells/DOM_OR2.cdl and cells/SDOM_OR2.cdl, whose reasons are in doc/sizing.rst
 SIZES = {
-    "keeper_length": 600,
-    "hold_length": 1000,
+    "keeper_length": 1100,
+    "hold_nmos_length": 600,
+    "hold_pmos_length": 300,
     "keeper_nmos_width": 300,
     "keeper_pmos_width": 300,
-    "delay_length": 130,
+    "delay_nmos_lengths": (130, 130),
+    "delay_pmos_lengths": (200, 130),
     "delay_nmos_width": 300,
-    "delay_pmos_width": 300,
+    "delay_pmos_width": 900,
 }
 
 HALF_CUT = t.CONT_SIZE // 2
@@ -142,6 +144,7 @@ class Chain:
     rising names the regions whose column leaves the row through the pad row, and
     pads the gates with a Metal1 pad, each with its offset from the gate centre. The
     pads of the gates in pins, and the column of the region snap, sit on Metal2 tracks.
+    extra gives regions a least widening (before, after) their column.
     """
 
     kind: str
@@ -186,11 +189,11 @@ class Chain:
             before = after = 0
             if index in self.rising:
                 if index > 0 and index - 1 in self.pads:
-                    before = self._clearance(lengths[index - 1], self.pads[index - 1])
+                    before = self._clearance(lengths[index - 1], -self.pads[index - 1])
                 if index < len(self.gates) and index in self.pads:
-                    after = self._clearance(lengths[index], -self.pads[index])
-            more = self.extra.get(index, (0, 0))
-            widen.append((before + more[0], after + more[1]))
+                    after = self._clearance(lengths[index], self.pads[index])
+            least = self.extra.get(index, (0, 0))
+            widen.append((max(before, least[0]), max(after, least[1])))
         self.strip = pcells.plan_strip(pcells.Strip(self.kind, self.x, self.width, gates, contacted, widen))
 
     @staticmethod
@@ -415,23 +418,27 @@ def sdom(name="SDOM_OR2", network=NETWORKS["OR2"], sizes=SIZES):
     (first_nets, first_inputs), *others = pdn_chains(network)
     if others:
         raise pcells.LayoutError(f"{name}: a network of more than one chain is not drawn by sdom()")
-    hold, delay = sizes["hold_length"], sizes["delay_length"]
+    hold = [t.POLY_WIDTH, sizes["hold_nmos_length"]], [t.POLY_WIDTH, sizes["hold_pmos_length"]]
+    keeper_fit = stacked(*hold, {0, 1})
+    delay_fit = stacked(sizes["delay_nmos_lengths"], sizes["delay_pmos_lengths"], {1})
     keeper_n = Chain("nmos", ["Y_N", "VSS", "Y"], ["Y", "Y_N"], sizes["keeper_nmos_width"],
-                     lengths=[t.POLY_WIDTH, hold], pads={0: 0, 1: 0}, rising={0, 2})
+                     lengths=hold[0], pads=keeper_fit[0][0], extra=keeper_fit[0][1], rising={0, 2})
     footers = Chain("nmos", ["N_STACK", "N_FOOT", "N_STACK", "VSS"], ["Y", "CLK", "CLK"], NMOS_WIDTH,
                     pads={0: 0}, limits={1: (0, UNDER_HIGH_LANE)})
     # the delay's first column keeps a Metal2 track free for the clock between it and MPK
     delay_n = Chain("nmos", ["CLK_N", "VSS", "CLK_E"], ["CLK", "CLK_N"], sizes["delay_nmos_width"],
-                    lengths=[delay, delay], pads={1: 0}, rising={0, 2}, extra={0: (CLOCK_ROOM, 0)})
+                    lengths=list(sizes["delay_nmos_lengths"]), pads=delay_fit[0][0], rising={0, 2},
+                    extra={0: (CLOCK_ROOM, 0), **delay_fit[0][1]})
     stage = Chain("nmos", ["Y", "N_BUF"] + first_nets, ["CLK_E", "N_DYN"] + first_inputs, NMOS_WIDTH,
                   pads={index: 0 for index in range(2 + len(first_inputs))}, rising={0},
                   pins=set(range(2, 2 + len(first_inputs))), snap=0)
     keeper_p = Chain("pmos", ["Y_N", "VDD", "Y"], ["Y", "Y_N"], sizes["keeper_pmos_width"],
-                     lengths=[t.POLY_WIDTH, hold], pads={0: 0, 1: 0}, rising={0, 2})
+                     lengths=hold[1], pads=keeper_fit[1][0], extra=keeper_fit[1][1], rising={0, 2})
     precharge = Chain("pmos", ["VDD", "N_DYN", "VDD"], ["Y", "CLK"], PMOS_WIDTH,
                       lengths=[sizes["keeper_length"], t.POLY_WIDTH], pads={0: 0})
     delay_p = Chain("pmos", ["CLK_N", "VDD", "CLK_E"], ["CLK", "CLK_N"], sizes["delay_pmos_width"],
-                    lengths=[delay, delay], pads={1: 0}, rising={0, 2}, extra={0: (CLOCK_ROOM, 0)})
+                    lengths=list(sizes["delay_pmos_lengths"]), pads=delay_fit[1][0], rising={0, 2},
+                    extra={0: (CLOCK_ROOM, 0), **delay_fit[1][1]})
     output = Chain("pmos", ["Y", "VDD"], ["N_DYN"], PMOS_WIDTH, pads={0: 0}, rising={0})
     nmos = [keeper_n, footers, delay_n, stage]
     pmos = [keeper_p, precharge, delay_p, output]
@@ -524,6 +531,27 @@ def sdom(name="SDOM_OR2", network=NETWORKS["OR2"], sizes=SIZES):
     wire.lane(PMOS_LANE_Y, [keeper_output, keeper_up, output_x])
     label_inner(wire, nmos + pmos)
     return builder
+
+
+def stacked(nmos_lengths, pmos_lengths, padded):
+    """Pads and least widening that line up a two-gate nmos strip under a pmos one.
+
+    Both strips start on the same column. The shorter gate of each pair gets extra
+    diffusion after it, so that the next gate and the last column line up, and its pad
+    moves onto the centre of the longer gate.
+    """
+    fits = ({}, {}), ({}, {})
+    for index, (nmos, pmos) in enumerate(zip(nmos_lengths, pmos_lengths)):
+        shorter = 0 if nmos < pmos else 1
+        difference = abs(pmos - nmos)
+        if difference % (2 * t.GRID):
+            raise pcells.LayoutError(f"gate lengths {nmos} and {pmos} nm do not centre on the {t.GRID} nm grid")
+        for side in (0, 1):
+            if index in padded:
+                fits[side][0][index] = difference // 2 if side == shorter and difference else 0
+        if difference:
+            fits[shorter][1][index + 1] = (difference, 0)
+    return fits
 
 
 def clock_bar(builder, kind, left, chain, index, contact_x):
