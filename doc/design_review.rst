@@ -1,12 +1,14 @@
 Design review
 =============
 
-The architecture was reviewed once before any design work, by three reviewers
-who each hunted one kind of failure across the whole plan. Their cases were run
+Before any design work, three reviewers who had no part in the plan each
+hunted one kind of failure across the whole architecture. Their cases were run
 on schematic netlists with probe sizes, and the architecture was changed as the
-table states. This page keeps each finding with the test or run that must cover
-it and the state of that coverage. A state of planned means the part is not
-built yet and its row stands on signoff/pending.
+table states. In a second round one reviewer hunted faults in the changed
+output stage. This page keeps
+each finding with the test or run that covers it and the state of that
+coverage. A state of planned means the part is not built yet, names the issue
+that builds it where there is one, and its row stands on signoff/pending.
 
 First review
 ------------
@@ -30,10 +32,13 @@ First review
      - An output keeper (sense inverter MPI, MNI and weak feedback MPH, MNH)
        holds Y at its evaluated rail. Holding within 10 % of VDD is a
        specification row, and leakage is measured with an INV_X1 on Y.
-     - Output-holding bench rows on the extracted SDOM_OR2 and SDOM_OR8 at
-       every corner and at −40 °C and 125 °C; leakage with fanout; the
-       nine-device stage as a bench netlist.
-     - planned
+     - The specification rows sdom_or2_holding_distance and
+       sdom_or2_holding_dip of the bench domino_holding, on the extracted
+       SDOM_OR2 at every corner at −40 °C and 125 °C; the INV_X1 fanout's
+       current in the bench domino_parked; the nine-device stage in
+       benches/domino/stages.inc.
+     - covered for SDOM_OR2 by ``signoff run`` at commit bb22f8d (8.07 % and
+       90.7 % of VDD at worst); SDOM_OR8 planned with the second-stage cells
    * - 2
      - With function "A | B" and x_function "!CLK", signoff's state machine
        sees Y unknown in every precharge state, so no CLK rise changes the
@@ -86,8 +91,11 @@ First review
      - moderate
      - Keeper, leakage, holding and UNG rows run at every corner at −40 °C
        and 125 °C.
-     - Specification rows with ``at = {temp = [-40, 125]}``.
-     - planned
+     - Specification rows with ``at = {temp = [-40, 125]}``: the keeper
+       margin of both cells, the parked-current ratio and the holding rows.
+     - covered for DOM_OR2 and SDOM_OR2 by ``signoff run`` at commit bb22f8d,
+       keeper margin 688 at ff 125 °C against a minimum of 10; the unity noise
+       gain study has no issue yet and stands on signoff/pending
    * - 8
      - Each NMOS faces a ring side at about 0.33 µm under the rail and one at
        about 0.44 µm behind its gate contacts. Shortening the far side
@@ -117,9 +125,9 @@ A second review read the plan and the specification and raised five cases
 about the semi-domino stage. Each was run as a short probe on schematic
 netlists at probe sizes, at tt unless stated, by ``make probes`` at commit
 b99b95c. The second review probes give the decks, the sizes and every figure.
-All five cases held for the plan. The parts they concern are not built yet, so
-each rule below binds the part when it is built, and each case stands on
-signoff/pending.
+All five cases held for the plan, and the architecture's second review round
+took them up as findings 10 to 16. A case whose part is not built yet stands
+on signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -139,12 +147,14 @@ signoff/pending.
      - serious
      - An NMOS gated by CLK between Y and MNO's drain, MNO's source staying
        on N_FOOT. In the probe it brought the current back to 0.38 nA and Y
-       to 0, for 37.5 ps more CLK-to-Y fall. It changes the stage, so it is
-       reviewed before SDOM_OR2 is drawn. A specification row bounds the
-       parked supply current for every input state with Y held at 0 and
-       at 1.
-     - Parked-current and holding rows on the extracted SDOM cells.
-     - planned
+       to 0, for 37.5 ps more CLK-to-Y fall. It changed the stage, and the
+       architecture's second round gated it by CLK_E (finding 10). A
+       specification row bounds the parked supply current for every input
+       state with Y held at 0 and at 1.
+     - The row sdom_or2_parked_ratio of the bench domino_parked, and the
+       holding rows, on the extracted SDOM_OR2.
+     - covered for SDOM_OR2 by ``signoff run`` at commit bb22f8d, ratio 1.79
+       at worst
    * - 2
      - SDOM_OR2 with CLK high, A = 1 and B = 0 discharges N_DYN and raises
        Y. When A then falls with CLK still high, nothing recharges N_DYN,
@@ -156,8 +166,9 @@ signoff/pending.
        that state while CLK is high and holds while CLK is low. DOM_OR2 is
        modelled the same way with Y at 0 while CLK is low. Liberty agrees,
        or a ``tool:`` row says what signoff cannot express.
-     - A model test of this sequence against the extracted cell.
-     - planned
+     - tests/test_verilog_models.py runs this sequence on the Verilog models;
+       the Liberty form comes with the characteriser.
+     - Verilog covered; Liberty planned (issue 11)
    * - 3
      - SDOM_OR2 holds Y = 0 and A rises shortly before CLK falls. The held
        level depended on the offset: Y held 0 up to 40 ps before the fall,
@@ -169,7 +180,7 @@ signoff/pending.
        input at the fall of CLK, and min_pulse_width for both CLK phases, in
        Liberty and in the block's timing check.
      - Characteriser tests on this sequence; the block's STA.
-     - planned
+     - planned (issues 12 and 13)
    * - 4
      - Setup judged only from Y held at 0. From Y held at 1, with A falling
        before CLK rises, Y must fall. In the probe the held-1 sequence failed
@@ -182,7 +193,7 @@ signoff/pending.
        ending above 90 % of VDD.
      - Characteriser tests on both sequences; the second simulation of one
        entry per cell.
-     - planned
+     - planned (issue 12)
    * - 5
      - A held 1 with one input high dips at each CLK rise, as MNO pulls Y
        toward N_FOOT before N_DYN has fallen. SDOM_OR8 at 1 fF dipped to 71 %
@@ -193,15 +204,106 @@ signoff/pending.
        smallest load and every corner. The datasheet and the cascade rules
        state that an SDOM output must not drive a clock or an asynchronous
        pin, even through gates.
-     - The dip row on the extracted SDOM_OR8.
-     - planned
+     - The row sdom_or2_holding_dip of the bench domino_holding on the
+       extracted SDOM_OR2, and the same row on SDOM_OR8.
+     - covered for SDOM_OR2 by ``signoff run`` at commit bb22f8d, 90.7 % of
+       VDD at worst; SDOM_OR8 planned with the second-stage cells
 
 The probes showed two more levels that break the holding row of the
 architecture. At the start of the precharge after case 2, Y dipped to 0.87 V
 at 1 fF, which fits MNO sharing Y's charge with the discharged N_FOOT. With an
 input high in precharge and Y held at 0, Y stood at 0.29 V, against the
 0.10 V to 0.16 V that the architecture quotes from an earlier probe at other
-sizes. Both are cases for the holding rows of SDOM_OR2.
+sizes. Both are cases of the bench domino_holding on SDOM_OR2, whose copy with
+its inputs swapped in precharge gives the first and whose held-0 copies give
+the second. Its row held Y within 8.07 % of VDD at worst in ``signoff run`` at
+commit bb22f8d.
+
+Architecture review, second round
+---------------------------------
+
+The second round of the architecture's review turned the project's five
+cases into findings 10 to 18. The table below gives the test or run that now
+covers each finding, or the issue that builds its part.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 34 26
+
+   * - #
+     - finding
+     - severity
+     - covering test or run
+     - state
+   * - 10
+     - Supply path through the output keeper while CLK is parked.
+     - serious
+     - MN5 on CLK_E in cells/SDOM_OR2.cdl and its layout; the row
+       sdom_or2_parked_ratio of the bench domino_parked over every input
+       state with Y held at 0 and at 1, CLK parked low and high for 10 µs.
+     - covered for SDOM_OR2 by ``signoff run`` at commit bb22f8d, 1.79 at
+       worst against at most 10
+   * - 11
+     - Models let Y fall after a discharged evaluation.
+     - serious
+     - tests/test_verilog_models.py on the N_DYN-state Verilog of DOM_OR2 and
+       SDOM_OR2, with an input that falls while CLK is high; signoff's logic
+       check with ``precharge = "!CLK"``. The block's check of the
+       monotonic-input rule comes with the block.
+     - Verilog covered; logic passes at commit bb22f8d; the block's check
+       planned (issue 13)
+   * - 12
+     - No constraint at the fall of CLK, where the SDOM output is held.
+     - serious
+     - setup_falling, hold_falling and min_pulse_width in Liberty and a
+       violation netlist in OpenSTA.
+     - planned (issue 12)
+   * - 13
+     - Setup measured only from a held 0.
+     - serious
+     - Setup searched from both held levels.
+     - planned (issue 12)
+   * - 14
+     - A held 1 dips at each CLK rise.
+     - serious
+     - The row sdom_or2_holding_dip of the bench domino_holding, at least
+       80 % of VDD at every corner at −40 °C and 125 °C.
+     - covered for SDOM_OR2 by ``signoff run`` at commit bb22f8d, 90.7 % at
+       worst; SDOM_OR8 planned with the second-stage cells
+   * - 15
+     - A held 0 jumps at the CLK rise after an input was high in precharge.
+     - serious
+     - The held-0 copies of the bench domino_holding, inside the row
+       sdom_or2_holding_distance; the setup search from a held 0 comes with
+       the constraints.
+     - holding covered for SDOM_OR2 by ``signoff run`` at commit bb22f8d,
+       8.07 % at worst over every case; setup planned (issue 12)
+   * - 16
+     - Minimum evaluation width set by the rise while the fall is slower.
+     - serious
+     - min_pulse_width from both output edges at the largest load.
+     - planned (issue 12)
+   * - 17
+     - Constraint budget short by an order of magnitude.
+     - serious
+     - A timed first search on an extracted cell; the CI wall time on 2
+       cores.
+     - planned (issues 11 and 12)
+   * - 18
+     - DOM into SDOM on one clock glitches a held 1.
+     - moderate
+     - The cascade bench, a held 1 above 50 % of VDD at every corner.
+     - planned (issue 13)
+
+Two findings of the sizing came out of this round's rows. Rule 3 bounds Y
+within 10 % of VDD of its held level, and a held Y was also pushed past its own
+rail by coupling at each fall of CLK, by up to 14.2 % of VDD on the first
+extracted SDOM_OR2. The rows count that excursion, and the sizing and the
+layout were changed until it held, as the sizing document records. With CLK
+parked high after an input fell in evaluation, nothing holds the discharged
+N_DYN, and at 125 °C Y falls within the 10 µs park. That state breaks the
+monotonic-input rule, so the parked-current row leaves it out and the
+datasheet must state it.
 
 Faults of the row template
 --------------------------

@@ -1,0 +1,370 @@
+Sizing of DOM_OR2 and SDOM_OR2
+==============================
+
+Design
+------
+
+DOM_OR2 and SDOM_OR2 have the circuits of the Domino-Warden architecture,
+section Circuits. The layout fixes the width of every device with a diffusion
+on N_DYN or N_FOOT at the full device row, 1.0 µm for NMOS and 1.12 µm for
+PMOS, so that the guard rings face those diffusions within d_max. That holds
+MPC, MPK, MNA, MNB, MN2, MN3 and MNO, and MN4 and MN5, which share their strips.
+The free sizes are every gate length, MPO's width, the widths of the output
+keeper pairs and those of the clock delay. Devices lie in horizontal rows, so a
+longer gate widens the cell.
+
+The sizes were chosen on schematic netlists with the kit's models at tt, ss and
+ff, each at −40 °C and 125 °C, and then confirmed on the extracted cells with
+the same benches.
+
+Sizes
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - W (µm)
+     - L (µm)
+     - reason
+   * - MPC
+     - 1.12
+     - 0.13
+     - Full row. A longer precharge device did not lower the excursion of a
+       held 1 past VDD at the fall of CLK.
+   * - MPK, both cells
+     - 1.12
+     - 1.1
+     - Full row, so the length sets the keeper's strength and the gate
+       capacitance that it puts on Y. That capacitance holds Y against the
+       coupling at each fall of CLK. With 0.6 µm and the first layout, a held
+       1 rose 14.2 % of VDD above VDD on the extracted cell. At 1.1 µm the
+       keeper margin is still 688 at its worst.
+   * - MNA, MNB, MN2, MN3, MN4, MN5, MNO
+     - 1.0
+     - 0.13
+     - Full row or a shared strip, at the shortest length. The series footers
+       MN2 and MN4 set much of SDOM_OR2's evaluation delay.
+   * - MPO
+     - 1.12
+     - 0.13
+     - A narrower MPO moved the excursion of a held 1 past VDD by less than
+       half a point, and a longer one raised it.
+   * - MPI, MNI
+     - 0.30
+     - 0.13
+     - The sense inverter at its minimum, the least load on Y.
+   * - MPH
+     - 0.30
+     - 0.30
+     - The feedback that holds a 1. A short MPH pulls a held 1 back to VDD
+       after the coupling at the fall of CLK. It fights the fall of Y, and
+       at 0.13 µm it slowed CLK rise to Y fall from 216 ps to 257 ps at ss.
+   * - MNH
+     - 0.30
+     - 0.60
+     - The feedback that holds a 0 against the fall of CLK and CLK_E, which
+       pull Y below VSS through the footers and MN5's gate overlap. It fights
+       the rise of Y, so it is no stronger than the holding row needs.
+   * - MPD1, MND1
+     - 0.90, 0.30
+     - 0.20, 0.13
+     - The first clock-delay inverter. The wide MPD1 makes CLK_N rise, and so
+       CLK_E fall, soon after the fall of CLK, while MN5's pull-down through
+       its overlap still lands after MPO has turned off.
+   * - MPD2, MND2
+     - 0.90, 0.30
+     - 0.13
+     - The second inverter, at the shortest length. The held-0 jump at the rise
+       of CLK stays within 4.5 % of VDD on the schematic, against 20.6 % in
+       an earlier trial with MN5 on CLK.
+
+Benches
+-------
+
+The decks in benches/domino are plain ngspice decks that instantiate the cells
+by name and print "name = number". ``signoff run`` runs them as [[bench]]
+entries on the extracted cells, and ``make sizing`` runs them on the schematics
+of cells/ through benches/domino/study.toml. Clock and inputs are ideal ramps
+of 31 ps from rail to rail, which take 18.6 ps from 20 % to 80 %, the smallest
+slew index of the kit's Liberty. The load is 1 fF, its smallest load index.
+Each clock phase lasts 1 ns, and delays run between 50 % points.
+
+.. list-table::
+   :header-rows: 1
+
+   * - deck
+     - figures
+   * - delay.sp
+     - CLK rise to Y rise from Y held at 0, A rise to Y rise in evaluation,
+       SDOM_OR2's CLK rise to Y fall from a held 1, DOM_OR2's precharge reset,
+       and the clock delay to CLK_E
+   * - keeper.sp
+     - keeper current, PDN leakage and the keeper margin of both cells
+   * - keeper_check.sp
+     - keeper.sp's currents over the device currents, schematic only
+   * - holding.sp
+     - holding_distance_pct and lowest_dip_pct of SDOM_OR2, with every case
+   * - parked.sp
+     - the supply current of SDOM_OR2 and of an INV_X1 fanout in each parked
+       state, and parked_ratio
+   * - cost.sp, stages.inc
+     - delay and energy of SDOM_OR2 against the stage with MN5 on CLK and the
+       nine-device stage
+
+The keeper margin is the keeper current over the PDN leakage, with every input
+low, CLK high, Y at 0 and N_DYN held at 0.9·VDD. An extracted netlist names no
+device, so keeper.sp separates the currents at nets. The PDN's channel current
+is what a source on N_FOOT sinks, less what it sinks in a second copy whose
+inputs sit 0.3 V below VSS. That removes the gate current of the footers, which
+exceeds the PDN's channel current at −40 °C. The PDN's gate current is what the
+input sources sink. The keeper current is what the N_DYN source sinks plus the
+PDN leakage. keeper_check.sp divides both by the device currents of the
+schematic, and they agree within 2.4 % at every corner and temperature, which
+a factor of 2 or a swapped sign cannot pass.
+
+holding.sp runs five copies of SDOM_OR2 through two cycles, a park of 10 µs
+with CLK low and one more rise of CLK. Two copies hold 0 while an input pulses
+in precharge, rises in the park and falls 300 ps before the next rise. Two hold
+1 with one input high throughout. One holds 1 after its inputs swap in
+precharge, so that every input is low in the park. Rule 3 of the architecture
+bounds Y within 10 % of VDD of its held level on either side through precharge
+and the park, a held 0 in the same way through each rise of CLK, and a held 1
+above 80 % of VDD through each rise. holding_distance_pct is the largest such
+distance, the excursion past the held rail included, and lowest_dip_pct the
+lowest level of a held 1.
+
+parked.sp parks CLK low and high for 10 µs in each input state, with Y held at
+0 and at 1 where an evaluation can leave it. parked_ratio divides the largest
+cell current by the smaller of the two currents with every input low and Y at
+0. The state with CLK parked high, every input low and Y at 1 is printed and
+left out of the ratio, because only an input that falls during evaluation
+reaches it, which the architecture's monotonic-input rule forbids.
+
+A failed measure voids a signoff run. The transient decks also stop with exit
+code 1 if the run ended before its last window, and the keeper and parked
+decks if their reference current is not positive.
+
+Keeper margin minimum
+---------------------
+
+The project's minimum keeper margin is 10 at every corner and temperature. With
+the keeper in its linear region, N_DYN settles below VDD by about 0.1·VDD over
+the margin, so a margin of 10 keeps the static droop from leakage near 1 % of
+VDD, a tenth of what the setup and holding criteria leave N_DYN. Thirty
+mismatch samples at ff and 125 °C raised the PDN leakage by up to 1.5 times at
+the earlier MPK of 0.6 µm, which keeps the droop under 2 %. A cell of eight
+inputs carries four times the leakage of these two-input cells.
+
+Results on the schematics
+-------------------------
+
+``make sizing`` at commit bb22f8d gave these figures in 36 runs, two at a
+time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt −40
+     - tt 125
+     - ss −40
+     - ss 125
+     - ff −40
+     - ff 125
+   * - holding distance (% of VDD, at most 10)
+     - 7.4
+     - 7.3
+     - 7.5
+     - 6.8
+     - 7.8
+     - 8.0
+   * - lowest held 1 (% of VDD, at least 80)
+     - 90.2
+     - 90.5
+     - 90.9
+     - 90.8
+     - 89.8
+     - 90.5
+   * - parked ratio (at most 10)
+     - 1.05
+     - 1.51
+     - 1.55
+     - 1.78
+     - 1.11
+     - 1.38
+   * - keeper margin, both cells (at least 10)
+     - 7.1·10⁶
+     - 2,436
+     - 6.2·10⁷
+     - 16,450
+     - 9.7·10⁵
+     - 687
+   * - DOM_OR2 CLK rise to Y rise (ps)
+     - 136.8
+     - 144.8
+     - 215.4
+     - 213.6
+     - 97.2
+     - 107.8
+   * - SDOM_OR2 CLK rise to Y rise (ps)
+     - 213.8
+     - 214.5
+     - 346.6
+     - 324.6
+     - 147.2
+     - 155.5
+   * - SDOM_OR2 A rise to Y rise (ps)
+     - 184.4
+     - 180.5
+     - 304.2
+     - 275.6
+     - 125.9
+     - 130.0
+   * - SDOM_OR2 CLK rise to Y fall (ps)
+     - 144.4
+     - 159.1
+     - 221.5
+     - 228.4
+     - 107.9
+     - 126.4
+
+Results on the extracted cells
+------------------------------
+
+``signoff run signoff/warden.toml`` at commit bb22f8d passed every
+specification row on the netlists that ``signoff extract`` writes. The holding,
+parked-current and keeper rows ran at every corner at −40 °C and 125 °C, and
+the delay rows at each corner's own temperature.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - bound
+     - worst
+     - where
+   * - sdom_or2_holding_distance
+     - at most 10 % of VDD
+     - 8.07 %
+     - ss, −40 °C
+   * - sdom_or2_holding_dip
+     - at least 80 % of VDD
+     - 90.7 %
+     - tt, −40 °C
+   * - sdom_or2_parked_ratio
+     - at most 10
+     - 1.79
+     - ss, 125 °C
+   * - dom_or2_keeper_margin
+     - at least 10
+     - 688
+     - ff, 125 °C
+   * - sdom_or2_keeper_margin
+     - at least 10
+     - 693
+     - ff, 125 °C
+
+.. list-table::
+   :header-rows: 1
+
+   * - delay at 1 fF (ps)
+     - tt, 25 °C
+     - ss, 125 °C
+     - ff, −40 °C
+   * - DOM_OR2 CLK rise to Y rise
+     - 137.8
+     - 213.5
+     - 96.3
+   * - DOM_OR2 A rise to Y rise
+     - 130.3
+     - 202.4
+     - 91.0
+   * - DOM_OR2 CLK fall to Y fall
+     - 80.2
+     - 122.5
+     - 55.5
+   * - SDOM_OR2 CLK rise to Y rise
+     - 220.5
+     - 339.0
+     - 154.1
+   * - SDOM_OR2 A rise to Y rise
+     - 190.5
+     - 291.1
+     - 132.0
+   * - SDOM_OR2 CLK rise to Y fall
+     - 194.4
+     - 313.6
+     - 140.2
+   * - SDOM_OR2 CLK rise to CLK_E rise
+     - 71.3
+     - 114.1
+     - 48.5
+
+Cost of MN5, the clock delay and the output keeper
+--------------------------------------------------
+
+cost.sp compares SDOM_OR2 with two bench netlists at its sizes:
+OR2_MN5_ON_CLK, without the clock delay and with MN5 on CLK, and
+OR2_NINE_DEVICE, the thesis's stage without MN5 and the output keeper. The
+second differs from the first by MN5 and the output keeper. On the extracted
+run only SDOM_OR2 is extracted, so its differences there hold its wiring too.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cost
+     - schematic, worst
+     - extracted, tt
+     - extracted, ss
+     - extracted, ff
+   * - clock delay, CLK rise to Y fall (ps)
+     - 52.4 (ss −40)
+     - 76.0
+     - 131.2
+     - 46.8
+   * - clock delay, energy of a held-0 cycle (fJ)
+     - 12.9 (ff −40)
+     - 14.2
+     - 12.6
+     - 16.9
+   * - MN5 and the output keeper, A rise to Y rise (ps)
+     - 67.8 (ss −40)
+     - 37.9
+     - 52.4
+     - 26.6
+
+A cycle that raises Y takes 38 fJ to 59 fJ in SDOM_OR2 on the schematic,
+against 28 fJ to 46 fJ with MN5 on CLK and 14 fJ to 23 fJ for the nine-device
+stage.
+
+How the sizes were found
+------------------------
+
+The first trial at the provisional sizes of the layout's first draw held Y only
+within 13.6 % of VDD toward the other rail. Shorter clock-delay inverters and an
+MPK of 0.6 µm brought that to 4.9 % on the schematic, with 25 trials. Read on
+both sides, as rule 3 states it, the row then failed: a held 1 rose 11.0 %
+above VDD on the schematic and 14.2 % on the extracted cell. A probe that cut
+one coupling at a time found the rise of N_FOOT through MN3, whose gate is on
+Y, as the main source when N_DYN recharges with an input high, with MPO's and
+MPK's overlaps after it. A held 0 was pushed below VSS by the fall of CLK
+through the footers and by CLK_E through MN5's overlap. A longer MPK, a
+stronger MPH and MNH and a faster fall of CLK_E, after 402 more runs, gave the
+sizes above. The Y wire of the layout also moved from beside the N_DYN wire to
+a lane over the PMOS row, which took 2 points off the extracted figure. The
+trial runs were scratch work in build/ and are not kept; ``make sizing``
+repeats the chosen sizes.
+
+Open points
+-----------
+
+- With CLK parked high after an input fell during evaluation, nothing holds the
+  discharged N_DYN. At 125 °C Y fell from 1 to 0 within the 10 µs park at tt
+  and ff, and stood at 98 % at ss. The state breaks the monotonic-input rule,
+  and the datasheet must say so.
+- The rows run on SDOM_OR2 only. SDOM_OR8 carries four times the PDN leakage
+  and more coupling into Y, and its holding rows stay open until it is drawn.
+- Extraction slows the clock delay. CLK rise to CLK_E rise took 54 ps to 58 ps
+  on the schematic at tt, at −40 °C and 125 °C, and 71 ps on the extracted
+  cell at 25 °C.

@@ -15,9 +15,10 @@ On a fresh machine, from the repository's root:
 | `make test` | installs the Python packages of requirements.txt and runs the tests with pytest |
 
 CI runs `.ci/run`, which installs what it uses, runs `make test`, rebuilds every cell, extracts
-them, runs the sign-off whole and prints the open items of signoff/pending. Other targets are
-`make gds`, `make lef`, `make views` (copies the built LEF into lef/ for committing) and
-`make extract` (netlists in build/extracted for characterisation).
+them, runs the sign-off whole, with the domino benches on the extracted cells, and prints the open
+items of signoff/pending. Other targets are `make gds`, `make lef`, `make views` (copies the built
+LEF into lef/ for committing), `make extract` (netlists in build/extracted for characterisation)
+and `make sizing` (the domino benches on the schematics of cells/, as doc/sizing.rst uses them).
 
 ## CI wall time
 
@@ -38,9 +39,10 @@ install step excludes the downloads of a fresh machine.
 
 | tool | used for |
 |---|---|
-| `signoff` | the project's sign-off: DRC, abutment, LVS, extraction, LEF, originality, models and the project's faults |
+| `signoff` | the project's sign-off: DRC, abutment, LVS, extraction, LEF, originality, models, the benches' specification rows and the project's faults |
 | Python 3.11 with klayout and pytest | layout generators, LEF writer, tests |
 | ngspice, Magic, Netgen, KLayout | run by signoff |
+| Icarus Verilog | the test of the Verilog models |
 | make, patch | the build, and the faults check's patches |
 
 The process kit is IHP SG13G2 under `$PDK_ROOT/ihp-sg13g2`.
@@ -58,13 +60,15 @@ row.
 | warden/layout/ | one generator per cell topology |
 | warden/lef.py | the LEF writer |
 | cells/ | CDL, written apart from the layout |
+| benches/ | the domino benches, and the probes of the second review |
 | lef/, verilog/ | committed views |
 | signoff/ | configuration, locked limits, open items |
 | tests/ | pytest; faults/ holds the planted faults |
-| doc/ | row template, design review |
+| doc/ | row template, domino layout, sizing, design review |
 
 ## Status
 
-The row template and the static central cells INV_X1, TIEHI, TIELO, TAP, FILL_X1, FILL_X2 and
-FILL_X4 pass drc, abutment, lvs, pex, lef and original in `signoff run signoff/warden.toml`. The
-domino cells, the characteriser, the block and the studies are open; signoff/pending lists them.
+Every central cell, INV_X1, TIEHI, TIELO, TAP, FILL_X1, FILL_X2, FILL_X4, DOM_OR2 and SDOM_OR2,
+passes drc, abutment, lvs, pex, lef, original and logic in `signoff run signoff/warden.toml`, and
+the domino cells meet their holding, parked-current and keeper-margin rows on the extracted
+netlists. The characteriser, the block and most studies are open; signoff/pending lists them.
