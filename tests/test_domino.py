@@ -80,6 +80,13 @@ def test_dynamic_diffusions_span_the_row(generator, load):
         assert (box.bottom, box.top) == (t.NMOS_BOTTOM, t.NMOS_TOP)
 
 
+def test_inner_net_on_two_columns_raises(monkeypatch):
+    chain = (["N_FOOT", "N_SERIES1", "N_DYN", "N_SERIES1"], ["A", "B", "C"])
+    monkeypatch.setattr(domino, "network_chains", lambda devices: [chain])
+    with pytest.raises(pcells.LayoutError, match="N_SERIES1 lie on two columns"):
+        domino.pdn_chains(NETWORKS["OR2"])
+
+
 def test_short_keeper_raises():
     sizes = dict(domino.SIZES, keeper_length=300)
     with pytest.raises(pcells.LayoutError, match="does not reach over MN3"):

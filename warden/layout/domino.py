@@ -358,6 +358,10 @@ def pdn_chains(network):
     chains = network_chains(network_devices(network))
     if chains[0][0][0] != "N_FOOT":
         raise pcells.LayoutError("the pull-down network has no chain that starts on N_FOOT")
+    for nets, _ in chains:
+        split = sorted({net for net in nets if net.startswith("N_SERIES") and nets.count(net) > 1})
+        if split:
+            raise pcells.LayoutError(f"the inner nets {' '.join(split)} lie on two columns, which dom() and sdom() do not join")
     return chains
 
 
