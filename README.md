@@ -22,18 +22,18 @@ and `make sizing` (the domino benches on the schematics of cells/, as doc/sizing
 
 ## CI wall time
 
-`.ci/run` at commit 971ccee, pinned to 2 cores of an 8-core machine with `taskset -c 6,7` and
+`.ci/run` at commit 6c5c031, pinned to 2 cores of an 8-core machine with `taskset -c 6,7` and
 an empty HOME, printed these times. The Python packages were already installed there, so the
 install step excludes the downloads of a fresh machine.
 
 | step | wall time (s) |
 |---|---|
 | install | 2 |
-| tests | 5 |
-| layout and LEF | 4 |
-| extraction | 9 |
-| signoff | 51 |
-| whole run | 72 |
+| tests | 3 |
+| layout and LEF | 3 |
+| extraction | 8 |
+| signoff, with the domino benches | 152 |
+| whole run | 168 |
 
 ## Tools
 
