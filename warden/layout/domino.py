@@ -155,7 +155,6 @@ class Chain:
     pads: dict = field(default_factory=dict)
     rising: set = field(default_factory=set)
     limits: dict = field(default_factory=dict)
-    bare: set = field(default_factory=set)
     pins: set = field(default_factory=set)
     snap: int | None = None
     extra: dict = field(default_factory=dict)
@@ -180,8 +179,7 @@ class Chain:
 
     def _plan(self):
         lengths = self.lengths or [t.POLY_WIDTH] * len(self.gates)
-        contacted = [index not in self.bare and (not net.startswith("N_SERIES") or self.nets.count(net) > 1)
-                     for index, net in enumerate(self.nets)]
+        contacted = [not net.startswith("N_SERIES") or self.nets.count(net) > 1 for net in self.nets]
         gates = [pcells.Gate(length=length, offset=self.pads.get(index))
                  for index, length in enumerate(lengths)]
         widen = []
@@ -219,9 +217,6 @@ class Chain:
 
     def pad_x(self, index):
         return self.gate_x(index) + self.pads[index]
-
-    def pads_of(self, net):
-        return [self.pad_x(index) for index, name in enumerate(self.gates) if name == net and index in self.pads]
 
     def spans(self):
         low, high = NMOS_CUTS if self.kind == "nmos" else PMOS_CUTS
