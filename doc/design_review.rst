@@ -298,7 +298,7 @@ covers each finding, or the issue that builds its part.
 Two findings of the sizing came out of this round's rows. Rule 3 bounds Y
 within 10 % of VDD of its held level, and a held Y was also pushed past its own
 rail by coupling at each fall of CLK, by up to 14.2 % of VDD on the first
-extracted SDOM_OR2. The rows count that excursion, and the sizing and the
+extracted SDOM_OR2 (``signoff run`` at commit d2fc2f7). The rows count that excursion, and the sizing and the
 layout were changed until it held, as the sizing document records. With CLK
 parked high after an input fell in evaluation, nothing holds the discharged
 N_DYN, and at 125 °C Y falls within the 10 µs park. That state breaks the

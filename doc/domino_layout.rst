@@ -78,8 +78,11 @@ columns rise to 0.18 µm below them. Metal2 runs horizontally on four lanes.
        output stage
 
 Y crosses SDOM_OR2 over the PMOS row rather than in the channel beside N_DYN.
-N_DYN rises at each fall of CLK, and a lane of Y next to it raised a held 1 by
-2 % of VDD more on the extracted cell.
+N_DYN rises at each fall of CLK, and a lane of Y next to it raised a held 1
+further past VDD. At the sizes of commit d2fc2f7, ``signoff run`` there gave
+14.2 % of VDD at worst with Y beside N_DYN, and ``signoff sim
+signoff/warden.toml domino_holding`` on the extracted layout of commit 86cc678
+gave 12.2 %.
 
 The clock reaches its gates on poly. In SDOM_OR2 one bar in the NMOS pad band
 joins MN2, MN4 and MND1, and one in the PMOS pad band joins MPC and MPD1. A

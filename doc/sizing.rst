@@ -20,6 +20,9 @@ the same benches.
 Sizes
 -----
 
+Reasons that compare one size with another quote the trials of the section on
+how the sizes were found.
+
 .. list-table::
    :header-rows: 1
 
@@ -352,9 +355,11 @@ MPK's overlaps after it. A held 0 was pushed below VSS by the fall of CLK
 through the footers and by CLK_E through MN5's overlap. A longer MPK, a
 stronger MPH and MNH and a faster fall of CLK_E, after 402 more runs, gave the
 sizes above. The Y wire of the layout also moved from beside the N_DYN wire to
-a lane over the PMOS row, which took 2 points off the extracted figure. The
-trial runs were scratch work in build/ and are not kept; ``make sizing``
-repeats the chosen sizes.
+a lane over the PMOS row, which took 2 points off the extracted figure, as the
+domino layout document records. The trials ran ``signoff sim`` with
+``--schematic`` on copies of the CDL in build/, with the benches of commit
+d2fc2f7, and the 14.2 % came from ``signoff run`` at that commit. The trial runs
+were scratch work and are not kept; ``make sizing`` repeats the chosen sizes.
 
 Open points
 -----------
