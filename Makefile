@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG = signoff/warden.toml
 
-.PHONY: all install gds lef views extract signoff test clean probes sizing
+.PHONY: all install gds lef views spacing extract signoff test clean probes sizing
 
 all: signoff
 
@@ -17,10 +17,13 @@ lef: gds
 views: lef
 	cp build/lef/*.lef lef/
 
+spacing: gds
+	$(PYTHON) -m warden.spacing --gds build/gds --out build/spacing
+
 extract: lef
 	signoff extract $(CONFIG)
 
-signoff: lef
+signoff: lef spacing
 	signoff run $(CONFIG)
 
 test: install

@@ -580,7 +580,9 @@ def label_inner(wire, chains):
 
 
 PINS = {"A": "INPUT", "B": "INPUT", "CLK": "INPUT", "Y": "OUTPUT", "VDD": "INOUT", "VSS": "INOUT"}
+# the dynamic nodes that the spacing rule binds
+DYNAMIC = ("N_DYN", "N_FOOT")
 GENERATORS = {
-    "DOM_OR2": (dom, {"class": "CORE", "pins": PINS}),
-    "SDOM_OR2": (sdom, {"class": "CORE", "pins": PINS}),
+    "DOM_OR2": (dom, {"class": "CORE", "pins": PINS, "dynamic": DYNAMIC}),
+    "SDOM_OR2": (sdom, {"class": "CORE", "pins": PINS, "dynamic": DYNAMIC}),
 }
