@@ -105,9 +105,14 @@ First review
      - Each dynamic diffusion needs opposite-type tap within d_max both above
        and below it. d_max is the template's ring distance plus a margin,
        0.54 µm, as the row template sets out.
-     - Spacing-rule tests on each side, the shrunk-ring fault.
-     - planned; the template's two distances are in warden/template.py and
-       tests/test_template.py
+     - tests/test_spacing.py: a tap just past d_max above and below fails,
+       for NMOS and PMOS; taps at d_max pass; unequal sides in both orders
+       give the right worst side; a tap facing only part of a diffusion
+       fails; a missing layer, an unlabelled dynamic net and a garbled GDS
+       stop the check. The fault tests/faults/sdom_ring_tap_shrunk.patch,
+       caught by ``make spacing`` in the faults check.
+     - covered by ``make spacing`` and the faults check at commit 45e0688;
+       the dynamic-node spacing result records the report
    * - 9
      - DOM_OR2's setup and hold of a falling input give the same Liberty
        value in both event orders, so signoff's arcs check simulates

@@ -11,14 +11,16 @@ On a fresh machine, from the repository's root:
 
 | command | what it does |
 |---|---|
-| `make` | builds every cell from source (GDS in build/gds, LEF in build/lef) and runs the sign-off, `signoff run signoff/warden.toml` |
+| `make` | builds every cell from source (GDS in build/gds, LEF in build/lef), checks the dynamic-node spacing rule and runs the sign-off, `signoff run signoff/warden.toml` |
 | `make test` | installs the Python packages of requirements.txt and runs the tests with pytest |
 
-CI runs `.ci/run`, which installs what it uses, runs `make test`, rebuilds every cell, extracts
-them, runs the sign-off whole, with the domino benches on the extracted cells, and prints the open
-items of signoff/pending. Other targets are `make gds`, `make lef`, `make views` (copies the built
-LEF into lef/ for committing), `make extract` (netlists in build/extracted for characterisation)
-and `make sizing` (the domino benches on the schematics of cells/, as doc/sizing.rst uses them).
+CI runs `.ci/run`, which installs what it uses, runs `make test`, rebuilds every cell, checks the
+spacing rule, extracts the cells, runs the sign-off whole, with the domino benches on the extracted
+cells, and prints the open items of signoff/pending. Other targets are `make gds`, `make lef`,
+`make views` (copies the built LEF into lef/ for committing), `make spacing` (the dynamic-node
+spacing rule, report in build/spacing), `make extract` (netlists in build/extracted for
+characterisation) and `make sizing` (the domino benches on the schematics of cells/, as
+doc/sizing.rst uses them).
 
 ## CI wall time
 
@@ -58,7 +60,7 @@ row.
 | warden/template.py | the row template's numbers |
 | warden/pcells.py | ringed transistor strips, contacts and vias on klayout.db |
 | warden/layout/ | one generator per cell topology |
-| warden/lef.py | the LEF writer |
+| warden/lef.py, warden/spacing.py | the LEF writer and the dynamic-node spacing rule |
 | cells/ | CDL, written apart from the layout |
 | benches/ | the domino benches, and the probes of the second review |
 | lef/, verilog/ | committed views |
