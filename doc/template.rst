@@ -220,8 +220,8 @@ the margin. The kit's rules demand no such
 distance (LU.a and LU.b allow 20 µm), so d_max is the tighter bound. A
 dynamic diffusion narrower than its row leaves more than d_max between its
 far edge and the ring, so the domino generators draw N_DYN and N_FOOT
-diffusions the full height of their row. The rule's code comes with the domino
-cells and stands on the pending list until then.
+diffusions the full height of their row. ``warden/spacing.py`` checks the rule
+on every cell, and the dynamic-node spacing result gives its report.
 
 Cells of this stage
 -------------------
