@@ -16,9 +16,9 @@ def test_every_signal_pin_has_two_access_points(name, tmp_path):
     path = tmp_path / f"{name}.gds"
     builder.write(path)
     layout, cell = lef.read_cell(path, name)
-    pins, _ = lef.pins_and_obstructions(layout, cell, set(CELL_INFO[name]["pins"]))
+    pins, obstructions = lef.pins_and_obstructions(layout, cell, set(CELL_INFO[name]["pins"]))
     metal = {pin: by_metal["Metal1"] for pin, by_metal in pins.items()}
-    assert access.short_pins(metal, builder.width) == {}
+    assert access.short_pins(metal, builder.width, obstructions.get("Metal2")) == {}
 
 
 def test_strip_over_two_tracks_has_two_points():
@@ -65,3 +65,26 @@ def test_via1_without_metal1_pad():
     builder = pcells.Builder("nokit_via", 2)
     pcells.via1(builder, t.track_x(0), t.track_y(3), metal1=False)
     assert builder.region("Metal1").is_empty()
+
+
+@pytest.mark.parametrize("gap, kept", [(t.METAL2_SPACE, 2), (t.METAL2_SPACE - t.GRID, 1)], ids=["at_space", "inside_space"])
+def test_metal2_of_the_cell_blocks_a_point_within_its_space(gap, kept):
+    x = t.track_x(1)
+    low = t.track_y(2) - t.VIA1_SIZE // 2 - t.VIA1_ENDCAP
+    high = t.track_y(3) + t.VIA1_SIZE // 2 + t.VIA1_ENDCAP
+    # a lane above the upper point, as close as the gap allows to its smaller pad
+    bottom = t.track_y(3) + t.VIA1_SIZE // 2 + t.VIA1_ENCLOSURE + gap
+    lane = db.Region(db.Box(0, bottom, 960, bottom + t.METAL2_WIDTH))
+    assert len(access.points(strip(x, low, high, 145), 960, lane)) == kept
+
+
+@pytest.mark.parametrize("order", [0, 1], ids=["lane_first", "lane_last"])
+def test_short_pins_judges_each_pin_against_the_same_blockage(order):
+    x, other = t.track_x(1), t.track_x(3)
+    low = t.track_y(2) - t.VIA1_SIZE // 2 - t.VIA1_ENDCAP
+    high = t.track_y(3) + t.VIA1_SIZE // 2 + t.VIA1_ENDCAP
+    lane = db.Region(db.Box(x - 100, t.track_y(2) - 100, x + 100, t.track_y(3) + 100))
+    pins = [("A", strip(x, low, high)), ("B", strip(other, low, high))]
+    if order:
+        pins.reverse()
+    assert access.short_pins(dict(pins), 1920, lane) == {"A": []}

@@ -57,6 +57,7 @@ VIA1_SIZE = 190            # V1.a
 VIA1_ENCLOSURE = 10        # V1.c
 VIA1_ENDCAP = 50           # V1.c1
 METAL2_WIDTH = 200         # M2.a
+METAL2_SPACE = 210         # M2.b
 NWELL_TIE_ENCLOSURE = 240  # NW.e
 NWELL_SUBSTRATE_TIE_SPACE = 240  # NW.f
 PSD_TIE_ENCLOSURE = 30     # pSD.c1

@@ -289,11 +289,18 @@ class Wiring:
         self.via(x, FOOT_LANE_Y, metal1="horizontal")
         return x
 
-    def dyn_via(self, chain, index, lane_y):
-        """A via on an N_DYN column and Metal2 from it to the lane at lane_y."""
+    def dyn_via(self, chain, index, lane_y, rise_x=None):
+        """A via on an N_DYN column and Metal2 from it to the lane at lane_y.
+
+        An nmos column runs along its row to rise at rise_x, so that its Metal2 stays
+        off the input pins of the pull-down network.
+        """
         x = self.column(chain, index)
         y = DYN_VIA_Y if chain.kind == "nmos" else PMOS_VIA_Y
         self.via(x, y, metal1="horizontal")
+        if rise_x is not None:
+            self.m2(min(x, rise_x) - LANE_HALF, y - LANE_HALF, max(x, rise_x) + LANE_HALF, y + LANE_HALF)
+            x = rise_x
         self.m2(x - LANE_HALF, y - LANE_HALF if chain.kind == "nmos" else y + LANE_HALF,
                 x + LANE_HALF, lane_y)
         return x
@@ -400,7 +407,7 @@ def dom(name="DOM_OR2", network=NETWORKS["OR2"], keeper_length=SIZES["keeper_len
     if len(feet) > 1:
         wire.lane(FOOT_LANE_Y, [], feet)
     # n_dyn
-    dyn = [wire.dyn_via(nmos, index, HIGH) for index, net in enumerate(nmos.nets) if net == "N_DYN"]
+    dyn = [wire.dyn_via(nmos, index, HIGH, gate_x) for index, net in enumerate(nmos.nets) if net == "N_DYN"]
     dyn.append(wire.dyn_via(pmos, 2, HIGH))
     wire.lane(HIGH, [gate_x], dyn)
     # keeper gate from the output, over the pmos row
@@ -518,7 +525,7 @@ def sdom(name="SDOM_OR2", network=NETWORKS["OR2"], sizes=SIZES):
     feet = [wire.foot_via(chain, index) for chain in (footers, stage)
             for index, net in enumerate(chain.nets) if net == "N_FOOT"]
     wire.lane(FOOT_LANE_Y, [], feet)
-    dyn = [wire.dyn_via(stage, index, HIGH) for index, net in enumerate(stage.nets) if net == "N_DYN"]
+    dyn = [wire.dyn_via(stage, index, HIGH, buffer_x) for index, net in enumerate(stage.nets) if net == "N_DYN"]
     dyn.append(wire.dyn_via(precharge, 1, HIGH))
     wire.lane(HIGH, [buffer_x], dyn)
     # y crosses the cell over the pmos row, far from n_dyn, whose rise at each fall of CLK
