@@ -37,8 +37,8 @@ First review
        SDOM_OR2 at every corner at −40 °C and 125 °C; the INV_X1 fanout's
        current in the bench domino_parked; the nine-device stage in
        benches/domino/stages.inc.
-     - covered for SDOM_OR2 by ``signoff run`` at commit bb22f8d (8.07 % and
-       90.7 % of VDD at worst); SDOM_OR8 planned with the second-stage cells
+     - covered for SDOM_OR2 by ``signoff run`` at commit 2c13038 (8.13 % and
+       90.6 % of VDD at worst); SDOM_OR8 planned with the second-stage cells
    * - 2
      - With function "A | B" and x_function "!CLK", signoff's state machine
        sees Y unknown in every precharge state, so no CLK rise changes the
@@ -93,7 +93,7 @@ First review
        and 125 °C.
      - Specification rows with ``at = {temp = [-40, 125]}``: the keeper
        margin of both cells, the parked-current ratio and the holding rows.
-     - covered for DOM_OR2 and SDOM_OR2 by ``signoff run`` at commit bb22f8d,
+     - covered for DOM_OR2 and SDOM_OR2 by ``signoff run`` at commit 2c13038,
        keeper margin 688 at ff 125 °C against a minimum of 10; the unity noise
        gain study has no issue yet and stands on signoff/pending
    * - 8
@@ -111,7 +111,7 @@ First review
        fails; a missing layer, an unlabelled dynamic net and a garbled GDS
        stop the check. The fault tests/faults/sdom_ring_tap_shrunk.patch,
        caught by ``make spacing`` in the faults check.
-     - covered by ``make spacing`` and the faults check at commit 45e0688;
+     - covered by ``make spacing`` and the faults check at commit 2c13038;
        the dynamic-node spacing result records the report
    * - 9
      - DOM_OR2's setup and hold of a falling input give the same Liberty
@@ -158,7 +158,7 @@ on signoff/pending.
        state with Y held at 0 and at 1.
      - The row sdom_or2_parked_ratio of the bench domino_parked, and the
        holding rows, on the extracted SDOM_OR2.
-     - covered for SDOM_OR2 by ``signoff run`` at commit bb22f8d, ratio 1.79
+     - covered for SDOM_OR2 by ``signoff run`` at commit 2c13038, ratio 1.79
        at worst
    * - 2
      - SDOM_OR2 with CLK high, A = 1 and B = 0 discharges N_DYN and raises
@@ -211,7 +211,7 @@ on signoff/pending.
        pin, even through gates.
      - The row sdom_or2_holding_dip of the bench domino_holding on the
        extracted SDOM_OR2, and the same row on SDOM_OR8.
-     - covered for SDOM_OR2 by ``signoff run`` at commit bb22f8d, 90.7 % of
+     - covered for SDOM_OR2 by ``signoff run`` at commit 2c13038, 90.6 % of
        VDD at worst; SDOM_OR8 planned with the second-stage cells
 
 The probes showed two more levels that break the holding row of the
@@ -221,8 +221,8 @@ input high in precharge and Y held at 0, Y stood at 0.29 V, against the
 0.10 V to 0.16 V that the architecture quotes from an earlier probe at other
 sizes. Both are cases of the bench domino_holding on SDOM_OR2, whose copy with
 its inputs swapped in precharge gives the first and whose held-0 copies give
-the second. Its row held Y within 8.07 % of VDD at worst in ``signoff run`` at
-commit bb22f8d.
+the second. Its row held Y within 8.13 % of VDD at worst in ``signoff run`` at
+commit 2c13038.
 
 Architecture review, second round
 ---------------------------------
@@ -246,7 +246,7 @@ covers each finding, or the issue that builds its part.
      - MN5 on CLK_E in cells/SDOM_OR2.cdl and its layout; the row
        sdom_or2_parked_ratio of the bench domino_parked over every input
        state with Y held at 0 and at 1, CLK parked low and high for 10 µs.
-     - covered for SDOM_OR2 by ``signoff run`` at commit bb22f8d, 1.79 at
+     - covered for SDOM_OR2 by ``signoff run`` at commit 2c13038, 1.79 at
        worst against at most 10
    * - 11
      - Models let Y fall after a discharged evaluation.
@@ -255,7 +255,7 @@ covers each finding, or the issue that builds its part.
        SDOM_OR2, with an input that falls while CLK is high; signoff's logic
        check with ``precharge = "!CLK"``. The block's check of the
        monotonic-input rule comes with the block.
-     - Verilog covered; logic passes at commit bb22f8d; the block's check
+     - Verilog covered; logic passes at commit 2c13038; the block's check
        planned (issue 13)
    * - 12
      - No constraint at the fall of CLK, where the SDOM output is held.
@@ -273,7 +273,7 @@ covers each finding, or the issue that builds its part.
      - serious
      - The row sdom_or2_holding_dip of the bench domino_holding, at least
        80 % of VDD at every corner at −40 °C and 125 °C.
-     - covered for SDOM_OR2 by ``signoff run`` at commit bb22f8d, 90.7 % at
+     - covered for SDOM_OR2 by ``signoff run`` at commit 2c13038, 90.6 % at
        worst; SDOM_OR8 planned with the second-stage cells
    * - 15
      - A held 0 jumps at the CLK rise after an input was high in precharge.
@@ -281,8 +281,8 @@ covers each finding, or the issue that builds its part.
      - The held-0 copies of the bench domino_holding, inside the row
        sdom_or2_holding_distance; the setup search from a held 0 comes with
        the constraints.
-     - holding covered for SDOM_OR2 by ``signoff run`` at commit bb22f8d,
-       8.07 % at worst over every case; setup planned (issue 12)
+     - holding covered for SDOM_OR2 by ``signoff run`` at commit 2c13038,
+       8.13 % at worst over every case; setup planned (issue 12)
    * - 16
      - Minimum evaluation width set by the rise while the fall is slower.
      - serious

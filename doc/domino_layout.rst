@@ -60,6 +60,10 @@ columns rise to 0.18 µm below them. Metal2 runs horizontally on four lanes.
    * - low NMOS lane
      - y = 0.545 µm
      - N_FOOT, through one via on every N_FOOT column
+   * - NMOS row
+     - y = 0.965 µm
+     - N_DYN, from a via on each N_DYN column of the pull-down network along
+       the row to the output stage's gate, where it rises to track 7
    * - Metal1 lane over the NMOS row
      - y = 1.28 µm to 1.44 µm
      - N_STACK of SDOM_OR2, the two columns beside MN3
@@ -71,7 +75,7 @@ columns rise to 0.18 µm below them. Metal2 runs horizontally on four lanes.
      - Y between the output keeper's gates and its output in SDOM_OR2
    * - channel, track 7
      - y = 2.94 µm
-     - N_DYN to the output stage's gates, from a via on each N_DYN column
+     - N_DYN between the output stage's gates and the PMOS N_DYN column
    * - PMOS row, track 10
      - y = 4.20 µm
      - Y to MPK, and in SDOM_OR2 from the output keeper to MN3 and the
@@ -93,7 +97,10 @@ Pins
 
 A, B, CLK and Y are Metal1. Each input pin and CLK sits on a Metal2 track, and
 the Y column of the output stage is placed on a track, so every signal pin has
-at least two access points, as ``tests/test_access.py`` checks. The inner nets
+at least two access points whose via clears the cell's own Metal2, as
+``tests/test_access.py`` checks. N_DYN of the pull-down network runs along the
+NMOS row before it rises, because a Metal2 riser between A and B took every
+access point of both pins. The inner nets
 N_DYN, N_FOOT, N_STACK, N_BUF, CLK_N, CLK_E and Y_N are labelled on one of
 their columns with no pin shape, for probes and the spacing rule. Metal2 and
 the Metal1 that is not a pin are obstructions in the LEF.
@@ -101,7 +108,7 @@ the Metal1 that is not a pin are obstructions in the LEF.
 Results
 -------
 
-``signoff run signoff/warden.toml`` at commit bb22f8d passed drc, abutment,
+``signoff run signoff/warden.toml`` at commit 2c13038 passed drc, abutment,
 lvs, pex, lef, original and logic for both cells.
 
 .. list-table::

@@ -235,7 +235,7 @@ time.
 Results on the extracted cells
 ------------------------------
 
-``signoff run signoff/warden.toml`` at commit bb22f8d passed every
+``signoff run signoff/warden.toml`` at commit 2c13038 passed every
 specification row on the netlists that ``signoff extract`` writes. The holding,
 parked-current and keeper rows ran at every corner at −40 °C and 125 °C, and
 the delay rows at each corner's own temperature.
@@ -249,11 +249,11 @@ the delay rows at each corner's own temperature.
      - where
    * - sdom_or2_holding_distance
      - at most 10 % of VDD
-     - 8.07 %
+     - 8.13 %
      - ss, −40 °C
    * - sdom_or2_holding_dip
      - at least 80 % of VDD
-     - 90.7 %
+     - 90.6 %
      - tt, −40 °C
    * - sdom_or2_parked_ratio
      - at most 10
@@ -276,33 +276,33 @@ the delay rows at each corner's own temperature.
      - ss, 125 °C
      - ff, −40 °C
    * - DOM_OR2 CLK rise to Y rise
-     - 137.8
-     - 213.5
-     - 96.3
+     - 138.0
+     - 213.8
+     - 96.4
    * - DOM_OR2 A rise to Y rise
-     - 130.3
-     - 202.4
-     - 91.0
+     - 130.5
+     - 202.8
+     - 91.2
    * - DOM_OR2 CLK fall to Y fall
-     - 80.2
-     - 122.5
-     - 55.5
+     - 80.3
+     - 122.6
+     - 55.6
    * - SDOM_OR2 CLK rise to Y rise
-     - 220.5
-     - 339.0
-     - 154.1
+     - 221.1
+     - 340.0
+     - 154.5
    * - SDOM_OR2 A rise to Y rise
-     - 190.5
-     - 291.1
-     - 132.0
+     - 191.0
+     - 292.1
+     - 132.3
    * - SDOM_OR2 CLK rise to Y fall
-     - 194.4
-     - 313.6
-     - 140.2
+     - 195.3
+     - 314.7
+     - 140.8
    * - SDOM_OR2 CLK rise to CLK_E rise
-     - 71.3
-     - 114.1
-     - 48.5
+     - 71.5
+     - 114.4
+     - 48.7
 
 Cost of MN5, the clock delay and the output keeper
 --------------------------------------------------
@@ -323,13 +323,13 @@ run only SDOM_OR2 is extracted, so its differences there hold its wiring too.
      - extracted, ff
    * - clock delay, CLK rise to Y fall (ps)
      - 52.4 (ss −40)
-     - 76.0
-     - 131.2
-     - 46.8
+     - 76.8
+     - 132.4
+     - 47.4
    * - clock delay, energy of a held-0 cycle (fJ)
      - 12.9 (ff −40)
      - 14.2
-     - 12.6
+     - 12.7
      - 16.9
    * - MN5 and the output keeper, A rise to Y rise (ps)
      - 67.8 (ss −40)
@@ -371,5 +371,5 @@ Open points
 - The rows run on SDOM_OR2 only. SDOM_OR8 carries four times the PDN leakage
   and more coupling into Y, and its holding rows stay open until it is drawn.
 - Extraction slows the clock delay. CLK rise to CLK_E rise took 54 ps to 58 ps
-  on the schematic at tt, at −40 °C and 125 °C, and 71 ps on the extracted
+  on the schematic at tt, at −40 °C and 125 °C, and 72 ps on the extracted
   cell at 25 °C.

@@ -28,7 +28,7 @@ net with no diffusion, and an unreadable GDS stop the check with an error.
 Results
 -------
 
-``make spacing`` at commit 45e0688 passed all 18 sides of the two domino cells,
+``make spacing`` at commit 2c13038 passed all 18 sides of the two domino cells,
 and reported the seven other cells as having no dynamic node.
 
 .. list-table::
@@ -105,7 +105,7 @@ Planted fault
 
 ``tests/faults/sdom_ring_tap_shrunk.patch`` cuts the top side of SDOM_OR2's
 ptap1 ring back from over the pull-down network. In ``signoff run
-signoff/warden.toml --only faults`` at commit 45e0688, ``make spacing`` on the
+signoff/warden.toml`` at commit 2c13038, ``make spacing`` on the
 patched copy exited with an error and printed that N_DYN and both N_FOOT
 diffusions of the network fail the spacing rule with no ptap above them, so
 the faults check counted the fault as caught.
