@@ -24,18 +24,19 @@ doc/sizing.rst uses them).
 
 ## CI wall time
 
-`.ci/run` at commit 6c5c031, pinned to 2 cores of an 8-core machine with `taskset -c 6,7` and
+`.ci/run` at commit 9bfe85d, pinned to 2 cores of an 8-core machine with `taskset -c 6,7` and
 an empty HOME, printed these times. The Python packages were already installed there, so the
 install step excludes the downloads of a fresh machine.
 
 | step | wall time (s) |
 |---|---|
 | install | 2 |
-| tests | 3 |
+| tests | 4 |
 | layout and LEF | 3 |
+| spacing rule | 3 |
 | extraction | 8 |
-| signoff, with the domino benches | 152 |
-| whole run | 168 |
+| signoff, with the domino benches | 149 |
+| whole run | 169 |
 
 ## Tools
 
