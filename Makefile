@@ -3,7 +3,7 @@ CONFIG = signoff/warden.toml
 
 .PHONY: all install gds lef views spacing extract signoff test clean probes sizing
 
-all: signoff
+all: spacing signoff
 
 install:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
@@ -23,7 +23,7 @@ spacing: gds
 extract: lef
 	signoff extract $(CONFIG)
 
-signoff: lef spacing
+signoff: lef
 	signoff run $(CONFIG)
 
 test: install

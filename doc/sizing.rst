@@ -123,8 +123,9 @@ inputs sit 0.3 V below VSS. That removes the gate current of the footers, which
 exceeds the PDN's channel current at −40 °C. The PDN's gate current is what the
 input sources sink. The keeper current is what the N_DYN source sinks plus the
 PDN leakage. keeper_check.sp divides both by the device currents of the
-schematic, and they agree within 2.4 % at every corner and temperature, which
-a factor of 2 or a swapped sign cannot pass.
+schematic, and in ``make sizing`` at commit bb22f8d they agreed within 2.4 % at
+every corner and temperature, which a factor of 2 or a swapped sign cannot
+pass.
 
 holding.sp runs five copies of SDOM_OR2 through two cycles, a park of 10 µs
 with CLK low and one more rise of CLK. Two copies hold 0 while an input pulses
@@ -155,8 +156,10 @@ The project's minimum keeper margin is 10 at every corner and temperature. With
 the keeper in its linear region, N_DYN settles below VDD by about 0.1·VDD over
 the margin, so a margin of 10 keeps the static droop from leakage near 1 % of
 VDD, a tenth of what the setup and holding criteria leave N_DYN. Thirty
-mismatch samples at ff and 125 °C raised the PDN leakage by up to 1.5 times at
-the earlier MPK of 0.6 µm, which keeps the droop under 2 %. A cell of eight
+mismatch samples at ff and 125 °C, a scratch run of ``signoff sim`` with
+``--samples 30`` on the benches of commit d2fc2f7 and the earlier MPK of
+0.6 µm, raised the PDN leakage by up to 1.5 times, which keeps the droop under
+2 %. A cell of eight
 inputs carries four times the leakage of these two-input cells.
 
 Results on the schematics

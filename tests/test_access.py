@@ -1,7 +1,7 @@
 import klayout.db as db
 import pytest
 
-from warden import access, lef, pcells
+from warden import access, gds, lef, pcells
 from warden import template as t
 from warden.layout.build import CELL_INFO, GENERATORS
 
@@ -15,7 +15,7 @@ def test_every_signal_pin_has_two_access_points(name, tmp_path):
     builder = GENERATORS[name][0]()
     path = tmp_path / f"{name}.gds"
     builder.write(path)
-    layout, cell = lef.read_cell(path, name)
+    layout, cell = gds.read_cell(path, name, lef.AbstractError)
     pins, obstructions = lef.pins_and_obstructions(layout, cell, set(CELL_INFO[name]["pins"]))
     metal = {pin: by_metal["Metal1"] for pin, by_metal in pins.items()}
     assert access.short_pins(metal, builder.width, obstructions.get("Metal2")) == {}

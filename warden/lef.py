@@ -4,6 +4,7 @@ import sys
 
 import klayout.db as db
 
+from warden import gds
 from warden import template as t
 from warden.layout.build import CELL_INFO
 
@@ -29,19 +30,6 @@ def _rects(region):
                 raise AbstractError(f"a non-Manhattan shape at {box} cannot be written as rectangles")
             rects.append(box)
     return sorted(rects, key=lambda box: (box.bottom, box.left, box.top, box.right))
-
-
-def read_cell(path, name):
-    if not pathlib.Path(path).is_file():
-        raise AbstractError(f"{path}: no such layout")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise AbstractError(f"{path}: not a readable layout ({error})") from None
-    if not layout.has_cell(name):
-        raise AbstractError(f"{path}: no cell {name}")
-    return layout, layout.cell(name)
 
 
 def pins_and_obstructions(layout, cell, pin_names):
@@ -100,7 +88,7 @@ def macro_text(path, name):
     if name not in CELL_INFO:
         raise AbstractError(f"{name} is not a cell of {t.LIBRARY}")
     info = CELL_INFO[name]
-    layout, cell = read_cell(path, name)
+    layout, cell = gds.read_cell(path, name, AbstractError)
     boundary_layer = layout.find_layer(*t.LAYERS["prBoundary"])
     if boundary_layer is None or db.Region(cell.begin_shapes_rec(boundary_layer)).is_empty():
         raise AbstractError(f"{name} has no prBoundary")

@@ -5,6 +5,7 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
+from warden import gds
 from warden import template as t
 from warden.layout.build import CELL_INFO
 
@@ -48,19 +49,11 @@ def um(value):
 
 
 def read(path, name):
-    if not pathlib.Path(path).is_file():
-        raise SpacingError(f"{path}: no such layout")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise SpacingError(f"{path}: not a readable layout ({error})") from None
-    if not layout.has_cell(name):
-        raise SpacingError(f"{path}: no cell {name}")
+    layout, cell = gds.read_cell(path, name, SpacingError)
     missing = [key for key in REQUIRED if layout.find_layer(*t.LAYERS[key]) is None]
     if missing:
         raise SpacingError(f"{path}: no {' '.join(missing)} layer, so the rule cannot find diffusions and taps")
-    return layout, layout.cell(name)
+    return layout, cell
 
 
 def extract(layout, cell):
