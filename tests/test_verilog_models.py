@@ -6,7 +6,8 @@ import subprocess
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-MODELS = [ROOT / "verilog" / "DOM_OR2.v", ROOT / "verilog" / "SDOM_OR2.v"]
+BEHAVIOUR = ROOT / "warden" / "char" / "behaviour"
+MODELS = [BEHAVIOUR / "DOM_OR2.v", BEHAVIOUR / "SDOM_OR2.v"]
 BENCH = ROOT / "tests" / "cases" / "verilog_models.v"
 
 STEP = re.compile(r"(PASS|FAIL) (\d+) \S.*")

@@ -1,3 +1,5 @@
+// made by python -m warden.char.verilog --typ lib/warden_sg13g2_typ_1p20V_25C.lib --slow lib/warden_sg13g2_slow_1p08V_125C.lib --fast lib/warden_sg13g2_fast_1p32V_m40C.lib --behaviour warden/char/behaviour --out build/verilog; behaviour from warden/char/behaviour/DOM_OR2.v
+`timescale 1ns/1ps
 module DOM_OR2 (A, B, CLK, Y);
   input A, B, CLK;
   output Y;
@@ -14,4 +16,11 @@ module DOM_OR2 (A, B, CLK, Y);
       N_DYN = 1'b0;
 
   assign Y = !N_DYN;
+
+  specify
+    // min:typ:max from fast:typ:slow at an input slew of 0.0966 ns and a load of 0.0234 pF
+    (CLK => Y) = (0.1675:0.2385:0.3574, 0.1137:0.1556:0.2258);
+    (A => Y) = (0.1651:0.2314:0.3424);
+    (B => Y) = (0.1662:0.2324:0.3435);
+  endspecify
 endmodule

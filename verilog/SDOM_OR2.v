@@ -1,3 +1,5 @@
+// made by python -m warden.char.verilog --typ lib/warden_sg13g2_typ_1p20V_25C.lib --slow lib/warden_sg13g2_slow_1p08V_125C.lib --fast lib/warden_sg13g2_fast_1p32V_m40C.lib --behaviour warden/char/behaviour --out build/verilog; behaviour from warden/char/behaviour/SDOM_OR2.v
+`timescale 1ns/1ps
 module SDOM_OR2 (A, B, CLK, Y);
   input A, B, CLK;
   output Y;
@@ -17,4 +19,11 @@ module SDOM_OR2 (A, B, CLK, Y);
     if (CLK)
       Y = !N_DYN;
   end
+
+  specify
+    // min:typ:max from fast:typ:slow at an input slew of 0.0966 ns and a load of 0.0234 pF
+    (posedge CLK => (Y +: A)) = (0.2412:0.3428:0.5093, 0.2989:0.4107:0.6490);
+    (A => Y) = (0.2153:0.3062:0.4512);
+    (B => Y) = (0.2150:0.3057:0.4503);
+  endspecify
 endmodule

@@ -1,0 +1,172 @@
+Characterisation
+================
+
+The characteriser in ``warden/char/`` writes the Liberty of every cell at the
+three corners of the locked limits file from ngspice runs on the netlists that
+``signoff extract signoff/warden.toml`` writes. The Verilog models in
+``verilog/`` are made from that Liberty. The same characteriser runs on three
+kit cells for signoff's reference check.
+
+Runs
+----
+
+One ngspice run covers one cell, corner, arc, output edge, side state and
+input slew. It holds one copy of the cell for each load of the table, each
+with its own supply source, all driven by the same straight input ramp. The
+ramp lasts the slew divided by 0.6, so its 20 % to 80 % time is the slew.
+Before the measured edge the run sets the cell up by a sequence of input
+steps, each a 50 ps ramp, spaced by 1.5 ns plus 20 ns per pF of the largest
+load. The run ends 2 ns plus 30 ns per pF after the measured ramp.
+
+``make lib`` runs every deck in a pool of ``JOBS`` workers, one ngspice thread
+a run, each in its own folder under ``build/char``. A run that errors, a
+measure that fails, or a missing or incomplete table stops the build with the
+deck's path, and no Liberty file is written.
+
+.. list-table:: Measures
+   :header-rows: 1
+   :widths: 20 80
+
+   * - figure
+     - definition
+   * - delay
+     - From 50 % of the input to the first 50 % crossing of the output in the
+       edge's direction after the ramp starts.
+   * - slew
+     - 20 % to 80 % of VDD around that crossing.
+   * - held level
+     - The output must lie within 10 % of VDD of the sequence's level when
+       the measured ramp starts, and end within 2 % of VDD of its new rail.
+   * - energy
+     - Charge from the copy's supply times VDD, less the leakage before the
+       edge over the window and, for a rising output, C·VDD² of the load.
+       The simulator integrates the charge on a 1 pF meter fed by a copy of
+       the supply current. A trapezoidal sum over the saved points of a gear
+       run gave rise energies up to a fifth low.
+   * - pin capacitance
+     - Charge from the pin's source over its swing, from a one-copy run at
+       the smallest slew and load, for the rising and the falling edge.
+   * - leakage
+     - Mean power of every source, the supply and the inputs, over the last
+       10 µs of a 100 µs hold, for each state at once in one run. Gate
+       leakage fed by the inputs counts, and a footer node that an input
+       charges through the network has settled.
+
+Arcs and their sequences
+------------------------
+
+Where an arc's ``when`` allows several side states, each side state is its own
+run, and the table takes the greatest delay, slew and energy of the side states
+entry by entry.
+
+.. list-table:: Arcs of the central cells
+   :header-rows: 1
+   :widths: 14 16 18 52
+
+   * - cell
+     - arc
+     - Liberty
+     - sequence
+   * - INV_X1
+     - A to Y, both edges
+     - combinational, negative unate
+     - A falls and Y rises, A rises and Y falls.
+   * - DOM_OR2
+     - CLK rise to Y rise
+     - combinational, positive unate, when A | B
+     - A, B or both rise in precharge, then CLK rises.
+   * - DOM_OR2
+     - CLK fall to Y fall
+     - the same group
+     - A, B or both rise in precharge, CLK rises and Y rises, then CLK falls.
+   * - DOM_OR2
+     - A or B rise to Y rise
+     - combinational, positive unate, when CLK & !B (CLK & !A)
+     - Every input low, CLK rises and Y stays 0, then the input rises.
+   * - SDOM_OR2
+     - CLK rise to Y rise
+     - rising_edge of the latch, non-unate
+     - Every input low, CLK rises and falls so Y is held at 0, A, B or both
+       rise in precharge, then CLK rises.
+   * - SDOM_OR2
+     - CLK rise to Y fall
+     - the same group
+     - A high, CLK rises and falls so Y is held at 1, A falls in precharge,
+       then CLK rises.
+   * - SDOM_OR2
+     - A or B rise to Y rise
+     - combinational, positive unate, when CLK & !B (CLK & !A)
+     - Every input low, CLK rises and Y evaluates to 0, then the input
+       rises.
+
+DOM_OR2 is combinational with the function ``CLK & (A | B)``, so Y is 0 while
+CLK is low. SDOM_OR2 is a latch, ``latch (IQ, IQN)`` with enable CLK and data
+``A | B``, and Y is ``IQ``. Both forms agree with the transistors only when
+inputs fall during precharge. An input that falls in evaluation leaves N_DYN
+discharged and Y at 1, as the Verilog models show, while both Liberty forms
+would let Y fall. The block's timing script checks that rule.
+
+Input edges that move no output give each pin's own energy, as a scalar
+``internal_power`` of the input pin: CLK rising and falling with every input
+low and Y at 0, and A or B rising and falling in precharge. Leakage is given
+per state with CLK low and high and, for SDOM_OR2, with Y held at 0 and at 1,
+eight states for DOM_OR2 and twelve for SDOM_OR2. The cell's leakage is their
+mean.
+
+SDOM_OR2 states a max_capacitance of 0.108 pF, below the kit's 0.3 pF. A held
+1 falls through MN5, MNO and the footers against the output keeper. At
+slow_1p08V_125C, the smallest slew and 0.3 pF, Y reaches 50 % of VDD 3.75 ns
+after CLK rises, and the minimum CLK-high pulse at that load would exceed
+4 ns. At 0.108 pF the fall takes 1.58 ns. The tables keep the kit's full load
+index, so they compare with the kit's entry by entry.
+
+Verilog
+-------
+
+``python -m warden.char.verilog`` adds a ``specify`` block to the behaviour
+of ``warden/char/behaviour/NAME.v`` and writes ``build/verilog``, which
+``make views`` copies to ``verilog/``. Each delay is a min:typ:max triplet
+from the fast, typical and slow Liberty at the second slew index (0.0966 ns)
+and the second load index (0.0234 pF), the larger of two timing groups of one
+pin pair. The behaviour keeps N_DYN as state in DOM_OR2 and SDOM_OR2.
+
+Checks
+------
+
+signoff's models checks simulate the Liberty again. In
+``signoff run signoff/warden.toml --only liberty,logic,arcs,rebuilt`` on the
+Liberty of ``make lib``, logic passed for every cell at the three corners with
+the configured precharge, arcs passed all 139 items (delay and slew tables,
+pin capacitance, energy and leakage), and rebuilt passed for lib/ and
+verilog/. The liberty check passed but for the setup and hold of A and B on
+SDOM_OR2, which the domino constraints add and which stand on
+signoff/pending.
+
+The project's own tests cover what signoff does not re-simulate.
+
+.. list-table:: Tests of the characteriser
+   :header-rows: 1
+   :widths: 30 70
+
+   * - file
+     - covers
+   * - tests/test_char_measure.py
+     - the waveform reader on good, missing, empty and garbled files, delay
+       and slew on small synthetic edges of both directions, no crossing,
+       the held and settled bounds just inside and just past, integrals, the
+       charge meter, supply energy with C·VDD² taken off a rising output
+       only, and the worst side state in both orders
+   * - tests/test_char_decks.py
+     - ramps and set-up steps, port order, an unconnected port, one supply
+       and load per copy
+   * - tests/test_char_runs.py
+     - a deck that errors and an output that never switches stop the run
+       with the deck's path, a missing run writes no Liberty, the leakage of
+       two states against a separate ``.op`` deck, and the rise and fall
+       energy at 0.108 pF against a separate deck at a 1 ps step
+   * - tests/test_char_liberty.py
+     - the written Liberty read back: latch and function forms, table
+       orientation, pin capacitance and leakage states
+   * - tests/test_char_parse.py, tests/test_char_verilog.py
+     - the Liberty reader on the project's and the kit's files and on
+       garbled input, and the specify triplets of the Verilog writer

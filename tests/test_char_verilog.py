@@ -1,0 +1,401 @@
+import pathlib
+import re
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+from warden.char import verilog
+from warden.char.parse import parse_liberty, read_liberty
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "char"
+BEHAVIOUR = ROOT / "warden" / "char" / "behaviour"
+LIBERTY = {"typ": CASES / "case_typ_1p20V_25C.lib",
+           "slow": CASES / "case_slow_1p08V_125C.lib",
+           "fast": CASES / "case_fast_1p32V_m40C.lib"}
+CELLS = ["INV_X1", "DOM_OR2", "SDOM_OR2", "TIEHI", "TIELO", "TAP", "FILL_X1", "FILL_X2", "FILL_X4"]
+POINT = "    // min:typ:max from fast:typ:slow at an input slew of 0.0966 ns and a load of 0.0234 pF"
+SCALES = {"fast": 0.5, "typ": 1.0, "slow": 2.0}
+
+# the simulated corner of each iverilog delay selection
+SELECTIONS = {"min": "fast", "typ": "typ", "max": "slow"}
+
+BENCH = """`timescale 1ns/1ps
+module bench;
+  reg A = 1'b1, SA = 1'b0, SB = 1'b0, CLK = 1'b0;
+  wire Y_INV, Y_SDOM;
+  INV_X1 inverter (.A(A), .Y(Y_INV));
+  SDOM_OR2 domino (.A(SA), .B(SB), .CLK(CLK), .Y(Y_SDOM));
+  always @(Y_INV) if ($realtime > 8) $display("INV_X1 %.4f %b", $realtime, Y_INV);
+  always @(Y_SDOM) if ($realtime > 8) $display("SDOM_OR2 %.4f %b", $realtime, Y_SDOM);
+  initial begin
+    #2 CLK = 1'b1;
+    #2 CLK = 1'b0;
+    #6 A = 1'b0;
+    #10 A = 1'b1;
+    #10 SA = 1'b1;
+    #10 CLK = 1'b1;
+    #10 CLK = 1'b0;
+    #5 SA = 1'b0;
+    #5 CLK = 1'b1;
+    #10 SA = 1'b1;
+    #10 $finish;
+  end
+endmodule
+"""
+
+FLOP = """library (flop) {
+  time_unit : "1ns";
+  capacitive_load_unit (1, pf);
+  lu_table_template (t2) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.0186, 0.0966");
+    index_2 ("0.001, 0.0234");
+  }
+  cell (DFF_X1) {
+    ff (IQ, IQN) { clocked_on : "!CLK"; next_state : "D"; }
+    pin (CLK) { direction : input; }
+    pin (D) { direction : input; }
+    pin (Q) {
+      direction : output;
+      function : "IQ";
+      timing () {
+        related_pin : "CLK";
+        timing_type : falling_edge;
+        cell_rise (t2) { values ("9, 9", "9, 0.25"); }
+        cell_fall (t2) { values ("9, 9", "9, 0.35"); }
+      }
+    }
+    pin (QX) {
+      direction : output;
+      function : "D";
+      timing () {
+        related_pin : "CLK";
+        timing_type : rising_edge;
+        cell_rise (t2) { values ("9, 9", "9, 0.45"); }
+      }
+    }
+  }
+}
+"""
+
+FLOP_BEHAVIOUR = """module DFF_X1 (CLK, D, Q, QX);
+  input CLK, D;
+  output Q, QX;
+  reg Q, QX;
+
+  always @(negedge CLK)
+    Q <= D;
+  always @(posedge CLK)
+    QX <= D;
+endmodule
+"""
+
+
+def run(out, liberty=LIBERTY, behaviour=BEHAVIOUR):
+    return verilog.main(["--typ", str(liberty["typ"]), "--slow", str(liberty["slow"]),
+                         "--fast", str(liberty["fast"]), "--behaviour", str(behaviour), "--out", str(out)])
+
+
+@pytest.fixture(scope="module")
+def generated(tmp_path_factory):
+    out = tmp_path_factory.mktemp("verilog")
+    assert run(out) == 0
+    return out
+
+
+def entries(cell, related, edge, timing_type="combinational"):
+    """The delays of one timing group at the chosen entry, fast, typ and slow, read through the parser."""
+    found = []
+    for corner in verilog.CORNERS:
+        pin = read_liberty(LIBERTY[corner]).find("cell", cell).find("pin", "Y")
+        timing, = [timing for timing in pin.all("timing") if timing.attributes["related_pin"] == related
+                   and timing.attributes.get("timing_type", "combinational") == timing_type]
+        found.append(timing.find(f"cell_{edge}").table().values[verilog.SLEW_INDEX][verilog.LOAD_INDEX])
+    return found
+
+
+def triplet(*args):
+    return ":".join(f"{value:.4f}" for value in entries(*args))
+
+
+def specify_lines(text):
+    found = re.search(r"\n  specify\n(.*?)\n  endspecify\n", text, re.DOTALL)
+    return found[1].splitlines() if found else None
+
+
+def mutated(tmp_path, corner, old, new):
+    """The case libraries with one text replaced in one corner."""
+    liberty = {}
+    for name, path in LIBERTY.items():
+        text = path.read_text()
+        if name == corner:
+            assert old in text
+            text = text.replace(old, new, 1)
+        liberty[name] = tmp_path / path.name
+        liberty[name].write_text(text)
+    return liberty
+
+
+def inverter_library(groups, scale):
+    """INV_X1 with one timing group A to Y per (rise, fall), each delay at the chosen entry."""
+    timing = "".join(f"""      timing () {{
+        related_pin : "A";
+        when : "{when}";
+        cell_rise (t2) {{ values ("9, 9", "9, {rise * scale}"); }}
+        cell_fall (t2) {{ values ("9, 9", "9, {fall * scale}"); }}
+      }}
+""" for when, (rise, fall) in zip(("B", "!B"), groups))
+    return f"""library (pick) {{
+  time_unit : "1ns";
+  capacitive_load_unit (1, pf);
+  lu_table_template (t2) {{
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.0186, 0.0966");
+    index_2 ("0.001, 0.0234");
+  }}
+  cell (INV_X1) {{
+    pin (A) {{ direction : input; }}
+    pin (Y) {{
+      direction : output;
+      function : "!A";
+{timing}    }}
+  }}
+}}
+"""
+
+
+def inverter_corners(tmp_path, groups):
+    liberty = {}
+    for corner, scale in SCALES.items():
+        liberty[corner] = tmp_path / f"pick_{corner}.lib"
+        liberty[corner].write_text(inverter_library(groups, scale))
+    return liberty
+
+
+def behaviour_folder(tmp_path, leave_out=(), replace=None):
+    folder = tmp_path / "behaviour"
+    folder.mkdir()
+    for path in BEHAVIOUR.glob("*.v"):
+        if path.stem not in leave_out:
+            (folder / path.name).write_text(path.read_text())
+    for name, text in (replace or {}).items():
+        (folder / f"{name}.v").write_text(text)
+    return folder
+
+
+def compile_models(paths, folder, selection="typ", extra=()):
+    assert shutil.which("iverilog"), "iverilog is not on PATH"
+    compiled = folder / "models.vvp"
+    run = subprocess.run(["iverilog", "-gspecify", f"-T{selection}", "-Wall", "-o", str(compiled),
+                          *map(str, paths), *extra], capture_output=True, text=True)
+    assert run.returncode == 0 and not run.stderr.strip(), run.stderr
+    return compiled
+
+
+def test_case_delays_differ():
+    for args in (("INV_X1", "A", "rise"), ("INV_X1", "A", "fall"), ("DOM_OR2", "A", "rise"),
+                 ("DOM_OR2", "CLK", "rise"), ("DOM_OR2", "CLK", "fall"),
+                 ("SDOM_OR2", "CLK", "rise", "rising_edge"), ("SDOM_OR2", "CLK", "fall", "rising_edge"),
+                 ("SDOM_OR2", "A", "rise")):
+        fast, typical, slow = entries(*args)
+        assert fast < typical < slow
+    assert entries("INV_X1", "A", "rise") != entries("INV_X1", "A", "fall")
+    assert (entries("SDOM_OR2", "CLK", "rise", "rising_edge")
+            != entries("SDOM_OR2", "CLK", "fall", "rising_edge"))
+
+
+def test_specify_holds_the_triplets(generated):
+    expected = {
+        "INV_X1": [f"    (A => Y) = ({triplet('INV_X1', 'A', 'rise')}, {triplet('INV_X1', 'A', 'fall')});"],
+        "DOM_OR2": [f"    (A => Y) = ({triplet('DOM_OR2', 'A', 'rise')});",
+                    f"    (B => Y) = ({triplet('DOM_OR2', 'B', 'rise')});",
+                    f"    (CLK => Y) = ({triplet('DOM_OR2', 'CLK', 'rise')}, "
+                    f"{triplet('DOM_OR2', 'CLK', 'fall')});"],
+        "SDOM_OR2": [f"    (posedge CLK => (Y +: A)) = ({triplet('SDOM_OR2', 'CLK', 'rise', 'rising_edge')}, "
+                     f"{triplet('SDOM_OR2', 'CLK', 'fall', 'rising_edge')});",
+                     f"    (A => Y) = ({triplet('SDOM_OR2', 'A', 'rise')});",
+                     f"    (B => Y) = ({triplet('SDOM_OR2', 'B', 'rise')});"],
+    }
+    for name, lines in expected.items():
+        assert specify_lines((generated / f"{name}.v").read_text()) == [POINT, *lines]
+
+
+def test_inverter_line_by_hand(generated):
+    # typ 0.02 + 0.03 + 0.05 + 0.007 = 0.107 at entry (1, 1) of table 1, fast 0.75 and slow 1.6 times that
+    assert specify_lines((generated / "INV_X1.v").read_text())[1] == \
+        "    (A => Y) = (0.0803:0.1070:0.1712, 0.0855:0.1140:0.1824);"
+
+
+def test_cells_without_timing_have_no_specify(generated):
+    for name in ("TIEHI", "TIELO", "TAP", "FILL_X1", "FILL_X2", "FILL_X4"):
+        assert "specify" not in (generated / f"{name}.v").read_text()
+
+
+def test_model_is_the_behaviour_with_header(generated):
+    assert sorted(path.stem for path in generated.glob("*.v")) == sorted(CELLS)
+    for name in CELLS:
+        lines = (generated / f"{name}.v").read_text().splitlines(keepends=True)
+        assert lines[0].startswith(f"// made by python -m warden.char.verilog --typ {LIBERTY['typ']} "
+                                   f"--slow {LIBERTY['slow']} --fast {LIBERTY['fast']} "
+                                   f"--behaviour {BEHAVIOUR} ")
+        assert lines[0].endswith(f"; behaviour from {BEHAVIOUR / name}.v\n")
+        assert lines[1] == "`timescale 1ns/1ps\n"
+        body = re.sub(r"\n  specify\n.*?  endspecify\n", "", "".join(lines[2:]), flags=re.DOTALL)
+        assert body == (BEHAVIOUR / f"{name}.v").read_text()
+
+
+def test_module_entry_states_its_command(tmp_path):
+    words = ["--typ", "tests/cases/char/case_typ_1p20V_25C.lib",
+             "--slow", "tests/cases/char/case_slow_1p08V_125C.lib",
+             "--fast", "tests/cases/char/case_fast_1p32V_m40C.lib",
+             "--behaviour", "warden/char/behaviour", "--out", str(tmp_path)]
+    run = subprocess.run([sys.executable, "-m", "warden.char.verilog", *words], cwd=ROOT,
+                         capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    first = (tmp_path / "INV_X1.v").read_text().splitlines()[0]
+    assert first == ("// made by python -m warden.char.verilog " + " ".join(words)
+                     + "; behaviour from warden/char/behaviour/INV_X1.v")
+
+
+def test_every_model_compiles(generated, tmp_path):
+    compile_models(sorted(generated.glob("*.v")), tmp_path)
+
+
+@pytest.mark.parametrize("selection", SELECTIONS)
+def test_simulated_delays_are_the_corner_entries(generated, tmp_path, selection):
+    bench = tmp_path / "bench.v"
+    bench.write_text(BENCH)
+    compiled = compile_models([generated / "INV_X1.v", generated / "SDOM_OR2.v", bench], tmp_path, selection)
+    run = subprocess.run(["vvp", "-n", str(compiled)], capture_output=True, text=True)
+    assert run.returncode == 0 and not run.stderr.strip(), run.stderr
+    corner = verilog.CORNERS.index(SELECTIONS[selection])
+    expected = [("INV_X1", 10 + entries("INV_X1", "A", "rise")[corner], "1"),
+                ("INV_X1", 20 + entries("INV_X1", "A", "fall")[corner], "0"),
+                ("SDOM_OR2", 40 + entries("SDOM_OR2", "CLK", "rise", "rising_edge")[corner], "1"),
+                ("SDOM_OR2", 60 + entries("SDOM_OR2", "CLK", "fall", "rising_edge")[corner], "0"),
+                ("SDOM_OR2", 70 + entries("SDOM_OR2", "A", "rise")[corner], "1")]
+    printed = [line.split() for line in run.stdout.splitlines() if line.startswith(("INV_X1", "SDOM_OR2"))]
+    assert [(name, value) for name, _, value in printed] == [(name, value) for name, _, value in expected]
+    # the simulator keeps 1 ps of the four decimals
+    for (_, time, _), (_, want, _) in zip(printed, expected):
+        assert float(time) == pytest.approx(want, abs=0.0006)
+
+
+@pytest.mark.parametrize("groups", [[(0.3, 0.1), (0.2, 0.4)], [(0.2, 0.4), (0.3, 0.1)]])
+def test_larger_of_two_groups(tmp_path, groups):
+    out = tmp_path / "out"
+    assert run(out, inverter_corners(tmp_path, groups), behaviour_folder(tmp_path)) == 0
+    assert specify_lines((out / "INV_X1.v").read_text())[1] == \
+        "    (A => Y) = (0.1500:0.3000:0.6000, 0.2000:0.4000:0.8000);"
+
+
+def test_variables_in_either_order(tmp_path):
+    # loads on index_1 and slews on index_2; entry (1, 1) of a 3 by 2 table
+    text = FLOP.replace('variable_1 : input_net_transition;\n    variable_2 : total_output_net_capacitance;\n'
+                        '    index_1 ("0.0186, 0.0966");\n    index_2 ("0.001, 0.0234");',
+                        'variable_1 : total_output_net_capacitance;\n    variable_2 : input_net_transition;\n'
+                        '    index_1 ("0.001, 0.0234, 0.039");\n    index_2 ("0.0186, 0.0966");')
+    text = text.replace('values ("9, 9", "9, 0.25")', 'values ("9, 9", "9, 0.25", "9, 9")')
+    text = text.replace('values ("9, 9", "9, 0.35")', 'values ("9, 9", "9, 0.35", "9, 9")')
+    text = text.replace('values ("9, 9", "9, 0.45")', 'values ("9, 9", "9, 0.45", "9, 9")')
+    library = parse_liberty(text)
+    arcs = {corner: verilog.cell_arcs(library, "DFF_X1", "flop.lib") for corner in verilog.CORNERS}
+    lines = verilog.specify("DFF_X1", arcs, dict.fromkeys(verilog.CORNERS, "flop.lib"))
+    assert lines[0] == POINT
+    assert lines[1] == "    (negedge CLK => (Q +: D)) = (0.2500:0.2500:0.2500, 0.3500:0.3500:0.3500);"
+
+
+def test_flip_flop_paths(tmp_path):
+    liberty = {}
+    for corner in verilog.CORNERS:
+        liberty[corner] = tmp_path / f"flop_{corner}.lib"
+        liberty[corner].write_text(FLOP)
+    out = tmp_path / "out"
+    assert run(out, liberty, behaviour_folder(tmp_path, replace={"DFF_X1": FLOP_BEHAVIOUR})) == 0
+    text = (out / "DFF_X1.v").read_text()
+    # QX's function names no latch or flip-flop, so its edge path takes QX itself as data
+    assert specify_lines(text) == [
+        POINT,
+        "    (negedge CLK => (Q +: D)) = (0.2500:0.2500:0.2500, 0.3500:0.3500:0.3500);",
+        "    (posedge CLK => (QX +: QX)) = (0.4500:0.4500:0.4500);"]
+    compile_models([out / "DFF_X1.v"], tmp_path)
+
+
+@pytest.mark.parametrize("corner, old, new, message", [
+    ("slow", "  cell (SDOM_OR2) {", "  cell (SDOM_OR3) {", r"cell SDOM_OR2 is missing from \S*case_slow"),
+    ("fast", "  cell (TAP) {", "  cell (TAP_X2) {\n  }\n  cell (TAP) {",
+     r"cell TAP_X2 is missing from \S*case_typ"),
+    ("typ", 'time_unit : "1ns"', 'time_unit : "1ps"', r"time_unit is 1ps, expected 1ns"),
+    ("fast", "capacitive_load_unit (1, pf)", "capacitive_load_unit (1, ff)",
+     r"capacitive_load_unit is \['1', 'ff'\]"),
+    ("fast", "        timing_type : combinational;\n", "        timing_type : three_state_enable;\n",
+     r"cell INV_X1, pin Y, timing on line 29 of \S*case_fast\S*: "
+     r"timing_type three_state_enable is not written"),
+    ("typ", "variable_1 : input_net_transition;", "variable_1 : constrained_pin_transition;",
+     r"cell INV_X1, pin Y, timing on line 29 of \S*case_typ\S*: cell_rise on line 33 has variables"),
+    ("slow", 'index_2 ("0.001, 0.0234, 0.039");\n  }', 'index_2 ("0.001, 0.024, 0.039");\n  }',
+     r"cell DOM_OR2: combinational A to Y has its delays at slews and loads "
+     r"\[\(0.0966, 0.0234\), \(0.0966, 0.024\)\]"),
+    ("fast", "        cell_fall (delay_3x3) {\n          index_1",
+     "        cell_x (delay_3x3) {\n          index_1",
+     r"cell INV_X1: combinational A to Y has \['fall', 'rise'\] in \S*case_typ\S* "
+     r"but \['rise'\] in \S*case_fast"),
+    ("slow", '        related_pin : "B";\n        timing_sense : positive_unate;\n',
+     '        related_pin : "CLK";\n        timing_type : falling_edge;\n',
+     r"cell DOM_OR2: combinational B to Y has \['rise'\] in \S*case_typ\S* but \[\] in \S*case_slow"),
+    ("typ", "  cell (TIEHI) {\n    area : 3.6288;\n", "  cell (TIEHI) {\n    area : 3.6288;\n    area 2;\n",
+     r"case_typ_1p20V_25C.lib:\d+: stray token '2' after area"),
+    ("typ", "  cell (TIELO) {", "  cell (INV_X1) {\n  }\n  cell (TIELO) {",
+     r"case_typ_1p20V_25C.lib:\d+: 2 groups cell \(INV_X1\) in library"),
+])
+def test_bad_liberty_fails(tmp_path, capsys, corner, old, new, message):
+    out = tmp_path / "out"
+    assert run(out, mutated(tmp_path, corner, old, new)) == 1
+    assert re.search(message, capsys.readouterr().err)
+    assert not out.exists()
+
+
+def test_path_only_in_one_corner_fails(tmp_path, capsys):
+    extra = ('      timing () {\n        related_pin : "CLK";\n        timing_type : falling_edge;\n'
+             '        cell_rise (delay_3x3) {\n'
+             '          values ("1, 2, 3", "4, 5, 6", "7, 8, 9");\n'
+             '        }\n      }\n')
+    old = '      timing () {\n        related_pin : "B";'
+    assert run(tmp_path / "out", mutated(tmp_path, "fast", old, extra + old)) == 1
+    assert re.search(r"cell DOM_OR2: falling_edge CLK to Y in \S*case_fast\S* but not in \S*case_typ",
+                     capsys.readouterr().err)
+
+
+def test_too_small_table_fails(tmp_path, capsys):
+    groups = [(0.3, 0.1)]
+    liberty = inverter_corners(tmp_path, groups)
+    text = liberty["typ"].read_text().replace('index_2 ("0.001, 0.0234")', 'index_2 ("0.001")')
+    text = text.replace('"9, 9", "9, 0.3"', '"9", "0.3"').replace('"9, 9", "9, 0.1"', '"9", "0.1"')
+    liberty["typ"].write_text(text)
+    assert run(tmp_path / "out", liberty, behaviour_folder(tmp_path)) == 1
+    assert "has 2 slews and 1 loads, too few for entry 1, 1" in capsys.readouterr().err
+
+
+def test_missing_liberty_file_fails(tmp_path, capsys):
+    liberty = dict(LIBERTY, slow=tmp_path / "absent.lib")
+    assert run(tmp_path / "out", liberty) == 1
+    assert f"{tmp_path / 'absent.lib'}: cannot read" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("leave_out, replace, message", [
+    (["DOM_OR2"], None, r"cell DOM_OR2 has no behaviour file \S*DOM_OR2.v"),
+    ([], {"INV_X1": "module INV_X1 (A, Y);\n  input A;\n  output Y;\n  assign Y = !A;\n"},
+     r"cell INV_X1: \S*INV_X1.v has 0 endmodule lines, expected one"),
+    ([], {"INV_X1": "module INV_X2 (A, Y);\n  input A;\n  output Y;\n  assign Y = !A;\nendmodule\n"},
+     r"cell INV_X1: \S*INV_X1.v declares modules \['INV_X2'\], expected INV_X1"),
+])
+def test_bad_behaviour_fails(tmp_path, capsys, leave_out, replace, message):
+    out = tmp_path / "out"
+    assert run(out, behaviour=behaviour_folder(tmp_path, leave_out, replace)) == 1
+    assert re.search(message, capsys.readouterr().err)
+    assert not out.exists()

@@ -1,0 +1,149 @@
+import argparse
+import os
+import re
+import sys
+import time
+import tomllib
+from pathlib import Path
+
+from . import cells, deck, liberty, run
+
+LIBRARIES = {
+    "warden": ("warden_sg13g2", cells.library, (deck.SLEWS_NS, deck.LOADS_PF)),
+    "kitref": ("kitref_sg13g2", cells.kit_library, (deck.DENSE_SLEWS_NS, deck.DENSE_LOADS_PF)),
+}
+
+
+def corners(limits):
+    found = {}
+    for entry in tomllib.loads(Path(limits).read_text()).get("corner", []):
+        if "process" in entry:
+            found[entry["name"]] = deck.Corner(entry["name"], entry["process"], float(entry["vdd"]),
+                                               float(entry["temp"]))
+    if not found:
+        raise run.CharError(f"{limits}: no corner with a process")
+    return found
+
+
+def lef_areas(paths, names):
+    areas = {}
+    for path in paths:
+        path = Path(os.path.expandvars(path))
+        if not path.is_file():
+            raise run.CharError(f"{path}: no LEF file")
+        text = path.read_text()
+        for match in re.finditer(r"^MACRO\s+(\S+)(.*?)^END\s+\1", text, re.MULTILINE | re.DOTALL):
+            size = re.search(r"SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", match.group(2))
+            if size:
+                areas[match.group(1)] = round(float(size.group(1)) * float(size.group(2)), 6)
+    missing = [name for name in names if name not in areas]
+    if missing:
+        raise run.CharError(f"no LEF size for {', '.join(missing)}")
+    return areas
+
+
+def worst(groups):
+    """Entry by entry, the greatest of the side states' tables."""
+    return [[max(group[row][column] for group in groups) for column in range(len(groups[0][row]))]
+            for row in range(len(groups[0]))]
+
+
+def figures_of(cell, jobs, slews):
+    mine = [job for job in jobs if job.cell is cell]
+    arcs = []
+    for number, arc in enumerate(cell.arcs):
+        tables = {}
+        for edge in ("rise", "fall"):
+            sides = getattr(arc, edge)
+            if not sides:
+                continue
+            tables[edge] = {}
+            for key in ("delay", "slew", "energy"):
+                groups = []
+                for side in range(len(sides)):
+                    rows = {job.slew: job.result[key] for job in mine
+                            if job.kind == "arc" and job.arc == number and job.edge == edge and job.side == side}
+                    if sorted(rows) != list(range(len(slews))):
+                        raise run.CharError(f"{cell.name}: the {arc.related} {edge} table misses a slew")
+                    groups.append([rows[slew] for slew in sorted(rows)])
+                tables[edge][key] = worst(groups)
+        arcs.append(tables)
+    pins = {}
+    for job in mine:
+        if job.kind == "pin":
+            pins.setdefault(job.pin, {})[job.edge] = job.result
+    for pin in cell.inputs:
+        if set(pins.get(pin, {})) != {"rise", "fall"}:
+            raise run.CharError(f"{cell.name}: pin {pin} lacks a rise or a fall run")
+    leakage = [job.result["leakage"] for job in mine if job.kind == "states"]
+    if len(leakage) != 1 or len(leakage[0]) != len(cell.states):
+        raise run.CharError(f"{cell.name}: the leakage run is missing or incomplete")
+    return {"arcs": arcs, "pins": pins, "leakage": leakage[0]}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m warden.char")
+    parser.add_argument("--library", choices=sorted(LIBRARIES), default="warden")
+    parser.add_argument("--limits", default="signoff/warden.limits.toml")
+    parser.add_argument("--corner", action="append", required=True)
+    parser.add_argument("--netlists", default="build/extracted")
+    parser.add_argument("--lef", action="append", required=True)
+    parser.add_argument("--runs", default="build/char")
+    parser.add_argument("--out", default="build/lib")
+    parser.add_argument("-j", "--jobs", type=int, default=os.cpu_count())
+    arguments = parser.parse_args(argv)
+
+    prefix, make, grid = LIBRARIES[arguments.library]
+    library = make()
+    try:
+        known = corners(arguments.limits)
+        unknown = [name for name in arguments.corner if name not in known]
+        if unknown:
+            raise run.CharError(f"{arguments.limits}: no corner {', '.join(unknown)}")
+        chosen = [known[name] for name in arguments.corner]
+        areas = lef_areas(arguments.lef, [cell.name for cell in library])
+    except (run.CharError, OSError, tomllib.TOMLDecodeError) as error:
+        print(f"characterisation not started: {error}", file=sys.stderr)
+        return 1
+    jobs = []
+    for corner in chosen:
+        for cell in library:
+            if cell.physical:
+                continue
+            netlist = Path(arguments.netlists) / f"{cell.name}.spice"
+            if not netlist.is_file():
+                print(f"{netlist}: no extracted netlist", file=sys.stderr)
+                return 1
+            jobs += run.jobs_for(cell, corner, netlist, Path(arguments.runs) / arguments.library, *grid)
+    started = time.monotonic()
+    try:
+        run.run_all(jobs, arguments.jobs)
+    except run.CharError as error:
+        print(f"characterisation stopped: {error}", file=sys.stderr)
+        return 1
+    seconds = time.monotonic() - started
+
+    out = Path(arguments.out)
+    out.mkdir(parents=True, exist_ok=True)
+    for corner in chosen:
+        corner_jobs = [job for job in jobs if job.corner == corner]
+        try:
+            figures = {cell.name: figures_of(cell, corner_jobs, grid[0]) for cell in library if not cell.physical}
+        except run.CharError as error:
+            print(f"no Liberty written: {error}", file=sys.stderr)
+            return 1
+        for cell in library:
+            figures.setdefault(cell.name, {"arcs": [], "pins": {}, "leakage": []})
+        name = f"{prefix}_{corner.name}"
+        command = (f"python -m warden.char --library {arguments.library} --limits {arguments.limits} "
+                   f"--corner {corner.name} --netlists {arguments.netlists} "
+                   + " ".join(f"--lef {path}" for path in arguments.lef) + f" --out {arguments.out}")
+        liberty.write_library(out / f"{name}.lib", name, corner, library, figures, areas,
+                              {cell.name: cell.max_capacitance for cell in library}, command, grid)
+        print(f"wrote {out / (name + '.lib')}")
+    print(f"{len(jobs)} runs on {arguments.jobs} workers in {seconds:.0f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,2 @@
+module FILL_X2 ();
+endmodule

@@ -1,0 +1,6 @@
+module INV_X1 (A, Y);
+  input A;
+  output Y;
+
+  assign Y = !A;
+endmodule

@@ -1,0 +1,5 @@
+module TIEHI (Y);
+  output Y;
+
+  assign Y = 1'b1;
+endmodule

@@ -11,16 +11,20 @@ On a fresh machine, from the repository's root:
 
 | command | what it does |
 |---|---|
-| `make` | builds every cell from source (GDS in build/gds, LEF in build/lef), checks the dynamic-node spacing rule and runs the sign-off, `signoff run signoff/warden.toml` |
+| `make` | builds every cell from source (GDS in build/gds, LEF in build/lef), checks the dynamic-node spacing rule, characterises the cells (Liberty in build/lib) and three kit cells at the typical corner, and runs the sign-off, `signoff run signoff/warden.toml` and `signoff run signoff/kitref.toml` |
 | `make test` | installs the Python packages of requirements.txt and runs the tests with pytest |
 
 CI runs `.ci/run`, which installs what it uses, runs `make test`, rebuilds every cell, checks the
-spacing rule, extracts the cells, runs the sign-off whole, with the domino benches on the extracted
-cells, and prints the open items of signoff/pending. Other targets are `make gds`, `make lef`,
-`make views` (copies the built LEF into lef/ for committing), `make spacing` (the dynamic-node
-spacing rule, report in build/spacing), `make extract` (netlists in build/extracted for
-characterisation) and `make sizing` (the domino benches on the schematics of cells/, as
-doc/sizing.rst uses them).
+spacing rule, extracts the cells, characterises them, characterises the kit cells of the reference
+check at the typical corner, runs both sign-off configurations whole, with the domino benches on
+the extracted cells, and prints the open items of signoff/pending. Other targets are `make gds`,
+`make lef`, `make spacing` (the dynamic-node spacing rule, report in build/spacing), `make extract`
+(netlists in build/extracted), `make lib` (Liberty at the three corners in build/lib),
+`make verilog` (Verilog from the committed Liberty in build/verilog), `make views` (copies the
+built LEF, Liberty and Verilog into lef/, lib/ and verilog/ for committing), `make kitref` (the
+kit cells at the three corners, copied into lib/kitref), and `make sizing` (the domino benches on
+the schematics of cells/, as doc/sizing.rst uses them). `JOBS=N` sets the characteriser's
+workers.
 
 ## CI wall time
 
@@ -42,9 +46,10 @@ install step excludes the downloads of a fresh machine.
 
 | tool | used for |
 |---|---|
-| `signoff` | the project's sign-off: DRC, abutment, LVS, extraction, LEF, originality, models, the benches' specification rows and the project's faults |
-| Python 3.11 with klayout and pytest | layout generators, LEF writer, tests |
-| ngspice, Magic, Netgen, KLayout | run by signoff |
+| `signoff` | the project's sign-off: DRC, abutment, LVS, extraction, LEF, originality, models, the kit reference, the benches' specification rows and the project's faults |
+| Python 3.11 with klayout and pytest | layout generators, LEF writer, characteriser, tests |
+| ngspice | the characteriser, and run by signoff |
+| Magic, Netgen, KLayout | run by signoff |
 | Icarus Verilog | the test of the Verilog models |
 | make, patch | the build, and the faults check's patches |
 
@@ -62,16 +67,18 @@ row.
 | warden/pcells.py | ringed transistor strips, contacts and vias on klayout.db |
 | warden/layout/ | one generator per cell topology |
 | warden/lef.py, warden/spacing.py | the LEF writer and the dynamic-node spacing rule |
+| warden/char/ | decks, measures, the Liberty writer and reader, the Verilog writer, and the Verilog behaviour |
 | cells/ | CDL, written apart from the layout |
 | benches/ | the domino benches, and the probes of the second review |
-| lef/, verilog/ | committed views |
-| signoff/ | configuration, locked limits, open items |
-| tests/ | pytest; faults/ holds the planted faults |
-| doc/ | row template, domino layout, sizing, design review |
+| lef/, lib/, verilog/ | committed views; lib/kitref holds the kit cells' Liberty of the reference check |
+| signoff/ | configurations, locked limits, open items |
+| tests/ | pytest; cases/ holds inputs made here, faults/ the planted faults |
+| doc/ | row template, domino layout, sizing, characterisation, design review |
 
 ## Status
 
 Every central cell, INV_X1, TIEHI, TIELO, TAP, FILL_X1, FILL_X2, FILL_X4, DOM_OR2 and SDOM_OR2,
-passes drc, abutment, lvs, pex, lef, original and logic in `signoff run signoff/warden.toml`, and
-the domino cells meet their holding, parked-current and keeper-margin rows on the extracted
-netlists. The characteriser, the block and most studies are open; signoff/pending lists them.
+passes drc, abutment, lvs, pex, lef, original, logic and arcs in `signoff run signoff/warden.toml`,
+and the domino cells meet their holding, parked-current and keeper-margin rows on the extracted
+netlists. Liberty and Verilog are characterised at three corners. The domino constraints, the
+block and most studies are open, and signoff/pending lists them.
