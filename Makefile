@@ -60,8 +60,9 @@ kitref-typ: extract
 signoff: lef verilog
 	signoff run $(CONFIG)
 
+# verbose, so that the reference check's median error at each corner is printed
 signoff-kitref:
-	signoff run signoff/kitref.toml
+	signoff run signoff/kitref.toml -v
 
 test: install
 	$(PYTHON) -m pytest -q tests

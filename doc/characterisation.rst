@@ -106,6 +106,14 @@ inputs fall during precharge. An input that falls in evaluation leaves N_DYN
 discharged and Y at 1, as the Verilog models show, while both Liberty forms
 would let Y fall. The block's timing script checks that rule.
 
+The latch form was tried on SDOM_OR2 alone before the characteriser was
+written. A Liberty of SDOM_OR2 with placeholder tables ran through
+``signoff run --only models`` in a copy of signoff/warden.toml narrowed to
+SDOM_OR2. Logic passed 54 steps per corner for the Liberty and the Verilog,
+OpenSTA and Yosys read the file, and the liberty check asked only for the
+setup and hold of A and B. signoff judges the form, so no ``tool:`` row
+stands for it.
+
 Input edges that move no output give each pin's own energy, as a scalar
 ``internal_power`` of the input pin: CLK rising and falling with every input
 low and Y at 0, and A or B rising and falling in precharge. Leakage is given
@@ -129,6 +137,51 @@ of ``warden/char/behaviour/NAME.v`` and writes ``build/verilog``, which
 from the fast, typical and slow Liberty at the second slew index (0.0966 ns)
 and the second load index (0.0234 pF), the larger of two timing groups of one
 pin pair. The behaviour keeps N_DYN as state in DOM_OR2 and SDOM_OR2.
+
+Kit reference
+-------------
+
+signoff/kitref.toml runs the same characteriser on sg13g2_inv_1, sg13g2_or4_1
+and sg13g2_dfrbpq_1 as extracted by ``signoff extract signoff/kitref.toml``,
+and signoff's reference check compares its delay and slew tables with the
+kit's own Liberty. Its sequences follow the kit's arcs. The OR4 arcs hold the
+other inputs low. The flip-flop's CLK arcs clock a 1 in from reset and a 0
+over a stored 1, and its clear arc from RESET_B falls from a stored 1 in each
+of the four side states of CLK and D.
+
+On the kit's 7 by 7 grid the check between points failed up to 15 % on
+interpolation, so these tables use the kit's points with one more in each wide
+gap, 11 slews and 12 loads. Between-point errors of up to 8.6 % remained at
+6.6 fF on the inverter with 11 loads, and the twelfth load, 6.6 fF, removed
+them. ``make kitref`` writes the three corners into lib/kitref, and CI runs
+``make kitref-typ``, whose typical corner the rebuilt check compares with the
+committed file.
+
+.. list-table:: Reference check, ``signoff run signoff/kitref.toml`` on the
+   committed lib/kitref
+   :header-rows: 1
+   :widths: 30 20 20 30
+
+   * - corner
+     - median error
+     - limit
+     - furthest cell
+   * - typ_1p20V_25C
+     - 1.45 %
+     - 10 %
+     - sg13g2_inv_1, 6.08 %
+   * - slow_1p08V_125C
+     - 1.34 %
+     - 10 %
+     - sg13g2_inv_1, 5.11 %
+   * - fast_1p32V_m40C
+     - 1.52 %
+     - 10 %
+     - sg13g2_inv_1, 5.46 %
+
+Each median is over 3,432 table entries. In the same run the arcs check passed
+all 231 items, logic and liberty passed, and liberty noted that the flip-flop's
+setup and hold of D are left out. They come with the constraints.
 
 Checks
 ------
@@ -158,10 +211,11 @@ The project's own tests cover what signoff does not re-simulate.
        only, and the worst side state in both orders
    * - tests/test_char_decks.py
      - ramps and set-up steps, port order, an unconnected port, one supply
-       and load per copy
+       and load per copy, and a deck for every sequence of both libraries
    * - tests/test_char_runs.py
-     - a deck that errors and an output that never switches stop the run
-       with the deck's path, a missing run writes no Liberty, the leakage of
+     - a deck that errors, an output that never switches and an output away
+       from its held level when the edge starts stop the run with the deck's
+       path, a missing run of any kind writes no Liberty, the leakage of
        two states against a separate ``.op`` deck, and the rise and fall
        energy at 0.108 pF against a separate deck at a 1 ps step
    * - tests/test_char_liberty.py
@@ -170,3 +224,41 @@ The project's own tests cover what signoff does not re-simulate.
    * - tests/test_char_parse.py, tests/test_char_verilog.py
      - the Liberty reader on the project's and the kit's files and on
        garbled input, and the specify triplets of the Verilog writer
+
+Run count and time
+------------------
+
+``.ci/run`` at commit 6442c1c on a clean clone, pinned to 2 cores of the
+machine with ``taskset -c 6,7``, ran the characteriser with two workers on the
+extracted netlists. The architecture's budget counts runs at three corners.
+
+.. list-table:: Characterisation against the budget
+   :header-rows: 1
+   :widths: 34 14 16 18 18
+
+   * - step
+     - runs
+     - budgeted runs
+     - budgeted time
+     - measured time
+   * - delay and slew tables of the central cells, three corners
+     - 393
+     - about 860
+     - 8 min
+     - 249 s
+   * - kit reference, typ_1p20V_25C
+     - 195
+     - about 190
+     - 2 min
+     - 388 s
+   * - whole ``.ci/run``
+     -
+     -
+     - 60 min
+     - 883 s
+
+The kit reference is over its budgeted time by a factor of 3.2 with the
+budgeted run count. Its 66 flip-flop runs hold 12 copies of a cell of 24
+devices with its wiring, and take about 6 s each on one thread. The delay
+tables of the central cells take 1.3 s a run. The constraint searches of the
+next stage have no runs yet.

@@ -49,7 +49,8 @@ First review
        on SDOM_OR2 alone first; a ``tool:`` row stands if signoff cannot judge
        it.
      - ``signoff run signoff/warden.toml --only models`` on SDOM_OR2.
-     - planned
+     - covered by ``signoff run signoff/warden.toml`` in CI at commit 6442c1c:
+       logic passes for SDOM_OR2 in the latch form at the three corners
    * - 3
      - SDOM_OR2 with A high in precharge falling 0.4 ns to 1.5 ns before CLK
        rises: without the output keeper Y stands at 0.52 V to 0.75 V at the
@@ -68,7 +69,9 @@ First review
        in one deck, small constraint tables, a row for the kit-reference
        runs, and a timed first characterisation.
      - A timed CI run on 2 cores with run counts.
-     - planned
+     - delay and slew tables and the kit reference timed in CI at commit
+       6442c1c (see Characterisation); the constraint searches planned
+       (issue 12)
    * - 5
      - Registers on an inverted clock from one inverter capture after the
        domino output resets, with −140 ps of hold slack at tt.
@@ -171,9 +174,11 @@ on signoff/pending.
        that state while CLK is high and holds while CLK is low. DOM_OR2 is
        modelled the same way with Y at 0 while CLK is low. Liberty agrees,
        or a ``tool:`` row says what signoff cannot express.
-     - tests/test_verilog_models.py runs this sequence on the Verilog models;
-       the Liberty form comes with the characteriser.
-     - Verilog covered; Liberty planned (issue 11)
+     - tests/test_verilog_models.py runs this sequence on the Verilog models.
+       The Liberty latch form passes signoff's logic check, which keeps
+       inputs monotonic in evaluation, and cannot express this sequence.
+     - Verilog covered; the check of the sequence in the block's timing
+       script planned (issue 13)
    * - 3
      - SDOM_OR2 holds Y = 0 and A rises shortly before CLK falls. The held
        level depended on the offset: Y held 0 up to 40 ps before the fall,
@@ -293,7 +298,8 @@ covers each finding, or the issue that builds its part.
      - serious
      - A timed first search on an extracted cell; the CI wall time on 2
        cores.
-     - planned (issues 11 and 12)
+     - delay and slew tables timed in CI at commit 6442c1c; the first search
+       planned (issue 12)
    * - 18
      - DOM into SDOM on one clock glitches a held 1.
      - moderate

@@ -28,19 +28,22 @@ workers.
 
 ## CI wall time
 
-`.ci/run` at commit 9bfe85d, pinned to 2 cores of an 8-core machine with `taskset -c 6,7` and
+`.ci/run` at commit 6442c1c, pinned to 2 cores of an 8-core machine with `taskset -c 6,7` and
 an empty HOME, printed these times. The Python packages were already installed there, so the
 install step excludes the downloads of a fresh machine.
 
 | step | wall time (s) |
 |---|---|
 | install | 2 |
-| tests | 4 |
-| layout and LEF | 3 |
+| tests | 9 |
+| layout and LEF | 2 |
 | spacing rule | 3 |
-| extraction | 8 |
-| signoff, with the domino benches | 149 |
-| whole run | 169 |
+| extraction | 11 |
+| characterisation, three corners | 259 |
+| kit reference, typical corner | 398 |
+| signoff, with the domino benches | 156 |
+| signoff of the kit reference | 43 |
+| whole run | 883 |
 
 ## Tools
 
