@@ -17,7 +17,7 @@ VDD = CORNER.vdd
 SLEW = deck.SLEWS_NS[1]
 LOADS = (0.001, 0.039, 0.108)
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-INVERTER = cells.inv_x1(name="INVERTER", ports=("Y", "A", "VDD", "VSS"))
+INVERTER = cells.inv_x1(name="INVERTER")
 
 
 def spice(folder, text):

@@ -122,6 +122,10 @@ def main(argv=None):
         print(f"characterisation stopped: {error}", file=sys.stderr)
         return 1
     seconds = time.monotonic() - started
+    for cell in library:
+        mine = [job for job in jobs if job.cell is cell]
+        if mine:
+            print(f"{cell.name}: {len(mine)} runs, {sum(job.seconds for job in mine):.0f} s of run time")
 
     out = Path(arguments.out)
     out.mkdir(parents=True, exist_ok=True)

@@ -13,12 +13,6 @@ class Sequence:
     before: int
     after: int
 
-    def levels_at_edge(self):
-        levels = dict(self.start)
-        for step in self.steps:
-            levels.update(step)
-        return levels
-
 
 @dataclass(frozen=True)
 class Arc:
@@ -43,7 +37,6 @@ class State:
 @dataclass(frozen=True)
 class Cell:
     name: str
-    ports: tuple
     inputs: tuple
     output: str | None = None
     function: str | None = None
@@ -78,6 +71,17 @@ def _side_name(side):
     return "&".join(sorted(side))
 
 
+def _data_arcs(evaluation):
+    return [
+        Arc(pin, "Y", "combinational", "positive_unate", f"CLK & !{other}", rise=(
+            Sequence(
+                about=f"every input low, {evaluation}, then {pin} rises in evaluation",
+                start={"A": 0, "B": 0, "CLK": 0},
+                steps=({"CLK": 1},),
+                pin=pin, rising=True, before=0, after=1),))
+        for pin, other in (("A", "B"), ("B", "A"))]
+
+
 def dom_or2():
     inputs = ("A", "B")
     rise = tuple(
@@ -95,15 +99,9 @@ def dom_or2():
             pin="CLK", rising=False, before=1, after=0)
         for side in _or2_side_states(inputs))
     arcs = [Arc("CLK", "Y", "combinational", "positive_unate", "A | B", rise=rise, fall=reset)]
-    for pin, other in (("A", "B"), ("B", "A")):
-        arcs.append(Arc(pin, "Y", "combinational", "positive_unate", f"CLK & !{other}", rise=(
-            Sequence(
-                about=f"every input low, CLK rises and Y stays 0, then {pin} rises in evaluation",
-                start={"A": 0, "B": 0, "CLK": 0},
-                steps=({"CLK": 1},),
-                pin=pin, rising=True, before=0, after=1),)))
+    arcs += _data_arcs("CLK rises and Y stays 0")
     return Cell(
-        name="DOM_OR2", ports=("A", "B", "CLK", "Y", "VDD", "VSS"), inputs=("A", "B", "CLK"),
+        name="DOM_OR2", inputs=("A", "B", "CLK"),
         output="Y", function="CLK & (A | B)", clock="CLK", arcs=tuple(arcs),
         states=_domino_states(held=False), pin_runs=_domino_pin_runs())
 
@@ -125,15 +123,9 @@ def sdom_or2():
             steps=({"CLK": 1}, {"CLK": 0}, {"A": 0}),
             pin="CLK", rising=True, before=1, after=0),)
     arcs = [Arc("CLK", "Y", "rising_edge", "non_unate", None, rise=rise, fall=fall)]
-    for pin, other in (("A", "B"), ("B", "A")):
-        arcs.append(Arc(pin, "Y", "combinational", "positive_unate", f"CLK & !{other}", rise=(
-            Sequence(
-                about=f"every input low, CLK rises and Y evaluates to 0, then {pin} rises in evaluation",
-                start={"A": 0, "B": 0, "CLK": 0},
-                steps=({"CLK": 1},),
-                pin=pin, rising=True, before=0, after=1),)))
+    arcs += _data_arcs("CLK rises and Y evaluates to 0")
     return Cell(
-        name="SDOM_OR2", ports=("A", "B", "CLK", "Y", "VDD", "VSS"), inputs=("A", "B", "CLK"),
+        name="SDOM_OR2", inputs=("A", "B", "CLK"),
         output="Y", latch=("CLK", "A | B"), clock="CLK", arcs=tuple(arcs),
         states=_domino_states(held=True), pin_runs=_domino_pin_runs(), max_capacitance=SDOM_MAX_CAPACITANCE_PF)
 
@@ -180,7 +172,7 @@ def _domino_pin_runs():
     }
 
 
-def inv_x1(name="INV_X1", ports=("A", "Y", "VDD", "VSS")):
+def inv_x1(name="INV_X1"):
     arc = Arc("A", "Y", "combinational", "negative_unate", None,
               rise=(Sequence("A falls and Y rises", {"A": 1}, (), "A", False, 0, 1),),
               fall=(Sequence("A rises and Y falls", {"A": 0}, (), "A", True, 1, 0),))
@@ -189,17 +181,17 @@ def inv_x1(name="INV_X1", ports=("A", "Y", "VDD", "VSS")):
         State("A", "A high", {"A": 1}, (), 0))
     pins = {"A": (Sequence("A rises and Y falls", {"A": 0}, (), "A", True, 1, 0),
                   Sequence("A falls and Y rises", {"A": 1}, (), "A", False, 0, 1))}
-    return Cell(name=name, ports=ports, inputs=("A",), output="Y", function="!A", arcs=(arc,),
+    return Cell(name=name, inputs=("A",), output="Y", function="!A", arcs=(arc,),
                 states=states, pin_runs=pins)
 
 
 def tie(name, level):
-    return Cell(name=name, ports=("Y", "VDD", "VSS"), inputs=(), output="Y", function=str(level),
+    return Cell(name=name, inputs=(), output="Y", function=str(level),
                 states=(State("", "no input", {}, (), level),))
 
 
-def physical(name, ports=("VDD", "VSS")):
-    return Cell(name=name, ports=ports, inputs=(), physical=True)
+def physical(name):
+    return Cell(name=name, inputs=(), physical=True)
 
 
 def kit_or4():
@@ -216,7 +208,7 @@ def kit_or4():
         levels = {pin: (code >> (3 - index)) & 1 for index, pin in enumerate(inputs)}
         when = " & ".join(f"{'' if levels[pin] else '!'}{pin}" for pin in inputs)
         states.append(State(when, f"inputs {levels}", levels, (), int(any(levels.values()))))
-    return Cell(name="sg13g2_or4_1", ports=(), inputs=inputs, output="X", function="A | B | C | D",
+    return Cell(name="sg13g2_or4_1", inputs=inputs, output="X", function="A | B | C | D",
                 arcs=tuple(arcs), states=tuple(states), pin_runs=pins)
 
 
@@ -257,7 +249,7 @@ def kit_dfrbpq():
                     when = (f"{'' if clk else '!'}CLK & {'' if d else '!'}D & "
                             f"{'' if reset_level else '!'}RESET_B & {'' if q else '!'}Q")
                     states.append(State(when, when, reset, steps, q))
-    return Cell(name="sg13g2_dfrbpq_1", ports=(), inputs=("CLK", "D", "RESET_B"), output="Q",
+    return Cell(name="sg13g2_dfrbpq_1", inputs=("CLK", "D", "RESET_B"), output="Q",
                 flop=("CLK", "D", "!RESET_B"), clock="CLK", arcs=(clock, clear), states=tuple(states),
                 pin_runs=pins)
 
