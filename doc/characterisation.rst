@@ -128,6 +128,84 @@ after CLK rises, and the minimum CLK-high pulse at that load would exceed
 4 ns. At 0.108 pF the fall takes 1.58 ns. The tables keep the kit's full load
 index, so they compare with the kit's entry by entry.
 
+Constraints
+-----------
+
+The domino constraints bound each input edge against the clock edge that it
+can upset. Offsets are between 50 % points. Each entry is a search, a
+bisection of one-copy runs on a continuous margin that is not below zero where
+a trial passes. A search runs the two ends of its bracket, widens it up to
+three times where both ends agree, and then bisects it 11 times, so it takes
+13 runs and resolves about 1 ps on a 2 ns bracket. Searches run in parallel
+across pins, corners and table points in the same pool as the delay runs.
+
+.. list-table:: Constraint searches
+   :header-rows: 1
+   :widths: 16 12 36 36
+
+   * - Liberty
+     - cells
+     - sequence
+     - a trial passes when
+   * - setup_rising, falling data
+     - both
+     - Y held at 0 by an evaluation of zeros, the input rises in precharge
+       and falls the offset before CLK rises.
+     - N_DYN stays above 90 % of VDD and Y within 10 % of VDD of 0 through
+       evaluation.
+   * - setup_rising, falling data
+     - SDOM_OR2
+     - Y held at 1 by an evaluation with the input high, the input stays
+       high through precharge and falls the offset before CLK rises.
+     - Y ends evaluation below 10 % of VDD and N_DYN above 90 %.
+   * - hold_rising, falling data
+     - both
+     - Y held at 0, the input rises in precharge and falls the offset after
+       CLK rises.
+     - Y is at 90 % of VDD or more at the end of evaluation (DOM_OR2) or of
+       the next precharge (SDOM_OR2).
+   * - setup_falling, rising data
+     - SDOM_OR2
+     - Y evaluated to 0, the input rises the offset before CLK falls.
+     - Y is at 90 % of VDD or more at the end of the next precharge.
+   * - hold_falling, rising data
+     - SDOM_OR2
+     - Y evaluated to 0, next-cycle data rises the offset after CLK falls.
+     - Y stays within 10 % of VDD of 0 through precharge.
+   * - min_pulse_width, CLK high
+     - both
+     - The input high in precharge, and on SDOM_OR2 also a held 1 whose
+       input falls in precharge, then CLK high for the trial width at the
+       largest load.
+     - Y is within 10 % of VDD of its new level when CLK falls through 50 %,
+       and on SDOM_OR2 still at the end of the next precharge.
+   * - min_pulse_width, CLK low
+     - both
+     - N_DYN discharged by an evaluation with the input high, then CLK low
+       for the trial width.
+     - N_DYN recovers to 90 % of VDD.
+
+The tables are 2 by 2, at data and clock slews of 0.0186 ns and 1.263 ns, and
+the pulse widths hold one entry for each clock slew. A pulse is no shorter
+than its own ramp, so at the slow clock slew the CLK-low width of 2.105 ns is
+the ramp itself. The setup_rising table of SDOM_OR2 is the larger of the two
+held levels entry by entry, and its CLK-high width the larger of the rise and
+the fall. The largest load is max_capacitance, 0.3 pF for DOM_OR2 and
+0.108 pF for SDOM_OR2.
+
+A published value lies 2 ps and 1 % of its size past the last passing trial.
+The second simulation below, at the value itself, first missed its criterion
+by up to 0.5 % of VDD on SDOM_OR2's CLK-high width and 1 % on DOM_OR2's setup
+where the search's own trial had just passed, a difference of up to 7 ps on a
+slow output edge.
+
+A and B of one cell share A's tables only where a one-point search of B at the
+fast slews agrees with A's within 2 ps, which ``make lib`` prints. DOM_OR2's
+pins agreed within 1 ps at every corner. On SDOM_OR2, B differed from A by
+4.9 ps to 11.8 ps in the setup from a held 0 at every corner, and by 3.9 ps
+and 6.9 ps in the hold at typ_1p20V_25C and slow_1p08V_125C, so B has its own
+tables there.
+
 Verilog
 -------
 
@@ -137,6 +215,12 @@ of ``warden/char/behaviour/NAME.v`` and writes ``build/verilog``, which
 from the fast, typical and slow Liberty at the second slew index (0.0966 ns)
 and the second load index (0.0234 pF), the larger of two timing groups of one
 pin pair. The behaviour keeps N_DYN as state in DOM_OR2 and SDOM_OR2.
+
+The constraints become ``$setuphold`` checks of the falling data at the rise
+of CLK and of the rising data at its fall, and ``$width`` checks of both CLK
+phases, each a min:typ:max triplet at the smallest data and clock slews.
+Icarus Verilog reads these checks and does not apply them, with one warning a
+check, so the Verilog test of the models does not exercise them.
 
 Kit reference
 -------------

@@ -42,6 +42,16 @@ library (warden_sg13g2_fast_1p32V_m40C) {
     index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
     index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
   }
+  lu_table_template (CONSTRAINT) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("0.0186, 1.263");
+    index_2 ("0.0186, 1.263");
+  }
+  lu_table_template (WIDTH) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("0.0186, 1.263");
+  }
   power_lut_template (POWER) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
@@ -463,6 +473,30 @@ library (warden_sg13g2_fast_1p32V_m40C) {
       rise_capacitance : 0.00119505;
       fall_capacitance : 0.00150136;
       max_transition : 2.5074;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        fall_constraint (CONSTRAINT) {
+          index_1 ("0.0186, 1.263");
+          index_2 ("0.0186, 1.263");
+          values ( \
+            "-0.0202363, -0.0241035", \
+            "0.0463848, -0.107248" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        fall_constraint (CONSTRAINT) {
+          index_1 ("0.0186, 1.263");
+          index_2 ("0.0186, 1.263");
+          values ( \
+            "0.0897832, 0.336365", \
+            "0.323543, 0.576043" \
+          );
+        }
+      }
       internal_power () {
         rise_power (scalar) { values ("0.00173315"); }
         fall_power (scalar) { values ("0.000867765"); }
@@ -476,6 +510,30 @@ library (warden_sg13g2_fast_1p32V_m40C) {
       rise_capacitance : 0.00104754;
       fall_capacitance : 0.00135453;
       max_transition : 2.5074;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        fall_constraint (CONSTRAINT) {
+          index_1 ("0.0186, 1.263");
+          index_2 ("0.0186, 1.263");
+          values ( \
+            "-0.0202363, -0.0241035", \
+            "0.0463848, -0.107248" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        fall_constraint (CONSTRAINT) {
+          index_1 ("0.0186, 1.263");
+          index_2 ("0.0186, 1.263");
+          values ( \
+            "0.0897832, 0.336365", \
+            "0.323543, 0.576043" \
+          );
+        }
+      }
       internal_power () {
         rise_power (scalar) { values ("0.00174632"); }
         fall_power (scalar) { values ("0.000853448"); }
@@ -490,6 +548,18 @@ library (warden_sg13g2_fast_1p32V_m40C) {
       rise_capacitance : 0.00314397;
       fall_capacitance : 0.00313849;
       max_transition : 2.5074;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (WIDTH) {
+          index_1 ("0.0186, 1.263");
+          values ("1.42297, 2.12805");
+        }
+        fall_constraint (WIDTH) {
+          index_1 ("0.0186, 1.263");
+          values ("0.0489334, 2.12805");
+        }
+      }
       internal_power () {
         rise_power (scalar) { values ("-0.0026604"); }
         fall_power (scalar) { values ("0.00265828"); }
@@ -750,6 +820,54 @@ library (warden_sg13g2_fast_1p32V_m40C) {
       rise_capacitance : 0.00118715;
       fall_capacitance : 0.00152945;
       max_transition : 2.5074;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        fall_constraint (CONSTRAINT) {
+          index_1 ("0.0186, 1.263");
+          index_2 ("0.0186, 1.263");
+          values ( \
+            "0.0138359, -0.0627754", \
+            "0.0434258, -0.202961" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        fall_constraint (CONSTRAINT) {
+          index_1 ("0.0186, 1.263");
+          index_2 ("0.0186, 1.263");
+          values ( \
+            "0.122332, 0.445848", \
+            "0.402449, 0.710184" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_falling;
+        rise_constraint (CONSTRAINT) {
+          index_1 ("0.0186, 1.263");
+          index_2 ("0.0186, 1.263");
+          values ( \
+            "0.14699, 0.430066", \
+            "0.427107, 0.727938" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_falling;
+        rise_constraint (CONSTRAINT) {
+          index_1 ("0.0186, 1.263");
+          index_2 ("0.0186, 1.263");
+          values ( \
+            "0.00397266, 0.0809062", \
+            "-0.123684, -0.206828" \
+          );
+        }
+      }
       internal_power () {
         rise_power (scalar) { values ("0.00442685"); }
         fall_power (scalar) { values ("0.0011631"); }
@@ -763,6 +881,54 @@ library (warden_sg13g2_fast_1p32V_m40C) {
       rise_capacitance : 0.00104498;
       fall_capacitance : 0.00138842;
       max_transition : 2.5074;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        fall_constraint (CONSTRAINT) {
+          index_1 ("0.0186, 1.263");
+          index_2 ("0.0186, 1.263");
+          values ( \
+            "0.0089043, -0.0946797", \
+            "0.0414531, -0.204895" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        fall_constraint (CONSTRAINT) {
+          index_1 ("0.0186, 1.263");
+          index_2 ("0.0186, 1.263");
+          values ( \
+            "0.124305, 0.450779", \
+            "0.403436, 0.712156" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_falling;
+        rise_constraint (CONSTRAINT) {
+          index_1 ("0.0186, 1.263");
+          index_2 ("0.0186, 1.263");
+          values ( \
+            "0.146004, 0.42908", \
+            "0.427107, 0.727938" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_falling;
+        rise_constraint (CONSTRAINT) {
+          index_1 ("0.0186, 1.263");
+          index_2 ("0.0186, 1.263");
+          values ( \
+            "0.00397266, 0.0799199", \
+            "-0.123684, -0.208762" \
+          );
+        }
+      }
       internal_power () {
         rise_power (scalar) { values ("0.00476267"); }
         fall_power (scalar) { values ("0.000821872"); }
@@ -777,6 +943,18 @@ library (warden_sg13g2_fast_1p32V_m40C) {
       rise_capacitance : 0.00734422;
       fall_capacitance : 0.00733763;
       max_transition : 2.5074;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (WIDTH) {
+          index_1 ("0.0186, 1.263");
+          values ("1.26014, 2.12805");
+        }
+        fall_constraint (WIDTH) {
+          index_1 ("0.0186, 1.263");
+          values ("0.0586981, 2.12805");
+        }
+      }
       internal_power () {
         rise_power (scalar) { values ("0.00428342"); }
         fall_power (scalar) { values ("0.0126396"); }

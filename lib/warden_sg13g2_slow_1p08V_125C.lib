@@ -42,6 +42,16 @@ library (warden_sg13g2_slow_1p08V_125C) {
     index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
     index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
   }
+  lu_table_template (CONSTRAINT) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("0.0186, 1.263");
+    index_2 ("0.0186, 1.263");
+  }
+  lu_table_template (WIDTH) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("0.0186, 1.263");
+  }
   power_lut_template (POWER) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
@@ -463,6 +473,30 @@ library (warden_sg13g2_slow_1p08V_125C) {
       rise_capacitance : 0.0011891;
       fall_capacitance : 0.00147699;
       max_transition : 2.5074;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        fall_constraint (CONSTRAINT) {
+          index_1 ("0.0186, 1.263");
+          index_2 ("0.0186, 1.263");
+          values ( \
+            "-0.0347383, -0.107248", \
+            "-0.135285, -0.317043" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        fall_constraint (CONSTRAINT) {
+          index_1 ("0.0186, 1.263");
+          index_2 ("0.0186, 1.263");
+          values ( \
+            "0.175594, 0.576043", \
+            "0.593797, 0.956766" \
+          );
+        }
+      }
       internal_power () {
         rise_power (scalar) { values ("0.00124535"); }
         fall_power (scalar) { values ("0.000489939"); }
@@ -476,6 +510,30 @@ library (warden_sg13g2_slow_1p08V_125C) {
       rise_capacitance : 0.00104175;
       fall_capacitance : 0.00133021;
       max_transition : 2.5074;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        fall_constraint (CONSTRAINT) {
+          index_1 ("0.0186, 1.263");
+          index_2 ("0.0186, 1.263");
+          values ( \
+            "-0.0347383, -0.107248", \
+            "-0.135285, -0.317043" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        fall_constraint (CONSTRAINT) {
+          index_1 ("0.0186, 1.263");
+          index_2 ("0.0186, 1.263");
+          values ( \
+            "0.175594, 0.576043", \
+            "0.593797, 0.956766" \
+          );
+        }
+      }
       internal_power () {
         rise_power (scalar) { values ("0.00125334"); }
         fall_power (scalar) { values ("0.000478543"); }
@@ -490,6 +548,18 @@ library (warden_sg13g2_slow_1p08V_125C) {
       rise_capacitance : 0.00288022;
       fall_capacitance : 0.00287581;
       max_transition : 2.5074;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (WIDTH) {
+          index_1 ("0.0186, 1.263");
+          values ("3.34847, 3.75128");
+        }
+        fall_constraint (WIDTH) {
+          index_1 ("0.0186, 1.263");
+          values ("0.0918979, 2.12805");
+        }
+      }
       internal_power () {
         rise_power (scalar) { values ("-0.00166957"); }
         fall_power (scalar) { values ("0.00165908"); }
@@ -750,6 +820,54 @@ library (warden_sg13g2_slow_1p08V_125C) {
       rise_capacitance : 0.00119287;
       fall_capacitance : 0.00149801;
       max_transition : 2.5074;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        fall_constraint (CONSTRAINT) {
+          index_1 ("0.0186, 1.263");
+          index_2 ("0.0186, 1.263");
+          values ( \
+            "0.0138359, -0.168156", \
+            "-0.167189, -0.479465" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        fall_constraint (CONSTRAINT) {
+          index_1 ("0.0186, 1.263");
+          index_2 ("0.0186, 1.263");
+          values ( \
+            "0.251541, 0.771336", \
+            "0.707225, 1.17968" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_falling;
+        rise_constraint (CONSTRAINT) {
+          index_1 ("0.0186, 1.263");
+          index_2 ("0.0186, 1.263");
+          values ( \
+            "0.337352, 0.686512", \
+            "0.785145, 1.11261" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_falling;
+        rise_constraint (CONSTRAINT) {
+          index_1 ("0.0186, 1.263");
+          index_2 ("0.0186, 1.263");
+          values ( \
+            "0.010877, 0.19532", \
+            "-0.302541, -0.159455" \
+          );
+        }
+      }
       internal_power () {
         rise_power (scalar) { values ("0.00313861"); }
         fall_power (scalar) { values ("0.000540528"); }
@@ -763,6 +881,54 @@ library (warden_sg13g2_slow_1p08V_125C) {
       rise_capacitance : 0.00105081;
       fall_capacitance : 0.00135687;
       max_transition : 2.5074;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        fall_constraint (CONSTRAINT) {
+          index_1 ("0.0186, 1.263");
+          index_2 ("0.0186, 1.263");
+          values ( \
+            "0.002, -0.223264", \
+            "-0.17009, -0.4901" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        fall_constraint (CONSTRAINT) {
+          index_1 ("0.0186, 1.263");
+          index_2 ("0.0186, 1.263");
+          values ( \
+            "0.258445, 0.780213", \
+            "0.710184, 1.18263" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_falling;
+        rise_constraint (CONSTRAINT) {
+          index_1 ("0.0186, 1.263");
+          index_2 ("0.0186, 1.263");
+          values ( \
+            "0.335379, 0.685525", \
+            "0.784158, 1.10965" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_falling;
+        rise_constraint (CONSTRAINT) {
+          index_1 ("0.0186, 1.263");
+          index_2 ("0.0186, 1.263");
+          values ( \
+            "0.00989063, 0.193348", \
+            "-0.302541, -0.160422" \
+          );
+        }
+      }
       internal_power () {
         rise_power (scalar) { values ("0.00336254"); }
         fall_power (scalar) { values ("0.000310629"); }
@@ -777,6 +943,18 @@ library (warden_sg13g2_slow_1p08V_125C) {
       rise_capacitance : 0.00669278;
       fall_capacitance : 0.00668916;
       max_transition : 2.5074;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (WIDTH) {
+          index_1 ("0.0186, 1.263");
+          values ("2.95589, 3.69993");
+        }
+        fall_constraint (WIDTH) {
+          index_1 ("0.0186, 1.263");
+          values ("0.114357, 2.12805");
+        }
+      }
       internal_power () {
         rise_power (scalar) { values ("0.00329511"); }
         fall_power (scalar) { values ("0.0083035"); }

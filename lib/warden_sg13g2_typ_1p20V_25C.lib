@@ -42,6 +42,16 @@ library (warden_sg13g2_typ_1p20V_25C) {
     index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
     index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
   }
+  lu_table_template (CONSTRAINT) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("0.0186, 1.263");
+    index_2 ("0.0186, 1.263");
+  }
+  lu_table_template (WIDTH) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("0.0186, 1.263");
+  }
   power_lut_template (POWER) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
@@ -463,6 +473,30 @@ library (warden_sg13g2_typ_1p20V_25C) {
       rise_capacitance : 0.00119572;
       fall_capacitance : 0.00148984;
       max_transition : 2.5074;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        fall_constraint (CONSTRAINT) {
+          index_1 ("0.0186, 1.263");
+          index_2 ("0.0186, 1.263");
+          values ( \
+            "-0.0260371, -0.0608418", \
+            "-0.0540742, -0.19426" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        fall_constraint (CONSTRAINT) {
+          index_1 ("0.0186, 1.263");
+          index_2 ("0.0186, 1.263");
+          values ( \
+            "0.118387, 0.437957", \
+            "0.448807, 0.747664" \
+          );
+        }
+      }
       internal_power () {
         rise_power (scalar) { values ("0.00145164"); }
         fall_power (scalar) { values ("0.000671575"); }
@@ -476,6 +510,30 @@ library (warden_sg13g2_typ_1p20V_25C) {
       rise_capacitance : 0.00104829;
       fall_capacitance : 0.0013431;
       max_transition : 2.5074;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        fall_constraint (CONSTRAINT) {
+          index_1 ("0.0186, 1.263");
+          index_2 ("0.0186, 1.263");
+          values ( \
+            "-0.0260371, -0.0608418", \
+            "-0.0540742, -0.19426" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        fall_constraint (CONSTRAINT) {
+          index_1 ("0.0186, 1.263");
+          index_2 ("0.0186, 1.263");
+          values ( \
+            "0.118387, 0.437957", \
+            "0.448807, 0.747664" \
+          );
+        }
+      }
       internal_power () {
         rise_power (scalar) { values ("0.0014621"); }
         fall_power (scalar) { values ("0.000655511"); }
@@ -490,6 +548,18 @@ library (warden_sg13g2_typ_1p20V_25C) {
       rise_capacitance : 0.00300571;
       fall_capacitance : 0.00300024;
       max_transition : 2.5074;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (WIDTH) {
+          index_1 ("0.0186, 1.263");
+          values ("2.17864, 2.50687");
+        }
+        fall_constraint (WIDTH) {
+          index_1 ("0.0186, 1.263");
+          values ("0.0665098, 2.12805");
+        }
+      }
       internal_power () {
         rise_power (scalar) { values ("-0.0021225"); }
         fall_power (scalar) { values ("0.00210915"); }
@@ -750,6 +820,54 @@ library (warden_sg13g2_typ_1p20V_25C) {
       rise_capacitance : 0.0011942;
       fall_capacitance : 0.00151468;
       max_transition : 2.5074;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        fall_constraint (CONSTRAINT) {
+          index_1 ("0.0186, 1.263");
+          index_2 ("0.0186, 1.263");
+          values ( \
+            "0.0148223, -0.10048", \
+            "-0.0656758, -0.333479" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        fall_constraint (CONSTRAINT) {
+          index_1 ("0.0186, 1.263");
+          index_2 ("0.0186, 1.263");
+          values ( \
+            "0.16573, 0.582947", \
+            "0.537576, 0.919285" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_falling;
+        rise_constraint (CONSTRAINT) {
+          index_1 ("0.0186, 1.263");
+          index_2 ("0.0186, 1.263");
+          values ( \
+            "0.218006, 0.538563", \
+            "0.588865, 0.900545" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_falling;
+        rise_constraint (CONSTRAINT) {
+          index_1 ("0.0186, 1.263");
+          index_2 ("0.0186, 1.263");
+          values ( \
+            "0.00693164, 0.134168", \
+            "-0.22133, -0.190393" \
+          );
+        }
+      }
       internal_power () {
         rise_power (scalar) { values ("0.00358757"); }
         fall_power (scalar) { values ("0.000868689"); }
@@ -763,6 +881,54 @@ library (warden_sg13g2_typ_1p20V_25C) {
       rise_capacitance : 0.00105217;
       fall_capacitance : 0.00137367;
       max_transition : 2.5074;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        fall_constraint (CONSTRAINT) {
+          index_1 ("0.0186, 1.263");
+          index_2 ("0.0186, 1.263");
+          values ( \
+            "0.00791797, -0.142053", \
+            "-0.0676094, -0.339279" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        fall_constraint (CONSTRAINT) {
+          index_1 ("0.0186, 1.263");
+          index_2 ("0.0186, 1.263");
+          values ( \
+            "0.169676, 0.588865", \
+            "0.539549, 0.921258" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_falling;
+        rise_constraint (CONSTRAINT) {
+          index_1 ("0.0186, 1.263");
+          index_2 ("0.0186, 1.263");
+          values ( \
+            "0.21702, 0.537576", \
+            "0.587879, 0.899559" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_falling;
+        rise_constraint (CONSTRAINT) {
+          index_1 ("0.0186, 1.263");
+          index_2 ("0.0186, 1.263");
+          values ( \
+            "0.00693164, 0.132195", \
+            "-0.22133, -0.191359" \
+          );
+        }
+      }
       internal_power () {
         rise_power (scalar) { values ("0.00386357"); }
         fall_power (scalar) { values ("0.000583731"); }
@@ -777,6 +943,18 @@ library (warden_sg13g2_typ_1p20V_25C) {
       rise_capacitance : 0.00699252;
       fall_capacitance : 0.0069856;
       max_transition : 2.5074;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (WIDTH) {
+          index_1 ("0.0186, 1.263");
+          values ("1.79688, 2.41706");
+        }
+        fall_constraint (WIDTH) {
+          index_1 ("0.0186, 1.263");
+          values ("0.0821332, 2.12805");
+        }
+      }
       internal_power () {
         rise_power (scalar) { values ("0.0037135"); }
         fall_power (scalar) { values ("0.0103075"); }

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from warden.char import cells, deck, run
+from warden.char import cells, constraints, deck, run
 from warden.char import __main__ as driver
 
 CASES = Path(__file__).resolve().parent / "cases" / "char"
@@ -66,15 +66,18 @@ def test_output_at_wrong_level_before_edge_fails(tmp_path):
 
 
 def fill_and_drop(dropped):
-    def fake(jobs, workers):
+    def fake(jobs, workers, perform=None):
         for job in jobs:
-            if job.kind == "arc":
+            if dropped(job):
+                continue
+            if isinstance(job, constraints.Search):
+                job.value, job.trials = 0.01, [(0.01, 0.0)]
+            elif job.kind == "arc":
                 job.result = {key: [0.1] * len(job.loads) for key in ("delay", "slew", "energy")}
             elif job.kind == "pin":
                 job.result = {"capacitance": 0.002, "energy": 0.01}
             else:
                 job.result = {"leakage": [1.0] * len(job.cell.states)}
-        jobs[:] = [job for job in jobs if not dropped(job)]
         return jobs
     return fake
 
@@ -112,6 +115,8 @@ def test_complete_runs_write_liberty(tmp_path, monkeypatch):
     pytest.param(inverter_job("arc", edge="rise", slew=3), "the A rise table misses a slew", id="slew"),
     pytest.param(inverter_job("pin", pin="A", edge="fall"), "pin A lacks a rise or a fall run", id="pin"),
     pytest.param(inverter_job("states"), "leakage", id="states"),
+    pytest.param(lambda job: isinstance(job, constraints.Search) and job.kind is constraints.HOLD_RISING
+                 and job.cell.name == "SDOM_OR2" and job.data_slew != job.clock_slew, "misses a point", id="search"),
 ])
 def test_missing_run_writes_no_liberty(tmp_path, monkeypatch, capsys, dropped, message):
     code, written = characterise(tmp_path, monkeypatch, dropped)

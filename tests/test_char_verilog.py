@@ -17,6 +17,18 @@ LIBERTY = {"typ": CASES / "case_typ_1p20V_25C.lib",
            "fast": CASES / "case_fast_1p32V_m40C.lib"}
 CELLS = ["INV_X1", "DOM_OR2", "SDOM_OR2", "TIEHI", "TIELO", "TAP", "FILL_X1", "FILL_X2", "FILL_X4"]
 POINT = "    // min:typ:max from fast:typ:slow at an input slew of 0.0966 ns and a load of 0.0234 pF"
+CHECK_POINT = ("    // min:typ:max from fast:typ:slow at a data slew of 0.0186 ns "
+               "and a clock slew of 0.0186 ns")
+WIDTH_POINT = "    // min:typ:max from fast:typ:slow at a clock slew of 0.0186 ns"
+TIMING_CHECK = re.compile(r"\s*\$(setuphold|setup|hold|width)\(")
+# the setup and hold groups of the case libraries, as (pin, timing_type, edge) per cell
+CONSTRAINTS = {
+    "DOM_OR2": [(pin, timing_type, "fall") for pin in "AB"
+                for timing_type in ("setup_rising", "hold_rising")],
+    "SDOM_OR2": [(pin, timing_type, edge) for pin in "AB"
+                 for timing_type, edge in (("setup_rising", "fall"), ("hold_rising", "fall"),
+                                           ("setup_falling", "rise"), ("hold_falling", "rise"))],
+}
 SCALES = {"fast": 0.5, "typ": 1.0, "slow": 2.0}
 
 # the simulated corner of each iverilog delay selection
@@ -122,22 +134,71 @@ def triplet(*args):
     return ":".join(f"{value:.4f}" for value in entries(*args))
 
 
+def limits(cell, pin, timing_type, edge):
+    """The limits of one constraint group at the chosen entry, fast, typ and slow, read through the parser."""
+    found = []
+    for corner in verilog.CORNERS:
+        groups = read_liberty(LIBERTY[corner]).find("cell", cell).find("pin", pin).all("timing")
+        timing, = [timing for timing in groups if timing.attributes["timing_type"] == timing_type]
+        table = timing.find(f"{edge}_constraint").table()
+        if timing_type == "min_pulse_width":
+            found.append(table.values[verilog.CLOCK_SLEW_INDEX][0])
+        else:
+            found.append(table.values[verilog.DATA_SLEW_INDEX][verilog.CLOCK_SLEW_INDEX])
+    return found
+
+
+def limit_triplet(*args):
+    return ":".join(f"{value:.4f}" for value in limits(*args))
+
+
+def setuphold(cell, pin, clock_edge, data_edge):
+    edge = "fall" if data_edge == "negedge" else "rise"
+    timing = "rising" if clock_edge == "posedge" else "falling"
+    return (f"    $setuphold({clock_edge} CLK, {data_edge} {pin}, "
+            f"{limit_triplet(cell, pin, f'setup_{timing}', edge)}, "
+            f"{limit_triplet(cell, pin, f'hold_{timing}', edge)});")
+
+
+def widths(cell):
+    return [WIDTH_POINT,
+            f"    $width(posedge CLK, {limit_triplet(cell, 'CLK', 'min_pulse_width', 'rise')});",
+            f"    $width(negedge CLK, {limit_triplet(cell, 'CLK', 'min_pulse_width', 'fall')});"]
+
+
 def specify_lines(text):
     found = re.search(r"\n  specify\n(.*?)\n  endspecify\n", text, re.DOTALL)
     return found[1].splitlines() if found else None
 
 
-def mutated(tmp_path, corner, old, new):
-    """The case libraries with one text replaced in one corner."""
+def edited(tmp_path, corners, edit):
+    """The case libraries with an edit of the text of some corners."""
+    corners = (corners,) if isinstance(corners, str) else corners
     liberty = {}
     for name, path in LIBERTY.items():
         text = path.read_text()
-        if name == corner:
-            assert old in text
-            text = text.replace(old, new, 1)
         liberty[name] = tmp_path / path.name
-        liberty[name].write_text(text)
+        liberty[name].write_text(edit(text) if name in corners else text)
     return liberty
+
+
+def mutated(tmp_path, corners, old, new, after=""):
+    """The case libraries with the first text after another replaced in some corners."""
+    def edit(text):
+        start = text.index(old, text.index(after))
+        return text[:start] + new + text[start + len(old):]
+    return edited(tmp_path, corners, edit)
+
+
+def dropped(tmp_path, cell, pin, timing_type, corners=verilog.CORNERS):
+    """The case libraries without the timing group of one type in one pin of a cell."""
+    group = re.compile(r'      timing \(\) \{\n        related_pin : "CLK";\n        timing_type : '
+                       + timing_type + r';\n.*?\n      \}\n', re.DOTALL)
+
+    def edit(text):
+        found = group.search(text, text.index(f"    pin ({pin}) {{", text.index(f"  cell ({cell}) {{")))
+        return text[:found.start()] + text[found.end():]
+    return edited(tmp_path, corners, edit)
 
 
 def inverter_library(groups, scale):
@@ -188,12 +249,16 @@ def behaviour_folder(tmp_path, leave_out=(), replace=None):
     return folder
 
 
-def compile_models(paths, folder, selection="typ", extra=()):
+def compile_models(paths, folder, selection="typ"):
+    """Compile with iverilog, whose only message may be the one it gives for every timing check line."""
     assert shutil.which("iverilog"), "iverilog is not on PATH"
     compiled = folder / "models.vvp"
     run = subprocess.run(["iverilog", "-gspecify", f"-T{selection}", "-Wall", "-o", str(compiled),
-                          *map(str, paths), *extra], capture_output=True, text=True)
-    assert run.returncode == 0 and not run.stderr.strip(), run.stderr
+                          *map(str, paths)], capture_output=True, text=True)
+    expected = [f"{path}:{number}: warning: Timing checks are not supported."
+                for path in paths for number, line in enumerate(path.read_text().splitlines(), 1)
+                if TIMING_CHECK.match(line)]
+    assert run.returncode == 0 and [line.rstrip() for line in run.stderr.splitlines()] == expected, run.stderr
     return compiled
 
 
@@ -221,6 +286,12 @@ def test_specify_holds_the_triplets(generated):
                      f"    (A => Y) = ({triplet('SDOM_OR2', 'A', 'rise')});",
                      f"    (B => Y) = ({triplet('SDOM_OR2', 'B', 'rise')});"],
     }
+    expected["DOM_OR2"] += [CHECK_POINT, setuphold("DOM_OR2", "A", "posedge", "negedge"),
+                            setuphold("DOM_OR2", "B", "posedge", "negedge"), *widths("DOM_OR2")]
+    expected["SDOM_OR2"] += [CHECK_POINT, setuphold("SDOM_OR2", "A", "posedge", "negedge"),
+                             setuphold("SDOM_OR2", "A", "negedge", "posedge"),
+                             setuphold("SDOM_OR2", "B", "posedge", "negedge"),
+                             setuphold("SDOM_OR2", "B", "negedge", "posedge"), *widths("SDOM_OR2")]
     for name, lines in expected.items():
         assert specify_lines((generated / f"{name}.v").read_text()) == [POINT, *lines]
 
@@ -334,10 +405,10 @@ def test_flip_flop_paths(tmp_path):
     ("fast", "capacitive_load_unit (1, pf)", "capacitive_load_unit (1, ff)",
      r"capacitive_load_unit is \['1', 'ff'\]"),
     ("fast", "        timing_type : combinational;\n", "        timing_type : three_state_enable;\n",
-     r"cell INV_X1, pin Y, timing on line 29 of \S*case_fast\S*: "
+     r"cell INV_X1, pin Y, timing on line 33 of \S*case_fast\S*: "
      r"timing_type three_state_enable is not written"),
     ("typ", "variable_1 : input_net_transition;", "variable_1 : constrained_pin_transition;",
-     r"cell INV_X1, pin Y, timing on line 29 of \S*case_typ\S*: cell_rise on line 33 has variables"),
+     r"cell INV_X1, pin Y, timing on line 33 of \S*case_typ\S*: cell_rise on line 37 has variables"),
     ("slow", 'index_2 ("0.001, 0.0234, 0.039");\n  }', 'index_2 ("0.001, 0.024, 0.039");\n  }',
      r"cell DOM_OR2: combinational A to Y has its delays at slews and loads "
      r"\[\(0.0966, 0.0234\), \(0.0966, 0.024\)\]"),
@@ -399,3 +470,193 @@ def test_bad_behaviour_fails(tmp_path, capsys, leave_out, replace, message):
     assert run(out, behaviour=behaviour_folder(tmp_path, leave_out, replace)) == 1
     assert re.search(message, capsys.readouterr().err)
     assert not out.exists()
+
+
+def test_case_limits_differ():
+    for cell, groups in CONSTRAINTS.items():
+        found = {(pin, timing_type): limits(cell, pin, timing_type, edge)
+                 for pin, timing_type, edge in groups}
+        for (pin, timing_type), triple in found.items():
+            assert len(set(triple)) == 3
+            if timing_type.startswith("setup_"):
+                assert triple != found[(pin, timing_type.replace("setup_", "hold_"))]
+        high, low = (limits(cell, "CLK", "min_pulse_width", edge) for edge in ("rise", "fall"))
+        assert len(set(high)) == 3 and len(set(low)) == 3 and high != low
+    assert min(limits("DOM_OR2", "A", "hold_rising", "fall")) < 0
+    assert min(limits("SDOM_OR2", "A", "setup_falling", "rise")) < 0
+
+
+def test_check_lines_by_hand(generated):
+    dynamic = specify_lines((generated / "DOM_OR2.v").read_text())
+    assert "    $setuphold(posedge CLK, negedge A, 0.0410:0.0520:0.0830, -0.0310:-0.0240:-0.0120);" in dynamic
+    assert dynamic[-1] == "    $width(negedge CLK, 0.0930:0.1210:0.1880);"
+    static = specify_lines((generated / "SDOM_OR2.v").read_text())
+    assert "    $setuphold(negedge CLK, posedge A, -0.0610:-0.0500:-0.0330, 0.1070:0.1320:0.1860);" in static
+
+
+def test_check_signals_are_inputs(generated):
+    # iverilog does not resolve the signals of timing checks, so an unknown pin would compile
+    count = 0
+    for path in generated.glob("*.v"):
+        text = path.read_text()
+        inputs = {name for names in re.findall(r"^\s*input\s+([^;]+);", text, re.MULTILINE)
+                  for name in re.split(r"\s*,\s*", names.strip())}
+        for line in text.splitlines():
+            if TIMING_CHECK.match(line):
+                count += 1
+                assert set(re.findall(r"(?:posedge|negedge) (\w+)", line)) <= inputs, line
+    assert count == 10
+
+
+def test_clock_from_an_edge_arc(generated, tmp_path):
+    out = tmp_path / "out"
+    assert run(out, mutated(tmp_path, verilog.CORNERS, "      clock : true;\n", "", "cell (SDOM_OR2)")) == 0
+    assert "clock" not in (tmp_path / LIBERTY["typ"].name).read_text().split("cell (SDOM_OR2)")[1]
+    assert (out / "SDOM_OR2.v").read_text().split("\n", 1)[1] == \
+        (generated / "SDOM_OR2.v").read_text().split("\n", 1)[1]
+
+
+@pytest.mark.parametrize("cell, pin, timing_type, old, new", [
+    ("SDOM_OR2", "A", "hold_rising",
+     "$setuphold(posedge CLK, negedge A, 0.0640:0.0780:0.1150, 0.0180:0.0260:0.0440);",
+     "$setup(negedge A, posedge CLK, 0.0640:0.0780:0.1150);"),
+    ("SDOM_OR2", "A", "setup_falling",
+     "$setuphold(negedge CLK, posedge A, -0.0610:-0.0500:-0.0330, 0.1070:0.1320:0.1860);",
+     "$hold(negedge CLK, posedge A, 0.1070:0.1320:0.1860);"),
+])
+def test_lone_setup_or_hold(generated, tmp_path, cell, pin, timing_type, old, new):
+    out = tmp_path / "out"
+    assert run(out, dropped(tmp_path, cell, pin, timing_type)) == 0
+    before = specify_lines((generated / f"{cell}.v").read_text())
+    assert specify_lines((out / f"{cell}.v").read_text()) == [new.join(line.split(old)) for line in before]
+    assert f"    {old}" in before
+    compile_models([out / f"{cell}.v"], tmp_path)
+
+
+def test_zero_width_is_written(tmp_path):
+    out = tmp_path / "out"
+    assert run(out, mutated(tmp_path, "typ", 'values ("0.214, 0.357");', 'values ("0, 0.357");')) == 0
+    assert specify_lines((out / "DOM_OR2.v").read_text())[-2] == \
+        "    $width(posedge CLK, 0.1620:0.0000:0.3370);"
+    compile_models([out / "DOM_OR2.v"], tmp_path)
+
+
+def test_compile_check_fails_on_a_garbled_check(generated, tmp_path):
+    broken = tmp_path / "DOM_OR2.v"
+    broken.write_text((generated / "DOM_OR2.v").read_text().replace("0.0410:0.0520:0.0830", "0.0410:0.0520"))
+    with pytest.raises(AssertionError, match="syntax error"):
+        compile_models([broken], tmp_path)
+
+
+TABLE = '(CONSTRAINT) { values ("0.01, 0.02", "0.03, 0.04"); }'
+AFTER_A = "      capacitance : 0.002;\n"
+
+
+def group(timing_type, table):
+    return (f'      timing () {{\n        related_pin : "CLK";\n        timing_type : {timing_type};\n'
+            f"        {table}\n      }}\n")
+
+
+@pytest.mark.parametrize("corner, old, new, after, message", [
+    ("typ", "        fall_constraint (CONSTRAINT) {", "        fall_limit (CONSTRAINT) {", "",
+     r"cell DOM_OR2, pin A, timing on line 63 of \S*case_typ\S*: "
+     r"neither rise_constraint nor fall_constraint"),
+    ("fast", "        timing_type : hold_rising;\n",
+     f"        timing_type : hold_rising;\n        rise_constraint {TABLE}\n", "cell (SDOM_OR2)",
+     r"cell SDOM_OR2, pin A, timing on line 181 of \S*case_fast\S*: "
+     r"both rise_constraint and fall_constraint"),
+    ("slow", 'related_pin : "CLK";\n        timing_type : hold_rising;',
+     'related_pin : "A";\n        timing_type : hold_rising;', "    pin (B)",
+     r"cell DOM_OR2, pin B, timing on line 94 of \S*case_slow\S*: a hold_rising check related to \['A'\], "
+     r"but the clock is CLK"),
+    ("fast", "      clock : true;\n", "", "",
+     r"cell DOM_OR2, pin A, timing on line 63 of \S*case_fast\S*: a setup_rising check related to \['CLK'\], "
+     r"but the cell has no clock"),
+    ("typ", AFTER_A, AFTER_A + "      clock : true;\n", "cell (DOM_OR2)",
+     r"cell DOM_OR2, pin A, timing on line 64 of \S*case_typ\S*: a setup_rising check related to \['CLK'\], "
+     r"but the cell names clocks A, CLK"),
+    ("typ", AFTER_A, AFTER_A + group("min_pulse_width", 'rise_constraint (WIDTH) { values ("0.2, 0.3"); }'),
+     "cell (DOM_OR2)",
+     r"cell DOM_OR2, pin A, timing on line 63 of \S*case_typ\S*: "
+     r"a min_pulse_width of pin A, but the clock is CLK"),
+    ("typ", AFTER_A, AFTER_A + group("setup_rising", f"fall_constraint {TABLE}"), "cell (DOM_OR2)",
+     r"cell DOM_OR2, pin A, timing on line 68 of \S*case_typ\S*: a second setup of negedge A at posedge CLK, "
+     r"the first on line 63"),
+    ("typ", "    variable_2 : related_pin_transition;", "    variable_2 : total_output_net_capacitance;", "",
+     r"cell DOM_OR2, pin A, timing on line 63 of \S*case_typ\S*: fall_constraint on line 66 has variables "
+     r"\['constrained_pin_transition', 'total_output_net_capacitance'\], "
+     r"expected constrained_pin_transition and related_pin_transition"),
+    ("slow", "lu_table_template (WIDTH) {\n    variable_1 : constrained_pin_transition;",
+     "lu_table_template (WIDTH) {\n    variable_1 : related_pin_transition;", "",
+     r"cell DOM_OR2, pin CLK, timing on line 108 of \S*case_slow\S*: "
+     r"rise_constraint on line 111 has variables \['related_pin_transition'\], "
+     r"expected constrained_pin_transition"),
+    ("slow", 'index_1 ("0.0186, 1.263");', 'index_1 ("0.02, 1.263");', "    pin (B)",
+     r"cell DOM_OR2: the limits of setup of negedge B at posedge CLK and hold of negedge B at posedge CLK "
+     r"are at slews \[\(0.0186, 0.0186\), \(0.02, 0.0186\)\] across corners"),
+    ("fast", AFTER_A, AFTER_A + group("setup_falling", f"rise_constraint {TABLE}"), "    pin (B)",
+     r"cell DOM_OR2: setup of posedge B at negedge CLK on line 85 of \S*case_fast\S* is not in \S*case_typ"),
+    ("typ", "        fall_constraint (WIDTH) {", "        fall_x (WIDTH) {", "",
+     r"cell DOM_OR2: low pulse width of CLK on line 108 of \S*case_fast\S* is not in \S*case_typ"),
+    ("typ", 'values ("0.214, 0.357");', 'values ("-0.0001, 0.357");', "",
+     r"cell DOM_OR2: high pulse width of CLK on line 108 of \S*case_typ\S* has the limits "
+     r"0.1620:-0.0001:0.3370, negative where only \$setuphold takes a negative limit"),
+    ("typ", "timing_type : hold_rising;", "timing_type : recovery_rising;", "cell (SDOM_OR2)",
+     r"cell SDOM_OR2, pin A, timing on line 181 of \S*case_typ\S*: "
+     r"timing_type recovery_rising is not written"),
+    ("typ", '          values ("0.052, 0.031", "0.148, 0.127");\n', "", "",
+     r"case_typ_1p20V_25C.lib:66: fall_constraint \(CONSTRAINT\) has no values"),
+])
+def test_bad_check_fails(tmp_path, capsys, corner, old, new, after, message):
+    out = tmp_path / "out"
+    assert run(out, mutated(tmp_path, corner, old, new, after)) == 1
+    assert re.search(message, capsys.readouterr().err)
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("cell, pin, timing_type, corners, message", [
+    ("SDOM_OR2", "B", "hold_falling", "slow",
+     r"cell SDOM_OR2: hold of posedge B at negedge CLK on line 239 of \S*case_typ\S* is not in \S*case_slow"),
+    ("SDOM_OR2", "A", "hold_falling", verilog.CORNERS,
+     r"cell SDOM_OR2: setup of posedge A at negedge CLK on line 190 of \S*case_typ\S* has the limits "
+     r"-0.0610:-0.0500:-0.0330, negative where only \$setuphold takes a negative limit"),
+    ("DOM_OR2", "B", "setup_rising", verilog.CORNERS,
+     r"cell DOM_OR2: hold of negedge B at posedge CLK on line 85 of \S*case_typ\S* has the limits "
+     r"-0.0270:-0.0190:-0.0080, negative where only \$setuphold takes a negative limit"),
+])
+def test_missing_check_fails(tmp_path, capsys, cell, pin, timing_type, corners, message):
+    out = tmp_path / "out"
+    assert run(out, dropped(tmp_path, cell, pin, timing_type, corners)) == 1
+    assert re.search(message, capsys.readouterr().err)
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("pins, timing_type, table, message", [
+    (("CLK", "D"), "hold_rising", 'fall_constraint (CONSTRAINT) { values ("0.05"); }',
+     "fall_constraint on line 13 has 0 data and 0 clock slews, too few for entry 0, 0"),
+    (("D", "CLK"), "min_pulse_width", 'rise_constraint (WIDTH) { values ("0.05"); }',
+     "rise_constraint on line 13 has 0 slews, too few for entry 0"),
+])
+def test_too_small_constraint_table_fails(pins, timing_type, table, message):
+    # templates without an index give tables of one value
+    clock = {pin: " clock : true;" if pin == "CLK" else "" for pin in pins}
+    text = f"""library (checks) {{
+  lu_table_template (CONSTRAINT) {{
+    variable_1 : constrained_pin_transition; variable_2 : related_pin_transition;
+  }}
+  lu_table_template (WIDTH) {{ variable_1 : constrained_pin_transition; }}
+  cell (LATCH) {{
+    pin ({pins[0]}) {{ direction : input;{clock[pins[0]]} }}
+    pin ({pins[1]}) {{
+      direction : input;{clock[pins[1]]}
+      timing () {{
+        related_pin : "CLK";
+        timing_type : {timing_type};
+        {table}
+      }}
+    }}
+  }}
+}}
+"""
+    with pytest.raises(verilog.ModelError, match=re.escape(message)):
+        verilog.cell_checks(parse_liberty(text), "LATCH", "checks.lib")

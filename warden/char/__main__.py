@@ -6,7 +6,7 @@ import time
 import tomllib
 from pathlib import Path
 
-from . import cells, deck, liberty, run
+from . import cells, constraints, deck, liberty, run
 
 LIBRARIES = {
     "warden": ("warden_sg13g2", cells.library, (deck.SLEWS_NS, deck.LOADS_PF)),
@@ -49,7 +49,7 @@ def worst(groups):
 
 
 def figures_of(cell, jobs, slews):
-    mine = [job for job in jobs if job.cell is cell]
+    mine = [job for job in jobs if job.cell is cell and job.result]
     arcs = []
     for number, arc in enumerate(cell.arcs):
         tables = {}
@@ -81,6 +81,12 @@ def figures_of(cell, jobs, slews):
     return {"arcs": arcs, "pins": pins, "leakage": leakage[0]}
 
 
+def perform(item):
+    if isinstance(item, constraints.Search):
+        return constraints.execute(item)
+    return run.execute(item)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m warden.char")
     parser.add_argument("--library", choices=sorted(LIBRARIES), default="warden")
@@ -105,7 +111,7 @@ def main(argv=None):
     except (run.CharError, OSError, tomllib.TOMLDecodeError) as error:
         print(f"characterisation not started: {error}", file=sys.stderr)
         return 1
-    jobs = []
+    jobs, searches = [], []
     for corner in chosen:
         for cell in library:
             if cell.physical:
@@ -114,18 +120,36 @@ def main(argv=None):
             if not netlist.is_file():
                 print(f"{netlist}: no extracted netlist", file=sys.stderr)
                 return 1
-            jobs += run.jobs_for(cell, corner, netlist, Path(arguments.runs) / arguments.library, *grid)
+            runs = Path(arguments.runs) / arguments.library
+            jobs += run.jobs_for(cell, corner, netlist, runs, *grid)
+            searches += constraints.searches_for(cell, corner, netlist, runs)
+            searches += constraints.searches_for(cell, corner, netlist, runs, constraints.groups(cell)[1:], True)
     started = time.monotonic()
     try:
-        run.run_all(jobs, arguments.jobs)
-    except run.CharError as error:
+        run.run_all(jobs + searches, arguments.jobs, perform)
+        lines, unshared = constraints.disagreements([search for search in searches if search.value is not None])
+        for line in lines:
+            print(line)
+        again = []
+        for name, corner_name, pin in sorted(unshared):
+            cell = next(cell for cell in library if cell.name == name)
+            corner = known[corner_name]
+            again += constraints.searches_for(cell, corner, Path(arguments.netlists) / f"{name}.spice",
+                                              Path(arguments.runs) / arguments.library, (pin,))
+        run.run_all(again, arguments.jobs, perform)
+        searches += again
+    except (run.CharError, constraints.SearchError) as error:
         print(f"characterisation stopped: {error}", file=sys.stderr)
         return 1
     seconds = time.monotonic() - started
     for cell in library:
         mine = [job for job in jobs if job.cell is cell]
+        theirs = [search for search in searches if search.cell is cell]
         if mine:
             print(f"{cell.name}: {len(mine)} runs, {sum(job.seconds for job in mine):.0f} s of run time")
+        if theirs:
+            print(f"{cell.name}: {len(theirs)} searches of {sum(len(search.trials) for search in theirs)} trials, "
+                  f"{sum(search.seconds for search in theirs):.0f} s of run time")
 
     out = Path(arguments.out)
     out.mkdir(parents=True, exist_ok=True)
@@ -133,6 +157,9 @@ def main(argv=None):
         corner_jobs = [job for job in jobs if job.corner == corner]
         try:
             figures = {cell.name: figures_of(cell, corner_jobs, grid[0]) for cell in library if not cell.physical}
+            for cell in library:
+                if constraints.kinds_for(cell):
+                    figures[cell.name]["constraints"] = constraints.tables(cell, corner, searches)
         except run.CharError as error:
             print(f"no Liberty written: {error}", file=sys.stderr)
             return 1
@@ -145,7 +172,9 @@ def main(argv=None):
         liberty.write_library(out / f"{name}.lib", name, corner, library, figures, areas,
                               {cell.name: cell.max_capacitance for cell in library}, command, grid)
         print(f"wrote {out / (name + '.lib')}")
-    print(f"{len(jobs)} runs on {arguments.jobs} workers in {seconds:.0f} s")
+    trials = sum(len(search.trials) for search in searches)
+    print(f"{len(jobs)} runs and {len(searches)} searches of {trials} trials on {arguments.jobs} workers "
+          f"in {seconds:.0f} s")
     return 0
 
 

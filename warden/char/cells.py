@@ -48,6 +48,7 @@ class Cell:
     pin_runs: dict = field(default_factory=dict)
     physical: bool = False
     max_capacitance: float = 0.3
+    domino: bool = False
     supply: str = "VDD"
     ground: str = "VSS"
 
@@ -102,7 +103,7 @@ def dom_or2():
     arcs += _data_arcs("CLK rises and Y stays 0")
     return Cell(
         name="DOM_OR2", inputs=("A", "B", "CLK"),
-        output="Y", function="CLK & (A | B)", clock="CLK", arcs=tuple(arcs),
+        output="Y", function="CLK & (A | B)", clock="CLK", domino=True, arcs=tuple(arcs),
         states=_domino_states(held=False), pin_runs=_domino_pin_runs())
 
 
@@ -126,7 +127,7 @@ def sdom_or2():
     arcs += _data_arcs("CLK rises and Y evaluates to 0")
     return Cell(
         name="SDOM_OR2", inputs=("A", "B", "CLK"),
-        output="Y", latch=("CLK", "A | B"), clock="CLK", arcs=tuple(arcs),
+        output="Y", latch=("CLK", "A | B"), clock="CLK", domino=True, arcs=tuple(arcs),
         states=_domino_states(held=True), pin_runs=_domino_pin_runs(), max_capacitance=SDOM_MAX_CAPACITANCE_PF)
 
 

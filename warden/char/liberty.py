@@ -1,3 +1,5 @@
+from .constraints import CONSTRAINT_SLEWS_NS
+
 HEADER = """\
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
@@ -41,6 +43,16 @@ HEADER = """\
     index_1 ("{slews}");
     index_2 ("{loads}");
   }}
+  lu_table_template (CONSTRAINT) {{
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("{constraint_slews}");
+    index_2 ("{constraint_slews}");
+  }}
+  lu_table_template (WIDTH) {{
+    variable_1 : constrained_pin_transition;
+    index_1 ("{constraint_slews}");
+  }}
   power_lut_template (POWER) {{
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
@@ -48,6 +60,8 @@ HEADER = """\
     index_2 ("{loads}");
   }}
 """
+
+CONSTRAINT_ORDER = ("setup_rising", "hold_rising", "setup_falling", "hold_falling")
 
 TABLES = {
     "rise": (("cell_rise", "delay"), ("rise_transition", "slew")),
@@ -74,6 +88,27 @@ def table(lines, indent, name, template, rows, grid):
         end = ", \\" if index < len(rows) - 1 else " \\"
         lines.append(f'{pad}    "{indices(row)}"{end}')
     lines.append(f"{pad}  );")
+    lines.append(f"{pad}}}")
+
+
+def constraint(lines, indent, name, rows):
+    pad = " " * indent
+    lines.append(f"{pad}{name} (CONSTRAINT) {{")
+    lines.append(f'{pad}  index_1 ("{indices(CONSTRAINT_SLEWS_NS)}");')
+    lines.append(f'{pad}  index_2 ("{indices(CONSTRAINT_SLEWS_NS)}");')
+    lines.append(f"{pad}  values ( \\")
+    for index, row in enumerate(rows):
+        end = ", \\" if index < len(rows) - 1 else " \\"
+        lines.append(f'{pad}    "{indices(row)}"{end}')
+    lines.append(f"{pad}  );")
+    lines.append(f"{pad}}}")
+
+
+def width(lines, indent, name, values):
+    pad = " " * indent
+    lines.append(f"{pad}{name} (WIDTH) {{")
+    lines.append(f'{pad}  index_1 ("{indices(CONSTRAINT_SLEWS_NS)}");')
+    lines.append(f'{pad}  values ("{indices(values)}");')
     lines.append(f"{pad}}}")
 
 
@@ -153,6 +188,26 @@ def write_cell(lines, cell, figures, area, max_capacitance, grid):
         lines.append(f"      rise_capacitance : {number(rise)};")
         lines.append(f"      fall_capacitance : {number(fall)};")
         lines.append(f"      max_transition : {number(grid[0][-1])};")
+        checks = figures.get("constraints", {"pins": {}, "width": {}})
+        for timing_type in CONSTRAINT_ORDER:
+            tables = checks["pins"].get(pin, {}).get(timing_type)
+            if not tables:
+                continue
+            lines.append("      timing () {")
+            lines.append(f'        related_pin : "{cell.clock}";')
+            lines.append(f"        timing_type : {timing_type};")
+            for edge in ("rise", "fall"):
+                if edge in tables:
+                    constraint(lines, 8, f"{edge}_constraint", tables[edge])
+            lines.append("      }")
+        if pin == cell.clock and checks["width"]:
+            lines.append("      timing () {")
+            lines.append(f'        related_pin : "{pin}";')
+            lines.append("        timing_type : min_pulse_width;")
+            for edge in ("rise", "fall"):
+                if edge in checks["width"]:
+                    width(lines, 8, f"{edge}_constraint", checks["width"][edge])
+            lines.append("      }")
         if "energy" in pins["rise"] and "energy" in pins["fall"]:
             lines.append("      internal_power () {")
             scalar(lines, 8, "rise_power", pins["rise"]["energy"])
@@ -167,7 +222,8 @@ def write_library(path, library, corner, cells, figures, areas, max_capacitance,
     lines.append(HEADER.format(
         library=library, temp=number(corner.temp), vdd=number(corner.vdd),
         slews=indices(grid[0]), loads=indices(grid[1]),
-        max_capacitance=number(grid[1][-1]), max_transition=number(grid[0][-1])).rstrip("\n"))
+        max_capacitance=number(grid[1][-1]), max_transition=number(grid[0][-1]),
+        constraint_slews=indices(CONSTRAINT_SLEWS_NS)).rstrip("\n"))
     for cell in cells:
         write_cell(lines, cell, figures[cell.name], areas[cell.name], max_capacitance[cell.name], grid)
     lines.append("}")

@@ -172,10 +172,10 @@ def execute(job):
     return job
 
 
-def run_all(jobs, workers):
+def run_all(jobs, workers, perform=execute):
     """Runs the jobs in a pool; the first failure cancels the rest and is raised."""
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = [pool.submit(execute, job) for job in jobs]
+        futures = [pool.submit(perform, job) for job in jobs]
         done, pending = wait(futures, return_when=FIRST_EXCEPTION)
         for future in pending:
             future.cancel()

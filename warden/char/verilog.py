@@ -10,18 +10,27 @@ from warden.char.parse import LibertyError, read_liberty
 # each delay is the table entry at these positions, 0.0966 ns and 0.0234 pF in the kit's grid
 SLEW_INDEX = 1
 LOAD_INDEX = 1
+# each timing check limit is the table entry at these positions, 0.0186 ns data and clock slews in the grid
+DATA_SLEW_INDEX = 0
+CLOCK_SLEW_INDEX = 0
 
 CORNERS = ("fast", "typ", "slow")
 SLEW = "input_net_transition"
 LOAD = "total_output_net_capacitance"
 EDGES = {"combinational": "", "rising_edge": "posedge ", "falling_edge": "negedge "}
-CHECK_PREFIXES = ("setup_", "hold_", "recovery_", "removal_", "skew_", "non_seq_", "nochange_")
-CHECK_TYPES = ("min_pulse_width", "minimum_period")
+CHECK_TYPES = {"setup_rising": ("setup", "posedge"), "hold_rising": ("hold", "posedge"),
+               "setup_falling": ("setup", "negedge"), "hold_falling": ("hold", "negedge"),
+               "min_pulse_width": ("width", None)}
+CONSTRAINT_EDGES = {"rise": "posedge", "fall": "negedge"}
+CONSTRAINED = "constrained_pin_transition"
+RELATED = "related_pin_transition"
 STATES = (("latch", "data_in"), ("ff", "next_state"))
 IDENTIFIER = re.compile(r"[A-Za-z_]\w*")
 
 Delay = collections.namedtuple("Delay", "value slew load")
 Arc = collections.namedtuple("Arc", "timing_type related output data")
+Limit = collections.namedtuple("Limit", "value slews line")
+Check = collections.namedtuple("Check", "kind clock clock_edge data data_edge")
 
 
 class ModelError(Exception):
@@ -74,7 +83,7 @@ def cell_arcs(library, name, source):
         for timing in pin.all("timing"):
             where = f"cell {name}, pin {pin.name}, timing on line {timing.line} of {source}"
             timing_type = timing.attributes.get("timing_type", "combinational")
-            if timing_type.startswith(CHECK_PREFIXES) or timing_type in CHECK_TYPES:
+            if timing_type in CHECK_TYPES:
                 continue
             if timing_type not in EDGES:
                 raise ModelError(f"{where}: timing_type {timing_type} is not written")
@@ -100,6 +109,142 @@ def cell_arcs(library, name, source):
 
 def describe(arc):
     return f"{arc.timing_type} {arc.related} to {arc.output}"
+
+
+def clocks_of(cell):
+    """The pins marked as clocks and the related pins of edge-triggered arcs."""
+    clocks = {pin.name for pin in cell.all("pin") if pin.attributes.get("clock") == "true"}
+    for pin in cell.all("pin"):
+        for timing in pin.all("timing"):
+            if timing.attributes.get("timing_type") in ("rising_edge", "falling_edge"):
+                clocks.update(timing.attributes.get("related_pin", "").split())
+    return clocks
+
+
+def limit(table_group, where, line, width):
+    table = table_group.table()
+    if width:
+        if table.variables != [CONSTRAINED]:
+            raise ModelError(f"{where}: {table_group.kind} on line {table_group.line} has variables "
+                             f"{table.variables}, expected {CONSTRAINED}")
+        if len(table.index_1) <= CLOCK_SLEW_INDEX:
+            raise ModelError(f"{where}: {table_group.kind} on line {table_group.line} has "
+                             f"{len(table.index_1)} slews, too few for entry {CLOCK_SLEW_INDEX}")
+        return Limit(table.values[CLOCK_SLEW_INDEX][0], (table.index_1[CLOCK_SLEW_INDEX],), line)
+    if table.variables != [CONSTRAINED, RELATED]:
+        raise ModelError(f"{where}: {table_group.kind} on line {table_group.line} has variables "
+                         f"{table.variables}, expected {CONSTRAINED} and {RELATED}")
+    if len(table.index_1) <= DATA_SLEW_INDEX or len(table.index_2) <= CLOCK_SLEW_INDEX:
+        raise ModelError(f"{where}: {table_group.kind} on line {table_group.line} has "
+                         f"{len(table.index_1)} data and {len(table.index_2)} clock slews, "
+                         f"too few for entry {DATA_SLEW_INDEX}, {CLOCK_SLEW_INDEX}")
+    return Limit(table.values[DATA_SLEW_INDEX][CLOCK_SLEW_INDEX],
+                 (table.index_1[DATA_SLEW_INDEX], table.index_2[CLOCK_SLEW_INDEX]), line)
+
+
+def cell_checks(library, name, source):
+    """Check -> Limit for the setup, hold and pulse width groups of a cell."""
+    cell = library.find("cell", name)
+    clocks = clocks_of(cell)
+    if not clocks:
+        clock_text = "the cell has no clock"
+    elif len(clocks) == 1:
+        clock_text = f"the clock is {next(iter(clocks))}"
+    else:
+        clock_text = f"the cell names clocks {', '.join(sorted(clocks))}"
+    checks = {}
+    for pin in cell.all("pin"):
+        for timing in pin.all("timing"):
+            timing_type = timing.attributes.get("timing_type")
+            if timing_type not in CHECK_TYPES:
+                continue
+            where = f"cell {name}, pin {pin.name}, timing on line {timing.line} of {source}"
+            kind, clock_edge = CHECK_TYPES[timing_type]
+            related = timing.attributes.get("related_pin", "").split()
+            if len(clocks) != 1 or related != list(clocks):
+                raise ModelError(f"{where}: a {timing_type} check related to {related}, but {clock_text}")
+            tables = {edge: timing.find(f"{edge}_constraint") for edge in CONSTRAINT_EDGES}
+            present = [edge for edge, group in tables.items() if group is not None]
+            if not present:
+                raise ModelError(f"{where}: neither rise_constraint nor fall_constraint")
+            if kind == "width":
+                if pin.name not in clocks:
+                    raise ModelError(f"{where}: a min_pulse_width of pin {pin.name}, but {clock_text}")
+                found = [(Check(kind, pin.name, CONSTRAINT_EDGES[edge], None, None), tables[edge])
+                         for edge in present]
+            else:
+                if len(present) > 1:
+                    raise ModelError(f"{where}: both rise_constraint and fall_constraint, so the data "
+                                     "edge of the check is not known")
+                edge, = present
+                found = [(Check(kind, related[0], clock_edge, pin.name, CONSTRAINT_EDGES[edge]),
+                          tables[edge])]
+            for check, group in found:
+                if check in checks:
+                    raise ModelError(f"{where}: a second {describe_check(check)}, the first on line "
+                                     f"{checks[check].line}")
+                checks[check] = limit(group, where, timing.line, kind == "width")
+    return checks
+
+
+def describe_check(check):
+    if check.kind == "width":
+        level = "high" if check.clock_edge == "posedge" else "low"
+        return f"{level} pulse width of {check.clock}"
+    return f"{check.kind} of {check.data_edge} {check.data} at {check.clock_edge} {check.clock}"
+
+
+def slew_comment(point):
+    if len(point) == 1:
+        return f"    // min:typ:max from fast:typ:slow at a clock slew of {point[0]:g} ns"
+    return (f"    // min:typ:max from fast:typ:slow at a data slew of {point[0]:g} ns "
+            f"and a clock slew of {point[1]:g} ns")
+
+
+def timing_checks(name, checks, sources):
+    """The timing check lines of the specify block from the checks of each corner."""
+    for corner in ("fast", "slow"):
+        for have, lack in (("typ", corner), (corner, "typ")):
+            for check, found in checks[have].items():
+                if check not in checks[lack]:
+                    raise ModelError(f"cell {name}: {describe_check(check)} on line {found.line} of "
+                                     f"{sources[have]} is not in {sources[lack]}")
+    # a setup and a hold of the same data edge and clock edge make one $setuphold
+    statements = {}
+    for check in checks["typ"]:
+        key = check if check.kind == "width" else check._replace(kind=None)
+        statements.setdefault(key, {})[check.kind] = check
+    lines = []
+    point = None
+    for key, members in statements.items():
+        limits = {kind: [checks[corner][check] for corner in CORNERS] for kind, check in members.items()}
+        points = {found.slews for picks in limits.values() for found in picks}
+        if len(points) > 1:
+            named = " and ".join(map(describe_check, members.values()))
+            raise ModelError(f"cell {name}: the limits of {named} are at slews {sorted(points)} "
+                             "across corners")
+        if points != {point}:
+            point = points.pop()
+            lines.append(slew_comment(point))
+        triplets = {kind: ":".join(f"{found.value:.4f}" for found in picks) for kind, picks in limits.items()}
+        clock = f"{key.clock_edge} {key.clock}"
+        data = f"{key.data_edge} {key.data}"
+        if len(members) == 2:
+            lines.append(f"    $setuphold({clock}, {data}, {triplets['setup']}, {triplets['hold']});")
+            continue
+        (kind, check), = members.items()
+        # the standard allows negative limits in $setuphold and $recrem only
+        if any(found.value < 0 for found in limits[kind]):
+            raise ModelError(f"cell {name}: {describe_check(check)} on line {checks['typ'][check].line} of "
+                             f"{sources['typ']} has the limits {triplets[kind]}, negative where only "
+                             "$setuphold takes a negative limit")
+        if kind == "width":
+            lines.append(f"    $width({clock}, {triplets[kind]});")
+        elif kind == "setup":
+            lines.append(f"    $setup({data}, {clock}, {triplets[kind]});")
+        else:
+            lines.append(f"    $hold({clock}, {data}, {triplets[kind]});")
+    return lines
 
 
 def specify(name, arcs, sources):
@@ -165,20 +310,22 @@ def models(sources, behaviour, command):
         path = behaviour / f"{name}.v"
         if not path.is_file():
             raise ModelError(f"cell {name} has no behaviour file {path}")
-        arcs = {}
+        arcs, checks = {}, {}
         for corner in CORNERS:
             try:
                 arcs[corner] = cell_arcs(libraries[corner], name, sources[corner])
+                checks[corner] = cell_checks(libraries[corner], name, sources[corner])
             except LibertyError as error:
                 error.source = sources[corner]
                 raise
-        texts[name] = model(name, path, specify(name, arcs, sources), command)
+        lines = specify(name, arcs, sources) + timing_checks(name, checks, sources)
+        texts[name] = model(name, path, lines, command)
     return texts
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="write the Verilog of each cell with the delays of "
-                                                 "its three Liberty corners")
+    parser = argparse.ArgumentParser(description="write the Verilog of each cell with the delays and "
+                                                 "timing checks of its three Liberty corners")
     for corner in ("typ", "slow", "fast"):
         parser.add_argument(f"--{corner}", required=True)
     parser.add_argument("--behaviour", default="warden/char/behaviour")

@@ -1,5 +1,5 @@
 /* case library for tests/test_char_parse.py and tests/test_char_verilog.py,
-   fast_1p32V_m40C with made-up delays */
+   fast_1p32V_m40C with made-up delays and timing checks */
 library (case_fast_1p32V_m40C) {
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -14,11 +14,15 @@ library (case_fast_1p32V_m40C) {
     index_1 ("0.0186, 0.0966, 0.174");
     index_2 ("0.001, 0.0234, 0.039");
   }
-  lu_table_template (constraint_2x2) {
+  lu_table_template (CONSTRAINT) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
-    index_1 ("0.0186, 0.174");
-    index_2 ("0.0186, 0.174");
+    index_1 ("0.0186, 1.263");
+    index_2 ("0.0186, 1.263");
+  }
+  lu_table_template (WIDTH) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("0.0186, 1.263");
   }
   cell (INV_X1) {
     area : 3.6288;
@@ -53,9 +57,67 @@ library (case_fast_1p32V_m40C) {
   }
   cell (DOM_OR2) {
     area : 9.0720;
-    pin (A) { direction : input; capacitance : 0.002; }
-    pin (B) { direction : input; capacitance : 0.002; }
-    pin (CLK) { direction : input; capacitance : 0.003; clock : true; }
+    pin (A) {
+      direction : input;
+      capacitance : 0.002;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        fall_constraint (CONSTRAINT) {
+          index_1 ("0.0186, 1.263");
+          index_2 ("0.0186, 1.263");
+          values ("0.041, 0.02", "0.137, 0.116");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        fall_constraint (CONSTRAINT) {
+          index_1 ("0.0186, 1.263");
+          index_2 ("0.0186, 1.263");
+          values ("-0.031, -0.052", "0.065, 0.044");
+        }
+      }
+    }
+    pin (B) {
+      direction : input;
+      capacitance : 0.002;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        fall_constraint (CONSTRAINT) {
+          index_1 ("0.0186, 1.263");
+          index_2 ("0.0186, 1.263");
+          values ("0.045, 0.024", "0.141, 0.12");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        fall_constraint (CONSTRAINT) {
+          index_1 ("0.0186, 1.263");
+          index_2 ("0.0186, 1.263");
+          values ("-0.027, -0.048", "0.069, 0.048");
+        }
+      }
+    }
+    pin (CLK) {
+      direction : input;
+      capacitance : 0.003;
+      clock : true;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (WIDTH) {
+          index_1 ("0.0186, 1.263");
+          values ("0.162, 0.305");
+        }
+        fall_constraint (WIDTH) {
+          index_1 ("0.0186, 1.263");
+          values ("0.093, 0.236");
+        }
+      }
+    }
     pin (Y) {
       direction : output;
       function : "CLK & (A | B)";
@@ -110,13 +172,97 @@ library (case_fast_1p32V_m40C) {
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (constraint_2x2) {
-          values ("0.05, 0.06", "0.07, 0.08");
+        fall_constraint (CONSTRAINT) {
+          index_1 ("0.0186, 1.263");
+          index_2 ("0.0186, 1.263");
+          values ("0.064, 0.043", "0.16, 0.139");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        fall_constraint (CONSTRAINT) {
+          index_1 ("0.0186, 1.263");
+          index_2 ("0.0186, 1.263");
+          values ("0.018, -0.003", "0.114, 0.093");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_falling;
+        rise_constraint (CONSTRAINT) {
+          index_1 ("0.0186, 1.263");
+          index_2 ("0.0186, 1.263");
+          values ("-0.061, -0.082", "0.035, 0.014");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_falling;
+        rise_constraint (CONSTRAINT) {
+          index_1 ("0.0186, 1.263");
+          index_2 ("0.0186, 1.263");
+          values ("0.107, 0.086", "0.203, 0.182");
         }
       }
     }
-    pin (B) { direction : input; capacitance : 0.002; }
-    pin (CLK) { direction : input; capacitance : 0.003; clock : true; }
+    pin (B) {
+      direction : input;
+      capacitance : 0.002;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        fall_constraint (CONSTRAINT) {
+          index_1 ("0.0186, 1.263");
+          index_2 ("0.0186, 1.263");
+          values ("0.069, 0.048", "0.165, 0.144");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        fall_constraint (CONSTRAINT) {
+          index_1 ("0.0186, 1.263");
+          index_2 ("0.0186, 1.263");
+          values ("0.015, -0.006", "0.111, 0.09");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_falling;
+        rise_constraint (CONSTRAINT) {
+          index_1 ("0.0186, 1.263");
+          index_2 ("0.0186, 1.263");
+          values ("-0.057, -0.078", "0.039, 0.018");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_falling;
+        rise_constraint (CONSTRAINT) {
+          index_1 ("0.0186, 1.263");
+          index_2 ("0.0186, 1.263");
+          values ("0.113, 0.092", "0.209, 0.188");
+        }
+      }
+    }
+    pin (CLK) {
+      direction : input;
+      capacitance : 0.003;
+      clock : true;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (WIDTH) {
+          index_1 ("0.0186, 1.263");
+          values ("0.241, 0.384");
+        }
+        fall_constraint (WIDTH) {
+          index_1 ("0.0186, 1.263");
+          values ("0.105, 0.248");
+        }
+      }
+    }
     pin (Y) {
       direction : output;
       function : "IQ";

@@ -1,5 +1,5 @@
 /* case library for tests/test_char_parse.py and tests/test_char_verilog.py,
-   slow_1p08V_125C with made-up delays */
+   slow_1p08V_125C with made-up delays and timing checks */
 library (case_slow_1p08V_125C) {
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -14,11 +14,15 @@ library (case_slow_1p08V_125C) {
     index_1 ("0.0186, 0.0966, 0.174");
     index_2 ("0.001, 0.0234, 0.039");
   }
-  lu_table_template (constraint_2x2) {
+  lu_table_template (CONSTRAINT) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
-    index_1 ("0.0186, 0.174");
-    index_2 ("0.0186, 0.174");
+    index_1 ("0.0186, 1.263");
+    index_2 ("0.0186, 1.263");
+  }
+  lu_table_template (WIDTH) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("0.0186, 1.263");
   }
   cell (INV_X1) {
     area : 3.6288;
@@ -53,9 +57,67 @@ library (case_slow_1p08V_125C) {
   }
   cell (DOM_OR2) {
     area : 9.0720;
-    pin (A) { direction : input; capacitance : 0.002; }
-    pin (B) { direction : input; capacitance : 0.002; }
-    pin (CLK) { direction : input; capacitance : 0.003; clock : true; }
+    pin (A) {
+      direction : input;
+      capacitance : 0.002;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        fall_constraint (CONSTRAINT) {
+          index_1 ("0.0186, 1.263");
+          index_2 ("0.0186, 1.263");
+          values ("0.083, 0.062", "0.179, 0.158");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        fall_constraint (CONSTRAINT) {
+          index_1 ("0.0186, 1.263");
+          index_2 ("0.0186, 1.263");
+          values ("-0.012, -0.033", "0.084, 0.063");
+        }
+      }
+    }
+    pin (B) {
+      direction : input;
+      capacitance : 0.002;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        fall_constraint (CONSTRAINT) {
+          index_1 ("0.0186, 1.263");
+          index_2 ("0.0186, 1.263");
+          values ("0.091, 0.07", "0.187, 0.166");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        fall_constraint (CONSTRAINT) {
+          index_1 ("0.0186, 1.263");
+          index_2 ("0.0186, 1.263");
+          values ("-0.008, -0.029", "0.088, 0.067");
+        }
+      }
+    }
+    pin (CLK) {
+      direction : input;
+      capacitance : 0.003;
+      clock : true;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (WIDTH) {
+          index_1 ("0.0186, 1.263");
+          values ("0.337, 0.48");
+        }
+        fall_constraint (WIDTH) {
+          index_1 ("0.0186, 1.263");
+          values ("0.188, 0.331");
+        }
+      }
+    }
     pin (Y) {
       direction : output;
       function : "CLK & (A | B)";
@@ -110,13 +172,97 @@ library (case_slow_1p08V_125C) {
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (constraint_2x2) {
-          values ("0.05, 0.06", "0.07, 0.08");
+        fall_constraint (CONSTRAINT) {
+          index_1 ("0.0186, 1.263");
+          index_2 ("0.0186, 1.263");
+          values ("0.115, 0.094", "0.211, 0.19");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        fall_constraint (CONSTRAINT) {
+          index_1 ("0.0186, 1.263");
+          index_2 ("0.0186, 1.263");
+          values ("0.044, 0.023", "0.14, 0.119");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_falling;
+        rise_constraint (CONSTRAINT) {
+          index_1 ("0.0186, 1.263");
+          index_2 ("0.0186, 1.263");
+          values ("-0.033, -0.054", "0.063, 0.042");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_falling;
+        rise_constraint (CONSTRAINT) {
+          index_1 ("0.0186, 1.263");
+          index_2 ("0.0186, 1.263");
+          values ("0.186, 0.165", "0.282, 0.261");
         }
       }
     }
-    pin (B) { direction : input; capacitance : 0.002; }
-    pin (CLK) { direction : input; capacitance : 0.003; clock : true; }
+    pin (B) {
+      direction : input;
+      capacitance : 0.002;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        fall_constraint (CONSTRAINT) {
+          index_1 ("0.0186, 1.263");
+          index_2 ("0.0186, 1.263");
+          values ("0.123, 0.102", "0.219, 0.198");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        fall_constraint (CONSTRAINT) {
+          index_1 ("0.0186, 1.263");
+          index_2 ("0.0186, 1.263");
+          values ("0.039, 0.018", "0.135, 0.114");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_falling;
+        rise_constraint (CONSTRAINT) {
+          index_1 ("0.0186, 1.263");
+          index_2 ("0.0186, 1.263");
+          values ("-0.029, -0.05", "0.067, 0.046");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_falling;
+        rise_constraint (CONSTRAINT) {
+          index_1 ("0.0186, 1.263");
+          index_2 ("0.0186, 1.263");
+          values ("0.195, 0.174", "0.291, 0.27");
+        }
+      }
+    }
+    pin (CLK) {
+      direction : input;
+      capacitance : 0.003;
+      clock : true;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (WIDTH) {
+          index_1 ("0.0186, 1.263");
+          values ("0.418, 0.561");
+        }
+        fall_constraint (WIDTH) {
+          index_1 ("0.0186, 1.263");
+          values ("0.207, 0.35");
+        }
+      }
+    }
     pin (Y) {
       direction : output;
       function : "IQ";

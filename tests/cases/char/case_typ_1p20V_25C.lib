@@ -1,5 +1,5 @@
 /* case library for tests/test_char_parse.py and tests/test_char_verilog.py,
-   typ_1p20V_25C with made-up delays */
+   typ_1p20V_25C with made-up delays and timing checks */
 library (case_typ_1p20V_25C) {
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -14,11 +14,15 @@ library (case_typ_1p20V_25C) {
     index_1 ("0.0186, 0.0966, 0.174");
     index_2 ("0.001, 0.0234, 0.039");
   }
-  lu_table_template (constraint_2x2) {
+  lu_table_template (CONSTRAINT) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
-    index_1 ("0.0186, 0.174");
-    index_2 ("0.0186, 0.174");
+    index_1 ("0.0186, 1.263");
+    index_2 ("0.0186, 1.263");
+  }
+  lu_table_template (WIDTH) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("0.0186, 1.263");
   }
   cell (INV_X1) {
     area : 3.6288;
@@ -53,9 +57,67 @@ library (case_typ_1p20V_25C) {
   }
   cell (DOM_OR2) {
     area : 9.0720;
-    pin (A) { direction : input; capacitance : 0.002; }
-    pin (B) { direction : input; capacitance : 0.002; }
-    pin (CLK) { direction : input; capacitance : 0.003; clock : true; }
+    pin (A) {
+      direction : input;
+      capacitance : 0.002;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        fall_constraint (CONSTRAINT) {
+          index_1 ("0.0186, 1.263");
+          index_2 ("0.0186, 1.263");
+          values ("0.052, 0.031", "0.148, 0.127");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        fall_constraint (CONSTRAINT) {
+          index_1 ("0.0186, 1.263");
+          index_2 ("0.0186, 1.263");
+          values ("-0.024, -0.045", "0.072, 0.051");
+        }
+      }
+    }
+    pin (B) {
+      direction : input;
+      capacitance : 0.002;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        fall_constraint (CONSTRAINT) {
+          index_1 ("0.0186, 1.263");
+          index_2 ("0.0186, 1.263");
+          values ("0.057, 0.036", "0.153, 0.132");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        fall_constraint (CONSTRAINT) {
+          index_1 ("0.0186, 1.263");
+          index_2 ("0.0186, 1.263");
+          values ("-0.019, -0.04", "0.077, 0.056");
+        }
+      }
+    }
+    pin (CLK) {
+      direction : input;
+      capacitance : 0.003;
+      clock : true;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (WIDTH) {
+          index_1 ("0.0186, 1.263");
+          values ("0.214, 0.357");
+        }
+        fall_constraint (WIDTH) {
+          index_1 ("0.0186, 1.263");
+          values ("0.121, 0.264");
+        }
+      }
+    }
     pin (Y) {
       direction : output;
       function : "CLK & (A | B)";
@@ -110,13 +172,97 @@ library (case_typ_1p20V_25C) {
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (constraint_2x2) {
-          values ("0.05, 0.06", "0.07, 0.08");
+        fall_constraint (CONSTRAINT) {
+          index_1 ("0.0186, 1.263");
+          index_2 ("0.0186, 1.263");
+          values ("0.078, 0.057", "0.174, 0.153");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        fall_constraint (CONSTRAINT) {
+          index_1 ("0.0186, 1.263");
+          index_2 ("0.0186, 1.263");
+          values ("0.026, 0.005", "0.122, 0.101");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_falling;
+        rise_constraint (CONSTRAINT) {
+          index_1 ("0.0186, 1.263");
+          index_2 ("0.0186, 1.263");
+          values ("-0.05, -0.071", "0.046, 0.025");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_falling;
+        rise_constraint (CONSTRAINT) {
+          index_1 ("0.0186, 1.263");
+          index_2 ("0.0186, 1.263");
+          values ("0.132, 0.111", "0.228, 0.207");
         }
       }
     }
-    pin (B) { direction : input; capacitance : 0.002; }
-    pin (CLK) { direction : input; capacitance : 0.003; clock : true; }
+    pin (B) {
+      direction : input;
+      capacitance : 0.002;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        fall_constraint (CONSTRAINT) {
+          index_1 ("0.0186, 1.263");
+          index_2 ("0.0186, 1.263");
+          values ("0.084, 0.063", "0.18, 0.159");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        fall_constraint (CONSTRAINT) {
+          index_1 ("0.0186, 1.263");
+          index_2 ("0.0186, 1.263");
+          values ("0.022, 0.001", "0.118, 0.097");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_falling;
+        rise_constraint (CONSTRAINT) {
+          index_1 ("0.0186, 1.263");
+          index_2 ("0.0186, 1.263");
+          values ("-0.046, -0.067", "0.05, 0.029");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_falling;
+        rise_constraint (CONSTRAINT) {
+          index_1 ("0.0186, 1.263");
+          index_2 ("0.0186, 1.263");
+          values ("0.139, 0.118", "0.235, 0.214");
+        }
+      }
+    }
+    pin (CLK) {
+      direction : input;
+      capacitance : 0.003;
+      clock : true;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (WIDTH) {
+          index_1 ("0.0186, 1.263");
+          values ("0.297, 0.44");
+        }
+        fall_constraint (WIDTH) {
+          index_1 ("0.0186, 1.263");
+          values ("0.136, 0.279");
+        }
+      }
+    }
     pin (Y) {
       direction : output;
       function : "IQ";

@@ -1,0 +1,361 @@
+import itertools
+import re
+from pathlib import Path
+
+import pytest
+
+from warden.char import cells, constraints, deck, measure, run
+from warden.char.constraints import (HOLD_FALLING, HOLD_RISING, SETUP_FALLING, SETUP_HELD_0, SETUP_HELD_1,
+                                     WIDTH_HIGH_FALL, WIDTH_HIGH_RISE, WIDTH_LOW)
+
+ROOT = Path(__file__).resolve().parent.parent
+CORNER = deck.Corner("typ_1p20V_25C", "tt", 1.2, 25.0)
+VDD = CORNER.vdd
+FAST, SLOW = constraints.CONSTRAINT_SLEWS_NS
+SDOM = cells.sdom_or2()
+DOM = cells.dom_or2()
+SLEWS = list(itertools.product(constraints.CONSTRAINT_SLEWS_NS, repeat=2))
+
+
+def moves(trial_, pin):
+    """The (50 % time, new level) of each edge of a pin in the waveform that the deck is given."""
+    found = constraints.points(pin, trial_.start, trial_.edges, VDD)
+    time, values = [moment for moment, _ in found], [value for _, value in found]
+    rising = measure.crossings(time, values, VDD / 2, True)
+    falling = measure.crossings(time, values, VDD / 2, False)
+    return sorted([(moment, 1) for moment in rising] + [(moment, 0) for moment in falling])
+
+
+def levels(edges):
+    return [level for _, level in edges]
+
+
+def at(edges):
+    return [moment for moment, _ in edges]
+
+
+def make(kind, offset, data, clock, cell=SDOM):
+    return constraints.trial(kind, cell, "A", offset, data, clock, 0.001)
+
+
+# trial sequences
+
+@pytest.mark.parametrize("data, clock", SLEWS)
+def test_setup_held_0_falls_before_clock_rises(data, clock):
+    trial_ = make(SETUP_HELD_0, 0.3, data, clock)
+    edges, clk = moves(trial_, "A"), moves(trial_, "CLK")
+    assert trial_.start == {"A": 0, "B": 0, "CLK": 0}
+    assert levels(clk) == [1, 0, 1, 0] and levels(edges) == [1, 0]
+    assert at(clk)[1] < at(edges)[0] < at(clk)[2]
+    assert at(edges)[1] == pytest.approx(at(clk)[2] - 0.3)
+    assert moves(trial_, "B") == []
+
+
+@pytest.mark.parametrize("data, clock", SLEWS)
+def test_setup_held_1_falls_before_clock_rises(data, clock):
+    trial_ = make(SETUP_HELD_1, 0.3, data, clock)
+    edges, clk = moves(trial_, "A"), moves(trial_, "CLK")
+    assert trial_.start == {"A": 1, "B": 0, "CLK": 0}
+    assert levels(clk) == [1, 0, 1, 0] and levels(edges) == [0]
+    assert at(clk)[1] < at(edges)[0] == pytest.approx(at(clk)[2] - 0.3)
+
+
+@pytest.mark.parametrize("data, clock", SLEWS)
+def test_setup_falling_rises_before_clock_falls(data, clock):
+    trial_ = make(SETUP_FALLING, 0.3, data, clock)
+    edges, clk = moves(trial_, "A"), moves(trial_, "CLK")
+    assert trial_.start["A"] == 0
+    assert levels(clk) == [1, 0] and levels(edges) == [1]
+    assert at(clk)[0] < at(edges)[0] == pytest.approx(at(clk)[1] - 0.3)
+
+
+@pytest.mark.parametrize("data, clock", SLEWS)
+def test_hold_falling_rises_after_clock_falls(data, clock):
+    trial_ = make(HOLD_FALLING, 0.3, data, clock)
+    edges, clk = moves(trial_, "A"), moves(trial_, "CLK")
+    assert trial_.start["A"] == 0
+    assert levels(clk) == [1, 0] and levels(edges) == [1]
+    assert at(edges)[0] == pytest.approx(at(clk)[1] + 0.3)
+    assert at(edges)[0] < trial_.check < trial_.end
+
+
+@pytest.mark.parametrize("data, clock", SLEWS)
+def test_hold_rising_falls_after_clock_rises(data, clock):
+    trial_ = make(HOLD_RISING, 0.3, data, clock)
+    edges, clk = moves(trial_, "A"), moves(trial_, "CLK")
+    assert trial_.start["A"] == 0
+    assert levels(clk) == [1, 0, 1, 0] and levels(edges) == [1, 0]
+    assert at(clk)[1] < at(edges)[0] < at(clk)[2]
+    assert at(edges)[1] == pytest.approx(at(clk)[2] + 0.3)
+
+
+@pytest.mark.parametrize("data, clock", SLEWS)
+@pytest.mark.parametrize("kind, start, clock_levels, pulse", [
+    (WIDTH_HIGH_RISE, 0, [1, 0, 1, 0], (2, 3)),
+    (WIDTH_HIGH_FALL, 1, [1, 0, 1, 0], (2, 3)),
+    (WIDTH_LOW, 1, [1, 0, 1], (1, 2)),
+])
+def test_width_pulse_is_the_trial_width(kind, start, clock_levels, pulse, data, clock):
+    trial_ = make(kind, 2.5, data, clock)
+    clk = moves(trial_, "CLK")
+    assert trial_.start["A"] == start
+    assert levels(clk) == clock_levels
+    assert at(clk)[pulse[1]] - at(clk)[pulse[0]] == pytest.approx(2.5)
+    edges = moves(trial_, "A")
+    if kind is WIDTH_LOW:
+        assert edges == []
+    else:
+        assert levels(edges) == [1 - start] and at(clk)[1] < at(edges)[0] < at(clk)[2]
+
+
+# input waveforms
+
+def test_edge_to_the_present_level_fails():
+    with pytest.raises(deck.DeckError, match="already at 0"):
+        constraints.points("A", {"A": 0}, (constraints.Edge("A", 0, 1.0, 0.05),), VDD)
+    rises = (constraints.Edge("A", 1, 1.0, 0.05), constraints.Edge("A", 1, 2.0, 0.05))
+    with pytest.raises(deck.DeckError, match="already at 1"):
+        constraints.points("A", {}, rises, VDD)
+
+
+def test_ramp_before_the_last_ended_fails():
+    edges = (constraints.Edge("A", 1, 1.0, 0.1), constraints.Edge("A", 0, 1.099, 0.1))
+    with pytest.raises(deck.DeckError, match="before its last ramp"):
+        constraints.points("A", {}, edges, VDD)
+
+
+def test_triangle_pulse_is_allowed():
+    edges = (constraints.Edge("A", 1, 1.0, 0.1), constraints.Edge("A", 0, 1.1, 0.1))
+    found = constraints.points("A", {}, edges, VDD)
+    # the peak is one point, since ngspice warns of a pwl time repeated
+    assert [moment for moment, _ in found] == pytest.approx([0.0, 0.95, 1.05, 1.15])
+    assert [value for _, value in found] == [0.0, 0.0, VDD, 0.0]
+
+
+# bisection on a synthetic margin
+
+def synthetic(monkeypatch, tmp_path, kind, crossing):
+    def fake(search, offset):
+        search.trials.append((offset, offset - crossing))
+        return offset - crossing
+    monkeypatch.setattr(constraints, "try_offset", fake)
+    return constraints.Search(SDOM, kind, "A", CORNER, tmp_path / "SDOM_OR2.spice", tmp_path, FAST, FAST, 0.001)
+
+
+@pytest.mark.parametrize("crossing, low, high, count", [
+    (0.3, -0.5, 1.5, 13),
+    (-0.4999, -0.5, 1.5, 13),
+    (1.4999, -0.5, 1.5, 13),
+    (5.4, -0.5, 5.5, 15),
+    (7.49, -0.5, 7.5, 16),
+    (-4.4, -4.5, 1.5, 15),
+    (-6.49, -6.5, 1.5, 16),
+])
+def test_bisect_finds_the_crossing(monkeypatch, tmp_path, crossing, low, high, count):
+    search = synthetic(monkeypatch, tmp_path, SETUP_HELD_0, crossing)
+    found = constraints.bisect(search)
+    resolution = (high - low) / 2 ** constraints.BISECTIONS
+    assert crossing <= found <= crossing + resolution
+    assert len(search.trials) == count
+    assert any(found - resolution <= offset < found and value < 0 for offset, value in search.trials)
+
+
+@pytest.mark.parametrize("crossing", [7.51, -6.51])
+def test_bisect_gives_up_past_the_widenings(monkeypatch, tmp_path, crossing):
+    search = synthetic(monkeypatch, tmp_path, SETUP_HELD_0, crossing)
+    with pytest.raises(constraints.SearchError):
+        constraints.bisect(search)
+
+
+def test_bisect_gives_the_shortest_pulse_that_passes(monkeypatch, tmp_path):
+    search = synthetic(monkeypatch, tmp_path, WIDTH_LOW, 0.01)
+    shortest = FAST * deck.RAMP_PER_SLEW
+    assert constraints.bisect(search) == pytest.approx(shortest)
+    assert [offset for offset, _ in search.trials] == pytest.approx([2.0 + shortest - 0.02, shortest])
+
+
+@pytest.mark.parametrize("kind, clock, expected", [
+    (WIDTH_LOW, FAST, (0.031, 2.011)),
+    (WIDTH_LOW, SLOW, (2.105, 4.085)),
+    (WIDTH_HIGH_FALL, SLOW, (2.105, 8.085)),
+    (SETUP_HELD_0, SLOW, (-0.5, 1.5)),
+])
+def test_bracket_of_a_pulse_starts_at_the_clock_ramp(kind, clock, expected):
+    assert constraints.bracket(kind, clock) == pytest.approx(expected)
+
+
+# pass criteria
+
+def waves(trial_, out, dynamic, node=None, moment=None, share=None):
+    """Y and N_DYN at rest levels, as shares of VDD, but one node at share at one moment."""
+    moments = {0.0, *trial_.window, trial_.end}
+    if moment is not None:
+        moments |= {moment - 0.001, moment, moment + 0.001}
+    moments = sorted(moments)
+    rest = {"v(out)": out, "v(x0.n_dyn)": dynamic}
+    columns = {name: [(share if name == node and point == moment else level) * VDD for point in moments]
+               for name, level in rest.items()}
+    return measure.Waves([point * 1e-9 for point in moments], columns)
+
+
+def middle(trial_):
+    return sum(trial_.window) / 2
+
+
+def stop(trial_):
+    return trial_.window[1]
+
+
+def check(trial_):
+    return trial_.check
+
+
+@pytest.mark.parametrize("kind, cell, out, dynamic, node, where, limit, above", [
+    (SETUP_HELD_0, SDOM, 0, 1, "v(x0.n_dyn)", middle, constraints.HIGH, True),
+    (SETUP_HELD_0, SDOM, 0, 1, "v(out)", middle, constraints.LOW, False),
+    (SETUP_HELD_0, DOM, 0, 1, "v(out)", middle, constraints.LOW, False),
+    (SETUP_HELD_1, SDOM, 0, 1, "v(out)", check, constraints.LOW, False),
+    (SETUP_HELD_1, SDOM, 0, 1, "v(x0.n_dyn)", check, constraints.HIGH, True),
+    (HOLD_RISING, SDOM, 1, 0, "v(out)", check, constraints.HIGH, True),
+    (HOLD_RISING, DOM, 1, 0, "v(out)", check, constraints.HIGH, True),
+    (SETUP_FALLING, SDOM, 1, 0, "v(out)", check, constraints.HIGH, True),
+    (HOLD_FALLING, SDOM, 0, 1, "v(out)", middle, constraints.LOW, False),
+    (WIDTH_HIGH_RISE, SDOM, 1, 0, "v(out)", check, constraints.HIGH, True),
+    (WIDTH_HIGH_RISE, SDOM, 1, 0, "v(out)", stop, constraints.HIGH, True),
+    (WIDTH_HIGH_RISE, DOM, 1, 0, "v(out)", check, constraints.HIGH, True),
+    (WIDTH_HIGH_FALL, SDOM, 0, 1, "v(out)", check, constraints.LOW, False),
+    (WIDTH_HIGH_FALL, SDOM, 0, 1, "v(out)", stop, constraints.LOW, False),
+    (WIDTH_LOW, SDOM, 1, 0, "v(x0.n_dyn)", middle, constraints.HIGH, True),
+    (WIDTH_LOW, DOM, 0, 0, "v(x0.n_dyn)", middle, constraints.HIGH, True),
+])
+@pytest.mark.parametrize("step", [0.001, -0.001])
+def test_margin_at_the_limits(kind, cell, out, dynamic, node, where, limit, above, step):
+    trial_ = make(kind, 0.5, FAST, FAST, cell)
+    found = constraints.margin(kind, waves(trial_, out, dynamic, node, where(trial_), limit + step), trial_, VDD)
+    assert found == pytest.approx(step if above else -step)
+
+
+@pytest.mark.parametrize("kind", [HOLD_RISING, WIDTH_HIGH_RISE])
+def test_margin_of_a_held_one_lost_in_precharge(kind):
+    # Y rises at the CLK rise and falls in the next precharge, as a DOM_OR2 output does
+    trials = {cell.name: make(kind, 1.0, FAST, FAST, cell) for cell in (DOM, SDOM)}
+    found = {}
+    for cell in (DOM, SDOM):
+        trial_ = trials[cell.name]
+        clk = moves(trial_, "CLK")
+        moments = sorted({0.0, at(clk)[2] - 0.05, at(clk)[2], at(clk)[3] + 0.05, at(clk)[3] + 0.1, trial_.end})
+        out = [VDD if at(clk)[2] <= moment <= at(clk)[3] + 0.05 else 0.0 for moment in moments]
+        wave = measure.Waves([moment * 1e-9 for moment in moments], {"v(out)": out, "v(x0.n_dyn)": [0.0] * len(out)})
+        found[cell.name] = constraints.margin(kind, wave, trial_, VDD)
+    assert found["DOM_OR2"] >= 0 > found["SDOM_OR2"]
+
+
+@pytest.mark.parametrize("kind", [SETUP_HELD_0, HOLD_FALLING, WIDTH_LOW])
+def test_margin_of_an_empty_window_fails(kind):
+    trial_ = make(kind, 0.5, FAST, FAST)
+    wave = measure.Waves([0.0, trial_.window[0] * 0.5e-9, trial_.end * 1e-9],
+                         {"v(out)": [0.0] * 3, "v(x0.n_dyn)": [VDD] * 3})
+    with pytest.raises(measure.MeasureError, match="no time point"):
+        constraints.margin(kind, wave, trial_, VDD)
+
+
+# shared tables of a parallel group
+
+def search(kind, pin, value, data=FAST, clock=FAST):
+    found = constraints.Search(SDOM, kind, pin, CORNER, Path("SDOM_OR2.spice"),
+                               Path(f"runs/{kind.name}.{pin}.{data:g}.{clock:g}"), data, clock, 0.001)
+    found.value = value
+    return found
+
+
+@pytest.mark.parametrize("other", [0.302, 0.298])
+def test_pins_two_picoseconds_apart_share_tables(other):
+    lines, unshared = constraints.disagreements([search(SETUP_HELD_0, "A", 0.3), search(SETUP_HELD_0, "B", other)])
+    assert unshared == set()
+    assert lines[0].endswith("shared")
+
+
+@pytest.mark.parametrize("other", [0.3021, 0.2979])
+def test_pins_further_apart_get_own_tables(other):
+    lines, unshared = constraints.disagreements([search(SETUP_HELD_0, "B", other), search(SETUP_HELD_0, "A", 0.3)])
+    assert unshared == {("SDOM_OR2", CORNER.name, "B")}
+    assert lines[0].endswith("own tables")
+
+
+def test_pin_without_a_first_pin_search_at_its_point_fails():
+    searches = [search(SETUP_HELD_0, "A", 0.1, data=SLOW), search(SETUP_HELD_0, "B", 0.1)]
+    with pytest.raises(constraints.SearchError, match="no search of A at the same point"):
+        constraints.disagreements(searches)
+
+
+# Liberty tables
+
+def full(values):
+    """A value for each search of SDOM_OR2 on pin A, from a value of each kind at each point."""
+    found = []
+    for kind in constraints.kinds_for(SDOM):
+        if kind.timing_type == "min_pulse_width":
+            points = [(FAST, clock) for clock in constraints.CONSTRAINT_SLEWS_NS]
+        else:
+            points = SLEWS
+        for point, value in zip(points, values.get(kind, itertools.repeat(0.1))):
+            found.append(search(kind, "A", value, *point))
+    return found
+
+
+def test_setup_of_both_held_levels_is_the_larger():
+    searches = full({SETUP_HELD_0: [0.1, 0.4, 0.3, 0.2], SETUP_HELD_1: [0.2, 0.3, 0.4, 0.1]})
+    found = constraints.tables(SDOM, CORNER, searches)
+    assert found["pins"]["A"]["setup_rising"]["fall"] == [[0.2, 0.4], [0.4, 0.2]]
+    assert found["pins"]["B"] == found["pins"]["A"]
+
+
+def test_clock_high_width_is_the_larger_of_rise_and_fall():
+    searches = full({WIDTH_HIGH_RISE: [0.5, 0.7], WIDTH_HIGH_FALL: [0.6, 0.65], WIDTH_LOW: [0.3, 0.35]})
+    found = constraints.tables(SDOM, CORNER, searches)
+    assert found["width"] == {"rise": [0.6, 0.7], "fall": [0.3, 0.35]}
+
+
+@pytest.mark.parametrize("kind, point", [(SETUP_HELD_1, (SLOW, FAST)), (WIDTH_HIGH_FALL, (FAST, SLOW))])
+def test_missing_point_fails(kind, point):
+    searches = [found for found in full({}) if (found.kind, (found.data_slew, found.clock_slew)) != (kind, point)]
+    with pytest.raises(run.CharError, match="misses a point"):
+        constraints.tables(SDOM, CORNER, searches)
+
+
+def test_published_value_carries_the_guard(monkeypatch):
+    monkeypatch.setattr(constraints, "bisect", lambda found: -0.3 if found.kind is HOLD_FALLING else 0.3)
+    searches = full({})
+    for found in searches:
+        found.value = None
+        constraints.execute(found)
+    published = constraints.tables(SDOM, CORNER, searches)["pins"]["A"]
+    guard = constraints.GUARD_NS + constraints.GUARD_SHARE * 0.3
+    assert published["setup_rising"]["fall"] == [[pytest.approx(0.3 + guard)] * 2] * 2
+    assert published["hold_falling"]["rise"] == [[pytest.approx(-0.3 + guard)] * 2] * 2
+
+
+# searches in ngspice
+
+@pytest.fixture(scope="module")
+def netlist(tmp_path_factory):
+    text = (ROOT / "cells" / "SDOM_OR2.cdl").read_text()
+    converted, count = re.subn(r"^M", "XM", text, flags=re.MULTILINE)
+    assert count == 18
+    path = tmp_path_factory.mktemp("netlist") / "SDOM_OR2.spice"
+    path.write_text(converted)
+    return path
+
+
+@pytest.mark.parametrize("kind", [SETUP_HELD_0, SETUP_HELD_1, SETUP_FALLING, HOLD_FALLING])
+def test_search_in_ngspice(kind, netlist, tmp_path):
+    found = constraints.Search(SDOM, kind, "A", CORNER, netlist, tmp_path / "search", FAST, FAST, 0.001)
+    constraints.execute(found)
+    assert len(found.trials) == 2 + constraints.BISECTIONS
+    offset = [offset for offset, value in found.trials if value >= 0][-1]
+    assert found.value == pytest.approx(offset + constraints.GUARD_NS + constraints.GUARD_SHARE * abs(offset))
+    low, high = kind.bracket
+    resolution = (high - low) / 2 ** constraints.BISECTIONS
+    assert any(offset - resolution <= other < offset and value < 0 for other, value in found.trials)
+    fresh = constraints.Search(SDOM, kind, "A", CORNER, netlist, tmp_path / "fresh", FAST, FAST, 0.001)
+    assert constraints.try_offset(fresh, offset - 0.010) < 0
