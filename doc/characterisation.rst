@@ -272,12 +272,61 @@ Checks
 
 signoff's models checks simulate the Liberty again. In
 ``signoff run signoff/warden.toml --only liberty,logic,arcs,rebuilt`` on the
-Liberty of ``make lib``, logic passed for every cell at the three corners with
-the configured precharge, arcs passed all 139 items (delay and slew tables,
-pin capacitance, energy and leakage), and rebuilt passed for lib/ and
-verilog/. The liberty check passed but for the setup and hold of A and B on
-SDOM_OR2, which the domino constraints add and which stand on
-signoff/pending.
+Liberty of ``make lib`` at commit 522b2ba, logic passed for every cell at the
+three corners with the configured precharge, and arcs passed all 163 items:
+delay and slew tables, pin capacitance, energy, leakage, and the setup and
+hold of A and B on SDOM_OR2 at both CLK edges, which signoff simulated at one
+grid point, working at the value and disturbed 30 % short of it. rebuilt
+passed for lib/ and verilog/.
+
+The liberty check fails in one place, which stands on signoff/pending as a
+``tool:`` row. OpenSTA gives Warning 1113 for SDOM_OR2, that a setup_rising
+check is inconsistent with the latch's rising enable. The check is the domino
+setup of a falling input at the opening edge of the latch, which no
+transparent latch has. OpenSTA still applies it, as the closing check of a
+negative latch with time borrowing.
+
+tests/test_violations.py times tests/cases/constraints/violations.v with
+OpenSTA and the Liberty of each corner. Every input breaks one constraint by
+50 ps, and each check must show a slack of −50 ps.
+
+.. list-table:: OpenSTA on the violation netlist, the same at each corner
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - check
+     - SDOM_OR2
+     - DOM_OR2
+   * - setup_rising, falling A
+     - −0.0500 ns
+     - −0.0500 ns
+   * - hold_rising, falling A
+     - −0.0500 ns
+     - −0.0500 ns
+   * - setup_falling, rising A
+     - −0.0500 ns
+     - none in the cell
+   * - hold_falling, rising A
+     - −0.0500 ns
+     - none in the cell
+   * - min_pulse_width, CLK high and low
+     - −0.0500 ns each
+     - not checked by OpenSTA
+
+OpenSTA checks pulse widths on sequential cells only, so the CLK pin of the
+combinational DOM_OR2 gets none. A ``tool:`` row stands for it, and the block's
+timing script is to compute it.
+
+signoff notes the constraints it did not simulate: the setup and hold of
+DOM_OR2, which no allowed input sequence shows, and the pulse widths, whose
+definition differs from signoff's and is stated in ``[models] differs``. The
+benches dom_or2_constraints and sdom_or2_constraints run
+``python -m warden.char.second`` at every corner on the netlist that signoff
+simulates. It reads the first table entry of each such constraint from the
+Liberty, runs its own deck at that value and at a value 30 % and at least
+10 ps short of it, and prints the margin of the architecture's criterion.
+Specification rows require a margin of at least 0 at the value and a miss of
+at least 1 % of VDD short of it.
 
 The project's own tests cover what signoff does not re-simulate.
 
@@ -308,6 +357,19 @@ The project's own tests cover what signoff does not re-simulate.
    * - tests/test_char_parse.py, tests/test_char_verilog.py
      - the Liberty reader on the project's and the kit's files and on
        garbled input, and the specify triplets of the Verilog writer
+   * - tests/test_char_constraints.py
+     - the review's sequences as trials, the bisection's count, widening and
+       resolution on a synthetic margin, every margin just inside and just
+       past its limit, the shared-table check and the larger of two searches
+       in both orders, a missing point, the guard, and four real searches on
+       the schematic SDOM_OR2 that fail 10 ps short
+   * - tests/test_char_second.py
+     - the second simulation's margins on a stand-in cell just past and just
+       inside 90 %, the deepest miss and least margin in both orders, garbled
+       and failed runs
+   * - tests/test_violations.py
+     - the violation netlist in OpenSTA at three corners, and its report
+       reader on garbled input
 
 Run count and time
 ------------------

@@ -60,7 +60,10 @@ First review
      - Setup is judged on N_DYN above 90 % of VDD and Y within 10 % of VDD of
        its held level. Every arc states the sequence that sets it up.
      - Characteriser tests on the review's input sequences.
-     - planned
+     - covered by tests/test_char_constraints.py (the review's sequences as
+       trials, and real searches on the schematic SDOM_OR2) and by
+       tests/test_char_runs.py (an arc that starts away from its held
+       level fails), at commit 522b2ba
    * - 4
      - Setup and hold by bisection on a 4 by 4 grid need about 21,000 runs,
        70 minutes to 4.4 hours on 2 cores, over the CI budget.
@@ -69,9 +72,8 @@ First review
        in one deck, small constraint tables, a row for the kit-reference
        runs, and a timed first characterisation.
      - A timed CI run on 2 cores with run counts.
-     - delay and slew tables and the kit reference timed in CI at commit
-       6442c1c (see Characterisation); the constraint searches planned
-       (issue 12)
+     - delay and slew tables, the constraint searches and the kit reference
+       timed in CI at commit 522b2ba (see Characterisation)
    * - 5
      - Registers on an inverted clock from one inverter capture after the
        domino output resets, with −140 ps of hold slack at tt.
@@ -124,7 +126,9 @@ First review
      - The project's own second simulation of one setup and one hold entry
        per domino cell stands in.
      - The second simulation and its tests.
-     - planned
+     - covered by the rows dom_or2_setup_rising_works, _short_fails and the
+       hold rows of the bench dom_or2_constraints, with
+       tests/test_char_second.py, at commit 522b2ba
 
 Second review
 -------------
@@ -190,7 +194,10 @@ on signoff/pending.
        input at the fall of CLK, and min_pulse_width for both CLK phases, in
        Liberty and in the block's timing check.
      - Characteriser tests on this sequence; the block's STA.
-     - planned (issues 12 and 13)
+     - the searches tested on this sequence by tests/test_char_constraints.py,
+       and SDOM_OR2's setup and hold at the fall of CLK simulated again by
+       signoff's arcs check, at commit 522b2ba; the block's STA planned
+       (issue 13)
    * - 4
      - Setup judged only from Y held at 0. From Y held at 1, with A falling
        before CLK rises, Y must fall. In the probe the held-1 sequence failed
@@ -203,7 +210,9 @@ on signoff/pending.
        ending above 90 % of VDD.
      - Characteriser tests on both sequences; the second simulation of one
        entry per cell.
-     - planned (issue 12)
+     - covered at commit 522b2ba: tests/test_char_constraints.py runs both
+       sequences, and signoff's arcs check simulates SDOM_OR2's setup_rising
+       again, so no second simulation of it is needed
    * - 5
      - A held 1 with one input high dips at each CLK rise, as MNO pulls Y
        toward N_FOOT before N_DYN has fallen. SDOM_OR8 at 1 fF dipped to 71 %
@@ -260,19 +269,24 @@ covers each finding, or the issue that builds its part.
        SDOM_OR2, with an input that falls while CLK is high; signoff's logic
        check with ``precharge = "!CLK"``. The block's check of the
        monotonic-input rule comes with the block.
-     - Verilog covered; logic passes at commit 2c13038; the block's check
-       planned (issue 13)
+     - Verilog covered; logic passes at commit 522b2ba with the latch form
+       of Liberty; the block's check planned (issue 13)
    * - 12
      - No constraint at the fall of CLK, where the SDOM output is held.
      - serious
      - setup_falling, hold_falling and min_pulse_width in Liberty and a
-       violation netlist in OpenSTA.
-     - planned (issue 12)
+       violation netlist in OpenSTA: tests/test_violations.py on
+       tests/cases/constraints/violations.v, and signoff's arcs check of
+       SDOM_OR2's setup and hold at the fall of CLK.
+     - covered at commit 522b2ba, every check at −50 ps when broken by 50 ps;
+       DOM_OR2's pulse widths stand on a ``tool:`` row; the block's timing
+       planned (issue 13)
    * - 13
      - Setup measured only from a held 0.
      - serious
-     - Setup searched from both held levels.
-     - planned (issue 12)
+     - Setup searched from both held levels, the larger published;
+       tests/test_char_constraints.py on both sequences.
+     - covered at commit 522b2ba
    * - 14
      - A held 1 dips at each CLK rise.
      - serious
@@ -287,19 +301,22 @@ covers each finding, or the issue that builds its part.
        sdom_or2_holding_distance; the setup search from a held 0 comes with
        the constraints.
      - holding covered for SDOM_OR2 by ``signoff run`` at commit 2c13038,
-       8.13 % at worst over every case; setup planned (issue 12)
+       8.13 % at worst over every case; the setup search from a held 0 at
+       commit 522b2ba
    * - 16
      - Minimum evaluation width set by the rise while the fall is slower.
      - serious
-     - min_pulse_width from both output edges at the largest load.
-     - planned (issue 12)
+     - min_pulse_width from both output edges at the largest load, checked
+       again by the rows sdom_or2_width_high_works and
+       sdom_or2_width_high_short_fails of the bench sdom_or2_constraints.
+     - covered at commit 522b2ba
    * - 17
      - Constraint budget short by an order of magnitude.
      - serious
      - A timed first search on an extracted cell; the CI wall time on 2
        cores.
-     - delay and slew tables timed in CI at commit 6442c1c; the first search
-       planned (issue 12)
+     - the first search on the extracted SDOM_OR2 timed, and the constraint
+       searches timed in CI at commit 522b2ba (see Characterisation)
    * - 18
      - DOM into SDOM on one clock glitches a held 1.
      - moderate

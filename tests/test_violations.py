@@ -34,10 +34,8 @@ def width(library, cell, edge):
 
 def script(lib):
     library = read_liberty(lib)
-    sdom_high, sdom_low = width(library, "SDOM_OR2", "rise"), width(library, "SDOM_OR2", "fall")
-    dom_high, dom_low = width(library, "DOM_OR2", "rise"), width(library, "DOM_OR2", "fall")
-    high = min(sdom_high, dom_high) - BROKEN_BY
-    low = min(sdom_low, dom_low) - BROKEN_BY
+    high = width(library, "SDOM_OR2", "rise") - BROKEN_BY
+    low = width(library, "SDOM_OR2", "fall") - BROKEN_BY
     delays = {
         # a fall after CLK rises less the setup, a fall before CLK rises plus the hold
         "a_setup_rising": ("-max", PERIOD - constraint(library, "SDOM_OR2", "A", "setup_rising", "fall") + BROKEN_BY),
@@ -75,8 +73,7 @@ def script(lib):
         lines.append(f"report_checks {selection} -digits 4")
     lines.append('puts "== min_pulse_width"')
     lines.append("report_check_types -min_pulse_width -violators -verbose -digits 4")
-    expected = {"SDOM_OR2 high": sdom_high - high, "SDOM_OR2 low": sdom_low - low}
-    return "\n".join(lines) + "\n", list(reports), expected
+    return "\n".join(lines) + "\n", list(reports)
 
 
 def slacks(report, names):
@@ -101,7 +98,7 @@ def slacks(report, names):
 @pytest.mark.parametrize("corner", CORNERS)
 def test_each_constraint_kind_shows_its_violation(tmp_path, corner):
     lib = ROOT / f"lib/warden_sg13g2_{corner}.lib"
-    text, names, widths = script(lib)
+    text, names = script(lib)
     (tmp_path / "violations.tcl").write_text(text)
     done = subprocess.run(["sta", "-no_splash", "-exit", "violations.tcl"], cwd=tmp_path, capture_output=True,
                           text=True, timeout=120)
@@ -114,8 +111,7 @@ def test_each_constraint_kind_shows_its_violation(tmp_path, corner):
     pulses = {"SDOM_OR2 high": "width_high/CLK", "SDOM_OR2 low": "width_low/CLK"}
     for name, pin in pulses.items():
         assert pin in found, f"{name}: no pulse-width check on {pin}"
-        assert found[pin] == pytest.approx(-widths[name], abs=0.001), f"{name}: {found[pin]}"
-        assert found[pin] < 0
+        assert found[pin] == pytest.approx(-BROKEN_BY, abs=0.001), f"{name}: {found[pin]}"
     # OpenSTA checks pulse widths on sequential cells only, so the combinational DOM_OR2's CLK gets none;
     # signoff/pending holds the tool row, and this fails once OpenSTA does check them
     assert "dom_width_high/CLK" not in found and "dom_width_low/CLK" not in found

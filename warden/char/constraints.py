@@ -90,10 +90,12 @@ HOLD_FALLING = Kind(
     (-1.0, 1.0))
 WIDTH_HIGH_RISE = Kind(
     "width_high_rise", "min_pulse_width", True,
-    "the input high in precharge, CLK high for the trial width; Y reaches 90 % and is held", (0.02, 4.0), True)
+    "the input high in precharge, CLK high for the trial width; Y is at 90 % when CLK falls and a held 1 "
+    "still at the end of the next precharge", (0.02, 4.0), True)
 WIDTH_HIGH_FALL = Kind(
     "width_high_fall", "min_pulse_width", False,
-    "Y held at 1, the input falls in precharge, CLK high for the trial width; Y falls below 10 % and is held",
+    "Y held at 1, the input falls in precharge, CLK high for the trial width; Y is below 10 % when CLK falls "
+    "and at the end of the next precharge",
     (0.02, 6.0), True)
 WIDTH_LOW = Kind(
     "width_low", "min_pulse_width", False,
@@ -190,9 +192,9 @@ def points(pin, start, edges, vdd):
     return found
 
 
-def trial_deck(cell, trial_, corner, netlist, load):
+def trial_deck(cell, kind, pin, trial_, corner, netlist, load):
     ports = deck.subcircuit_ports(netlist, cell.name)
-    lines = deck.header(f"{cell.name} constraint trial", corner, netlist)
+    lines = deck.header(f"{cell.name} {kind.name} of {pin}: {kind.about}", corner, netlist)
     for pin in cell.inputs:
         lines.append(f"V{pin} in_{pin.lower()} 0 {deck.pwl(points(pin, trial_.start, trial_.edges, corner.vdd))}")
     connections = {pin: f"in_{pin.lower()}" for pin in cell.inputs}
@@ -243,7 +245,7 @@ def try_offset(search, offset):
     cell, kind = search.cell, search.kind
     trial_ = trial(kind, cell, search.pin, offset, search.data_slew, search.clock_slew, search.load)
     job = run.Job("trial", cell, search.corner, search.netlist, search.folder / f"trial{len(search.trials)}")
-    waves = run.simulate(job, trial_deck(cell, trial_, search.corner, search.netlist, search.load))
+    waves = run.simulate(job, trial_deck(cell, kind, search.pin, trial_, search.corner, search.netlist, search.load))
     value = margin(kind, waves, trial_, search.corner.vdd)
     (job.folder / "waves.txt").unlink()
     search.trials.append((offset, value))

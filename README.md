@@ -19,7 +19,8 @@ spacing rule, extracts the cells, characterises them, characterises the kit cell
 check at the typical corner, runs both sign-off configurations whole, with the domino benches on
 the extracted cells, and prints the open items of signoff/pending. Other targets are `make gds`,
 `make lef`, `make spacing` (the dynamic-node spacing rule, report in build/spacing), `make extract`
-(netlists in build/extracted), `make lib` (Liberty at the three corners in build/lib),
+(netlists in build/extracted), `make lib` (Liberty at the three corners in build/lib, with the
+domino constraints),
 `make verilog` (Verilog from the committed Liberty in build/verilog), `make views` (copies the
 built LEF, Liberty and Verilog into lef/, lib/ and verilog/ for committing), `make kitref` (the
 kit cells at the three corners, copied into lib/kitref), and `make sizing` (the domino benches on
@@ -53,6 +54,7 @@ install step excludes the downloads of a fresh machine.
 | Python 3.11 with klayout and pytest | layout generators, LEF writer, characteriser, tests |
 | ngspice | the characteriser, and run by signoff |
 | Magic, Netgen, KLayout | run by signoff |
+| OpenSTA | the test of the constraints on a netlist with a violation of each kind, and run by signoff |
 | Icarus Verilog | the test of the Verilog models |
 | make, patch | the build, and the faults check's patches |
 
@@ -83,5 +85,7 @@ row.
 Every central cell, INV_X1, TIEHI, TIELO, TAP, FILL_X1, FILL_X2, FILL_X4, DOM_OR2 and SDOM_OR2,
 passes drc, abutment, lvs, pex, lef, original, logic and arcs in `signoff run signoff/warden.toml`,
 and the domino cells meet their holding, parked-current and keeper-margin rows on the extracted
-netlists. Liberty and Verilog are characterised at three corners. The domino constraints, the
-block and most studies are open, and signoff/pending lists them.
+netlists. Liberty and Verilog are characterised at three corners, with the domino constraints
+at both CLK edges and the pulse widths. OpenSTA warns on the setup at the rise of CLK of the
+latch form, and checks no pulse width on DOM_OR2; both stand as `tool:` rows. The block and most
+studies are open, and signoff/pending lists them.
