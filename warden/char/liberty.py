@@ -91,19 +91,6 @@ def table(lines, indent, name, template, rows, grid):
     lines.append(f"{pad}}}")
 
 
-def constraint(lines, indent, name, rows):
-    pad = " " * indent
-    lines.append(f"{pad}{name} (CONSTRAINT) {{")
-    lines.append(f'{pad}  index_1 ("{indices(CONSTRAINT_SLEWS_NS)}");')
-    lines.append(f'{pad}  index_2 ("{indices(CONSTRAINT_SLEWS_NS)}");')
-    lines.append(f"{pad}  values ( \\")
-    for index, row in enumerate(rows):
-        end = ", \\" if index < len(rows) - 1 else " \\"
-        lines.append(f'{pad}    "{indices(row)}"{end}')
-    lines.append(f"{pad}  );")
-    lines.append(f"{pad}}}")
-
-
 def width(lines, indent, name, values):
     pad = " " * indent
     lines.append(f"{pad}{name} (WIDTH) {{")
@@ -198,7 +185,8 @@ def write_cell(lines, cell, figures, area, max_capacitance, grid):
             lines.append(f"        timing_type : {timing_type};")
             for edge in ("rise", "fall"):
                 if edge in tables:
-                    constraint(lines, 8, f"{edge}_constraint", tables[edge])
+                    table(lines, 8, f"{edge}_constraint", "CONSTRAINT", tables[edge],
+                          (CONSTRAINT_SLEWS_NS, CONSTRAINT_SLEWS_NS))
             lines.append("      }")
         if pin == cell.clock and checks["width"]:
             lines.append("      timing () {")
