@@ -328,6 +328,44 @@ Liberty, runs its own deck at that value and at a value 30 % and at least
 Specification rows require a margin of at least 0 at the value and a miss of
 at least 1 % of VDD short of it.
 
+.. list-table:: Second simulation in ``.ci/run`` at commit 522b2ba, worst
+   corner of each row
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - constraint
+     - published at tt
+     - least margin at the value
+     - least miss short of it
+   * - DOM_OR2 setup_rising of A
+     - −26.0 ps
+     - 0.94 % of VDD
+     - 8.2 % of VDD
+   * - DOM_OR2 hold_rising of A
+     - 118.4 ps
+     - 5.6 % of VDD
+     - 90 % of VDD
+   * - DOM_OR2 CLK high
+     - 2179 ps
+     - 0.46 % of VDD
+     - 16.7 % of VDD
+   * - DOM_OR2 CLK low
+     - 66.5 ps
+     - 1.9 % of VDD
+     - 27.0 % of VDD
+   * - SDOM_OR2 CLK high
+     - 1797 ps
+     - 0.05 % of VDD
+     - 26.8 % of VDD
+   * - SDOM_OR2 CLK low
+     - 82.1 ps
+     - 2.1 % of VDD
+     - 26.4 % of VDD
+
+The CLK-high widths are long because they are taken at the largest load. At
+slow_1p08V_125C they are 3.35 ns for DOM_OR2 at 0.3 pF and 2.96 ns for
+SDOM_OR2 at 0.108 pF.
+
 The project's own tests cover what signoff does not re-simulate.
 
 .. list-table:: Tests of the characteriser
