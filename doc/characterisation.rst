@@ -412,37 +412,56 @@ The project's own tests cover what signoff does not re-simulate.
 Run count and time
 ------------------
 
-``.ci/run`` at commit 6442c1c on a clean clone, pinned to 2 cores of the
+The first constraint search on an extracted cell was timed before the searches
+went into ``make lib``. The setup of A from a held 1 on the extracted SDOM_OR2,
+at tt and the fast slews, took 12 runs in 6.0 s on one thread, with 10
+bisections. The searches now take 13 runs.
+
+``.ci/run`` at commit 2bc3582 on a clean clone, pinned to 2 cores of the
 machine with ``taskset -c 6,7``, ran the characteriser with two workers on the
-extracted netlists. The architecture's budget counts runs at three corners.
+extracted netlists. ``make lib`` runs the delay runs and the searches in one
+pool, so the run time of each part below is the sum over its runs on one
+thread, and the wall time is that of the step. The architecture's budget counts
+runs at three corners.
 
 .. list-table:: Characterisation against the budget
    :header-rows: 1
-   :widths: 34 14 16 18 18
+   :widths: 34 16 14 14 22
 
    * - step
      - runs
      - budgeted runs
      - budgeted time
-     - measured time
+     - measured
    * - delay and slew tables of the central cells, three corners
      - 393
      - about 860
      - 8 min
-     - 249 s
+     - 433 s of run time
+   * - setup, hold and pulse width, three corners
+     - 2,427 in 195 searches
+     - about 1,500
+     - 12 min
+     - 832 s of run time
+   * - both, ``make lib`` on 2 workers
+     - 2,820
+     -
+     - 20 min
+     - 645 s
    * - kit reference, typ_1p20V_25C
      - 195
      - about 190
      - 2 min
-     - 388 s
+     - 350 s
    * - whole ``.ci/run``
      -
      -
      - 60 min
-     - 883 s
+     - 1,254 s
 
-The kit reference is over its budgeted time by a factor of 3.2 with the
-budgeted run count. Its 66 flip-flop runs hold 12 copies of a cell of 24
-devices with its wiring, and take about 6 s each on one thread. The delay
-tables of the central cells take 1.3 s a run. The constraint searches of the
-next stage have no runs yet.
+The constraint searches take 60 % more runs than the budget, within its time.
+SDOM_OR2's B needs tables of its own at every corner, 60 searches of 780 runs,
+and each search takes 13 runs. The kit reference is over its budgeted time by
+a factor of 2.9 with the budgeted run count. Its 73 flip-flop runs hold 12
+copies of a cell of 32 devices with its wiring, and took 562 s of the step's
+682 s of run time, about 7.7 s each.

@@ -29,22 +29,22 @@ workers.
 
 ## CI wall time
 
-`.ci/run` at commit 6442c1c, pinned to 2 cores of an 8-core machine with `taskset -c 6,7` and
+`.ci/run` at commit 2bc3582, pinned to 2 cores of an 8-core machine with `taskset -c 6,7` and
 an empty HOME, printed these times. The Python packages were already installed there, so the
 install step excludes the downloads of a fresh machine.
 
 | step | wall time (s) |
 |---|---|
 | install | 2 |
-| tests | 9 |
+| tests | 29 |
 | layout and LEF | 2 |
-| spacing rule | 3 |
-| extraction | 11 |
-| characterisation, three corners | 259 |
-| kit reference, typical corner | 398 |
-| signoff, with the domino benches | 156 |
-| signoff of the kit reference | 43 |
-| whole run | 883 |
+| spacing rule | 2 |
+| extraction | 8 |
+| characterisation, three corners, with the constraints | 645 |
+| kit reference, typical corner | 350 |
+| signoff, with the domino benches | 179 |
+| signoff of the kit reference | 37 |
+| whole run | 1254 |
 
 ## Tools
 
