@@ -109,7 +109,8 @@ would let Y fall. The block's timing script checks that rule.
 The latch form was tried on SDOM_OR2 alone before the characteriser was
 written. A Liberty of SDOM_OR2 with placeholder tables ran through
 ``signoff run --only models`` in a copy of signoff/warden.toml narrowed to
-SDOM_OR2. Logic passed 54 steps per corner for the Liberty and the Verilog,
+SDOM_OR2, in a working copy before commit 6442c1c whose run was not kept.
+Logic passed 54 steps per corner for the Liberty and the Verilog,
 OpenSTA and Yosys read the file, and the liberty check asked only for the
 setup and hold of A and B. signoff judges the form, so no ``tool:`` row
 stands for it.
@@ -125,7 +126,8 @@ SDOM_OR2 states a max_capacitance of 0.108 pF, below the kit's 0.3 pF. A held
 1 falls through MN5, MNO and the footers against the output keeper. At
 slow_1p08V_125C, the smallest slew and 0.3 pF, Y reaches 50 % of VDD 3.75 ns
 after CLK rises, and the minimum CLK-high pulse at that load would exceed
-4 ns. At 0.108 pF the fall takes 1.58 ns. The tables keep the kit's full load
+4 ns. At 0.108 pF the fall takes 1.58 ns. Both figures are the CLK-to-Y fall
+table of the slow Liberty that ``make lib`` wrote at commit 6442c1c. The tables keep the kit's full load
 index, so they compare with the kit's entry by entry.
 
 Constraints
@@ -197,7 +199,8 @@ A published value lies 2 ps and 1 % of its size past the last passing trial.
 The second simulation below, at the value itself, first missed its criterion
 by up to 0.5 % of VDD on SDOM_OR2's CLK-high width and 1 % on DOM_OR2's setup
 where the search's own trial had just passed, a difference of up to 7 ps on a
-slow output edge.
+slow output edge. Those were ``signoff sim`` runs of the two benches at
+typ_1p20V_25C on a working copy before commit 522b2ba.
 
 A and B of one cell share A's tables only where a one-point search of B at the
 fast slews agrees with A's within 2 ps, which ``make lib`` prints. DOM_OR2's
@@ -234,15 +237,16 @@ over a stored 1, and its clear arc from RESET_B falls from a stored 1 in each
 of the four side states of CLK and D.
 
 On the kit's 7 by 7 grid the check between points failed up to 15 % on
-interpolation, so these tables use the kit's points with one more in each wide
+interpolation in ``signoff run signoff/kitref.toml`` on a working copy before
+commit 6442c1c, so these tables use the kit's points with one more in each wide
 gap, 11 slews and 12 loads. Between-point errors of up to 8.6 % remained at
 6.6 fF on the inverter with 11 loads, and the twelfth load, 6.6 fF, removed
 them. ``make kitref`` writes the three corners into lib/kitref, and CI runs
 ``make kitref-typ``, whose typical corner the rebuilt check compares with the
 committed file.
 
-.. list-table:: Reference check, ``signoff run signoff/kitref.toml`` on the
-   committed lib/kitref
+.. list-table:: Reference check, ``signoff run signoff/kitref.toml`` in
+   ``.ci/run`` at commit 2bc3582
    :header-rows: 1
    :widths: 30 20 20 30
 
@@ -415,7 +419,7 @@ Run count and time
 The first constraint search on an extracted cell was timed before the searches
 went into ``make lib``. The setup of A from a held 1 on the extracted SDOM_OR2,
 at tt and the fast slews, took 12 runs in 6.0 s on one thread, with 10
-bisections. The searches now take 13 runs.
+bisections, in a working copy before commit 522b2ba. The searches now take 13 runs.
 
 ``.ci/run`` at commit 2bc3582 on a clean clone, pinned to 2 cores of the
 machine with ``taskset -c 6,7``, ran the characteriser with two workers on the
