@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG = signoff/warden.toml
 
-.PHONY: all install gds lef views spacing extract lib verilog kitref kitref-typ signoff signoff-kitref test clean probes sizing
+.PHONY: all install gds lef views spacing extract lib verilog kitref kitref-typ block block-timing signoff signoff-kitref test clean probes sizing
 
 JOBS ?= $(shell nproc)
 CELLS = INV_X1 TIEHI TIELO TAP FILL_X1 FILL_X2 FILL_X4 DOM_OR2 SDOM_OR2
@@ -10,7 +10,7 @@ corner_flags = $(foreach corner,$(subst $(comma), ,$(1)),--corner $(corner))
 comma = ,
 KIT_LEF = $$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef
 
-all: spacing lib kitref-typ signoff signoff-kitref
+all: spacing lib kitref-typ block block-timing signoff signoff-kitref
 
 install:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
@@ -55,6 +55,27 @@ kitref: extract
 kitref-typ: extract
 	$(PYTHON) -m warden.char --library kitref --limits signoff/kitref.toml --corner typ_1p20V_25C \
 		--lef '$(KIT_LEF)' --netlists build/extracted --runs build/char --out build/kitref -j $(JOBS)
+
+# the central-stage block, placed and routed by the flow with the platform of block/platforms
+BLOCK_DESIGN = $(CURDIR)/block/designs/warden_sg13g2/warden_central/config.mk
+
+block: lef
+	rm -rf build/block
+	mkdir -p build/block
+	$(MAKE) -C "$$FLOW_HOME" DESIGN_CONFIG=$(BLOCK_DESIGN) DESIGN_HOME=$(CURDIR)/block/designs \
+		PLATFORM_HOME=$(CURDIR)/block/platforms WORK_HOME=$(CURDIR)/build/block NUM_CORES=$(JOBS) \
+		> build/block/flow.log 2>&1 || { tail -40 build/block/flow.log; exit 1; }
+	tail -25 build/block/flow.log
+
+# the block's own timing at the three corners, on the routed netlist and parasitics of make block
+BLOCK_RESULTS = build/block/results/warden_sg13g2/warden_central/base
+
+block-timing:
+	$(PYTHON) -m warden.timing --netlist $(BLOCK_RESULTS)/6_final.v --top warden_central \
+		--sdc block/designs/warden_sg13g2/warden_central/constraint.sdc --spef $(BLOCK_RESULTS)/6_final.spef \
+		$(foreach corner,$(subst $(comma), ,$(CORNERS)),--corner $(corner)=lib/warden_sg13g2_$(corner).lib) \
+		--runs build/block_timing --report build/block_timing/report.txt
+	cat build/block_timing/report.txt
 
 # the sign-off reads the Liberty that make lib and make kitref-typ built
 signoff: lef verilog
