@@ -163,3 +163,128 @@ def test_parked_fails_when_the_run_stops_early(tmp_path):
 def test_garbled_output_raises(tmp_path):
     with pytest.raises(DeckError, match="no figure"):
         run("garbled deck\nV1 a 0 1\nR1 a 0 1k\n.control\nop\necho parked_ratio = nan\n.endc\n.end\n", tmp_path)
+
+
+# each cell of cascade.sp is replaced by a source on its output, or by a resistor where no wave is
+# given. The domino clock rises at 28.06 ns, and Y of a held 1 rises in the third evaluation.
+CLOCK = [(0, 0), (28.04, 0), (28.08, VDD)]
+RISEN = [(0, 0), (20.3, 0), (20.4, VDD)]
+
+
+def wave(points):
+    return "pwl(" + " ".join(f"{time}n {value}" for time, value in points) + ")"
+
+
+def dipped(level, at=28.3):
+    return RISEN + [(at - 0.1, VDD), (at, level), (at + 0.1, VDD)]
+
+
+def base():
+    return {
+        "clock_a": CLOCK, "clock_c": CLOCK, "clock_held0": CLOCK, "clock_sdom": CLOCK,
+        "y_a": dipped(0.9), "y_c": dipped(0.9), "y_sdom": dipped(1.1), "y_held0": [(0, 0)],
+        "fanout_a": [(0, 0)], "fanout_c": [(0, 0)], "fanout_sdom": [(0, 0)],
+    }
+
+
+def cascade(waves, stop=None):
+    def replace(words):
+        output = words[-4]
+        name = words[0][1:].upper()
+        if output in waves:
+            return f"V{name}_STUB {output} 0 {wave(waves[output])}"
+        return f"R{name}_STUB {output} 0 1meg"
+    deck = stubbed("cascade.sp", replace)
+    if stop:
+        deck = deck.replace("tran 0.5p 32n 0 5p", f"tran 0.5p {stop} 0 5p")
+    return deck
+
+
+@pytest.mark.parametrize("a, c", [(0.70, 0.65), (0.65, 0.70)], ids=["c_lower", "a_lower"])
+def test_cascade_dip_is_the_lower_of_both_paths_in_both_orders(tmp_path, a, c):
+    waves = base() | {"y_a": dipped(a), "y_c": dipped(c)}
+    figures = run(cascade(waves), tmp_path)
+    assert figures["cascade_a_dip_pct"] == pytest.approx(percent(a), abs=0.01)
+    assert figures["cascade_c_dip_pct"] == pytest.approx(percent(c), abs=0.01)
+    assert figures["cascade_dip_pct"] == pytest.approx(percent(0.65), abs=0.01)
+    assert figures["sdom_cascade_dip_pct"] == pytest.approx(percent(1.1), abs=0.01)
+
+
+@pytest.mark.parametrize("level", [0.599, 0.601], ids=["just_below_50pct", "just_above_50pct"])
+def test_cascade_dip_just_past_half_of_vdd(tmp_path, level):
+    figures = run(cascade(base() | {"y_c": dipped(level)}), tmp_path)
+    assert figures["cascade_dip_pct"] == pytest.approx(percent(level), abs=0.01)
+    assert (figures["cascade_dip_pct"] >= 50) == (level > 0.6)
+
+
+def test_cascade_dip_is_timed_from_the_clock_rise(tmp_path):
+    figures = run(cascade(base() | {"y_a": dipped(0.7, at=28.3)}), tmp_path)
+    assert figures["cascade_a_dip_after_clock_ps"] == pytest.approx(240, abs=1)
+
+
+def test_cascade_dip_leaves_out_the_precharge_before_the_fourth_evaluation(tmp_path):
+    y_a = RISEN + [(25.9, VDD), (26.0, 0.3), (26.1, VDD), (28.2, VDD), (28.3, 0.9), (28.4, VDD)]
+    figures = run(cascade(base() | {"y_a": y_a}), tmp_path)
+    assert figures["cascade_a_dip_pct"] == pytest.approx(percent(0.9), abs=0.01)
+
+
+@pytest.mark.parametrize("a, c", [(0.05, 0.04), (0.04, 0.05)], ids=["a_higher", "c_higher"])
+def test_cascade_fanout_rise_is_the_higher_of_both_paths_in_both_orders(tmp_path, a, c):
+    pulse = lambda level: [(0, 0), (28.3, 0), (28.35, level), (28.4, 0)]  # noqa: E731
+    figures = run(cascade(base() | {"fanout_a": pulse(a), "fanout_c": pulse(c)}), tmp_path)
+    assert figures["cascade_fanout_rise_pct"] == pytest.approx(percent(0.05), abs=0.01)
+
+
+@pytest.mark.parametrize("level", [0.119, 0.121], ids=["inside_10pct", "just_past_10pct"])
+def test_cascade_held0_counts_precharge_and_evaluation(tmp_path, level):
+    y_held0 = [(0, 0), (25.9, 0), (26.0, level), (26.1, 0), (28.2, 0), (28.3, 0.05), (28.4, 0)]
+    figures = run(cascade(base() | {"y_held0": y_held0}), tmp_path)
+    assert figures["cascade_held0_pct"] == pytest.approx(percent(level), abs=0.01)
+    assert (figures["cascade_held0_pct"] > 10) == (level > 0.12)
+
+
+def test_cascade_held0_leaves_out_the_first_evaluation(tmp_path):
+    y_held0 = [(0, 0), (4.2, 0), (4.3, VDD), (4.4, 0), (28.2, 0), (28.3, 0.05), (28.4, 0)]
+    figures = run(cascade(base() | {"y_held0": y_held0}), tmp_path)
+    assert figures["cascade_held0_pct"] == pytest.approx(percent(0.05), abs=0.01)
+
+
+@pytest.mark.parametrize("a, c", [(1.07, 1.2), (1.2, 1.07)], ids=["a_short", "c_short"])
+def test_cascade_first_evaluation_is_the_lower_in_both_orders(tmp_path, a, c):
+    risen = lambda level: [(0, 0), (20.3, 0), (20.4, level)]  # noqa: E731
+    figures = run(cascade(base() | {"y_a": risen(a), "y_c": risen(c)}), tmp_path)
+    assert figures["cascade_first_eval_pct"] == pytest.approx(percent(1.07), abs=0.01)
+    assert figures["cascade_first_eval_pct"] < 90
+
+
+def test_cascade_y_that_never_rises_gives_no_first_evaluation(tmp_path):
+    figures = run(cascade(base() | {"y_a": [(0, 0)]}), tmp_path)
+    assert figures["cascade_first_eval_pct"] == pytest.approx(0, abs=0.01)
+
+
+def test_cascade_without_a_clock_rise_prints_no_dip_time(tmp_path):
+    figures = run(cascade(base() | {"clock_a": [(0, 0)]}), tmp_path)
+    assert "cascade_a_dip_after_clock_ps" not in figures
+
+
+def test_cascade_fails_when_the_run_stops_early(tmp_path):
+    with pytest.raises(DeckError, match="cascade: the transient stopped"):
+        run(cascade(base(), stop="30n"), tmp_path)
+
+
+@pytest.mark.parametrize("copy", ["y_a", "y_c", "y_sdom"])
+def test_cascade_held0_counts_the_precharge_before_the_rise_of_each_held_copy(tmp_path, copy):
+    early = [(0, 0), (18.9, 0), (19.0, VDD)]
+    figures = run(cascade(base() | {copy: early}), tmp_path)
+    assert figures["cascade_held0_pct"] == pytest.approx(100, abs=0.01)
+
+
+def test_cascade_held0_leaves_out_the_first_two_evaluations_of_a_held_copy(tmp_path):
+    fallen_late = [(0, VDD), (13.0, VDD), (13.1, 0)] + dipped(1.1)[1:]
+    figures = run(cascade(base() | {"y_sdom": fallen_late}), tmp_path)
+    assert figures["cascade_held0_pct"] == pytest.approx(0, abs=0.01)
+
+
+def test_cascade_held0_leaves_out_the_rise_of_a_held_copy(tmp_path):
+    figures = run(cascade(base()), tmp_path)
+    assert figures["cascade_held0_pct"] == pytest.approx(0, abs=0.01)
