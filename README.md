@@ -11,21 +11,24 @@ On a fresh machine, from the repository's root:
 
 | command | what it does |
 |---|---|
-| `make` | builds every cell from source (GDS in build/gds, LEF in build/lef), checks the dynamic-node spacing rule, characterises the cells (Liberty in build/lib) and three kit cells at the typical corner, and runs the sign-off, `signoff run signoff/warden.toml` and `signoff run signoff/kitref.toml` |
+| `make` | builds every cell from source (GDS in build/gds, LEF in build/lef), checks the dynamic-node spacing rule, characterises the cells (Liberty in build/lib) and three kit cells at the typical corner, places and routes the central-stage block, times it at three corners, and runs the sign-off, `signoff run signoff/warden.toml` and `signoff run signoff/kitref.toml` |
 | `make test` | installs the Python packages of requirements.txt and runs the tests with pytest |
 
 CI runs `.ci/run`, which installs what it uses, runs `make test`, rebuilds every cell, checks the
 spacing rule, extracts the cells, characterises them, characterises the kit cells of the reference
-check at the typical corner, runs both sign-off configurations whole, with the domino benches on
-the extracted cells, and prints the open items of signoff/pending. Other targets are `make gds`,
+check at the typical corner, places and routes the block and times it, runs both sign-off
+configurations whole, with the domino benches on the extracted cells, and prints the open items of
+signoff/pending. Other targets are `make gds`,
 `make lef`, `make spacing` (the dynamic-node spacing rule, report in build/spacing), `make extract`
 (netlists in build/extracted), `make lib` (Liberty at the three corners in build/lib, with the
 domino constraints),
 `make verilog` (Verilog from the committed Liberty in build/verilog), `make views` (copies the
 built LEF, Liberty and Verilog into lef/, lib/ and verilog/ for committing), `make kitref` (the
-kit cells at the three corners, copied into lib/kitref), and `make sizing` (the domino benches on
-the schematics of cells/, as doc/sizing.rst uses them). `JOBS=N` sets the characteriser's
-workers.
+kit cells at the three corners, copied into lib/kitref), `make block` (the central-stage block by
+OpenROAD-flow-scripts, in build/block), `make block-timing` (the block's own timing at the three
+corners, report in build/block_timing/report.txt, after `make block`), and `make sizing` (the
+domino benches on the schematics of cells/, as doc/sizing.rst uses them). `JOBS=N` sets the
+characteriser's workers and the flow's threads.
 
 ## CI wall time
 
@@ -54,9 +57,10 @@ install step excludes the downloads of a fresh machine.
 | Python 3.11 with klayout and pytest | layout generators, LEF writer, characteriser, tests |
 | ngspice | the characteriser, and run by signoff |
 | Magic, Netgen, KLayout | run by signoff |
-| OpenSTA | the test of the constraints on a netlist with a violation of each kind, and run by signoff |
+| OpenSTA | the block's timing script, the tests of the constraints, and run by signoff |
+| OpenROAD-flow-scripts in `$FLOW_HOME`, with OpenROAD, Yosys and KLayout | `make block`, with the platform and design of block/ |
 | Icarus Verilog | the test of the Verilog models |
-| make, patch | the build, and the faults check's patches |
+| make, patch, time | the build, the faults check's patches, and the flow's step timer |
 
 The process kit is IHP SG13G2 under `$PDK_ROOT/ihp-sg13g2`.
 
@@ -75,10 +79,12 @@ row.
 | warden/char/ | decks, measures, the Liberty writer and reader, the Verilog writer, and the Verilog behaviour |
 | cells/ | CDL, written apart from the layout |
 | benches/ | the domino benches, and the probes of the second review |
+| block/ | the central-stage block: netlist, SDC, design configuration, the flow's platform overlay and the timing script |
+| warden/timing.py | the checks of the block's timing that OpenSTA does not make, and the report |
 | lef/, lib/, verilog/ | committed views; lib/kitref holds the kit cells' Liberty of the reference check |
 | signoff/ | configurations, locked limits, open items |
 | tests/ | pytest; cases/ holds inputs made here, faults/ the planted faults |
-| doc/ | row template, domino layout, sizing, characterisation, design review |
+| doc/ | row template, domino layout, sizing, characterisation, the block, design review |
 
 ## Status
 
