@@ -5,6 +5,7 @@ from pathlib import Path
 
 import pytest
 
+import spef_cases
 from warden import timing
 from warden.char.parse import read_liberty
 
@@ -12,7 +13,6 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests/cases/block_timing"
 BLOCK = ROOT / "block/designs/src/warden_central/warden_central.v"
 BLOCK_SDC = ROOT / "block/designs/warden_sg13g2/warden_central/constraint.sdc"
-BLOCK_SPEF = CASES / "warden_central.spef"
 TYP = "typ_1p20V_25C"
 LIBERTY = {corner: ROOT / f"lib/warden_sg13g2_{corner}.lib" for corner in timing.CORNERS}
 PERIOD = 10.0
@@ -20,8 +20,22 @@ PERIOD = 10.0
 SLEW = 0.0186
 # each constructed check misses or meets its limit by this much
 MARGIN = 0.001
-# what the 1 ohm, 0.1 fF wires of the case SPEF files and float rounding move a slack by
+# what the 1 ohm, 0.1 fF wires of the cases' parasitics and float rounding move a slack by
 CLOSE = 1e-4
+
+
+SPEF = None
+
+
+# the cases' parasitics, written once for the module by tests/spef_cases.py
+@pytest.fixture(scope="module", autouse=True)
+def parasitics(tmp_path_factory):
+    global SPEF
+    SPEF = spef_cases.write(tmp_path_factory.mktemp("parasitics"))
+
+
+def block_spef():
+    return SPEF / "warden_central.spef"
 
 
 @pytest.fixture(scope="module")
@@ -74,7 +88,7 @@ def edges_sdc(path, a_max=8.0, a_min=6.0, b_fall_max=7.0, b_rise_min=1.0):
 def judge_edges(folder, library, **delays):
     folder.mkdir()
     return judge_typ(folder, CASES / "edges.v", "edges", edges_sdc(folder / "edges.sdc", **delays),
-                     CASES / "edges.spef", library)
+                     SPEF / "edges.spef", library)
 
 
 def test_setup_of_a_dom_input_fails_just_past_its_limit(tmp_path, library):
@@ -128,7 +142,7 @@ def test_tied_inputs_are_constant_and_an_input_without_arrival_fails(tmp_path, l
     constants = {row.where: row.detail for row in rows if row.kind == "domino rule" and row.slack is None}
     assert constants == {"u_dom/B": "constant, driven by TIELO", "u_sdom/A": "constant, driven by TIELO"}
     with pytest.raises(timing.TimingError, match="u_sdom/B .*falls on a path no clock launches"):
-        judge_typ(tmp_path, CASES / "edges.v", "edges", CASES / "unconstrained.sdc", CASES / "edges.spef",
+        judge_typ(tmp_path, CASES / "edges.v", "edges", CASES / "unconstrained.sdc", SPEF / "edges.spef",
                   library)
 
 
@@ -151,7 +165,7 @@ def widths_sdc(path, library, margin):
 @pytest.mark.parametrize("margin", (-MARGIN, MARGIN))
 def test_pulse_widths_fail_just_below_their_limits(tmp_path, library, margin):
     sdc = widths_sdc(tmp_path / "widths.sdc", library, margin)
-    rows, failures = judge_typ(tmp_path, CASES / "widths.v", "widths", sdc, CASES / "widths.spef", library)
+    rows, failures = judge_typ(tmp_path, CASES / "widths.v", "widths", sdc, SPEF / "widths.spef", library)
     for kind, where in (("min_pulse_width high", "u_sdom_high/CLK"), ("min_pulse_width low", "u_sdom_low/CLK"),
                         ("min_pulse_width high (computed)", "u_dom_high/CLK"),
                         ("min_pulse_width low (computed)", "u_dom_low/CLK"),
@@ -168,7 +182,7 @@ def test_pulse_widths_fail_just_below_their_limits(tmp_path, library, margin):
 
 def test_computed_widths_match_openstas_on_the_sdom_cell(tmp_path, library):
     # clk high for 3 ns of 8, so a swapped edge would be 2 ns off
-    text = timing.run_corner(TYP, LIBERTY[TYP], BLOCK, "warden_central", CASES / "asymmetric.sdc", BLOCK_SPEF,
+    text = timing.run_corner(TYP, LIBERTY[TYP], BLOCK, "warden_central", CASES / "asymmetric.sdc", block_spef(),
                              tmp_path)
     parsed = timing.parse(text, TYP)
     openstas = {(width.pin, width.level): width.actual for width in parsed.widths}
@@ -321,7 +335,7 @@ def test_a_computed_width_unlike_openstas_fails(library):
 def block_run(tmp_path_factory):
     runs = tmp_path_factory.mktemp("block")
     done = subprocess.run([sys.executable, "-m", "warden.timing", "--netlist", str(BLOCK), "--top", "warden_central",
-                           "--sdc", str(BLOCK_SDC), "--spef", str(BLOCK_SPEF), *corner_flags(), "--runs", str(runs),
+                           "--sdc", str(BLOCK_SDC), "--spef", str(block_spef()), *corner_flags(), "--runs", str(runs),
                            "--report", str(runs / "report.txt")],
                           cwd=ROOT, capture_output=True, text=True, timeout=300)
     return done, runs
@@ -375,7 +389,7 @@ def test_a_negative_slack_fails_the_run(tmp_path, capsys):
     late = tmp_path / "late.sdc"
     late.write_text(BLOCK_SDC.read_text().replace("-max 2.0", "-max 4.5"))
     code = timing.main(["--netlist", str(BLOCK), "--top", "warden_central", "--sdc", str(late), "--spef",
-                        str(BLOCK_SPEF), *corner_flags(), "--runs", str(tmp_path / "runs"), "--report",
+                        str(block_spef()), *corner_flags(), "--runs", str(tmp_path / "runs"), "--report",
                         str(tmp_path / "report.txt")])
     assert code == 1
     report = (tmp_path / "report.txt").read_text()
@@ -392,7 +406,7 @@ def test_a_truncated_opensta_output_fails_the_run(tmp_path, block_run, capsys):
     program = tmp_path / "sta"
     program.write_text(f"#!/bin/sh\nhead -n {half} {log}\n")
     program.chmod(0o755)
-    code, report = run_cli(tmp_path, "--spef", str(BLOCK_SPEF), "--sta", str(program), *corner_flags())
+    code, report = run_cli(tmp_path, "--spef", str(block_spef()), "--sta", str(program), *corner_flags())
     assert code == 2
     assert "truncated" in capsys.readouterr().err
     assert report.endswith("verdict: error\n")
@@ -406,7 +420,7 @@ def test_a_truncated_opensta_output_fails_the_run(tmp_path, block_run, capsys):
      "the Liberty given for fast_1p32V_m40C is library warden_sg13g2_slow_1p08V_125C"),
 ))
 def test_a_missing_or_mismatched_corner_fails(tmp_path, capsys, liberty, message):
-    code, report = run_cli(tmp_path, "--spef", str(BLOCK_SPEF), *corner_flags(liberty))
+    code, report = run_cli(tmp_path, "--spef", str(block_spef()), *corner_flags(liberty))
     assert code == 2
     assert message in capsys.readouterr().err
     assert report.endswith("verdict: error\n")
@@ -422,6 +436,7 @@ def test_missing_parasitics_fail(tmp_path, capsys, library):
                           tmp_path / "alone")
     # and a SPEF that leaves a net out fails the judgement
     partial = tmp_path / "partial.spef"
-    partial.write_text(re.sub(r"\*D_NET or_cd .*?\*END\n", "", BLOCK_SPEF.read_text(), flags=re.DOTALL))
+    block = (block_spef()).read_text()
+    partial.write_text(re.sub(r"\*D_NET or_cd .*?\*END\n", "", block, flags=re.DOTALL))
     rows, failures = judge_typ(tmp_path / "partial", BLOCK, "warden_central", BLOCK_SDC, partial, library)
     assert failures == [f"{TYP}: 1 drivers without parasitics: u_or_cd/Y"]
