@@ -82,14 +82,18 @@ First review
        CLKR rises, with t_hold − t_precharge < d < t_clk-to-Q,min at every
        corner.
      - The block's own STA at three corners, failing on negative hold.
-     - planned
+     - covered for the central-stage block by ``make block-timing`` in CI at
+       commit f4614ae, every hold met at three corners, 0.139 ns at worst;
+       the registers on CLKR come with DFFR_X1 and CLKBUF_X4 in the second
+       stage
    * - 6
      - The only block needs CLKBUF_X4 and DFFR_X1, which may not be drawn
        before the central cells route.
      - moderate
      - The central-stage block holds central cells only.
      - signoff's routed check on the central-stage block.
-     - planned
+     - covered by ``signoff run`` in CI at commit f4614ae, routed passes with
+       every row cell, DRC and LVS
    * - 7
      - The keeper margin falls from 14,000 at tt to 43 at ff 1.32 V 125 °C,
        a combination the three corners never reach.
@@ -181,8 +185,9 @@ on signoff/pending.
      - tests/test_verilog_models.py runs this sequence on the Verilog models.
        The Liberty latch form passes signoff's logic check, which keeps
        inputs monotonic in evaluation, and cannot express this sequence.
-     - Verilog covered; the check of the sequence in the block's timing
-       script planned (issue 13)
+     - Verilog covered; the block's timing script rejects an input that falls
+       in evaluation by its domino rule, tests/test_block_timing.py, at commit
+       f4614ae
    * - 3
      - SDOM_OR2 holds Y = 0 and A rises shortly before CLK falls. The held
        level depended on the offset: Y held 0 up to 40 ps before the fall,
@@ -196,8 +201,8 @@ on signoff/pending.
      - Characteriser tests on this sequence; the block's STA.
      - the searches tested on this sequence by tests/test_char_constraints.py,
        and SDOM_OR2's setup and hold at the fall of CLK simulated again by
-       signoff's arcs check, at commit 522b2ba; the block's STA planned
-       (issue 13)
+       signoff's arcs check, at commit 522b2ba; the block's STA at three
+       corners by ``make block-timing`` in CI at commit f4614ae
    * - 4
      - Setup judged only from Y held at 0. From Y held at 1, with A falling
        before CLK rises, Y must fall. In the probe the held-1 sequence failed
@@ -270,7 +275,8 @@ covers each finding, or the issue that builds its part.
        check with ``precharge = "!CLK"``. The block's check of the
        monotonic-input rule comes with the block.
      - Verilog covered; logic passes at commit 522b2ba with the latch form
-       of Liberty; the block's check planned (issue 13)
+       of Liberty; the block's domino rule in ``make block-timing`` at commit
+       f4614ae
    * - 12
      - No constraint at the fall of CLK, where the SDOM output is held.
      - serious
@@ -279,8 +285,9 @@ covers each finding, or the issue that builds its part.
        tests/cases/constraints/violations.v, and signoff's arcs check of
        SDOM_OR2's setup and hold at the fall of CLK.
      - covered at commit 522b2ba, every check at −50 ps when broken by 50 ps;
-       DOM_OR2's pulse widths stand on a ``tool:`` row; the block's timing
-       planned (issue 13)
+       the block's timing at three corners at commit f4614ae, where DOM_OR2's
+       pulse widths are computed by warden/timing.py and stand on a ``tool:``
+       row
    * - 13
      - Setup measured only from a held 0.
      - serious
@@ -321,7 +328,9 @@ covers each finding, or the issue that builds its part.
      - DOM into SDOM on one clock glitches a held 1.
      - moderate
      - The cascade bench, a held 1 above 50 % of VDD at every corner.
-     - planned (issue 13)
+     - covered by the row cascade_dip of the bench cascade in ``signoff run``
+       in CI at commit f4614ae, 58.17 % of VDD at worst; the schematic
+       netlists dip to 48.25 %, as the central-stage block records
 
 Two findings of the sizing came out of this round's rows. Rule 3 bounds Y
 within 10 % of VDD of its held level, and a held Y was also pushed past its own
@@ -332,6 +341,13 @@ parked high after an input fell in evaluation, nothing holds the discharged
 N_DYN, and at 125 °C Y falls within the 10 µs park. That state breaks the
 monotonic-input rule, so the parked-current row leaves it out and the
 datasheet must state it.
+
+The rows judged with ``at = {temp = [-40, 125]}`` left out the typical corner
+at its own 25 °C, since signoff runs only the temperatures listed. From commit
+f4614ae the holding, parked-current, keeper and cascade rows list 25 °C too.
+In CI at that commit the lowest held 1 of sdom_or2_holding_dip fell to 90.40 %
+of VDD at typ_1p20V_25C at 25 °C, against 90.6 % over the two temperatures
+before, and every row still passed.
 
 Faults of the row template
 --------------------------

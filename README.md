@@ -32,22 +32,26 @@ characteriser's workers and the flow's threads.
 
 ## CI wall time
 
-`.ci/run` at commit 2bc3582, pinned to 2 cores of an 8-core machine with `taskset -c 6,7` and
+`.ci/run` at commit f4614ae, pinned to 2 cores of an 8-core machine with `taskset -c 6,7` and
 an empty HOME, printed these times. The Python packages were already installed there, so the
-install step excludes the downloads of a fresh machine.
+install step excludes the downloads of a fresh machine. The steps that this commit did not
+change ran about twice as long as at commit 2bc3582 (characterisation 645 s there, kit reference
+350 s), so the machine was slower on this run.
 
 | step | wall time (s) |
 |---|---|
 | install | 2 |
-| tests | 29 |
-| layout and LEF | 2 |
-| spacing rule | 2 |
-| extraction | 8 |
-| characterisation, three corners, with the constraints | 645 |
-| kit reference, typical corner | 350 |
-| signoff, with the domino benches | 179 |
-| signoff of the kit reference | 37 |
-| whole run | 1254 |
+| tests | 46 |
+| layout and LEF | 3 |
+| spacing rule | 3 |
+| extraction | 14 |
+| characterisation, three corners, with the constraints | 1244 |
+| kit reference, typical corner | 630 |
+| block place and route | 61 |
+| block timing, three corners | 1 |
+| signoff, with the domino and cascade benches | 699 |
+| signoff of the kit reference | 74 |
+| whole run | 2777 |
 
 ## Tools
 
@@ -90,8 +94,10 @@ row.
 
 Every central cell, INV_X1, TIEHI, TIELO, TAP, FILL_X1, FILL_X2, FILL_X4, DOM_OR2 and SDOM_OR2,
 passes drc, abutment, lvs, pex, lef, original, logic and arcs in `signoff run signoff/warden.toml`,
-and the domino cells meet their holding, parked-current and keeper-margin rows on the extracted
-netlists. Liberty and Verilog are characterised at three corners, with the domino constraints
-at both CLK edges and the pulse widths. OpenSTA warns on the setup at the rise of CLK of the
-latch form, and checks no pulse width on DOM_OR2; both stand as `tool:` rows. The block and most
-studies are open, and signoff/pending lists them.
+and the domino cells meet their holding, parked-current, keeper-margin and cascade rows on the
+extracted netlists. Liberty and Verilog are characterised at three corners, with the domino
+constraints at both CLK edges and the pulse widths. The central-stage block routes with every
+row cell and passes signoff's routed check, and its own timing passes at three corners
+(doc/block.rst). OpenSTA warns on the setup at the rise of CLK of the latch form, and checks no
+pulse width on DOM_OR2; both stand as `tool:` rows. The second-stage cells and most studies are
+open, and signoff/pending lists them.
