@@ -10,8 +10,9 @@ by the project's own OpenSTA script.
 Design
 ------
 
-The netlist ``block/designs/src/warden_central/warden_central.v`` is written
-by hand with central cells only, and the flow places it as written.
+The netlist ``block/designs/src/warden_central/warden_central.v`` is
+structural, with central cells only, and the flow places it as written without
+synthesis.
 
 .. list-table:: Instances
    :header-rows: 1

@@ -1,4 +1,4 @@
-# clk high is precharge: the domino clock is its inverse
+# the domino clock is the inverse of clk, so clk high is precharge
 set clock_period 8.0
 create_clock -name clk -period $clock_period [get_ports clk]
 set_clock_transition 0.05 [get_clocks clk]
