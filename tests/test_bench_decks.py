@@ -41,13 +41,17 @@ def run(deck, folder):
     return figures
 
 
-def stubbed(name, replace):
-    """The deck with vdd set and each cell instance handed to replace(words)."""
+def stubbed(name, replace, stop=None):
+    """The deck with vdd set and each cell instance handed to replace(words); stop cuts the transient short."""
     lines = (BENCHES / name).read_text().splitlines()
     out = [lines[0], f".param vdd={VDD}"]
     for line in lines[1:]:
         words = line.split()
-        out.append(replace(words) if words and words[0].startswith("X") else line)
+        if words and words[0].startswith("X"):
+            line = replace(words)
+        elif stop and words and words[0] == "tran":
+            line = " ".join(words[:2] + [stop] + words[3:])
+        out.append(line)
     return "\n".join(out) + "\n"
 
 
@@ -64,10 +68,7 @@ def holding(waves, stop=None):
         copy = words[0][1:].lower()
         level, events = waves[copy]
         return f"V{copy.upper()}_STUB {words[4]} 0 {pwl(level, events)}"
-    deck = stubbed("holding.sp", replace)
-    if stop:
-        deck = deck.replace("tran 0.5p 10.005u 0 10n", f"tran 0.5p {stop} 0 10n")
-    return deck
+    return stubbed("holding.sp", replace, stop)
 
 
 # held0_a is pushed below VSS in precharge, held0_b rises in evaluation, held1_a dips and overshoots
@@ -130,10 +131,7 @@ def parked(currents, stop=None):
         load = (f"I{copy.upper()}_STUB 0 {supply} {-current}n" if current < 0
                 else f"R{copy.upper()}_STUB {supply} 0 {VDD / (current * 1e-9):.6g}")
         return load + f"\nR{copy.upper()}_OUTPUT {output} 0 1meg"
-    deck = stubbed("parked.sp", replace)
-    if stop:
-        deck = deck.replace("tran 0.5p 10.004u 0 10n", f"tran 0.5p {stop} 0 10n")
-    return deck
+    return stubbed("parked.sp", replace, stop)
 
 
 @pytest.mark.parametrize("low, high", [(1.0, 2.0), (2.0, 1.0)], ids=["low_smaller", "high_smaller"])
@@ -194,10 +192,7 @@ def cascade(waves, stop=None):
         if output in waves:
             return f"V{name}_STUB {output} 0 {wave(waves[output])}"
         return f"R{name}_STUB {output} 0 1meg"
-    deck = stubbed("cascade.sp", replace)
-    if stop:
-        deck = deck.replace("tran 0.5p 32n 0 5p", f"tran 0.5p {stop} 0 5p")
-    return deck
+    return stubbed("cascade.sp", replace, stop)
 
 
 @pytest.mark.parametrize("a, c", [(0.70, 0.65), (0.65, 0.70)], ids=["c_lower", "a_lower"])

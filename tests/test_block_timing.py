@@ -1,6 +1,7 @@
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -424,6 +425,11 @@ def test_a_missing_or_mismatched_corner_fails(tmp_path, capsys, liberty, message
     assert code == 2
     assert message in capsys.readouterr().err
     assert report.endswith("verdict: error\n")
+
+
+def test_the_timed_corners_are_those_of_the_specification():
+    limits = tomllib.loads((ROOT / "signoff/warden.limits.toml").read_text())
+    assert sorted(timing.CORNERS) == sorted(entry["name"] for entry in limits["corner"])
 
 
 def test_missing_parasitics_fail(tmp_path, capsys, library):
