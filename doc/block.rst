@@ -350,9 +350,11 @@ DOM outputs are still rising, and Y stays above 99.5 % of VDD through the
 precharge before it (a run on the work tree before commit e515f57, with the
 waveforms written out). On the schematic netlists the same bench dips to
 48.25 % of VDD at tt and 48.98 % at ss (``signoff sim ... --schematic`` on
-the work tree before commit e515f57). The extracted SDOM_OR2 has about 4.3 fF
-of wiring on Y, which slows its fall, so the margin rests on the layout, and a
-change that trims Y's capacitance must run this bench again. At
+the work tree before commit e515f57). The extracted SDOM_OR2 holds 4.34 fF of
+wiring capacitance on the pieces of Y, which the schematic lacks (the netlist
+of ``make extract`` at commit f3c3137, whose layouts this change leaves as
+they are). That capacitance is the likely reason, so the margin rests on the
+layout, and a change that trims Y's capacitance must run this bench again. At
 slow_1p08V_125C at −40 °C ngspice finds the operating point only by its
 transient fallback, which signoff notes. The bench runs two evaluations with
 the function at 0 before the rise, so the state left by that point is gone
