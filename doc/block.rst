@@ -132,8 +132,8 @@ repair after the clock tree, last-gasp repair and antenna repair.
 ``fixed_netlist.tcl``, sourced before resizing and before the clock tree,
 replaces ``repair_design``, ``repair_clock_inverters`` and
 ``clock_tree_synthesis`` by a message. The domino clock is one INV_X1 on four
-CLK pins and needs no tree. The detailed router reported no antenna
-violation.
+CLK pins and needs no tree. The antenna check after detailed routing
+found no violation in ``make block`` in CI at commit f4614ae.
 
 Results
 -------
