@@ -10,12 +10,13 @@ corner_flags = $(foreach corner,$(subst $(comma), ,$(1)),--corner $(corner))
 comma = ,
 KIT_LEF = $$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef
 
-all: spacing lib kitref-typ block block-timing signoff signoff-kitref
+all: install
+	$(MAKE) spacing lib kitref-typ block block-timing signoff signoff-kitref
 
 install:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 
-gds: install
+gds:
 	$(PYTHON) -m warden.layout.build --out build/gds
 
 lef: gds
@@ -38,7 +39,7 @@ extract: lef
 # Liberty of every cell at the three corners, from the extracted netlists
 lib: extract
 	$(PYTHON) -m warden.char $(call corner_flags,$(CORNERS)) $(foreach cell,$(CELLS),--lef build/lef/$(cell).lef) \
-		--netlists build/extracted --runs build/char --out build/lib -j $(JOBS)
+		--netlists build/extracted --runs build/char --out build/lib --committed lib -j $(JOBS)
 
 # Verilog from the committed Liberty, for the rebuilt check
 verilog:

@@ -1,10 +1,12 @@
 import itertools
+import math
 import re
 from pathlib import Path
 
 import pytest
 
 from warden.char import cells, constraints, deck, measure, run
+from warden.char.parse import parse_liberty
 from warden.char.constraints import (HOLD_FALLING, HOLD_RISING, SETUP_FALLING, SETUP_HELD_0, SETUP_HELD_1,
                                      WIDTH_HIGH_FALL, WIDTH_HIGH_RISE, WIDTH_LOW)
 
@@ -134,44 +136,108 @@ def test_triangle_pulse_is_allowed():
 
 # bisection on a synthetic margin
 
-def synthetic(monkeypatch, tmp_path, kind, crossing):
+RESOLUTION = constraints.RESOLUTION_NS
+
+
+def synthetic(monkeypatch, tmp_path, kind, crossing, hint=None, clock=FAST):
     def fake(search, offset):
         search.trials.append((offset, offset - crossing))
         return offset - crossing
     monkeypatch.setattr(constraints, "try_offset", fake)
-    return constraints.Search(SDOM, kind, "A", CORNER, tmp_path / "SDOM_OR2.spice", tmp_path, FAST, FAST, 0.001)
+    return constraints.Search(SDOM, kind, "A", CORNER, tmp_path / "SDOM_OR2.spice", tmp_path, FAST, clock, 0.001,
+                              hint=hint)
 
 
-@pytest.mark.parametrize("crossing, low, high, count", [
-    (0.3, -0.5, 1.5, 13),
-    (-0.4999, -0.5, 1.5, 13),
-    (1.4999, -0.5, 1.5, 13),
-    (5.4, -0.5, 5.5, 15),
-    (7.49, -0.5, 7.5, 16),
-    (-4.4, -4.5, 1.5, 15),
-    (-6.49, -6.5, 1.5, 16),
+def on_grid(value, origin=0.0):
+    """The smallest grid point at or above a value."""
+    steps = (value - origin) / RESOLUTION
+    return origin + RESOLUTION * (int(steps) + (steps > int(steps)))
+
+
+@pytest.mark.parametrize("crossing, widenings", [
+    (0.3, 0),
+    (-0.4999, 0),
+    (1.4999, 0),
+    (5.4, 2),
+    (-4.4, 2),
 ])
-def test_bisect_finds_the_crossing(monkeypatch, tmp_path, crossing, low, high, count):
+def test_cold_search_finds_the_grid_point_above_the_crossing(monkeypatch, tmp_path, crossing, widenings):
     search = synthetic(monkeypatch, tmp_path, SETUP_HELD_0, crossing)
     found = constraints.bisect(search)
-    resolution = (high - low) / 2 ** constraints.BISECTIONS
-    assert crossing <= found <= crossing + resolution
-    assert len(search.trials) == count
-    assert any(found - resolution <= offset < found and value < 0 for offset, value in search.trials)
+    assert found == pytest.approx(on_grid(crossing))
+    # two ends, the widenings, and a bisection of the last bracket down to one grid step
+    last = 2.0 * 2 ** widenings / RESOLUTION
+    assert len(search.trials) <= 2 + widenings + math.ceil(math.log2(last))
+    assert any(offset == pytest.approx(found - RESOLUTION) and value < 0 for offset, value in search.trials)
 
 
-@pytest.mark.parametrize("crossing", [7.51, -6.51])
-def test_bisect_gives_up_past_the_widenings(monkeypatch, tmp_path, crossing):
-    search = synthetic(monkeypatch, tmp_path, SETUP_HELD_0, crossing)
-    with pytest.raises(constraints.SearchError):
+@pytest.mark.parametrize("crossing", [0.0123, -0.0411, 0.7])
+def test_warm_search_near_its_answer_takes_six_trials(monkeypatch, tmp_path, crossing):
+    search = synthetic(monkeypatch, tmp_path, SETUP_HELD_0, crossing, hint=crossing + 0.001)
+    assert constraints.bisect(search) == pytest.approx(on_grid(crossing))
+    assert len(search.trials) == 6
+
+
+@pytest.mark.parametrize("miss", [1.2, -1.2, 3.7, -3.7])
+def test_warm_bracket_that_misses_by_more_than_a_nanosecond_widens(monkeypatch, tmp_path, miss):
+    crossing = 0.2071
+    search = synthetic(monkeypatch, tmp_path, SETUP_HELD_0, crossing, hint=crossing + miss)
+    assert constraints.bisect(search) == pytest.approx(on_grid(crossing))
+    widths = sorted(abs(offset - (crossing + miss)) for offset, _ in search.trials)
+    # the bracket doubles, so it reaches the answer in a count of trials that grows with the log of the miss
+    assert len(search.trials) <= 2 * (2 + int(abs(miss) / constraints.WARM_NS).bit_length()) + 2
+    assert widths[-1] >= abs(miss)
+
+
+def test_same_value_from_a_cold_and_a_warm_bracket(monkeypatch, tmp_path):
+    cold = constraints.bisect(synthetic(monkeypatch, tmp_path, HOLD_RISING, 0.1234567))
+    for hint in (0.1234567, 0.13, -0.9, 2.5):
+        assert constraints.bisect(synthetic(monkeypatch, tmp_path, HOLD_RISING, 0.1234567, hint=hint)) == cold
+
+
+def test_search_that_never_passes_fails(monkeypatch, tmp_path):
+    search = synthetic(monkeypatch, tmp_path, SETUP_HELD_0, 1e12)
+    with pytest.raises(constraints.SearchError, match="no trial passes"):
+        constraints.bisect(search)
+    assert len(search.trials) == constraints.WIDENINGS
+
+
+def test_search_that_always_passes_fails(monkeypatch, tmp_path):
+    search = synthetic(monkeypatch, tmp_path, SETUP_HELD_0, -1e9, hint=0.1)
+    with pytest.raises(constraints.SearchError, match="every trial passes"):
         constraints.bisect(search)
 
 
-def test_bisect_gives_the_shortest_pulse_that_passes(monkeypatch, tmp_path):
-    search = synthetic(monkeypatch, tmp_path, WIDTH_LOW, 0.01)
+@pytest.mark.parametrize("hint", [None, 0.5, 3.0])
+def test_pulse_that_passes_at_its_ramp_is_the_ramp(monkeypatch, tmp_path, hint):
+    search = synthetic(monkeypatch, tmp_path, WIDTH_LOW, 0.01, hint=hint)
     shortest = FAST * deck.RAMP_PER_SLEW
     assert constraints.bisect(search) == pytest.approx(shortest)
-    assert [offset for offset, _ in search.trials] == pytest.approx([2.0 + shortest - 0.02, shortest])
+    assert [value >= 0 for _, value in search.trials][-1]
+    assert search.trials[-1][0] == pytest.approx(shortest)
+
+
+@pytest.mark.parametrize("kind", [WIDTH_LOW, WIDTH_HIGH_RISE])
+def test_pulse_whose_low_end_passes_above_the_ramp_searches_down(monkeypatch, tmp_path, kind):
+    shortest = SLOW * deck.RAMP_PER_SLEW
+    crossing = shortest + 0.2003
+    search = synthetic(monkeypatch, tmp_path, kind, crossing, hint=crossing + 0.5, clock=SLOW)
+    found = constraints.bisect(search)
+    assert found == pytest.approx(on_grid(crossing, shortest))
+    assert found > shortest
+    assert min(offset for offset, _ in search.trials) >= shortest - 1e-12
+
+
+def test_pulse_search_grid_starts_at_the_ramp(monkeypatch, tmp_path):
+    shortest = SLOW * deck.RAMP_PER_SLEW
+    search = synthetic(monkeypatch, tmp_path, WIDTH_HIGH_FALL, shortest + 0.10001, clock=SLOW)
+    found = constraints.bisect(search)
+    assert (found - shortest) / RESOLUTION == pytest.approx(round((found - shortest) / RESOLUTION))
+
+
+@pytest.mark.parametrize("found", [0.3, 0.0015, 0.0, -0.0005, -0.3])
+def test_guard_is_undone_for_a_warm_start(found):
+    assert constraints.unguarded(constraints.guarded(found)) == pytest.approx(found)
 
 
 @pytest.mark.parametrize("kind, clock, expected", [
@@ -350,12 +416,73 @@ def netlist(tmp_path_factory):
 @pytest.mark.parametrize("kind", [SETUP_HELD_0, SETUP_HELD_1, SETUP_FALLING, HOLD_FALLING])
 def test_search_in_ngspice(kind, netlist, tmp_path):
     found = constraints.Search(SDOM, kind, "A", CORNER, netlist, tmp_path / "search", FAST, FAST, 0.001)
-    constraints.execute(found)
-    assert len(found.trials) == 2 + constraints.BISECTIONS
-    offset = [offset for offset, value in found.trials if value >= 0][-1]
-    assert found.value == pytest.approx(offset + constraints.GUARD_NS + constraints.GUARD_SHARE * abs(offset))
-    low, high = kind.bracket
-    resolution = (high - low) / 2 ** constraints.BISECTIONS
-    assert any(offset - resolution <= other < offset and value < 0 for other, value in found.trials)
+    run.execute(found)
+    offset = constraints.unguarded(found.value)
+    assert [value for trial, value in found.trials if trial == pytest.approx(offset)][0] >= 0
+    assert [value for trial, value in found.trials if trial == pytest.approx(offset - RESOLUTION)][0] < 0
     fresh = constraints.Search(SDOM, kind, "A", CORNER, netlist, tmp_path / "fresh", FAST, FAST, 0.001)
-    assert constraints.try_offset(fresh, offset - 0.010) < 0
+    assert run.isolated(constraints.try_offset, fresh, offset - 0.010) < 0
+
+
+# values of a committed Liberty that start the searches
+
+COMMITTED = """library (committed) {
+  lu_table_template (CONSTRAINT) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("0.0186, 1.263");
+    index_2 ("0.0186, 1.263");
+  }
+  lu_table_template (WIDTH) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("0.0186, 1.263");
+  }
+  cell (SDOM_OR2) {
+    pin (A) {
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        fall_constraint (CONSTRAINT) { values ("0.11, 0.12", "0.21, 0.22"); }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_falling;
+        rise_constraint (CONSTRAINT) { values ("0.31, 0.32", "0.41, 0.42"); }
+      }
+    }
+    pin (CLK) {
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (WIDTH) { values ("1.5, 2.5"); }
+        fall_constraint (WIDTH) { values ("0.05, 2.1"); }
+      }
+    }
+  }
+}
+"""
+
+
+@pytest.mark.parametrize("kind, data, clock, expected", [
+    (SETUP_HELD_0, FAST, FAST, 0.11),
+    (SETUP_HELD_1, FAST, SLOW, 0.12),
+    (SETUP_HELD_0, SLOW, FAST, 0.21),
+    (HOLD_FALLING, SLOW, SLOW, 0.42),
+    (WIDTH_HIGH_RISE, FAST, SLOW, 2.5),
+    (WIDTH_HIGH_FALL, FAST, FAST, 1.5),
+    (WIDTH_LOW, FAST, FAST, 0.05),
+    (HOLD_RISING, FAST, FAST, None),
+    (SETUP_FALLING, FAST, FAST, None),
+])
+def test_committed_value_of_each_entry(kind, data, clock, expected):
+    library = parse_liberty(COMMITTED)
+    found = constraints.committed(library, SDOM, kind, "A", data, clock)
+    assert found == (pytest.approx(expected) if expected is not None else None)
+
+
+def test_committed_value_of_another_cell_or_slew_is_none():
+    library = parse_liberty(COMMITTED)
+    assert constraints.committed(library, DOM, SETUP_HELD_0, "A", FAST, FAST) is None
+    assert constraints.committed(library, SDOM, SETUP_HELD_0, "B", FAST, FAST) is None
+    assert constraints.committed(library, SDOM, SETUP_HELD_0, "A", 0.5, FAST) is None
+    assert constraints.committed(None, SDOM, SETUP_HELD_0, "A", FAST, FAST) is None

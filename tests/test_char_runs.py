@@ -66,7 +66,8 @@ def test_output_at_wrong_level_before_edge_fails(tmp_path):
 
 
 def fill_and_drop(dropped):
-    def fake(jobs, workers, perform=None):
+    def fake(items, workers):
+        jobs = [job for item in items for job in (item.jobs if isinstance(item, run.Group) else [item])]
         for job in jobs:
             if dropped(job):
                 continue
@@ -78,7 +79,7 @@ def fill_and_drop(dropped):
                 job.result = {"capacitance": 0.002, "energy": 0.01}
             else:
                 job.result = {"leakage": [1.0] * len(job.cell.states)}
-        return jobs
+        return items
     return fake
 
 
@@ -87,7 +88,7 @@ def inverter_job(kind, **values):
                         and all(getattr(job, key) == value for key, value in values.items()))
 
 
-def characterise(tmp_path, monkeypatch, dropped):
+def characterise(tmp_path, monkeypatch, dropped, extra=()):
     library = cells.library()
     limits = tmp_path / "limits.toml"
     limits.write_text(f'[[corner]]\nname = "{CORNER.name}"\nprocess = "tt"\nvdd = 1.2\ntemp = 25\n')
@@ -101,7 +102,8 @@ def characterise(tmp_path, monkeypatch, dropped):
     out = tmp_path / "lib"
     monkeypatch.setattr(run, "run_all", fill_and_drop(dropped))
     code = driver.main(["--limits", str(limits), "--corner", CORNER.name, "--netlists", str(netlists),
-                        "--lef", str(lef), "--runs", str(tmp_path / "runs"), "--out", str(out), "-j", "1"])
+                        "--lef", str(lef), "--runs", str(tmp_path / "runs"), "--out", str(out), "-j", "1",
+                        *extra])
     return code, sorted(out.glob("*.lib"))
 
 
@@ -109,6 +111,21 @@ def test_complete_runs_write_liberty(tmp_path, monkeypatch):
     code, written = characterise(tmp_path, monkeypatch, lambda job: False)
     assert code == 0
     assert [path.name for path in written] == [f"warden_sg13g2_{CORNER.name}.lib"]
+
+
+def test_garbled_committed_liberty_stops_before_any_run(tmp_path, monkeypatch, capsys):
+    committed = tmp_path / "committed"
+    committed.mkdir()
+    (committed / f"warden_sg13g2_{CORNER.name}.lib").write_text("library (warden_sg13g2) { cell (A) { area : ; ")
+    code, written = characterise(tmp_path, monkeypatch, lambda job: False, ["--committed", str(committed)])
+    assert code == 1 and written == []
+    assert capsys.readouterr().err.startswith("characterisation not started")
+
+
+def test_missing_committed_liberty_starts_every_search_wide(tmp_path, monkeypatch, capsys):
+    code, _ = characterise(tmp_path, monkeypatch, lambda job: False, ["--committed", str(tmp_path / "none")])
+    assert code == 0
+    assert "starts from its wide bracket" in capsys.readouterr().out
 
 
 @pytest.mark.parametrize("dropped, message", [

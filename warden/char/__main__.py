@@ -7,6 +7,7 @@ import tomllib
 from pathlib import Path
 
 from . import cells, constraints, deck, liberty, run
+from .parse import LibertyError, read_liberty
 
 LIBRARIES = {
     "warden": ("warden_sg13g2", cells.library, (deck.SLEWS_NS, deck.LOADS_PF)),
@@ -81,10 +82,23 @@ def figures_of(cell, jobs, slews):
     return {"arcs": arcs, "pins": pins, "leakage": leakage[0]}
 
 
-def perform(item):
-    if isinstance(item, constraints.Search):
-        return constraints.execute(item)
-    return run.execute(item)
+def committed_libraries(folder, prefix, corners):
+    """Each corner's committed Liberty, read once, None for a corner that has none."""
+    found = {}
+    for corner in corners:
+        path = Path(folder) / f"{prefix}_{corner.name}.lib" if folder else None
+        found[corner.name] = read_liberty(path) if path and path.is_file() else None
+        if folder and found[corner.name] is None:
+            print(f"{path}: no committed Liberty, so every search at {corner.name} starts from its wide bracket")
+    return found
+
+
+def warm(searches, libraries):
+    for search in searches:
+        value = constraints.committed(libraries[search.corner.name], search.cell, search.kind, search.pin,
+                                      search.data_slew, search.clock_slew)
+        search.hint = None if value is None else constraints.unguarded(value)
+    return searches
 
 
 def main(argv=None):
@@ -96,6 +110,7 @@ def main(argv=None):
     parser.add_argument("--lef", action="append", required=True)
     parser.add_argument("--runs", default="build/char")
     parser.add_argument("--out", default="build/lib")
+    parser.add_argument("--committed", help="folder of the committed Liberty, whose constraints start the searches")
     parser.add_argument("-j", "--jobs", type=int, default=os.cpu_count())
     arguments = parser.parse_args(argv)
 
@@ -108,7 +123,8 @@ def main(argv=None):
             raise run.CharError(f"{arguments.limits}: no corner {', '.join(unknown)}")
         chosen = [known[name] for name in arguments.corner]
         areas = lef_areas(arguments.lef, [cell.name for cell in library])
-    except (run.CharError, OSError, tomllib.TOMLDecodeError) as error:
+        libraries = committed_libraries(arguments.committed, prefix, chosen)
+    except (run.CharError, OSError, tomllib.TOMLDecodeError, LibertyError) as error:
         print(f"characterisation not started: {error}", file=sys.stderr)
         return 1
     jobs, searches = [], []
@@ -124,9 +140,10 @@ def main(argv=None):
             jobs += run.jobs_for(cell, corner, netlist, runs, *grid)
             searches += constraints.searches_for(cell, corner, netlist, runs)
             searches += constraints.searches_for(cell, corner, netlist, runs, constraints.groups(cell)[1:], True)
+    warm(searches, libraries)
     started = time.monotonic()
     try:
-        run.run_all(jobs + searches, arguments.jobs, perform)
+        run.run_all(run.grouped(jobs) + searches, arguments.jobs)
         lines, unshared = constraints.disagreements([search for search in searches if search.value is not None])
         for line in lines:
             print(line)
@@ -136,20 +153,30 @@ def main(argv=None):
             corner = known[corner_name]
             again += constraints.searches_for(cell, corner, Path(arguments.netlists) / f"{name}.spice",
                                               Path(arguments.runs) / arguments.library, (pin,))
-        run.run_all(again, arguments.jobs, perform)
+        run.run_all(warm(again, libraries), arguments.jobs)
         searches += again
     except (run.CharError, constraints.SearchError) as error:
         print(f"characterisation stopped: {error}", file=sys.stderr)
         return 1
     seconds = time.monotonic() - started
+    print("run time by cell and kind of run, summed over the corners")
     for cell in library:
-        mine = [job for job in jobs if job.cell is cell]
-        theirs = [search for search in searches if search.cell is cell]
-        if mine:
-            print(f"{cell.name}: {len(mine)} runs, {sum(job.seconds for job in mine):.0f} s of run time")
-        if theirs:
-            print(f"{cell.name}: {len(theirs)} searches of {sum(len(search.trials) for search in theirs)} trials, "
-                  f"{sum(search.seconds for search in theirs):.0f} s of run time")
+        for kind in ("arc", "pin", "states"):
+            mine = [job for job in jobs if job.cell is cell and job.kind == kind]
+            if mine:
+                print(f"  {cell.name} {kind}: {len(mine)} runs, {sum(job.seconds for job in mine):.1f} s")
+        for kind in constraints.kinds_for(cell):
+            theirs = [search for search in searches if search.cell is cell and search.kind == kind]
+            if theirs:
+                print(f"  {cell.name} {kind.name}: {len(theirs)} searches of "
+                      f"{sum(len(search.trials) for search in theirs)} trials, "
+                      f"{sum(search.seconds for search in theirs):.1f} s")
+    for corner in chosen:
+        mine = [job for job in jobs if job.corner == corner]
+        theirs = [search for search in searches if search.corner == corner]
+        print(f"{corner.name}: {len(mine)} runs, {len(theirs)} searches of "
+              f"{sum(len(search.trials) for search in theirs)} trials, "
+              f"{sum(1 for search in theirs if search.hint is not None)} of them from committed values")
 
     out = Path(arguments.out)
     out.mkdir(parents=True, exist_ok=True)

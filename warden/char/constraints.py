@@ -1,17 +1,22 @@
+import math
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import deck, measure, run
+from . import deck, measure, run, session
 
 # the data and clock slews of the 2 by 2 constraint tables, and the clock slews of the pulse widths
 CONSTRAINT_SLEWS_NS = (0.0186, 1.263)
 # pass criteria of the architecture, as shares of VDD
 HIGH = 0.9
 LOW = 0.1
-# a search is a fixed count of trials: the two ends of its bracket, then bisections
-BISECTIONS = 11
-WIDENINGS = 3
+# trials lie on a grid of this step from zero, or from the shortest pulse, so that a search gives the
+# same value from any bracket that holds the answer
+RESOLUTION_NS = 0.0005
+# a search from a committed value starts this far to each side of it, and a bracket that misses the
+# answer widens by doubling, at most this many times
+WARM_NS = 0.004
+WIDENINGS = 30
 # inputs of the same parallel group share tables where their one-point searches agree this well
 SHARED_NS = 0.002
 # the published value lies past the last passing trial by 2 ps and 1 % of its size, as a second
@@ -42,6 +47,7 @@ class Kind:
     about: str
     bracket: tuple
     largest_load: bool = False
+    restart: bool = True
 
 
 @dataclass(frozen=True)
@@ -64,22 +70,37 @@ class Search:
     data_slew: float
     clock_slew: float
     load: float
+    hint: float | None = None
     trials: list = field(default_factory=list)
     value: float | None = None
     seconds: float = 0.0
+    runs: object = field(default=None, repr=False, compare=False)
+
+    def __getstate__(self):
+        # the kept circuit stays in the process that runs the search
+        return {**self.__dict__, "runs": None}
+
+    def perform(self):
+        return execute(self)
+
+    def adopt(self, done):
+        self.trials, self.value, self.seconds = done.trials, done.value, done.seconds
 
 
 SETUP_HELD_0 = Kind(
     "setup_held_0", "setup_rising", False,
     "Y held at 0, the input high in precharge falls before CLK rises; N_DYN stays above 90 % and Y within "
     "10 % of 0 through evaluation", (-0.5, 1.5))
+# these kinds keep the full sequence in every trial: restarted from the prefix, a slow edge of Y that
+# decides the trial moved by more than 0.1 ps against a full run (tests/test_char_session.py)
 SETUP_HELD_1 = Kind(
     "setup_held_1", "setup_rising", False,
     "Y held at 1, the input high through precharge falls before CLK rises; Y ends evaluation below 10 % and "
-    "N_DYN above 90 %", (-0.5, 1.5))
+    "N_DYN above 90 %", (-0.5, 1.5), restart=False)
 HOLD_RISING = Kind(
     "hold_rising", "hold_rising", False,
-    "Y held at 0, the input high in precharge falls after CLK rises; Y reaches 90 % and is held", (-0.5, 1.5))
+    "Y held at 0, the input high in precharge falls after CLK rises; Y reaches 90 % and is held", (-0.5, 1.5),
+    restart=False)
 SETUP_FALLING = Kind(
     "setup_falling", "setup_falling", True,
     "Y evaluated to 0, the input rises before CLK falls; Y is at 90 % or more at the end of the next precharge",
@@ -91,12 +112,12 @@ HOLD_FALLING = Kind(
 WIDTH_HIGH_RISE = Kind(
     "width_high_rise", "min_pulse_width", True,
     "the input high in precharge, CLK high for the trial width; Y is at 90 % when CLK falls and a held 1 "
-    "still at the end of the next precharge", (0.02, 4.0), True)
+    "still at the end of the next precharge", (0.02, 4.0), True, restart=False)
 WIDTH_HIGH_FALL = Kind(
     "width_high_fall", "min_pulse_width", False,
     "Y held at 1, the input falls in precharge, CLK high for the trial width; Y is below 10 % when CLK falls "
     "and at the end of the next precharge",
-    (0.02, 6.0), True)
+    (0.02, 6.0), True, restart=False)
 WIDTH_LOW = Kind(
     "width_low", "min_pulse_width", False,
     "N_DYN discharged by an evaluation, CLK low for the trial width; N_DYN recovers to 90 %", (0.02, 2.0), True)
@@ -130,35 +151,35 @@ def trial(kind, cell, pin, offset, data_slew, clock_slew, load):
         for index, moment in enumerate(moments):
             edges.append(Edge("CLK", (index + 1) % 2, moment, clock))
 
-    if kind is SETUP_HELD_0 or kind is HOLD_RISING:
+    if kind == SETUP_HELD_0 or kind == HOLD_RISING:
         # an evaluation of zeros holds Y at 0, the input rises in precharge
         rise = 3 * period
         clock_at(period, 2 * period, rise, rise + period)
         edges.append(Edge(pin, 1, 2 * period + 0.5, sharp))
-        fall = rise - offset if kind is SETUP_HELD_0 else rise + offset
+        fall = rise - offset if kind == SETUP_HELD_0 else rise + offset
         edges.append(Edge(pin, 0, fall, data))
-        if kind is SETUP_HELD_0:
+        if kind == SETUP_HELD_0:
             return Trial(start, tuple(edges), rise + period, (rise - clock / 2, rise + period - clock / 2),
                          rise + period - clock / 2)
         check = rise + 2 * period - clock / 2 if held else rise + period - clock / 2
         return Trial(start, tuple(edges), rise + 2 * period, (rise, check), check)
-    if kind is SETUP_HELD_1:
+    if kind == SETUP_HELD_1:
         rise = 3 * period
         start[pin] = 1
         clock_at(period, 2 * period, rise, rise + period)
         edges.append(Edge(pin, 0, rise - offset, data))
         check = rise + period - clock / 2
         return Trial(start, tuple(edges), rise + period, (rise, check), check)
-    if kind is SETUP_FALLING or kind is HOLD_FALLING:
+    if kind == SETUP_FALLING or kind == HOLD_FALLING:
         fall = 3 * period
         clock_at(period, fall)
-        moment = fall - offset if kind is SETUP_FALLING else fall + offset
+        moment = fall - offset if kind == SETUP_FALLING else fall + offset
         edges.append(Edge(pin, 1, moment, data))
         check = fall + period
         return Trial(start, tuple(edges), check + 0.1, (fall, check), check)
-    if kind is WIDTH_HIGH_RISE or kind is WIDTH_HIGH_FALL:
+    if kind == WIDTH_HIGH_RISE or kind == WIDTH_HIGH_FALL:
         rise = 3 * period
-        if kind is WIDTH_HIGH_RISE:
+        if kind == WIDTH_HIGH_RISE:
             edges.append(Edge(pin, 1, 2 * period + 0.5, sharp))
         else:
             start[pin] = 1
@@ -167,7 +188,7 @@ def trial(kind, cell, pin, offset, data_slew, clock_slew, load):
         # Y is judged when CLK falls through 50 %, and a held level again at the end of the next precharge
         end = rise + offset + period if held else rise + offset
         return Trial(start, tuple(edges), end + 0.1, (rise + offset, end), rise + offset)
-    if kind is WIDTH_LOW:
+    if kind == WIDTH_LOW:
         fall = 2 * period
         start[pin] = 1
         clock_at(period, fall, fall + offset)
@@ -194,7 +215,7 @@ def points(pin, start, edges, vdd):
 
 def trial_deck(cell, kind, pin, trial_, corner, netlist, load):
     ports = deck.subcircuit_ports(netlist, cell.name)
-    lines = deck.header(f"{cell.name} {kind.name} of {pin}: {kind.about}", corner, netlist)
+    lines = deck.header(f"{cell.name} {kind.name} of {pin}: {kind.about}", corner, netlist, deck.TRIALS)
     for pin in cell.inputs:
         lines.append(f"V{pin} in_{pin.lower()} 0 {deck.pwl(points(pin, trial_.start, trial_.edges, corner.vdd))}")
     connections = {pin: f"in_{pin.lower()}" for pin in cell.inputs}
@@ -223,31 +244,48 @@ def margin(kind, waves, trial_, vdd):
             raise measure.MeasureError("no time point in the trial's window")
         return max(inside) if highest else min(inside)
 
-    if kind is SETUP_HELD_0:
+    if kind == SETUP_HELD_0:
         return min(extreme(dynamic, False) / vdd - HIGH, LOW - extreme(out, True) / vdd)
-    if kind is SETUP_HELD_1:
+    if kind == SETUP_HELD_1:
         return min(LOW - measure.value_at(time, out, check) / vdd,
                    measure.value_at(time, dynamic, check) / vdd - HIGH)
-    if kind is WIDTH_HIGH_RISE:
+    if kind == WIDTH_HIGH_RISE:
         return min(measure.value_at(time, out, check), measure.value_at(time, out, stop)) / vdd - HIGH
     if kind in (HOLD_RISING, SETUP_FALLING):
         return measure.value_at(time, out, check) / vdd - HIGH
-    if kind is HOLD_FALLING:
+    if kind == HOLD_FALLING:
         return LOW - extreme(out, True) / vdd
-    if kind is WIDTH_HIGH_FALL:
+    if kind == WIDTH_HIGH_FALL:
         return LOW - max(measure.value_at(time, out, check), measure.value_at(time, out, stop)) / vdd
-    if kind is WIDTH_LOW:
+    if kind == WIDTH_LOW:
         return extreme(dynamic, True) / vdd - HIGH
     raise SearchError(f"no measure for {kind.name}")
 
 
+def search_deck(search, offset):
+    trial_ = trial(search.kind, search.cell, search.pin, offset, search.data_slew, search.clock_slew, search.load)
+    text = trial_deck(search.cell, search.kind, search.pin, trial_, search.corner, search.netlist, search.load)
+    return trial_, session.read_deck(text)
+
+
+def start(search):
+    """The kept circuit of a search, whose prefix every trial of the kind's own bracket shares."""
+    low, high = bracket(search.kind, search.clock_slew)
+    first, last = search_deck(search, low)[1], search_deck(search, high)[1]
+    differs = session.diverge(first, last) if search.kind.restart else None
+    search.runs = session.Restart(session.Session(search.folder), first, differs)
+
+
 def try_offset(search, offset):
-    cell, kind = search.cell, search.kind
-    trial_ = trial(kind, cell, search.pin, offset, search.data_slew, search.clock_slew, search.load)
-    job = run.Job("trial", cell, search.corner, search.netlist, search.folder / f"trial{len(search.trials)}")
-    waves = run.simulate(job, trial_deck(cell, kind, search.pin, trial_, search.corner, search.netlist, search.load))
-    value = margin(kind, waves, trial_, search.corner.vdd)
-    (job.folder / "waves.txt").unlink()
+    if search.runs is None:
+        start(search)
+    trial_, deck_ = search_deck(search, offset)
+    folder = search.folder / f"trial{len(search.trials)}"
+    waves = search.runs.run(deck_, folder)
+    try:
+        value = margin(search.kind, waves, trial_, search.corner.vdd)
+    except measure.MeasureError as error:
+        raise measure.MeasureError(f"{folder / 'deck.sp'}: {error}") from None
     search.trials.append((offset, value))
     return value
 
@@ -262,42 +300,116 @@ def bracket(kind, clock_slew):
     return low, high
 
 
+def shortest(kind, clock_slew):
+    """The shortest pulse of a width search, its own ramp; None for other kinds."""
+    return clock_slew * deck.RAMP_PER_SLEW if kind.timing_type == "min_pulse_width" else None
+
+
 def bisect(search):
-    """The smallest offset of the bracket whose trial passes, to a fixed count of trials."""
-    low, high = bracket(search.kind, search.clock_slew)
-    width = high - low
-    for _ in range(WIDENINGS + 1):
-        if try_offset(search, high) >= 0:
-            break
-        high += width
+    """The smallest offset on the grid whose trial passes, with the one below it failing."""
+    least = shortest(search.kind, search.clock_slew)
+    origin = least or 0.0
+    known = {}
+
+    def point(value, upward):
+        steps = (value - origin) / RESOLUTION_NS
+        steps = math.ceil(steps - 1e-6) if upward else math.floor(steps + 1e-6)
+        return round(steps)
+
+    def passes(step):
+        if step not in known:
+            known[step] = try_offset(search, origin + step * RESOLUTION_NS) >= 0
+        return known[step]
+
+    if search.hint is None:
+        low, high = bracket(search.kind, search.clock_slew)
     else:
-        raise SearchError(f"{search.folder}: no trial passes up to {high - width:.4g} ns")
-    for _ in range(WIDENINGS + 1):
-        if try_offset(search, low) < 0:
+        low, high = search.hint - WARM_NS, search.hint + WARM_NS
+    low, high = point(low, False), point(high, True)
+    if least is not None:
+        low = max(low, 0)
+    width = max(high - low, 1)
+    for _ in range(WIDENINGS):
+        if passes(high):
             break
-        if search.kind.timing_type == "min_pulse_width":
-            return low
-        low -= width
+        low, high, width = high, high + width, 2 * width
     else:
-        raise SearchError(f"{search.folder}: every trial passes down to {low + width:.4g} ns")
-    for _ in range(BISECTIONS):
-        middle = (low + high) / 2
-        if try_offset(search, middle) >= 0:
+        raise SearchError(f"{search.folder}: no trial passes up to {origin + high * RESOLUTION_NS:.4g} ns")
+    for _ in range(WIDENINGS):
+        if least is not None and low <= 0:
+            # no pulse is shorter than its own ramp, which is returned at once where it passes
+            low = 0
+            if passes(low):
+                return origin
+            break
+        if not passes(low):
+            break
+        low, high, width = low - width, low, 2 * width
+    else:
+        raise SearchError(f"{search.folder}: every trial passes down to {origin + low * RESOLUTION_NS:.4g} ns")
+    while high - low > 1:
+        middle = (low + high) // 2
+        if passes(middle):
             high = middle
         else:
             low = middle
-    return high
+    return origin + high * RESOLUTION_NS
+
+
+def guarded(found):
+    return found + GUARD_NS + GUARD_SHARE * abs(found)
+
+
+def unguarded(value):
+    """The search's value behind a published one."""
+    if value >= GUARD_NS:
+        return (value - GUARD_NS) / (1 + GUARD_SHARE)
+    return (value - GUARD_NS) / (1 - GUARD_SHARE)
 
 
 def execute(search):
     started = time.monotonic()
     try:
-        found = bisect(search)
-        search.value = found + GUARD_NS + GUARD_SHARE * abs(found)
+        search.value = guarded(bisect(search))
+    except session.SessionError as error:
+        raise run.CharError(str(error)) from None
     except (measure.MeasureError, deck.DeckError) as error:
         raise run.CharError(f"{search.folder}: {error}") from None
     search.seconds = time.monotonic() - started
     return search
+
+
+def committed(library, cell, kind, pin, data_slew, clock_slew):
+    """The value that a committed Liberty publishes for one search, None where it has none."""
+    if library is None:
+        return None
+    found = library.find("cell", cell.name)
+    if found is None:
+        return None
+    if kind.timing_type == "min_pulse_width":
+        pin, edge = cell.clock, "fall" if kind == WIDTH_LOW else "rise"
+    else:
+        edge = "rise" if kind.data_rising else "fall"
+    found = found.find("pin", pin)
+    if found is None:
+        return None
+    for timing in found.all("timing"):
+        if timing.attributes.get("timing_type") != kind.timing_type:
+            continue
+        table = timing.find(f"{edge}_constraint")
+        if table is None:
+            return None
+        table = table.table()
+        slews = [round(value, 6) for value in table.index_1]
+        if kind.timing_type == "min_pulse_width":
+            if round(clock_slew, 6) not in slews:
+                return None
+            return table.values[slews.index(round(clock_slew, 6))][0]
+        clocks = [round(value, 6) for value in table.index_2]
+        if round(data_slew, 6) not in slews or round(clock_slew, 6) not in clocks:
+            return None
+        return table.values[slews.index(round(data_slew, 6))][clocks.index(round(clock_slew, 6))]
+    return None
 
 
 def groups(cell):
@@ -391,7 +503,7 @@ def tables(cell, corner, searches):
         found["pins"][pin] = entries
     for kind in kinds:
         if kind.timing_type == "min_pulse_width":
-            edge = "fall" if kind is WIDTH_LOW else "rise"
+            edge = "fall" if kind == WIDTH_LOW else "rise"
             values = grid(kind, groups(cell)[0])
             if edge in found["width"]:
                 values = [max(pair) for pair in zip(found["width"][edge], values)]

@@ -30,7 +30,13 @@ MAX_STEP_NS = 0.5
 CHARGE_PF = 1.0
 CHARGE_OHM = 1e9
 
-OPTIONS = ".option klu method=gear reltol=1e-3 chgtol=1e-16 abstol=1.2e-09 trtol=0.5"
+OPTIONS = ".option klu {method} chgtol=1e-16 abstol=1.2e-09 trtol=0.5"
+# the tables keep gear, since trapezoidal integration moved the supply charge of a slow edge by up to
+# 0.14 fJ and rang on the held nodes of the leakage runs; the constraint trials integrate
+# trapezoidally, within a picosecond of gear at the same reltol, which is tighter so that a trial
+# restarted from node voltages lands within 0.1 ps of a full run
+TABLES = "method=gear reltol=1e-3"
+TRIALS = "method=trap reltol=1e-4"
 
 
 class DeckError(Exception):
@@ -95,14 +101,14 @@ def waveform(pin, start, steps, vdd, gap, edge=None):
     return points
 
 
-def header(title, corner, netlist):
+def header(title, corner, netlist, method=TABLES):
     return [
         f"* {title}",
         f".lib cornerMOSlv.lib mos_{corner.process}",
         f".temp {corner.temp:g}",
         f".param vdd={corner.vdd:g}",
         f'.include "{Path(netlist).resolve()}"',
-        OPTIONS,
+        OPTIONS.format(method=method),
         "VSS vss 0 0",
     ]
 

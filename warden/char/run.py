@@ -1,12 +1,10 @@
-import os
-import shutil
-import subprocess
+import multiprocessing
 import time
-from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
+from concurrent.futures import FIRST_EXCEPTION, ProcessPoolExecutor, wait
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import deck, measure
+from . import deck, measure, session
 
 # a level counts as held when it is within this share of VDD of its rail
 HELD = 0.1
@@ -38,6 +36,31 @@ class Job:
     seconds: float = 0.0
 
 
+@dataclass
+class Group:
+    """Runs of one cell and corner that share their set-up sequence, in one ngspice process."""
+    folder: Path
+    jobs: list
+
+    def adopt(self, done):
+        for job, finished in zip(self.jobs, done.jobs):
+            job.result, job.seconds = finished.result, finished.seconds
+
+
+def grouped(jobs):
+    """The runs of each arc, edge and side state in one group, which its slews share; every other run alone."""
+    found = {}
+    for job in jobs:
+        if job.kind == "arc":
+            key = (job.cell.name, job.corner.name, job.arc, job.edge, job.side)
+            folder = job.folder.parent / job.folder.name.rsplit(".", 1)[0]
+        else:
+            key, folder = id(job), job.folder
+        found.setdefault(key, Group(folder, []))
+        found[key].jobs.append(job)
+    return list(found.values())
+
+
 def jobs_for(cell, corner, netlist, runs, slews=deck.SLEWS_NS, loads=deck.LOADS_PF):
     """Every run that the cell needs at one corner."""
     base = Path(runs) / corner.name / cell.name
@@ -59,27 +82,6 @@ def jobs_for(cell, corner, netlist, runs, slews=deck.SLEWS_NS, loads=deck.LOADS_
     return found
 
 
-def simulate(job, text):
-    folder = job.folder
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    (folder / "deck.sp").write_text(text)
-    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
-    shutil.copy(Path(pdk_root) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
-    environment = dict(os.environ, PDK_ROOT=pdk_root, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    with open(folder / "run.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                              env=environment)
-    if done.returncode != 0:
-        raise CharError(f"{folder / 'deck.sp'}: ngspice exited with {done.returncode}, see run.log")
-    log_text = (folder / "run.log").read_text()
-    for line in log_text.splitlines():
-        if line.lower().startswith("error") or "fatal" in line.lower():
-            raise CharError(f"{folder / 'deck.sp'}: {line.strip()}")
-    return measure.read_waves(folder / "waves.txt")
-
-
 def metered(time, meter, start, stop):
     return measure.metered_charge(time, meter, start, stop, deck.CHARGE_PF * 1e-12, deck.CHARGE_OHM)
 
@@ -89,10 +91,20 @@ def level_check(value, vdd, level, what):
         raise measure.MeasureError(f"{what} is at {value:.4g} V, not held at {level}")
 
 
-def run_arc(job):
+def arc_deck(job):
+    return deck.arc_deck(job.cell, job.sequence, job.slews[job.slew], job.loads, job.corner, job.netlist)
+
+
+def pin_deck(job):
+    return deck.arc_deck(job.cell, job.sequence, PIN_SLEW_NS, job.loads, job.corner, job.netlist)
+
+
+def states_deck(job):
+    return deck.state_deck(job.cell, job.corner, job.netlist, job.loads[0])
+
+
+def measure_arc(job, waves, when):
     cell, sequence, vdd = job.cell, job.sequence, job.corner.vdd
-    text, when = deck.arc_deck(cell, sequence, job.slews[job.slew], job.loads, job.corner, job.netlist)
-    waves = simulate(job, text)
     time = waves.time
     seconds = 1e-9
     start = when.edge_start * seconds
@@ -115,10 +127,8 @@ def run_arc(job):
     job.result = {"delay": delays, "slew": slews, "energy": energies}
 
 
-def run_pin(job):
+def measure_pin(job, waves, when):
     cell, sequence, vdd = job.cell, job.sequence, job.corner.vdd
-    text, when = deck.arc_deck(cell, sequence, PIN_SLEW_NS, job.loads, job.corner, job.netlist)
-    waves = simulate(job, text)
     time = waves.time
     seconds = 1e-9
     start = when.edge_start * seconds
@@ -136,10 +146,8 @@ def run_pin(job):
         job.result["energy"] = energy * 1e12
 
 
-def run_states(job):
+def measure_states(job, waves, end):
     cell, vdd = job.cell, job.corner.vdd
-    text, end = deck.state_deck(cell, job.corner, job.netlist, job.loads[0])
-    waves = simulate(job, text)
     time = waves.time
     seconds = 1e-9
     stop = time[-1]
@@ -157,25 +165,41 @@ def run_states(job):
     job.result = {"leakage": powers}
 
 
-RUNNERS = {"arc": run_arc, "pin": run_pin, "states": run_states}
+KINDS = {"arc": (arc_deck, measure_arc), "pin": (pin_deck, measure_pin), "states": (states_deck, measure_states)}
 
 
-def execute(job):
-    started = time.monotonic()
-    try:
-        RUNNERS[job.kind](job)
+def perform(item):
+    """Runs a group, or a constraint search, in this process, which must be a fresh one."""
+    if not isinstance(item, Group):
+        return item.perform()
+    runs = None
+    for job in item.jobs:
+        started = time.monotonic()
+        make, measured = KINDS[job.kind]
+        try:
+            text, when = make(job)
+            if runs is None:
+                # the slews of an arc share every input step before the measured edge
+                runs = session.Restart(session.Session(item.folder), session.read_deck(text),
+                                       when.edge_start if job.kind == "arc" else None)
+            waves = runs.run(session.read_deck(text), job.folder)
+        except session.SessionError as error:
+            raise CharError(str(error)) from None
+        except (measure.MeasureError, deck.DeckError) as error:
+            raise CharError(f"{job.folder / 'deck.sp'}: {error}") from None
+        try:
+            measured(job, waves, when)
+        except measure.MeasureError as error:
+            raise CharError(f"{job.folder / 'deck.sp'}: {error}") from None
         job.seconds = time.monotonic() - started
-        # a measured run keeps its deck and log; the deck remakes its waveforms
-        (job.folder / "waves.txt").unlink()
-    except (measure.MeasureError, deck.DeckError) as error:
-        raise CharError(f"{job.folder / 'deck.sp'}: {error}") from None
-    return job
+    return item
 
 
-def run_all(jobs, workers, perform=execute):
-    """Runs the jobs in a pool; the first failure cancels the rest and is raised."""
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = [pool.submit(perform, job) for job in jobs]
+def run_all(items, workers):
+    """Runs each item in a process of its own, in a pool; the first failure cancels the rest and is raised."""
+    context = multiprocessing.get_context("spawn")
+    with ProcessPoolExecutor(max_workers=workers, mp_context=context, max_tasks_per_child=1) as pool:
+        futures = {pool.submit(perform, item): item for item in items}
         done, pending = wait(futures, return_when=FIRST_EXCEPTION)
         for future in pending:
             future.cancel()
@@ -184,4 +208,22 @@ def run_all(jobs, workers, perform=execute):
             if error is not None:
                 pool.shutdown(wait=True, cancel_futures=True)
                 raise error
-    return jobs
+        for future, item in futures.items():
+            item.adopt(future.result())
+    return items
+
+
+def execute(item):
+    """One group or search in a process of its own; a lone run becomes a group."""
+    if isinstance(item, Job):
+        run_all([Group(item.folder, [item])], 1)
+        return item
+    run_all([item], 1)
+    return item
+
+
+def isolated(function, *arguments):
+    """A function's result from a fresh process, for work that starts ngspice."""
+    context = multiprocessing.get_context("spawn")
+    with ProcessPoolExecutor(max_workers=1, mp_context=context, max_tasks_per_child=1) as pool:
+        return pool.submit(function, *arguments).result()

@@ -1,0 +1,319 @@
+import dataclasses
+import os
+import re
+from pathlib import Path
+
+import pytest
+
+from warden.char import cells, constraints, deck, measure, run, session
+from warden.char.constraints import (HOLD_FALLING, HOLD_RISING, SETUP_FALLING, SETUP_HELD_0, SETUP_HELD_1,
+                                     WIDTH_HIGH_FALL, WIDTH_HIGH_RISE, WIDTH_LOW)
+
+ROOT = Path(__file__).resolve().parent.parent
+CORNER = deck.Corner("typ_1p20V_25C", "tt", 1.2, 25.0)
+VDD = CORNER.vdd
+FAST = constraints.CONSTRAINT_SLEWS_NS[0]
+SDOM = cells.sdom_or2()
+DOM = cells.dom_or2()
+PICOSECOND = 1e-12
+
+
+def schematic(folder, name):
+    """A cell's CDL as a netlist for ngspice, whose kit devices are subcircuits."""
+    text = (ROOT / "cells" / f"{name}.cdl").read_text()
+    path = Path(folder) / f"{name}.spice"
+    path.write_text(re.sub(r"^M", "XM", text, flags=re.MULTILINE))
+    return path
+
+
+KIT_SPICE = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+KIT = {cell.name: cell for cell in cells.kit_library()}
+
+
+@pytest.fixture(scope="module")
+def netlists(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("netlists")
+    found = {name: schematic(folder, name) for name in ("DOM_OR2", "SDOM_OR2")}
+    return {**found, **{name: KIT_SPICE for name in KIT}}
+
+
+def source(name, node, points):
+    return f"{name} {node} 0 pwl({' '.join(f'{time:g}n {level:g}' for time, level in points)})"
+
+
+def text(points_a, points_b=((0, 0),), end=10.0):
+    lines = ["* two sources", "VSS vss 0 0", "VDD vdd 0 1.2", source("VA", "in_a", points_a),
+             source("VB", "in_b", points_b), "R1 in_a out 1k", "C1 out 0 1f"]
+    control = deck.control(end, 0.002, ["v(out)", "i(VDD)"], "waves.txt", 0.1)
+    return "\n".join(lines + control) + "\n"
+
+
+# reading a deck
+
+def test_deck_is_read_with_its_sources_and_transient():
+    found = session.read_deck(text([(0, 0), (2, 0), (2.05, 1.2)]))
+    assert found.sources["VA"] == ("in_a", [(0.0, 0.0), (2.0, 0.0), (2.05, 1.2)])
+    assert found.driven == {"vss", "vdd", "in_a", "in_b"}
+    assert found.transient == session.Transient(0.002, 10.0, 0.1, ("v(out)", "i(VDD)"), "waves.txt")
+
+
+@pytest.mark.parametrize("broken", [
+    lambda deck_: deck_.split(".control")[0],
+    lambda deck_: re.sub(r"^tran .*$", "", deck_, flags=re.MULTILINE),
+    lambda deck_: re.sub(r"^wrdata .*$", "", deck_, flags=re.MULTILINE),
+])
+def test_deck_without_its_transient_fails(broken):
+    with pytest.raises(session.SessionError, match="no control section"):
+        session.read_deck(broken(text([(0, 0)])))
+
+
+def test_source_that_starts_late_fails():
+    with pytest.raises(session.SessionError, match="does not start at 0"):
+        session.read_deck(text([(0.5, 0), (2, 1.2)]))
+
+
+@pytest.mark.parametrize("name, vector", [("v(X0.N_DYN)", "x0.n_dyn"), ("i(VDD0)", "vdd0#branch")])
+def test_vector_names(name, vector):
+    assert session.vector_name(name) == vector
+
+
+def test_vector_of_another_kind_fails():
+    with pytest.raises(session.SessionError, match="neither"):
+        session.vector_name("p(VDD0)")
+
+
+# where runs part
+
+def test_equal_decks_never_part():
+    first = session.read_deck(text([(0, 0), (2, 0), (2.05, 1.2)]))
+    assert session.diverge(first, first) is None
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_decks_part_where_the_earlier_ramp_starts(order):
+    early = session.read_deck(text([(0, 0), (2, 0), (2.05, 1.2), (4, 1.2), (4.05, 0)]))
+    late = session.read_deck(text([(0, 0), (2, 0), (2.05, 1.2), (5, 1.2), (5.05, 0)]))
+    first, second = (early, late)[::order]
+    assert session.diverge(first, second) == pytest.approx(4.0)
+
+
+def test_decks_part_on_the_second_source():
+    first = session.read_deck(text([(0, 0)], [(0, 0), (3, 0), (3.1, 1.2)]))
+    second = session.read_deck(text([(0, 0)], [(0, 0), (3, 0), (3.2, 1.2)]))
+    assert session.diverge(first, second) == pytest.approx(3.0)
+
+
+def test_decks_with_other_sources_fail():
+    first = session.read_deck(text([(0, 0)]))
+    second = session.read_deck(text([(0, 0)]).replace("VB in_b", "VC in_b"))
+    with pytest.raises(session.SessionError, match="missing"):
+        session.diverge(first, second)
+
+
+@pytest.mark.parametrize("gap, moved", [
+    (session.LEAD_NS + session.QUIET_NS + 0.01, False),
+    (session.LEAD_NS + session.QUIET_NS - 0.01, True),
+])
+def test_prefix_ends_before_a_ramp_that_ends_near_it(gap, moved):
+    ramp_end = 4.0 - gap
+    found = session.read_deck(text([(0, 0), (ramp_end - 0.05, 0), (ramp_end, 1.2)]))
+    end = session.prefix_end(found, 4.0)
+    assert end == pytest.approx(ramp_end - 0.05 - session.LEAD_NS if moved else 4.0 - session.LEAD_NS)
+
+
+def test_prefix_that_would_start_before_zero_is_none():
+    found = session.read_deck(text([(0, 0), (0.2, 0), (0.25, 1.2)]))
+    assert session.prefix_end(found, 0.6) is None
+
+
+def test_cut_waveform_starts_at_its_level_then():
+    points = [(0, 0), (2, 0), (2.1, 1.2), (5, 1.2)]
+    found = session.cut(points, 2.05)
+    assert [value for point in found for value in point] == pytest.approx([0, 0.6, 0.05, 1.2, 2.95, 1.2])
+    assert session.same_until(points, [(0, 0), (2, 0), (2.1, 1.2)], 4.0)
+    assert not session.same_until(points, [(0, 0), (2, 0), (2.2, 1.2)], 4.0)
+
+
+# restarting from the prefix against full runs, in processes of their own
+
+def crossings(waves, name, after):
+    """The 50 % crossings of a node after a time in ns, where a restarted run has waves."""
+    values = waves[name]
+    return sorted(moment for rising in (True, False)
+                  for moment in measure.crossings(waves.time, values, VDD / 2, rising) if moment > after * 1e-9)
+
+
+def both_ways(decks, folder):
+    """The waves of each deck restarted from a shared prefix, and of a full run of each deck alone."""
+    restarted = []
+    runs = session.Restart(session.Session(Path(folder) / "kept"), decks[0][0], decks[-1][1])
+    for index, (deck_, _) in enumerate(decks):
+        restarted.append(runs.run(deck_, Path(folder) / f"kept/run{index}"))
+    return restarted, runs.moment
+
+
+def alone(deck_, folder):
+    return session.Restart(session.Session(folder), deck_, None).run(deck_, Path(folder) / "run")
+
+
+def arc_decks(cell, netlist, arc, edge, loads=(0.001, 0.108)):
+    sequence = getattr(cell.arcs[arc], edge)[0]
+    found = []
+    for slew in (deck.SLEWS_NS[4],):
+        written, when = deck.arc_deck(cell, sequence, slew, loads, CORNER, netlist)
+        found.append((session.read_deck(written), when.edge_start))
+    return found
+
+
+def missed(restarts, why):
+    """A listed miss: the comparison stays and runs, and the product keeps the full sequence there."""
+    return [] if restarts else [pytest.mark.xfail(reason=why, strict=False)]
+
+
+SLOW_EDGE = "restarted, a slow edge of Y moved by more than 0.1 ps, so this keeps the full sequence"
+ARCS = [pytest.param(cell, arc, edge, id=f"{cell.name}-{cell.arcs[arc].related}-{edge}")
+        for cell in (SDOM, DOM, *KIT.values()) for arc in range(len(cell.arcs)) for edge in ("rise", "fall")
+        if getattr(cell.arcs[arc], edge)]
+
+
+@pytest.mark.parametrize("cell, arc, edge", ARCS)
+def test_arc_restart_equals_full_run(netlists, tmp_path, cell, arc, edge):
+    decks = arc_decks(cell, netlists[cell.name], arc, edge)
+    restarted, moment = run.isolated(both_ways, decks, tmp_path)
+    assert moment == pytest.approx(decks[0][1] - session.LEAD_NS)
+    for index, (deck_, _) in enumerate(decks):
+        full = run.isolated(alone, deck_, tmp_path / f"alone{index}")
+        for copy in (0, 1):
+            kept = crossings(restarted[index], f"v(out_{copy})", moment)
+            own = crossings(full, f"v(out_{copy})", moment)
+            assert len(kept) == len(own) > 0
+            # a delay table may differ from a rebuilt one by 0.5 ps, and one breakpoint added to a full
+            # run moves an edge by about that much
+            assert kept == pytest.approx(own, abs=0.5 * PICOSECOND)
+
+
+KINDS = [pytest.param(cell, kind, marks=missed(kind.restart, SLOW_EDGE), id=f"{cell.name}-{kind.name}")
+         for cell in (SDOM, DOM) for kind in constraints.kinds_for(cell)]
+# each kind at the grid point that its cold search on the schematic cell found at tt, a passing trial
+OFFSETS = {
+    ("SDOM_OR2", "setup_held_0"): -0.0185, ("SDOM_OR2", "setup_held_1"): -0.0545, ("SDOM_OR2", "hold_rising"): 0.157,
+    ("SDOM_OR2", "setup_falling"): 0.1805, ("SDOM_OR2", "hold_falling"): -0.0035,
+    ("SDOM_OR2", "width_high_rise"): 1.0495, ("SDOM_OR2", "width_high_fall"): 1.6245, ("SDOM_OR2", "width_low"): 0.08,
+    ("DOM_OR2", "setup_held_0"): -0.0305, ("DOM_OR2", "hold_rising"): 0.114, ("DOM_OR2", "width_high_rise"): 0.886,
+    ("DOM_OR2", "width_low"): 0.068}
+
+
+def trial_both_ways(search, offset):
+    """One trial's waves and margin restarted from the search's prefix, the prefix's end, and the deck."""
+    constraints.start(search)
+    trial_, deck_ = constraints.search_deck(search, offset)
+    waves = search.runs.run(deck_, search.folder / "trial")
+    return waves, constraints.margin(search.kind, waves, trial_, VDD), search.runs.moment, deck_, trial_
+
+
+@pytest.mark.parametrize("cell, kind", KINDS)
+def test_search_restart_equals_full_run(netlists, tmp_path, cell, kind):
+    load = 0.108 if kind.largest_load else 0.001
+    search = constraints.Search(cell, dataclasses.replace(kind, restart=True), "A", CORNER, netlists[cell.name],
+                                tmp_path / "search", FAST, FAST, load)
+    kept, kept_margin, moment, deck_, trial_ = run.isolated(trial_both_ways, search, OFFSETS[cell.name, kind.name])
+    assert moment is not None and moment > 1.0
+    full = run.isolated(alone, deck_, tmp_path / "alone")
+    # one breakpoint added to a full run at the restart's moment moves a margin by up to 3e-4 of VDD
+    assert constraints.margin(kind, full, trial_, VDD) == pytest.approx(kept_margin, abs=1e-3)
+    assert kept_margin >= 0
+    for name in ("v(out)", "v(x0.n_dyn)"):
+        restarted, own = crossings(kept, name, moment), crossings(full, name, moment)
+        assert len(restarted) == len(own)
+        assert restarted == pytest.approx(own, abs=0.1 * PICOSECOND)
+
+
+def prefix_of(search):
+    constraints.start(search)
+    return search.runs.moment
+
+
+@pytest.mark.parametrize("kind", [kind for kind in constraints.kinds_for(SDOM) if not kind.restart])
+def test_kind_that_keeps_the_full_sequence_has_no_prefix(netlists, tmp_path, kind):
+    search = constraints.Search(SDOM, kind, "A", CORNER, netlists["SDOM_OR2"], tmp_path, FAST, FAST, 0.001)
+    assert run.isolated(prefix_of, search) is None
+
+
+def separate_trial(search, offset):
+    trial_, deck_ = constraints.search_deck(search, offset)
+    waves = alone(deck_, search.folder / f"alone{len(search.trials)}")
+    return constraints.margin(search.kind, waves, trial_, VDD)
+
+
+def separate_search(search):
+    """The search with every trial a full run in a process of its own, as before the kept circuit."""
+    def trial_alone(found, offset):
+        value = run.isolated(separate_trial, dataclasses.replace(found, trials=list(found.trials)), offset)
+        found.trials.append((offset, value))
+        return value
+    constraints.try_offset = trial_alone
+    return constraints.execute(search)
+
+
+def test_kept_circuit_search_equals_separate_runs(netlists, tmp_path):
+    kept = constraints.Search(SDOM, HOLD_FALLING, "A", CORNER, netlists["SDOM_OR2"], tmp_path / "kept",
+                              FAST, FAST, 0.001, hint=0.02)
+    run.execute(kept)
+    apart = constraints.Search(SDOM, HOLD_FALLING, "A", CORNER, netlists["SDOM_OR2"], tmp_path / "apart",
+                               FAST, FAST, 0.001, hint=0.02)
+    apart = run.isolated(separate_search, apart)
+    assert len(apart.trials) == len(kept.trials)
+    assert apart.value == pytest.approx(kept.value, abs=0.1e-3)
+
+
+# a failure anywhere in a search fails the whole search with the deck of the trial
+
+class BrokenTrial(constraints.Search):
+    """A search whose third trial is spoilt in one way, in the process that runs it."""
+
+    def perform(self):
+        spoil = self.spoil
+        made = constraints.search_deck
+
+        def spoilt(search, offset):
+            trial_, deck_ = made(search, offset)
+            if len(search.trials) != 2:
+                return trial_, deck_
+            if spoil == "errors":
+                # a source the circuit does not have
+                sources = {**deck_.sources, "VNONE": ("none", [(0.0, 0.0)])}
+                return trial_, dataclasses.replace(deck_, sources=sources)
+            if spoil == "stops":
+                return trial_, deck_
+            saved = tuple(name.replace("n_dyn", "n_none") for name in deck_.transient.saved)
+            return trial_, dataclasses.replace(deck_, transient=dataclasses.replace(deck_.transient, saved=saved))
+
+        constraints.search_deck = spoilt
+        if spoil == "stops":
+            command = session.Session.command
+
+            def stopping(self_, line):
+                # the third trial's transient ends short of the deck's end
+                if line.startswith("tran ") and len(search_trials) == 2:
+                    words = line.split()
+                    words[2] = f"{float(words[2][:-1]) / 2:.6g}n"
+                    line = " ".join(words)
+                return command(self_, line)
+            search_trials = self.trials
+            session.Session.command = stopping
+        return constraints.execute(self)
+
+
+@pytest.mark.parametrize("spoil, message", [
+    ("errors", "vnone"),
+    ("stops", "the transient stopped"),
+    ("unreadable", "no vector x0.n_none"),
+])
+def test_failure_in_a_trial_fails_the_search_with_its_deck(netlists, tmp_path, spoil, message):
+    search = BrokenTrial(SDOM, SETUP_HELD_0, "A", CORNER, netlists["SDOM_OR2"], tmp_path / "search", FAST, FAST,
+                         0.001, hint=0.03)
+    search.spoil = spoil
+    with pytest.raises(run.CharError) as error:
+        run.execute(search)
+    assert str(tmp_path / "search" / "trial2" / "deck.sp") in str(error.value)
+    assert message in str(error.value).lower()
