@@ -28,7 +28,7 @@ def run(deck, folder):
     path = folder / "deck.sp"
     path.write_text(deck)
     result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True,
-                            env={**os.environ, "OMP_NUM_THREADS": "1"}, timeout=300)
+                            env={**os.environ, "OMP_NUM_THREADS": "1", "ROOT": str(ROOT)}, timeout=300)
     if result.returncode:
         raise DeckError(f"ngspice exited with {result.returncode}: {result.stdout[-400:]}")
     figures = {}
@@ -53,6 +53,11 @@ def stubbed(name, replace, stop=None):
             line = " ".join(words[:2] + [stop] + words[3:])
         out.append(line)
     return "\n".join(out) + "\n"
+
+
+def unsaved(deck):
+    """The deck without its save commands, so that ngspice keeps every vector."""
+    return "\n".join(line for line in deck.splitlines() if not line.strip().startswith("save ")) + "\n"
 
 
 def pwl(level, events):
@@ -283,3 +288,94 @@ def test_cascade_held0_leaves_out_the_first_two_evaluations_of_a_held_copy(tmp_p
 def test_cascade_held0_leaves_out_the_rise_of_a_held_copy(tmp_path):
     figures = run(cascade(base()), tmp_path)
     assert figures["cascade_held0_pct"] == pytest.approx(0, abs=0.01)
+
+
+def ramps(level, edges):
+    """A level that ramps over 20 ps to each (time in ns of its 50 % point, new level)."""
+    points = [(0.0, level)]
+    for time, value in edges:
+        points += [(time - 0.01, level), (time + 0.01, value)]
+        level = value
+    return "pwl(" + " ".join(f"{time}n {value}" for time, value in points) + ")"
+
+
+# each cell of delay.sp drives Y through 50 % at known times, and CLK_E inside each copy
+DELAY_Y = {
+    "dom_clk": (0.0, [(3.138, VDD), (4.080, 0.0)]),
+    "dom_a": (0.0, [(3.431, VDD)]),
+    "sdom_clk": (0.0, [(3.221, VDD)]),
+    "sdom_a": (0.0, [(3.491, VDD)]),
+    "sdom_fall": (VDD, [(3.195, 0.0)]),
+}
+CLK_E = (0.0, [(3.072, VDD), (4.085, 0.0)])
+
+
+def delay():
+    def replace(words):
+        copy = words[0][1:].lower()
+        return (f".subckt STUB_{copy.upper()} a b clk y vdd vss\nV_Y y 0 {ramps(*DELAY_Y[copy])}\n"
+                f"V_CLK_E clk_e 0 {ramps(*CLK_E)}\n.ends\n" + " ".join(words[:-1]) + f" STUB_{copy.upper()}")
+    return stubbed("delay.sp", replace)
+
+
+def test_delay_figures_from_known_edges(tmp_path):
+    figures = run(delay(), tmp_path)
+    assert figures["dom_or2_clk_rise_to_y_rise_ps"] == pytest.approx(138, abs=0.1)
+    assert figures["dom_or2_a_rise_to_y_rise_ps"] == pytest.approx(131, abs=0.1)
+    assert figures["dom_or2_clk_fall_to_y_fall_ps"] == pytest.approx(80, abs=0.1)
+    assert figures["sdom_or2_clk_rise_to_y_rise_ps"] == pytest.approx(221, abs=0.1)
+    assert figures["sdom_or2_a_rise_to_y_rise_ps"] == pytest.approx(191, abs=0.1)
+    assert figures["sdom_or2_clk_rise_to_y_fall_ps"] == pytest.approx(195, abs=0.1)
+    assert figures["sdom_or2_clk_rise_to_clk_e_rise_ps"] == pytest.approx(72, abs=0.1)
+    assert figures["sdom_or2_clk_fall_to_clk_e_fall_ps"] == pytest.approx(85, abs=0.1)
+
+
+# each copy of cost.sp draws 1 uA from its supply, so 2.4 fJ in a cycle of 2 ns, and drives Y
+COST_Y = {
+    "sdom": (0.0, [(3.221, VDD), (7.195, 0.0), (11.491, VDD)]),
+    "mn5_on_clk": (0.0, [(3.150, VDD), (7.100, 0.0), (11.481, VDD)]),
+    "nine_device": (0.3, [(11.250, 0.0), (11.450, VDD)]),
+}
+
+
+def cost():
+    def replace(words):
+        copy = words[0][1:].lower()
+        return (f"V{copy.upper()}_STUB {words[4]} 0 {ramps(*COST_Y[copy])}\n"
+                f"R{copy.upper()}_STUB {words[5]} 0 {VDD / 1e-6:.6g}")
+    return stubbed("cost.sp", replace)
+
+
+def test_cost_figures_from_known_edges_and_currents(tmp_path):
+    figures = run(cost(), tmp_path)
+    assert figures["sdom_held_0_cycle_energy_fj"] == pytest.approx(2.4, abs=1e-3)
+    assert figures["clock_delay_held_0_cycle_energy_cost_fj"] == pytest.approx(0, abs=1e-3)
+    assert figures["clock_delay_clk_rise_to_y_rise_cost_ps"] == pytest.approx(71, abs=0.1)
+    assert figures["clock_delay_clk_rise_to_y_fall_cost_ps"] == pytest.approx(95, abs=0.1)
+    assert figures["mn5_and_keeper_a_rise_to_y_rise_cost_ps"] == pytest.approx(31, abs=0.1)
+    assert figures["nine_device_y_at_clk_rise_from_0_pct"] == pytest.approx(25, abs=0.01)
+
+
+SAVED = {
+    "parked": lambda: parked({"low_y0_none": 1.0, "high_y0_none": 2.0, "low_y1_a": 10.5}),
+    "cascade": lambda: cascade(base() | {"y_held0": [(0, 0), (25.9, 0), (26.0, 0.05), (26.1, 0)]}),
+    "delay": delay,
+    "cost": cost,
+}
+
+
+@pytest.mark.parametrize("name", SAVED)
+def test_save_keeps_every_vector_that_the_measures_read(tmp_path, name):
+    deck = SAVED[name]()
+    assert "\nsave " in deck or "\n  save " in deck
+    (tmp_path / "saved").mkdir()
+    (tmp_path / "every").mkdir()
+    assert run(deck, tmp_path / "saved") == run(unsaved(deck), tmp_path / "every")
+
+
+def test_save_that_leaves_out_a_measured_vector_loses_its_figure(tmp_path):
+    deck = SAVED["cascade"]().replace("save v(vdd) v(y_held0)", "save v(vdd)")
+    (tmp_path / "saved").mkdir()
+    (tmp_path / "every").mkdir()
+    assert "cascade_held0_pct" not in run(deck, tmp_path / "saved")
+    assert "cascade_held0_pct" in run(unsaved(deck), tmp_path / "every")

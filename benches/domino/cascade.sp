@@ -72,6 +72,11 @@ C_FANOUT_SDOM fanout_sdom 0 {cload}
 
 .control
 set num_threads=1
+* only the vectors that the measures read
+save v(vdd) v(y_held0)
+foreach copy a c sdom
+  save v(y_{$copy}) v(clock_{$copy}) v(fanout_{$copy})
+end
 tran 0.5p 32n 0 5p
 * a run that stopped early leaves the last window empty
 let reached = time[length(time) - 1]

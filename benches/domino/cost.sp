@@ -31,7 +31,12 @@ VCLK_NINE_DEVICE clk_nine_device 0 pulse(0 {vdd} {1n-h} {tr} {tr} {1n-tr} 2n)
 
 .control
 set num_threads=1
-tran 0.5p 12n 0 5p
+* only the vectors that the measures read
+save v(vdd_sdom)
+foreach copy sdom mn5_on_clk nine_device
+  save i(vdd_{$copy}) v(clk_{$copy}) i(vclk_{$copy}) v(y_{$copy})
+end
+tran 0.5p 12n 0 10p
 let reached = time[length(time) - 1]
 if reached < 12e-9 - 1e-12
   echo "cost: the transient stopped at $&reached s"

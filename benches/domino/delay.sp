@@ -2,7 +2,9 @@ delay arcs of DOM_OR2 and SDOM_OR2
 
 * An ideal ramp of 31 ps from rail to rail takes 18.6 ps from 20 % to 80 %, the smallest slew
 * index of the kit's Liberty, and 1 fF is its smallest load index.
-.options trtol=1 reltol=1e-4 chgtol=1e-16
+* ngspice's default trtol and steps of up to 100 ps moved each delay by less than 0.5 ps from
+* trtol=1 and 5 ps on the extracted cells.
+.options trtol=7 reltol=1e-4 chgtol=1e-16
 .param tr=31p
 .param h={tr/2}
 .param cload=1f
@@ -30,7 +32,9 @@ C_SDOM_FALL y_sdom_fall 0 {cload}
 
 .control
 set num_threads=1
-tran 0.5p 5.5n 0 5p
+* only the vectors that the measures read
+save v(vdd) v(y_dom_clk) v(y_dom_a) v(y_sdom_clk) v(y_sdom_a) v(y_sdom_fall) v(xsdom_clk.clk_e)
+tran 0.5p 5.5n 0 100p
 let reached = time[length(time) - 1]
 if reached < 5.5e-9 - 1e-12
   echo "delay: the transient stopped at $&reached s"

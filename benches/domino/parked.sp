@@ -5,7 +5,9 @@ parked supply current of SDOM_OR2 in each input state and held level
 * input that falls in evaluation, which the monotonic-input rule forbids. Nothing holds its
 * discharged N_DYN, which leakage recharges, so Y falls during the park when hot and the current
 * depends on when. That copy is printed and left out of the ratio.
-.options trtol=1 reltol=1e-4 chgtol=1e-16
+* The currents are read after the park, and a reltol of 1e-3 moved the cells' currents by less
+* than 0.1 % from 1e-4 on the extracted cells.
+.options trtol=1 reltol=1e-3 chgtol=1e-16
 .param tr=31p
 .param h={tr/2}
 .param cload=1f
@@ -93,6 +95,12 @@ VFANOUT_HIGH_Y1_NONE vdd_fanout_high_y1_none 0 {vdd}
 
 .control
 set num_threads=1
+set copies = ( low_y0_none low_y0_a low_y0_b low_y0_ab low_y1_none low_y1_a low_y1_b low_y1_ab high_y0_none high_y1_a high_y1_b high_y1_ab high_y1_none )
+* only the vectors that the measures read
+save v(high)
+foreach copy $copies
+  save i(vdd_{$copy}) i(vfanout_{$copy}) v(y_{$copy})
+end
 tran 0.5p 10.004u 0 10n
 let park_end = 10.004e-6
 let window_start = park_end - 1e-6
@@ -105,7 +113,7 @@ end
 meas tran supply find v(high) at=$&park_end
 
 * average over the last microsecond of the park
-foreach copy low_y0_none low_y0_a low_y0_b low_y0_ab low_y1_none low_y1_a low_y1_b low_y1_ab high_y0_none high_y1_a high_y1_b high_y1_ab high_y1_none
+foreach copy $copies
   meas tran {$copy}_supply avg i(vdd_{$copy}) from=$&window_start to=$&park_end
   meas tran {$copy}_fanout_supply avg i(vfanout_{$copy}) from=$&window_start to=$&park_end
   meas tran {$copy}_y avg v(y_{$copy}) from=$&window_start to=$&park_end
