@@ -4,7 +4,7 @@ import pytest
 
 from warden.char import cells, constraints, deck, run
 from warden.char.constraints import HOLD_FALLING, SETUP_HELD_0, SETUP_HELD_1, WIDTH_LOW
-from test_char_session import CORNER, DOM, FAST, SDOM, schematic
+from test_char_session import CORNER, DOM, FAST, SDOM, pooled, schematic
 
 SLEWS = (deck.SLEWS_NS[0], deck.SLEWS_NS[5])
 LOADS = (0.001, 0.108)
@@ -31,20 +31,22 @@ def perform_with(method, item):
     return run.perform(item)
 
 
-def characterised(method, netlists, folder):
-    groups, searches = sample(netlists, Path(folder))
-    for item in groups + searches:
-        item.adopt(run.isolated(perform_with, method, item))
-    return ([job.result for group in groups for job in group.jobs],
-            [search.value for search in searches])
-
-
 @pytest.fixture(scope="module")
 def both(tmp_path_factory):
     folder = tmp_path_factory.mktemp("method")
     netlists = {name: schematic(folder, name) for name in ("DOM_OR2", "SDOM_OR2", "INV_X1")}
-    found = {method: characterised(method, netlists, folder / method.split()[0])
-             for method in (deck.TRIALS, GEAR)}
+    items, calls = {}, {}
+    for method in (deck.TRIALS, GEAR):
+        groups, searches = sample(netlists, folder / method.split()[0])
+        items[method] = (groups, searches)
+        for index, item in enumerate(groups + searches):
+            calls[method, index] = (perform_with, (method, item))
+    done = pooled(calls)
+    found = {}
+    for method, (groups, searches) in items.items():
+        for index, item in enumerate(groups + searches):
+            item.adopt(done[method, index])
+        found[method] = ([job.result for group in groups for job in group.jobs], [search.value for search in searches])
     decks = sorted(folder.glob("*/*/*/*/deck.sp")) + sorted(folder.glob("*/*/trial0/deck.sp"))
     assert any("method=trap" in path.read_text() for path in decks)
     assert any("method=gear" in path.read_text() for path in decks)

@@ -1,6 +1,8 @@
 import dataclasses
+import multiprocessing
 import os
 import re
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import pytest
@@ -144,9 +146,10 @@ def crossings(waves, name, after):
 
 
 def both_ways(decks, folder):
-    """The waves of each deck restarted from a shared prefix, and of a full run of each deck alone."""
+    """The waves of each deck restarted from its set-up steps, as the delay runs of an arc are."""
     restarted = []
-    runs = session.Restart(session.Session(Path(folder) / "kept"), decks[0][0], decks[-1][1])
+    deck_, when = decks[0]
+    runs = session.Restart(session.Session(Path(folder) / "kept"), deck_, when.edge_start, when.gap - 1.0)
     for index, (deck_, _) in enumerate(decks):
         restarted.append(runs.run(deck_, Path(folder) / f"kept/run{index}"))
     return restarted, runs.moment
@@ -161,40 +164,75 @@ def arc_decks(cell, netlist, arc, edge, loads=(0.001, 0.108)):
     found = []
     for slew in (deck.SLEWS_NS[4],):
         written, when = deck.arc_deck(cell, sequence, slew, loads, CORNER, netlist)
-        found.append((session.read_deck(written), when.edge_start))
+        found.append((session.read_deck(written), when))
     return found
 
 
-def missed(restarts, why):
-    """A listed miss: the comparison stays and runs, and the product keeps the full sequence there."""
-    return [] if restarts else [pytest.mark.xfail(reason=why, strict=False)]
+def pooled(calls):
+    """Each call in a fresh process, two at a time as on CI's two cores, by key."""
+    context = multiprocessing.get_context("spawn")
+    with ProcessPoolExecutor(max_workers=2, mp_context=context, max_tasks_per_child=1) as pool:
+        futures = {key: pool.submit(function, *arguments) for key, (function, arguments) in calls.items()}
+        return {key: future.result() for key, future in futures.items()}
 
 
-SLOW_EDGE = "restarted, a slow edge of Y moved by more than 0.1 ps, so this keeps the full sequence"
-ARCS = [pytest.param(cell, arc, edge, id=f"{cell.name}-{cell.arcs[arc].related}-{edge}")
-        for cell in (SDOM, DOM, *KIT.values()) for arc in range(len(cell.arcs)) for edge in ("rise", "fall")
-        if getattr(cell.arcs[arc], edge)]
+ARCS = [(cell, arc, edge) for cell in (SDOM, DOM, *KIT.values()) for arc in range(len(cell.arcs))
+        for edge in ("rise", "fall") if getattr(cell.arcs[arc], edge)]
+ARC_IDS = [f"{cell.name}-{cell.arcs[arc].related}-{edge}" for cell, arc, edge in ARCS]
 
 
-@pytest.mark.parametrize("cell, arc, edge", ARCS)
-def test_arc_restart_equals_full_run(netlists, tmp_path, cell, arc, edge):
-    decks = arc_decks(cell, netlists[cell.name], arc, edge)
-    restarted, moment = run.isolated(both_ways, decks, tmp_path)
-    assert moment == pytest.approx(decks[0][1] - session.LEAD_NS)
-    for index, (deck_, _) in enumerate(decks):
-        full = run.isolated(alone, deck_, tmp_path / f"alone{index}")
-        for copy in (0, 1):
-            kept = crossings(restarted[index], f"v(out_{copy})", moment)
-            own = crossings(full, f"v(out_{copy})", moment)
-            assert len(kept) == len(own) > 0
-            # a delay table may differ from a rebuilt one by 0.5 ps, and one breakpoint added to a full
-            # run moves an edge by about that much
-            assert kept == pytest.approx(own, abs=0.5 * PICOSECOND)
+@pytest.fixture(scope="module")
+def arc_runs(netlists, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("arcs")
+    calls, timing = {}, {}
+    for name, (cell, arc, edge) in zip(ARC_IDS, ARCS):
+        decks = arc_decks(cell, netlists[cell.name], arc, edge)
+        calls[name, "kept"] = (both_ways, (decks, folder / name))
+        calls[name, "alone"] = (alone, (decks[0][0], folder / name / "alone"))
+        timing[name] = decks[0][1]
+    return pooled(calls), timing
 
 
-KINDS = [pytest.param(cell, kind, marks=missed(kind.restart, SLOW_EDGE), id=f"{cell.name}-{kind.name}")
-         for cell in (SDOM, DOM) for kind in constraints.kinds_for(cell)]
-# each kind at the grid point that its cold search on the schematic cell found at tt, a passing trial
+@pytest.mark.parametrize("name", ARC_IDS)
+def test_arc_restart_equals_full_run(arc_runs, name):
+    found, timing = arc_runs
+    (restarted,), moment = found[name, "kept"]
+    when, full = timing[name], found[name, "alone"]
+    assert moment == pytest.approx(when.edge_start - max(when.gap - 1.0, session.LEAD_NS))
+    for copy in (0, 1):
+        kept = crossings(restarted, f"v(out_{copy})", moment)
+        own = crossings(full, f"v(out_{copy})", moment)
+        assert len(kept) == len(own) > 0
+        # a delay table may differ from a rebuilt one by 0.5 ps, and one breakpoint added to a full
+        # run moves an edge by about that much
+        assert kept == pytest.approx(own, abs=0.5 * PICOSECOND)
+
+
+SLOW = deck.Corner("slow_1p08V_125C", "ss", 1.08, 125.0)
+
+
+def characterised(jobs, folder, together):
+    """Delay runs measured as one group restarted from its set-up steps, or each as a full run alone."""
+    groups = [run.Group(Path(folder), jobs)] if together else [run.Group(job.folder, [job]) for job in jobs]
+    run.run_all(groups, 2)
+    return [job.result for job in jobs]
+
+
+def test_energy_of_restarted_runs_equals_full_runs(netlists, tmp_path):
+    # DOM_OR2's reset at the slow corner and 0.3 pF, where a restart too close to the edge took 3 % off
+    found = {}
+    for together in (True, False):
+        jobs = [job for job in run.jobs_for(DOM, SLOW, netlists["DOM_OR2"], tmp_path / str(together),
+                                            (deck.SLEWS_NS[0], deck.SLEWS_NS[4]), (0.001, 0.3))
+                if job.kind == "arc" and job.edge == "fall" and job.side == 0]
+        found[together] = characterised(jobs, tmp_path / f"group{together}", together)
+    for kept, alone_ in zip(found[True], found[False]):
+        assert kept["energy"] == pytest.approx(alone_["energy"], rel=0.005)
+        assert kept["delay"] == pytest.approx(alone_["delay"], abs=0.0005)
+
+
+# the grid point that a cold search of each kind found on the schematic cell at tt, which a trial 2 ps
+# later passes by a clear margin
 OFFSETS = {
     ("SDOM_OR2", "setup_held_0"): -0.0185, ("SDOM_OR2", "setup_held_1"): -0.0545, ("SDOM_OR2", "hold_rising"): 0.157,
     ("SDOM_OR2", "setup_falling"): 0.1805, ("SDOM_OR2", "hold_falling"): -0.0035,
@@ -211,32 +249,37 @@ def trial_both_ways(search, offset):
     return waves, constraints.margin(search.kind, waves, trial_, VDD), search.runs.moment, deck_, trial_
 
 
-@pytest.mark.parametrize("cell, kind", KINDS)
-def test_search_restart_equals_full_run(netlists, tmp_path, cell, kind):
-    load = 0.108 if kind.largest_load else 0.001
-    search = constraints.Search(cell, dataclasses.replace(kind, restart=True), "A", CORNER, netlists[cell.name],
-                                tmp_path / "search", FAST, FAST, load)
-    kept, kept_margin, moment, deck_, trial_ = run.isolated(trial_both_ways, search, OFFSETS[cell.name, kind.name])
+@pytest.fixture(scope="module")
+def trial_runs(netlists, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("trials")
+    calls, trials = {}, {}
+    for cell in (SDOM, DOM):
+        for kind in constraints.kinds_for(cell):
+            name = f"{cell.name}-{kind.name}"
+            load = 0.108 if kind.largest_load else 0.001
+            search = constraints.Search(cell, kind, "A", CORNER, netlists[cell.name], folder / name, FAST, FAST, load)
+            offset = OFFSETS[cell.name, kind.name] + 0.002
+            trial_, deck_ = constraints.search_deck(search, offset)
+            calls[name, "kept"] = (trial_both_ways, (search, offset))
+            calls[name, "alone"] = (alone, (deck_, folder / name / "alone"))
+            trials[name] = (kind, trial_)
+    return pooled(calls), trials
+
+
+@pytest.mark.parametrize("name", [f"{cell.name}-{kind.name}" for cell in (SDOM, DOM)
+                                  for kind in constraints.kinds_for(cell)])
+def test_search_restart_equals_full_run(trial_runs, name):
+    found, trials = trial_runs
+    kept, kept_margin, moment, _, _ = found[name, "kept"]
+    full, (kind, trial_) = found[name, "alone"], trials[name]
     assert moment is not None and moment > 1.0
-    full = run.isolated(alone, deck_, tmp_path / "alone")
     # one breakpoint added to a full run at the restart's moment moves a margin by up to 3e-4 of VDD
     assert constraints.margin(kind, full, trial_, VDD) == pytest.approx(kept_margin, abs=1e-3)
     assert kept_margin >= 0
-    for name in ("v(out)", "v(x0.n_dyn)"):
-        restarted, own = crossings(kept, name, moment), crossings(full, name, moment)
+    for node in ("v(out)", "v(x0.n_dyn)"):
+        restarted, own = crossings(kept, node, moment), crossings(full, node, moment)
         assert len(restarted) == len(own)
         assert restarted == pytest.approx(own, abs=0.1 * PICOSECOND)
-
-
-def prefix_of(search):
-    constraints.start(search)
-    return search.runs.moment
-
-
-@pytest.mark.parametrize("kind", [kind for kind in constraints.kinds_for(SDOM) if not kind.restart])
-def test_kind_that_keeps_the_full_sequence_has_no_prefix(netlists, tmp_path, kind):
-    search = constraints.Search(SDOM, kind, "A", CORNER, netlists["SDOM_OR2"], tmp_path, FAST, FAST, 0.001)
-    assert run.isolated(prefix_of, search) is None
 
 
 def separate_trial(search, offset):

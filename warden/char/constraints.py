@@ -47,7 +47,6 @@ class Kind:
     about: str
     bracket: tuple
     largest_load: bool = False
-    restart: bool = True
 
 
 @dataclass(frozen=True)
@@ -91,16 +90,13 @@ SETUP_HELD_0 = Kind(
     "setup_held_0", "setup_rising", False,
     "Y held at 0, the input high in precharge falls before CLK rises; N_DYN stays above 90 % and Y within "
     "10 % of 0 through evaluation", (-0.5, 1.5))
-# these kinds keep the full sequence in every trial: restarted from the prefix, a slow edge of Y that
-# decides the trial moved by more than 0.1 ps against a full run (tests/test_char_session.py)
 SETUP_HELD_1 = Kind(
     "setup_held_1", "setup_rising", False,
     "Y held at 1, the input high through precharge falls before CLK rises; Y ends evaluation below 10 % and "
-    "N_DYN above 90 %", (-0.5, 1.5), restart=False)
+    "N_DYN above 90 %", (-0.5, 1.5))
 HOLD_RISING = Kind(
     "hold_rising", "hold_rising", False,
-    "Y held at 0, the input high in precharge falls after CLK rises; Y reaches 90 % and is held", (-0.5, 1.5),
-    restart=False)
+    "Y held at 0, the input high in precharge falls after CLK rises; Y reaches 90 % and is held", (-0.5, 1.5))
 SETUP_FALLING = Kind(
     "setup_falling", "setup_falling", True,
     "Y evaluated to 0, the input rises before CLK falls; Y is at 90 % or more at the end of the next precharge",
@@ -112,12 +108,12 @@ HOLD_FALLING = Kind(
 WIDTH_HIGH_RISE = Kind(
     "width_high_rise", "min_pulse_width", True,
     "the input high in precharge, CLK high for the trial width; Y is at 90 % when CLK falls and a held 1 "
-    "still at the end of the next precharge", (0.02, 4.0), True, restart=False)
+    "still at the end of the next precharge", (0.02, 4.0), True)
 WIDTH_HIGH_FALL = Kind(
     "width_high_fall", "min_pulse_width", False,
     "Y held at 1, the input falls in precharge, CLK high for the trial width; Y is below 10 % when CLK falls "
     "and at the end of the next precharge",
-    (0.02, 6.0), True, restart=False)
+    (0.02, 6.0), True)
 WIDTH_LOW = Kind(
     "width_low", "min_pulse_width", False,
     "N_DYN discharged by an evaluation, CLK low for the trial width; N_DYN recovers to 90 %", (0.02, 2.0), True)
@@ -151,35 +147,35 @@ def trial(kind, cell, pin, offset, data_slew, clock_slew, load):
         for index, moment in enumerate(moments):
             edges.append(Edge("CLK", (index + 1) % 2, moment, clock))
 
-    if kind == SETUP_HELD_0 or kind == HOLD_RISING:
+    if kind.name == SETUP_HELD_0.name or kind.name == HOLD_RISING.name:
         # an evaluation of zeros holds Y at 0, the input rises in precharge
         rise = 3 * period
         clock_at(period, 2 * period, rise, rise + period)
         edges.append(Edge(pin, 1, 2 * period + 0.5, sharp))
-        fall = rise - offset if kind == SETUP_HELD_0 else rise + offset
+        fall = rise - offset if kind.name == SETUP_HELD_0.name else rise + offset
         edges.append(Edge(pin, 0, fall, data))
-        if kind == SETUP_HELD_0:
+        if kind.name == SETUP_HELD_0.name:
             return Trial(start, tuple(edges), rise + period, (rise - clock / 2, rise + period - clock / 2),
                          rise + period - clock / 2)
         check = rise + 2 * period - clock / 2 if held else rise + period - clock / 2
         return Trial(start, tuple(edges), rise + 2 * period, (rise, check), check)
-    if kind == SETUP_HELD_1:
+    if kind.name == SETUP_HELD_1.name:
         rise = 3 * period
         start[pin] = 1
         clock_at(period, 2 * period, rise, rise + period)
         edges.append(Edge(pin, 0, rise - offset, data))
         check = rise + period - clock / 2
         return Trial(start, tuple(edges), rise + period, (rise, check), check)
-    if kind == SETUP_FALLING or kind == HOLD_FALLING:
+    if kind.name == SETUP_FALLING.name or kind.name == HOLD_FALLING.name:
         fall = 3 * period
         clock_at(period, fall)
-        moment = fall - offset if kind == SETUP_FALLING else fall + offset
+        moment = fall - offset if kind.name == SETUP_FALLING.name else fall + offset
         edges.append(Edge(pin, 1, moment, data))
         check = fall + period
         return Trial(start, tuple(edges), check + 0.1, (fall, check), check)
-    if kind == WIDTH_HIGH_RISE or kind == WIDTH_HIGH_FALL:
+    if kind.name == WIDTH_HIGH_RISE.name or kind.name == WIDTH_HIGH_FALL.name:
         rise = 3 * period
-        if kind == WIDTH_HIGH_RISE:
+        if kind.name == WIDTH_HIGH_RISE.name:
             edges.append(Edge(pin, 1, 2 * period + 0.5, sharp))
         else:
             start[pin] = 1
@@ -188,7 +184,7 @@ def trial(kind, cell, pin, offset, data_slew, clock_slew, load):
         # Y is judged when CLK falls through 50 %, and a held level again at the end of the next precharge
         end = rise + offset + period if held else rise + offset
         return Trial(start, tuple(edges), end + 0.1, (rise + offset, end), rise + offset)
-    if kind == WIDTH_LOW:
+    if kind.name == WIDTH_LOW.name:
         fall = 2 * period
         start[pin] = 1
         clock_at(period, fall, fall + offset)
@@ -244,20 +240,20 @@ def margin(kind, waves, trial_, vdd):
             raise measure.MeasureError("no time point in the trial's window")
         return max(inside) if highest else min(inside)
 
-    if kind == SETUP_HELD_0:
+    if kind.name == SETUP_HELD_0.name:
         return min(extreme(dynamic, False) / vdd - HIGH, LOW - extreme(out, True) / vdd)
-    if kind == SETUP_HELD_1:
+    if kind.name == SETUP_HELD_1.name:
         return min(LOW - measure.value_at(time, out, check) / vdd,
                    measure.value_at(time, dynamic, check) / vdd - HIGH)
-    if kind == WIDTH_HIGH_RISE:
+    if kind.name == WIDTH_HIGH_RISE.name:
         return min(measure.value_at(time, out, check), measure.value_at(time, out, stop)) / vdd - HIGH
-    if kind in (HOLD_RISING, SETUP_FALLING):
+    if kind.name in (HOLD_RISING.name, SETUP_FALLING.name):
         return measure.value_at(time, out, check) / vdd - HIGH
-    if kind == HOLD_FALLING:
+    if kind.name == HOLD_FALLING.name:
         return LOW - extreme(out, True) / vdd
-    if kind == WIDTH_HIGH_FALL:
+    if kind.name == WIDTH_HIGH_FALL.name:
         return LOW - max(measure.value_at(time, out, check), measure.value_at(time, out, stop)) / vdd
-    if kind == WIDTH_LOW:
+    if kind.name == WIDTH_LOW.name:
         return extreme(dynamic, True) / vdd - HIGH
     raise SearchError(f"no measure for {kind.name}")
 
@@ -272,8 +268,7 @@ def start(search):
     """The kept circuit of a search, whose prefix every trial of the kind's own bracket shares."""
     low, high = bracket(search.kind, search.clock_slew)
     first, last = search_deck(search, low)[1], search_deck(search, high)[1]
-    differs = session.diverge(first, last) if search.kind.restart else None
-    search.runs = session.Restart(session.Session(search.folder), first, differs)
+    search.runs = session.Restart(session.Session(search.folder), first, session.diverge(first, last))
 
 
 def try_offset(search, offset):
@@ -387,7 +382,7 @@ def committed(library, cell, kind, pin, data_slew, clock_slew):
     if found is None:
         return None
     if kind.timing_type == "min_pulse_width":
-        pin, edge = cell.clock, "fall" if kind == WIDTH_LOW else "rise"
+        pin, edge = cell.clock, "fall" if kind.name == WIDTH_LOW.name else "rise"
     else:
         edge = "rise" if kind.data_rising else "fall"
     found = found.find("pin", pin)
@@ -503,7 +498,7 @@ def tables(cell, corner, searches):
         found["pins"][pin] = entries
     for kind in kinds:
         if kind.timing_type == "min_pulse_width":
-            edge = "fall" if kind == WIDTH_LOW else "rise"
+            edge = "fall" if kind.name == WIDTH_LOW.name else "rise"
             values = grid(kind, groups(cell)[0])
             if edge in found["width"]:
                 values = [max(pair) for pair in zip(found["width"][edge], values)]

@@ -179,9 +179,12 @@ def perform(item):
         try:
             text, when = make(job)
             if runs is None:
-                # the slews of an arc share every input step before the measured edge
-                runs = session.Restart(session.Session(item.folder), session.read_deck(text),
-                                       when.edge_start if job.kind == "arc" else None)
+                # the slews of an arc share every input step before the measured edge, and restart
+                # 1 ns after the last one, so that the leakage taken just before the edge lies well
+                # inside the restarted run: taken 0.7 ns after the restart, it put DOM_OR2's reset
+                # energy at 0.3 pF 3 % off a full run
+                differs, lead = (when.edge_start, when.gap - 1.0) if job.kind == "arc" else (None, 0.0)
+                runs = session.Restart(session.Session(item.folder), session.read_deck(text), differs, lead)
             waves = runs.run(session.read_deck(text), job.folder)
         except session.SessionError as error:
             raise CharError(str(error)) from None

@@ -11,9 +11,8 @@ from pathlib import Path
 from . import measure
 
 LIBRARY = "/usr/local/lib/libngspice.so"
-# the prefix ends this long before the first edge in which the runs differ, and before any edge that
-# ends less than QUIET_NS before that, so that every run restarts from a settled circuit; a delay run
-# takes its leakage from 0.3 ns before its edge, which a shorter lead moved by 20 aJ on a slow edge
+# the prefix ends at least this long before the first edge in which the runs differ, and before any
+# edge that ends less than QUIET_NS before that, so that every run restarts from a settled circuit
 LEAD_NS = 1.0
 QUIET_NS = 0.5
 # source points closer than this in time or level are the same point
@@ -112,9 +111,9 @@ def edges(points):
     return [(before, after) for (before, low), (after, high) in zip(points, points[1:]) if abs(high - low) > SAME_V]
 
 
-def prefix_end(deck_, differs):
-    """The end of the prefix: LEAD_NS before the runs differ, and before any ramp that ends near it."""
-    moment = differs - LEAD_NS
+def prefix_end(deck_, differs, lead=LEAD_NS):
+    """The end of the prefix: lead before the runs differ, and before any ramp that ends near it."""
+    moment = differs - max(lead, LEAD_NS)
     ramps = [ramp for _, points in deck_.sources.values() for ramp in edges(points)]
     moved = True
     while moved:
@@ -297,11 +296,11 @@ class Restart:
     """Runs of one circuit that share their sources up to a moment: the prefix is simulated once, and each
     run restarts from its node voltages in a kept circuit, with only its sources altered."""
 
-    def __init__(self, session, first, differs):
+    def __init__(self, session, first, differs, lead=LEAD_NS):
         self.session = session
         self.first = first
         self.full = None
-        self.moment = prefix_end(first, differs) if differs is not None else None
+        self.moment = prefix_end(first, differs, lead) if differs is not None else None
         self.restart = None
         self.initial = {}
 
