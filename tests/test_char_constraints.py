@@ -413,14 +413,25 @@ def netlist(tmp_path_factory):
     return path
 
 
-@pytest.mark.parametrize("kind", [SETUP_HELD_0, SETUP_HELD_1, SETUP_FALLING, HOLD_FALLING])
-def test_search_in_ngspice(kind, netlist, tmp_path):
-    found = constraints.Search(SDOM, kind, "A", CORNER, netlist, tmp_path / "search", FAST, FAST, 0.001)
-    run.execute(found)
+NGSPICE_KINDS = [SETUP_HELD_0, SETUP_HELD_1, SETUP_FALLING, HOLD_FALLING]
+
+
+@pytest.fixture(scope="module")
+def searched(netlist, tmp_path_factory):
+    """Cold searches of four kinds on the schematic SDOM_OR2, each in a process of its own."""
+    folder = tmp_path_factory.mktemp("searches")
+    searches = [constraints.Search(SDOM, kind, "A", CORNER, netlist, folder / kind.name, FAST, FAST, 0.001)
+                for kind in NGSPICE_KINDS]
+    return run.run_all(searches, 2)
+
+
+@pytest.mark.parametrize("index", range(len(NGSPICE_KINDS)), ids=[kind.name for kind in NGSPICE_KINDS])
+def test_search_in_ngspice(searched, netlist, tmp_path, index):
+    found = searched[index]
     offset = constraints.unguarded(found.value)
     assert [value for trial, value in found.trials if trial == pytest.approx(offset)][0] >= 0
     assert [value for trial, value in found.trials if trial == pytest.approx(offset - RESOLUTION)][0] < 0
-    fresh = constraints.Search(SDOM, kind, "A", CORNER, netlist, tmp_path / "fresh", FAST, FAST, 0.001)
+    fresh = constraints.Search(SDOM, found.kind, "A", CORNER, netlist, tmp_path / "fresh", FAST, FAST, 0.001)
     assert run.isolated(constraints.try_offset, fresh, offset - 0.010) < 0
 
 

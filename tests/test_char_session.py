@@ -176,8 +176,10 @@ def pooled(calls):
         return {key: future.result() for key, future in futures.items()}
 
 
+# the kit OR4's inputs B to D have A's sequences, so A stands for them
 ARCS = [(cell, arc, edge) for cell in (SDOM, DOM, *KIT.values()) for arc in range(len(cell.arcs))
-        for edge in ("rise", "fall") if getattr(cell.arcs[arc], edge)]
+        for edge in ("rise", "fall") if getattr(cell.arcs[arc], edge) and (cell.name, arc) not in
+        (("sg13g2_or4_1", 1), ("sg13g2_or4_1", 2), ("sg13g2_or4_1", 3))]
 ARC_IDS = [f"{cell.name}-{cell.arcs[arc].related}-{edge}" for cell, arc, edge in ARCS]
 
 
@@ -299,11 +301,12 @@ def separate_search(search):
 
 
 def test_kept_circuit_search_equals_separate_runs(netlists, tmp_path):
+    hint = OFFSETS["SDOM_OR2", "hold_falling"]
     kept = constraints.Search(SDOM, HOLD_FALLING, "A", CORNER, netlists["SDOM_OR2"], tmp_path / "kept",
-                              FAST, FAST, 0.001, hint=0.02)
+                              FAST, FAST, 0.001, hint=hint)
     run.execute(kept)
     apart = constraints.Search(SDOM, HOLD_FALLING, "A", CORNER, netlists["SDOM_OR2"], tmp_path / "apart",
-                               FAST, FAST, 0.001, hint=0.02)
+                               FAST, FAST, 0.001, hint=hint)
     apart = run.isolated(separate_search, apart)
     assert len(apart.trials) == len(kept.trials)
     assert apart.value == pytest.approx(kept.value, abs=0.1e-3)
