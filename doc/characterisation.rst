@@ -18,10 +18,35 @@ Before the measured edge the run sets the cell up by a sequence of input
 steps, each a 50 ps ramp, spaced by 1.5 ns plus 20 ns per pF of the largest
 load. The run ends 2 ns plus 30 ns per pF after the measured ramp.
 
-``make lib`` runs every deck in a pool of ``JOBS`` workers, one ngspice thread
-a run, each in its own folder under ``build/char``. A run that errors, a
-measure that fails, or a missing or incomplete table stops the build with the
-deck's path, and no Liberty file is written.
+The runs go through the ngspice shared library, ``libngspice.so`` of
+ngspice-45, which ``warden/char/session.py`` drives. Each process starts the
+library once, since a second start in one process loses the kit's OSDI
+devices, so ``make lib`` runs every item in a fresh process, in a pool of
+``JOBS`` processes, each with one ngspice thread. An item is one constraint
+search, or the runs of one arc, edge and side state at every slew, or one pin
+or leakage run.
+
+The slews of one arc share their set-up steps. The item simulates the
+sequence once, up to 1 ns after the last set-up step, and keeps its circuit
+loaded. Each slew's run then restarts from every node voltage at that moment
+in a second kept circuit. It holds the voltages as ``.ic`` for an operating
+point, which solves the devices' internal nodes, and then runs the transient
+with only its sources altered. Each run still writes its own ``deck.sp`` in
+its own folder, which ``ngspice -b`` runs alone with the same ``.ic``. The
+restart lies 1 ns after the last set-up step so that the leakage taken just
+before the edge falls well inside the restarted run. Taken 0.7 ns after the
+restart, it put DOM_OR2's reset energy at slow_1p08V_125C and 0.3 pF 3 % off a
+full run. A run that errors, a transient that stops short of its end, a
+waveform that cannot be read, a measure that fails, or a missing or
+incomplete table stops the build with the deck's path, and no Liberty file is
+written.
+
+The delay, pin and leakage runs integrate with gear at ``reltol=1e-3``, as
+before. Trapezoidal integration kept the delays and slews of a fixed sample
+within 1 ps of gear, but the same runs give the energies, and on DOM_OR2 at
+typ_1p20V_25C it moved the pin runs' energies by up to 32 % and the leakage
+by a factor of 29, where charge rings on held nodes. The constraint trials
+integrate trapezoidally at ``reltol=1e-4``, below.
 
 .. list-table:: Measures
    :header-rows: 1
@@ -135,11 +160,37 @@ Constraints
 
 The domino constraints bound each input edge against the clock edge that it
 can upset. Offsets are between 50 % points. Each entry is a search, a
-bisection of one-copy runs on a continuous margin that is not below zero where
-a trial passes. A search runs the two ends of its bracket, widens it up to
-three times where both ends agree, and then bisects it 11 times, so it takes
-13 runs and resolves about 1 ps on a 2 ns bracket. Searches run in parallel
-across pins, corners and table points in the same pool as the delay runs.
+bisection of one-copy trials on a continuous margin that is not below zero
+where a trial passes. Searches run in parallel across pins, corners and table
+points in the same pool as the delay runs.
+
+A search runs all its trials in one process with the circuit loaded once.
+Its trials share the sequence up to the first edge in which the two ends of
+the kind's own bracket differ. That prefix is simulated once, to 1 ns before
+that edge and before any edge that ends less than 0.5 ns earlier, and each
+trial restarts from its node voltages as a delay run does. A trial whose
+sources differ from the prefix before that moment runs the whole sequence in
+the first kept circuit. A trial that errors, a transient that stops early or
+an output that cannot be read fails the whole search with that trial's deck.
+The trials integrate trapezoidally at ``reltol=1e-4``. At the looser
+``reltol=1e-3`` one breakpoint added to a full run moved an output edge by up
+to 0.55 ps, more than the 0.1 ps within which a restarted trial must match a
+full run.
+
+Trials lie on a grid of 0.5 ps from zero, or from the clock ramp for a pulse
+width, and a search returns the smallest grid point that passes with the one
+below it failing. Any bracket that holds the answer therefore gives the same
+value, and a rebuilt Liberty repeats the committed one. A search starts 4 ps
+to each side of the value that the committed Liberty publishes for the same
+cell, corner and table entry, with the guard taken off, and ``make lib``
+reads it from lib/. An entry or cell with no committed value starts from the
+kind's wide bracket in the table below. Where both ends of the bracket pass or
+both fail, the bracket moves past the passing or failing end and doubles its
+width, up to 30 times, and so has no cap that a real answer meets. A pulse
+width's bracket never goes below the clock ramp, and a passing low end is
+returned at once only where it is the ramp. A search near its committed value
+takes six trials, and ``make lib`` prints the trials and the searches started
+from committed values at every corner.
 
 .. list-table:: Constraint searches
    :header-rows: 1
@@ -208,6 +259,37 @@ pins agreed within 1 ps at every corner. On SDOM_OR2, B differed from A by
 4.9 ps to 11.8 ps in the setup from a held 0 at every corner, and by 3.9 ps
 and 6.9 ps in the hold at typ_1p20V_25C and slow_1p08V_125C, so B has its own
 tables there.
+
+Restarts and integration
+------------------------
+
+tests/test_char_session.py runs each search kind once on the schematic
+SDOM_OR2 and DOM_OR2 at typ_1p20V_25C, 2 ps past the grid point that a cold
+search found, both restarted from the search's prefix and as a full run in a
+process of its own. Every 50 % crossing of Y and N_DYN after the restart
+agrees within 0.1 ps for all eight kinds of SDOM_OR2 and all four of DOM_OR2,
+and the margins within 0.1 % of VDD, so every kind restarts. A first version,
+whose trials restarted 0.5 ns before the edge at ``reltol=1e-3``, moved
+crossings by 0.11 ps to 1.2 ps on the slow edges of Y for setup_held_1,
+hold_rising and both CLK-high widths. At that tolerance one breakpoint added
+to a full run moved an output edge by up to 0.55 ps, so the trials now run at
+``reltol=1e-4``.
+
+The same test runs every arc of SDOM_OR2, DOM_OR2 and the three kit cells (of
+the OR4, input A for all four) at one slew and two loads, restarted 1 ns after
+the last set-up step and as a full run, and holds every crossing of the
+outputs within 0.1 ps. On a working copy before this document's commit the
+largest difference was 0.061 ps, on SDOM_OR2's CLK fall. Restarted 1 ns
+before the edge instead, seven of 21 arcs differed by more than 0.1 ps, by up
+to 0.41 ps. A further test holds DOM_OR2's reset energy at slow_1p08V_125C and
+0.3 pF within 0.5 % of a full run.
+
+tests/test_char_method.py runs a fixed sample twice, trapezoidal and gear at
+the trials' ``reltol=1e-4``: DOM_OR2's CLK rise, SDOM_OR2's CLK fall and
+INV_X1's fall at slews of 0.0186 ns and 1.263 ns and loads of 1 fF and
+0.108 pF, and searches of SDOM_OR2's setup from both held levels, its
+hold_falling and its CLK-low width at the fast slews. Delays, slews and
+constraint values agree within 1 ps.
 
 Verilog
 -------
@@ -400,11 +482,28 @@ The project's own tests cover what signoff does not re-simulate.
      - the Liberty reader on the project's and the kit's files and on
        garbled input, and the specify triplets of the Verilog writer
    * - tests/test_char_constraints.py
-     - the review's sequences as trials, the bisection's count, widening and
-       resolution on a synthetic margin, every margin just inside and just
-       past its limit, the shared-table check and the larger of two searches
-       in both orders, a missing point, the guard, and four real searches on
+     - the review's sequences as trials, the grid search on a synthetic
+       margin from a cold bracket and from warm ones near the answer and
+       1.2 ns and 3.7 ns away on either side, the same value from either,
+       searches that never or always pass, pulse widths whose low end
+       passes at and above the ramp, the guard taken off a committed value,
+       the committed value of each table entry, every margin just inside and
+       just past its limit, the shared-table check and the larger of two
+       searches in both orders, a missing point, and four real searches on
        the schematic SDOM_OR2 that fail 10 ps short
+   * - tests/test_char_session.py
+     - reading a deck, where two decks part, the end of the prefix just
+       inside and just past the quiet time, restarted runs of every arc and
+       every search kind against full runs, the energy of restarted runs, a
+       kept-circuit search against one with every trial a separate process,
+       and a trial that errors, stops early or cannot be read, which fails
+       the search with its deck
+   * - tests/test_char_method.py
+     - trapezoidal integration against gear on a fixed sample of delays,
+       slews and constraint values
+   * - tests/test_char_compare.py
+     - the Liberty comparison just past the 2 ps and the 1 % bounds, both
+       orders, an entry in one library only, and a garbled file
    * - tests/test_char_second.py
      - the second simulation's margins on a stand-in cell just past and just
        inside 90 %, the deepest miss and least margin in both orders, garbled

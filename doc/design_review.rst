@@ -349,6 +349,58 @@ In CI at that commit the lowest held 1 of sdom_or2_holding_dip fell to 90.40 %
 of VDD at typ_1p20V_25C at 25 °C, against 90.6 % over the two temperatures
 before, and every row still passed.
 
+Architecture review, third round
+--------------------------------
+
+The third round checked a stacked keeper, a faster characterisation method
+with a new budget, and non_seq_setup_rising for the opening-edge setup.
+Findings 19 and 20, on the keeper, are covered by the hardening and sizing
+issues that follow. The table gives the other three.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 34 26
+
+   * - #
+     - finding
+     - severity
+     - covering test or run
+     - state
+   * - 21
+     - The new budget does not hold: the four second-stage SDOM cells at
+       three corners take about 36 minutes of characterisation on 2 cores
+       even with the circuit kept, trapezoidal trials and warm brackets.
+     - serious
+     - The cost model of the characterisation document, from the step times
+       and per-kind run times of ``.ci/run`` pinned to 2 cores, projects each
+       second-stage cell with its pin groups against the architecture's
+       budget.
+     - the cost model from ``.ci/run`` at the commit that the
+       characterisation document names; the budget rows stand on
+       signoff/pending where the projection does not fit
+   * - 22
+     - Warm-started pulse-width searches fail or publish too long: a narrow
+       bracket from the tt value misses ss by 1.16 ns and three widenings
+       do not reach it, and at ff a passing low end is returned at once.
+     - serious
+     - Searches start from the committed value of the same cell, corner and
+       entry, widen by doubling up to 30 times, and return a passing low end
+       only at the clock ramp. tests/test_char_constraints.py: a bracket
+       that misses by 1.2 ns and 3.7 ns on either side, a pulse width whose
+       low end passes above the ramp, the same value from a cold and from
+       four warm brackets, and a search that never passes or always passes.
+     - covered
+   * - 23
+     - non_seq_setup_rising hides a missed setup in the block: OpenSTA times
+       it from the launch edge and shows +4.99 ns of slack where
+       setup_rising shows −0.010 ns.
+     - serious
+     - setup_rising and its ``tool:`` row stay, and the form is not tried.
+       tests/test_violations.py holds setup_rising at −50 ps when broken by
+       50 ps, and tests/test_block_timing.py holds a late fall into
+       SDOM_OR2 at −1 ps in OpenSTA and in the domino rule.
+     - covered; the ``tool:`` row warden:liberty:*/opensta stands
+
 Faults of the row template
 --------------------------
 

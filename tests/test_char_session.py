@@ -1,5 +1,4 @@
 import dataclasses
-import multiprocessing
 import os
 import re
 from concurrent.futures import ProcessPoolExecutor
@@ -123,9 +122,15 @@ def test_prefix_ends_before_a_ramp_that_ends_near_it(gap, moved):
     assert end == pytest.approx(ramp_end - 0.05 - session.LEAD_NS if moved else 4.0 - session.LEAD_NS)
 
 
-def test_prefix_that_would_start_before_zero_is_none():
-    found = session.read_deck(text([(0, 0), (0.2, 0), (0.25, 1.2)]))
-    assert session.prefix_end(found, 0.6) is None
+def test_restart_settles_after_the_last_shared_ramp():
+    found = session.read_deck(text([(0, 0), (0.95, 0), (1.0, 1.2), (5.0, 1.2), (5.05, 0)]))
+    assert session.prefix_end(found, 8.0) == pytest.approx(5.05 + session.SETTLE_NS)
+    assert session.prefix_end(found, 4.0) == pytest.approx(1.0 + session.SETTLE_NS)
+
+
+@pytest.mark.parametrize("points, differs", [([(0, 0)], 4.0), ([(0, 0), (0.2, 0), (0.25, 1.2)], 0.6)])
+def test_runs_that_share_no_ramp_have_no_prefix(points, differs):
+    assert session.prefix_end(session.read_deck(text(points)), differs) is None
 
 
 def test_cut_waveform_starts_at_its_level_then():
@@ -149,7 +154,7 @@ def both_ways(decks, folder):
     """The waves of each deck restarted from its set-up steps, as the delay runs of an arc are."""
     restarted = []
     deck_, when = decks[0]
-    runs = session.Restart(session.Session(Path(folder) / "kept"), deck_, when.edge_start, when.gap - 1.0)
+    runs = session.Restart(session.Session(Path(folder) / "kept"), deck_, when.edge_start)
     for index, (deck_, _) in enumerate(decks):
         restarted.append(runs.run(deck_, Path(folder) / f"kept/run{index}"))
     return restarted, runs.moment
@@ -170,8 +175,7 @@ def arc_decks(cell, netlist, arc, edge, loads=(0.001, 0.108)):
 
 def pooled(calls):
     """Each call in a fresh process, two at a time as on CI's two cores, by key."""
-    context = multiprocessing.get_context("spawn")
-    with ProcessPoolExecutor(max_workers=2, mp_context=context, max_tasks_per_child=1) as pool:
+    with ProcessPoolExecutor(max_workers=2, mp_context=run.fresh(), max_tasks_per_child=1) as pool:
         futures = {key: pool.submit(function, *arguments) for key, (function, arguments) in calls.items()}
         return {key: future.result() for key, future in futures.items()}
 
@@ -181,6 +185,7 @@ ARCS = [(cell, arc, edge) for cell in (SDOM, DOM, *KIT.values()) for arc in rang
         for edge in ("rise", "fall") if getattr(cell.arcs[arc], edge) and (cell.name, arc) not in
         (("sg13g2_or4_1", 1), ("sg13g2_or4_1", 2), ("sg13g2_or4_1", 3))]
 ARC_IDS = [f"{cell.name}-{cell.arcs[arc].related}-{edge}" for cell, arc, edge in ARCS]
+ARC_OF = dict(zip(ARC_IDS, ARCS))
 
 
 @pytest.fixture(scope="module")
@@ -200,14 +205,17 @@ def test_arc_restart_equals_full_run(arc_runs, name):
     found, timing = arc_runs
     (restarted,), moment = found[name, "kept"]
     when, full = timing[name], found[name, "alone"]
-    assert moment == pytest.approx(when.edge_start - max(when.gap - 1.0, session.LEAD_NS))
+    cell, arc, edge = ARC_OF[name]
+    if getattr(cell.arcs[arc], edge)[0].steps:
+        assert moment == pytest.approx(when.edge_start - when.gap + deck.SETUP_RAMP_NS / 2 + session.SETTLE_NS)
+    else:
+        assert moment is None
+        moment = 0.0
     for copy in (0, 1):
         kept = crossings(restarted, f"v(out_{copy})", moment)
         own = crossings(full, f"v(out_{copy})", moment)
         assert len(kept) == len(own) > 0
-        # a delay table may differ from a rebuilt one by 0.5 ps, and one breakpoint added to a full
-        # run moves an edge by about that much
-        assert kept == pytest.approx(own, abs=0.5 * PICOSECOND)
+        assert kept == pytest.approx(own, abs=0.1 * PICOSECOND)
 
 
 SLOW = deck.Corner("slow_1p08V_125C", "ss", 1.08, 125.0)
@@ -259,7 +267,9 @@ def trial_runs(netlists, tmp_path_factory):
         for kind in constraints.kinds_for(cell):
             name = f"{cell.name}-{kind.name}"
             load = 0.108 if kind.largest_load else 0.001
-            search = constraints.Search(cell, kind, "A", CORNER, netlists[cell.name], folder / name, FAST, FAST, load)
+            # kinds that keep the full sequence are restarted here all the same, to show why they keep it
+            search = constraints.Search(cell, dataclasses.replace(kind, restart=True), "A", CORNER,
+                                        netlists[cell.name], folder / name, FAST, FAST, load)
             offset = OFFSETS[cell.name, kind.name] + 0.002
             trial_, deck_ = constraints.search_deck(search, offset)
             calls[name, "kept"] = (trial_both_ways, (search, offset))
@@ -268,8 +278,14 @@ def trial_runs(netlists, tmp_path_factory):
     return pooled(calls), trials
 
 
-@pytest.mark.parametrize("name", [f"{cell.name}-{kind.name}" for cell in (SDOM, DOM)
-                                  for kind in constraints.kinds_for(cell)])
+KINDS = [pytest.param(f"{cell.name}-{kind.name}", id=f"{cell.name}-{kind.name}",
+                      marks=[] if kind.restart else [pytest.mark.xfail(reason=(
+                          "a slow edge of Y moved by more than 0.1 ps, so this kind keeps the full sequence"),
+                          strict=False)])
+         for cell in (SDOM, DOM) for kind in constraints.kinds_for(cell)]
+
+
+@pytest.mark.parametrize("name", KINDS)
 def test_search_restart_equals_full_run(trial_runs, name):
     found, trials = trial_runs
     kept, kept_margin, moment, _, _ = found[name, "kept"]
@@ -282,6 +298,17 @@ def test_search_restart_equals_full_run(trial_runs, name):
         restarted, own = crossings(kept, node, moment), crossings(full, node, moment)
         assert len(restarted) == len(own)
         assert restarted == pytest.approx(own, abs=0.1 * PICOSECOND)
+
+
+def prefix_of(search):
+    constraints.start(search)
+    return search.runs.moment
+
+
+@pytest.mark.parametrize("kind", [kind for kind in constraints.kinds_for(SDOM) if not kind.restart])
+def test_kind_that_keeps_the_full_sequence_has_no_prefix(netlists, tmp_path, kind):
+    search = constraints.Search(SDOM, kind, "A", CORNER, netlists["SDOM_OR2"], tmp_path, FAST, FAST, 0.001)
+    assert run.isolated(prefix_of, search) is None
 
 
 def separate_trial(search, offset):
@@ -363,3 +390,31 @@ def test_failure_in_a_trial_fails_the_search_with_its_deck(netlists, tmp_path, s
         run.execute(search)
     assert str(tmp_path / "search" / "trial2" / "deck.sp") in str(error.value)
     assert message in str(error.value).lower()
+
+
+class Crashing(constraints.Search):
+    """A search whose process dies after writing its first deck, as a crash of ngspice takes it down."""
+
+    def perform(self):
+        deck_ = self.folder / "trial0" / "deck.sp"
+        deck_.parent.mkdir(parents=True)
+        deck_.write_text("* the deck that ngspice was running\n")
+        os._exit(139)
+
+
+def test_crash_of_the_process_names_the_deck_it_ran(netlists, tmp_path):
+    search = Crashing(SDOM, HOLD_FALLING, "A", CORNER, netlists["SDOM_OR2"], tmp_path / "search", FAST, FAST, 0.001)
+    with pytest.raises(run.CharError, match="ended without a result") as error:
+        run.execute(search)
+    assert str(tmp_path / "search" / "trial0" / "deck.sp") in str(error.value)
+
+
+def test_broken_netlist_fails_with_the_prefix_deck(netlists, tmp_path):
+    broken = tmp_path / "SDOM_OR2.spice"
+    text = netlists["SDOM_OR2"].read_text()
+    broken.write_text(re.sub(r"^(XMPC .*?) w=\S+", r"\1 w=-1u", text, count=1, flags=re.MULTILINE))
+    assert broken.read_text() != text
+    search = constraints.Search(SDOM, HOLD_FALLING, "A", CORNER, broken, tmp_path / "search", FAST, FAST, 0.001)
+    with pytest.raises(run.CharError) as error:
+        run.execute(search)
+    assert str(tmp_path / "search") in str(error.value) and ".sp" in str(error.value)

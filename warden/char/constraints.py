@@ -47,6 +47,7 @@ class Kind:
     about: str
     bracket: tuple
     largest_load: bool = False
+    restart: bool = True
 
 
 @dataclass(frozen=True)
@@ -90,13 +91,16 @@ SETUP_HELD_0 = Kind(
     "setup_held_0", "setup_rising", False,
     "Y held at 0, the input high in precharge falls before CLK rises; N_DYN stays above 90 % and Y within "
     "10 % of 0 through evaluation", (-0.5, 1.5))
+# these two kinds run the whole sequence in every trial: restarted from the prefix, a slow edge of Y
+# moved by 0.14 ps and 0.89 ps against a full run, past the 0.1 ps that a restart must meet
 SETUP_HELD_1 = Kind(
     "setup_held_1", "setup_rising", False,
     "Y held at 1, the input high through precharge falls before CLK rises; Y ends evaluation below 10 % and "
-    "N_DYN above 90 %", (-0.5, 1.5))
+    "N_DYN above 90 %", (-0.5, 1.5), restart=False)
 HOLD_RISING = Kind(
     "hold_rising", "hold_rising", False,
-    "Y held at 0, the input high in precharge falls after CLK rises; Y reaches 90 % and is held", (-0.5, 1.5))
+    "Y held at 0, the input high in precharge falls after CLK rises; Y reaches 90 % and is held", (-0.5, 1.5),
+    restart=False)
 SETUP_FALLING = Kind(
     "setup_falling", "setup_falling", True,
     "Y evaluated to 0, the input rises before CLK falls; Y is at 90 % or more at the end of the next precharge",
@@ -211,7 +215,7 @@ def points(pin, start, edges, vdd):
 
 def trial_deck(cell, kind, pin, trial_, corner, netlist, load):
     ports = deck.subcircuit_ports(netlist, cell.name)
-    lines = deck.header(f"{cell.name} {kind.name} of {pin}: {kind.about}", corner, netlist, deck.TRIALS)
+    lines = deck.header(f"{cell.name} {kind.name} of {pin}: {kind.about}", corner, netlist)
     for pin in cell.inputs:
         lines.append(f"V{pin} in_{pin.lower()} 0 {deck.pwl(points(pin, trial_.start, trial_.edges, corner.vdd))}")
     connections = {pin: f"in_{pin.lower()}" for pin in cell.inputs}
@@ -268,7 +272,8 @@ def start(search):
     """The kept circuit of a search, whose prefix every trial of the kind's own bracket shares."""
     low, high = bracket(search.kind, search.clock_slew)
     first, last = search_deck(search, low)[1], search_deck(search, high)[1]
-    search.runs = session.Restart(session.Session(search.folder), first, session.diverge(first, last))
+    differs = session.diverge(first, last) if search.kind.restart else None
+    search.runs = session.Restart(session.Session(search.folder), first, differs)
 
 
 def try_offset(search, offset):

@@ -31,12 +31,9 @@ CHARGE_PF = 1.0
 CHARGE_OHM = 1e9
 
 OPTIONS = ".option klu {method} chgtol=1e-16 abstol=1.2e-09 trtol=0.5"
-# the tables keep gear, since trapezoidal integration moved the supply charge of a slow edge by up to
-# 0.14 fJ and rang on the held nodes of the leakage runs; the constraint trials integrate
-# trapezoidally, within a picosecond of gear at the same reltol, which is tighter so that a trial
-# restarted from node voltages lands within 0.1 ps of a full run
-TABLES = "method=gear reltol=1e-3"
-TRIALS = "method=trap reltol=1e-4"
+# trapezoidal integration moved the pin runs' energies by up to 32 %, the leakage by a factor of 29 and
+# a CLK-high width at ss by 2.5 ps against gear, so every run integrates with gear
+METHOD = "method=gear reltol=1e-3"
 
 
 class DeckError(Exception):
@@ -108,7 +105,7 @@ def header(title, corner, netlist, method=None):
         f".temp {corner.temp:g}",
         f".param vdd={corner.vdd:g}",
         f'.include "{Path(netlist).resolve()}"',
-        OPTIONS.format(method=method or TABLES),
+        OPTIONS.format(method=method or METHOD),
         "VSS vss 0 0",
     ]
 

@@ -1,6 +1,7 @@
 import multiprocessing
 import time
 from concurrent.futures import FIRST_EXCEPTION, ProcessPoolExecutor, wait
+from concurrent.futures.process import BrokenProcessPool
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -179,12 +180,9 @@ def perform(item):
         try:
             text, when = make(job)
             if runs is None:
-                # the slews of an arc share every input step before the measured edge, and restart
-                # 1 ns after the last one, so that the leakage taken just before the edge lies well
-                # inside the restarted run: taken 0.7 ns after the restart, it put DOM_OR2's reset
-                # energy at 0.3 pF 3 % off a full run
-                differs, lead = (when.edge_start, when.gap - 1.0) if job.kind == "arc" else (None, 0.0)
-                runs = session.Restart(session.Session(item.folder), session.read_deck(text), differs, lead)
+                # the slews of an arc share every input step before the measured edge
+                runs = session.Restart(session.Session(item.folder), session.read_deck(text),
+                                       when.edge_start if job.kind == "arc" else None)
             waves = runs.run(session.read_deck(text), job.folder)
         except session.SessionError as error:
             raise CharError(str(error)) from None
@@ -198,19 +196,30 @@ def perform(item):
     return item
 
 
+def fresh():
+    """Processes forked from a server that has imported the characteriser but never started ngspice."""
+    context = multiprocessing.get_context("forkserver")
+    context.set_forkserver_preload(["warden.char.run", "warden.char.constraints"])
+    return context
+
+
 def run_all(items, workers):
     """Runs each item in a process of its own, in a pool; the first failure cancels the rest and is raised."""
-    context = multiprocessing.get_context("spawn")
-    with ProcessPoolExecutor(max_workers=workers, mp_context=context, max_tasks_per_child=1) as pool:
+    with ProcessPoolExecutor(max_workers=workers, mp_context=fresh(), max_tasks_per_child=1) as pool:
         futures = {pool.submit(perform, item): item for item in items}
         done, pending = wait(futures, return_when=FIRST_EXCEPTION)
         for future in pending:
             future.cancel()
-        for future in done:
-            error = future.exception()
-            if error is not None:
-                pool.shutdown(wait=True, cancel_futures=True)
-                raise error
+        failed = [future for future in done if future.exception() is not None]
+        if failed:
+            pool.shutdown(wait=True, cancel_futures=True)
+            error = failed[0].exception()
+            if isinstance(error, BrokenProcessPool):
+                # a crash of ngspice takes its process down, and the deck written last is the one it ran
+                decks = [path for future in failed for path in Path(futures[future].folder).rglob("*.sp")]
+                last = max(decks, key=lambda path: path.stat().st_mtime) if decks else futures[failed[0]].folder
+                raise CharError(f"{last}: the process running it ended without a result") from None
+            raise error
         for future, item in futures.items():
             item.adopt(future.result())
     return items
@@ -227,6 +236,5 @@ def execute(item):
 
 def isolated(function, *arguments):
     """A function's result from a fresh process, for work that starts ngspice."""
-    context = multiprocessing.get_context("spawn")
-    with ProcessPoolExecutor(max_workers=1, mp_context=context, max_tasks_per_child=1) as pool:
+    with ProcessPoolExecutor(max_workers=1, mp_context=fresh(), max_tasks_per_child=1) as pool:
         return pool.submit(function, *arguments).result()

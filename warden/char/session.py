@@ -11,8 +11,11 @@ from pathlib import Path
 from . import measure
 
 LIBRARY = "/usr/local/lib/libngspice.so"
-# the prefix ends at least this long before the first edge in which the runs differ, and before any
-# edge that ends less than QUIET_NS before that, so that every run restarts from a settled circuit
+# runs restart this long after the last ramp that they share, and the prefix ends at least LEAD_NS
+# before the first edge in which the runs differ and QUIET_NS after any ramp before that; restarted
+# just before the edge instead, a run's edges moved by up to 0.4 ps against a full run, and the
+# leakage that a delay run takes just before its edge moved DOM_OR2's reset energy by 3 %
+SETTLE_NS = 1.0
 LEAD_NS = 1.0
 QUIET_NS = 0.5
 # source points closer than this in time or level are the same point
@@ -111,10 +114,14 @@ def edges(points):
     return [(before, after) for (before, low), (after, high) in zip(points, points[1:]) if abs(high - low) > SAME_V]
 
 
-def prefix_end(deck_, differs, lead=LEAD_NS):
-    """The end of the prefix: lead before the runs differ, and before any ramp that ends near it."""
-    moment = differs - max(lead, LEAD_NS)
+def prefix_end(deck_, differs):
+    """The end of the prefix: SETTLE_NS after the last shared ramp, and clear of every ramp near it."""
     ramps = [ramp for _, points in deck_.sources.values() for ramp in edges(points)]
+    shared = [end for _, end in ramps if end <= differs - LEAD_NS]
+    if not shared:
+        # a quiet start is as cheap to simulate as to restart
+        return None
+    moment = min(max(shared) + SETTLE_NS, differs - LEAD_NS)
     moved = True
     while moved:
         moved = False
@@ -225,7 +232,8 @@ class Session:
             raise SessionError(f"{what}: ngspice ended with status {self.exited}")
         for line in lines:
             text = line.split(" ", 1)[1] if line.startswith(("stdout ", "stderr ")) else line
-            if text.lower().startswith("error") or "fatal" in text.lower() or "cannot recover" in text:
+            if (text.lower().startswith("error") or "fatal" in text.lower() or "cannot recover" in text
+                    or "please check line" in text.lower()):
                 raise SessionError(f"{what}: {text.strip()}")
 
     def command(self, text):
@@ -296,11 +304,11 @@ class Restart:
     """Runs of one circuit that share their sources up to a moment: the prefix is simulated once, and each
     run restarts from its node voltages in a kept circuit, with only its sources altered."""
 
-    def __init__(self, session, first, differs, lead=LEAD_NS):
+    def __init__(self, session, first, differs):
         self.session = session
         self.first = first
         self.full = None
-        self.moment = prefix_end(first, differs, lead) if differs is not None else None
+        self.moment = prefix_end(first, differs) if differs is not None else None
         self.restart = None
         self.initial = {}
 
@@ -312,7 +320,7 @@ class Restart:
             raise SessionError(f"{path}: {error}") from None
         if self.moment is None:
             return
-        prefix = path.parent.parent / "prefix.sp"
+        prefix = self.session.folder / "prefix.sp"
         prefix.write_text("\n".join(self.first.lines + tuple(control(self.first.transient, self.moment, "prefix.txt")))
                           + "\n")
         try:

@@ -14,6 +14,9 @@ On a fresh machine, from the repository's root:
 | `make` | builds every cell from source (GDS in build/gds, LEF in build/lef), checks the dynamic-node spacing rule, characterises the cells (Liberty in build/lib) and three kit cells at the typical corner, places and routes the central-stage block, times it at three corners, and runs the sign-off, `signoff run signoff/warden.toml` and `signoff run signoff/kitref.toml` |
 | `make test` | installs the Python packages of requirements.txt and runs the tests with pytest |
 
+`make install` installs the Python packages alone. `make` and `make test` call it, and the other
+targets do not.
+
 CI runs `.ci/run`, which installs what it uses, runs `make test`, rebuilds every cell, checks the
 spacing rule, extracts the cells, characterises them, characterises the kit cells of the reference
 check at the typical corner, places and routes the block and times it, runs both sign-off
@@ -21,7 +24,7 @@ configurations whole, with the domino benches on the extracted cells, and prints
 signoff/pending. Other targets are `make gds`,
 `make lef`, `make spacing` (the dynamic-node spacing rule, report in build/spacing), `make extract`
 (netlists in build/extracted), `make lib` (Liberty at the three corners in build/lib, with the
-domino constraints),
+domino constraints, whose searches start from the committed Liberty in lib/),
 `make verilog` (Verilog from the committed Liberty in build/verilog), `make views` (copies the
 built LEF, Liberty and Verilog into lef/, lib/ and verilog/ for committing), `make kitref` (the
 kit cells at the three corners, copied into lib/kitref), `make block` (the central-stage block by
@@ -59,7 +62,7 @@ change ran about twice as long as at commit 2bc3582 (characterisation 645 s ther
 |---|---|
 | `signoff` | the project's sign-off: DRC, abutment, LVS, extraction, LEF, originality, models, the kit reference, the benches' specification rows and the project's faults |
 | Python 3.11 with klayout and pytest | layout generators, LEF writer, characteriser, tests |
-| ngspice | the characteriser, and run by signoff |
+| ngspice, and its shared library /usr/local/lib/libngspice.so | the characteriser drives the library through ctypes; signoff runs ngspice |
 | Magic, Netgen, KLayout | run by signoff |
 | OpenSTA | the block's timing script, the tests of the constraints, and run by signoff |
 | OpenROAD-flow-scripts in `$FLOW_HOME`, with OpenROAD, Yosys and KLayout | `make block`, with the platform and design of block/ |
