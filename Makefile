@@ -25,7 +25,7 @@ lef: gds
 # committed views: the built LEF and Liberty, and Verilog made from that Liberty
 views: lef lib
 	cp build/lef/*.lef lef/
-	cp build/lib/*.lib lib/
+	cp build/lib/*.lib build/lib/*.searches lib/
 	$(MAKE) verilog
 	cp build/verilog/*.v verilog/
 

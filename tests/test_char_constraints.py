@@ -172,10 +172,10 @@ def test_cold_search_finds_the_grid_point_above_the_crossing(monkeypatch, tmp_pa
 
 
 @pytest.mark.parametrize("crossing", [0.0123, -0.0411, 0.7])
-def test_warm_search_near_its_answer_takes_six_trials(monkeypatch, tmp_path, crossing):
-    search = synthetic(monkeypatch, tmp_path, SETUP_HELD_0, crossing, hint=crossing + 0.001)
+def test_warm_search_from_its_own_value_takes_four_trials(monkeypatch, tmp_path, crossing):
+    search = synthetic(monkeypatch, tmp_path, SETUP_HELD_0, crossing, hint=on_grid(crossing))
     assert constraints.bisect(search) == pytest.approx(on_grid(crossing))
-    assert len(search.trials) == 6
+    assert len(search.trials) == 4
 
 
 @pytest.mark.parametrize("miss", [1.2, -1.2, 3.7, -3.7])
@@ -497,3 +497,35 @@ def test_committed_value_of_another_cell_or_slew_is_none():
     assert constraints.committed(library, SDOM, SETUP_HELD_0, "B", FAST, FAST) is None
     assert constraints.committed(library, SDOM, SETUP_HELD_0, "A", 0.5, FAST) is None
     assert constraints.committed(None, SDOM, SETUP_HELD_0, "A", FAST, FAST) is None
+
+
+# each search's own value, for the next search to start from
+
+def test_own_values_read_back(tmp_path):
+    searches = [search(SETUP_HELD_1, "A", constraints.guarded(-0.0475), SLOW, FAST),
+                search(WIDTH_LOW, "A", constraints.guarded(0.0825))]
+    path = tmp_path / "case.searches"
+    constraints.write_found(path, searches, "the test")
+    assert path.read_text().startswith("# made by the test")
+    found = constraints.read_found(path)
+    assert found[constraints.key(searches[0])] == pytest.approx(-0.0475)
+    assert found[constraints.key(searches[1])] == pytest.approx(0.0825)
+
+
+@pytest.mark.parametrize("line", ["SDOM_OR2 setup_held_1 A 0.0186 0.0186", "SDOM_OR2 setup_held_1 A 0.0186 0.0186 x"])
+def test_garbled_own_value_fails(tmp_path, line):
+    path = tmp_path / "case.searches"
+    path.write_text(f"# made by the test\n{line}\n")
+    with pytest.raises(constraints.SearchError, match=":2: not a search"):
+        constraints.read_found(path)
+
+
+def test_own_value_goes_before_the_liberty_entry():
+    from warden.char import __main__ as driver
+    library = parse_liberty(COMMITTED)
+    held_1 = search(SETUP_HELD_1, "A", None)
+    held_0 = search(SETUP_HELD_0, "A", None)
+    own = {constraints.key(held_1): -0.0475}
+    driver.warm([held_1, held_0], {CORNER.name: (library, own)})
+    assert held_1.hint == pytest.approx(-0.0475)
+    assert held_0.hint == pytest.approx(constraints.unguarded(0.11))

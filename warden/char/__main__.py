@@ -83,21 +83,27 @@ def figures_of(cell, jobs, slews):
 
 
 def committed_libraries(folder, prefix, corners):
-    """Each corner's committed Liberty, read once, None for a corner that has none."""
+    """Each corner's committed Liberty and searches, read once, None for a corner that has none."""
     found = {}
     for corner in corners:
         path = Path(folder) / f"{prefix}_{corner.name}.lib" if folder else None
-        found[corner.name] = read_liberty(path) if path and path.is_file() else None
-        if folder and found[corner.name] is None:
+        library = read_liberty(path) if path and path.is_file() else None
+        searched = path.with_suffix(".searches") if path else None
+        own = constraints.read_found(searched) if searched and searched.is_file() else {}
+        found[corner.name] = (library, own)
+        if folder and library is None:
             print(f"{path}: no committed Liberty, so every search at {corner.name} starts from its wide bracket")
     return found
 
 
 def warm(searches, libraries):
+    """A search starts from its own committed value, else from its Liberty entry, which may be the larger
+    of two searches."""
     for search in searches:
-        value = constraints.committed(libraries[search.corner.name], search.cell, search.kind, search.pin,
-                                      search.data_slew, search.clock_slew)
-        search.hint = None if value is None else constraints.unguarded(value)
+        library, own = libraries[search.corner.name]
+        value = constraints.committed(library, search.cell, search.kind, search.pin, search.data_slew,
+                                      search.clock_slew)
+        search.hint = own.get(constraints.key(search), None if value is None else constraints.unguarded(value))
     return searches
 
 
@@ -124,7 +130,7 @@ def main(argv=None):
         chosen = [known[name] for name in arguments.corner]
         areas = lef_areas(arguments.lef, [cell.name for cell in library])
         libraries = committed_libraries(arguments.committed, prefix, chosen)
-    except (run.CharError, OSError, tomllib.TOMLDecodeError, LibertyError) as error:
+    except (run.CharError, constraints.SearchError, OSError, tomllib.TOMLDecodeError, LibertyError) as error:
         print(f"characterisation not started: {error}", file=sys.stderr)
         return 1
     jobs, searches = [], []
@@ -199,6 +205,9 @@ def main(argv=None):
         liberty.write_library(out / f"{name}.lib", name, corner, library, figures, areas,
                               {cell.name: cell.max_capacitance for cell in library}, command, grid)
         print(f"wrote {out / (name + '.lib')}")
+        mine = [search for search in searches if search.corner == corner]
+        if mine:
+            constraints.write_found(out / f"{name}.searches", mine, command)
     trials = sum(len(search.trials) for search in searches)
     print(f"{len(jobs)} runs and {len(searches)} searches of {trials} trials on {arguments.jobs} workers "
           f"in {seconds:.0f} s")

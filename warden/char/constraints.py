@@ -15,7 +15,7 @@ LOW = 0.1
 RESOLUTION_NS = 0.0005
 # a search from a committed value starts this far to each side of it, and a bracket that misses the
 # answer widens by doubling, at most this many times
-WARM_NS = 0.004
+WARM_NS = 0.001
 WIDENINGS = 30
 # inputs of the same parallel group share tables where their one-point searches agree this well
 SHARED_NS = 0.002
@@ -410,6 +410,34 @@ def committed(library, cell, kind, pin, data_slew, clock_slew):
             return None
         return table.values[slews.index(round(data_slew, 6))][clocks.index(round(clock_slew, 6))]
     return None
+
+
+def key(search):
+    return (search.cell.name, search.kind.name, search.pin, f"{search.data_slew:g}", f"{search.clock_slew:g}")
+
+
+def write_found(path, searches, command):
+    """Each search's own value, off the grid and without the guard, for the next search to start from."""
+    lines = [f"# made by {command}"]
+    for search in sorted(searches, key=key):
+        lines.append(" ".join(key(search)) + f" {unguarded(search.value):.6f}")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_found(path):
+    """The values that write_found wrote, by search; a line that does not read fails."""
+    found = {}
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        fields = line.split()
+        try:
+            if len(fields) != 6:
+                raise ValueError
+            found[tuple(fields[:5])] = float(fields[5])
+        except ValueError:
+            raise SearchError(f"{path}:{number}: not a search and its value: {line.strip()}") from None
+    return found
 
 
 def groups(cell):
