@@ -101,7 +101,7 @@ library (warden_sg13g2_fast_1p32V_m40C) {
           values ( \
             "0.00956468, 0.0663224, 0.106356, 0.172838, 0.284813, 0.470167, 0.781613", \
             "0.0250279, 0.0718003, 0.107531, 0.173063, 0.284504, 0.470788, 0.781866", \
-            "0.0353321, 0.0896157, 0.119404, 0.177078, 0.284605, 0.471124, 0.780228", \
+            "0.0353321, 0.0896156, 0.119404, 0.177078, 0.284605, 0.471124, 0.780228", \
             "0.0518388, 0.127406, 0.15774, 0.204649, 0.297112, 0.471358, 0.7819", \
             "0.0790738, 0.184757, 0.227892, 0.283689, 0.360183, 0.506523, 0.788187", \
             "0.125287, 0.271782, 0.333013, 0.413085, 0.51533, 0.647033, 0.879051", \
@@ -157,7 +157,7 @@ library (warden_sg13g2_fast_1p32V_m40C) {
             "-0.00106679, -0.000552096, -0.000496609, -0.000459465, -0.000435394, -0.000420334, -0.000411055", \
             "-0.000711138, -0.000734481, -0.000658918, -0.000584444, -0.000522858, -0.000478004, -0.000447701", \
             "2.24477e-05, -0.000556855, -0.00057135, -0.000550147, -0.000513804, -0.000478287, -0.00045036", \
-            "0.00175166, 0.000248324, 2.91614e-06, -0.000170731, -0.000276962, -0.000334285, -0.000363574", \
+            "0.00175166, 0.000248324, 2.91613e-06, -0.000170731, -0.000276962, -0.000334285, -0.000363574", \
             "0.00553031, 0.00259754, 0.00190739, 0.00128469, 0.000767701, 0.000378722, 0.000105493", \
             "0.0135086, 0.00857752, 0.00708933, 0.00559935, 0.0041829, 0.00293802, 0.00192798", \
             "0.029801, 0.0224159, 0.0196802, 0.0166601, 0.0135452, 0.0105367, 0.00779936" \
@@ -287,52 +287,52 @@ library (warden_sg13g2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0975804, 0.143547, 0.173621, 0.222385, 0.30313, 0.436963, 0.659518", \
-            "0.121726, 0.167503, 0.197767, 0.246797, 0.327847, 0.461934, 0.684657", \
-            "0.142993, 0.188347, 0.218585, 0.267707, 0.348908, 0.483182, 0.706063", \
-            "0.17817, 0.223371, 0.253627, 0.302791, 0.384001, 0.518415, 0.741469", \
-            "0.236006, 0.281287, 0.311513, 0.360871, 0.442665, 0.577679, 0.801098", \
-            "0.33023, 0.377579, 0.408258, 0.458173, 0.540806, 0.677231, 0.902765", \
-            "0.484812, 0.537997, 0.570574, 0.622628, 0.708062, 0.847999, 1.07757" \
+            "0.0975784, 0.143542, 0.173624, 0.222389, 0.303136, 0.436975, 0.659515", \
+            "0.12173, 0.167509, 0.197766, 0.246803, 0.327848, 0.461933, 0.684657", \
+            "0.142982, 0.188335, 0.218572, 0.267695, 0.348896, 0.483171, 0.706049", \
+            "0.178166, 0.223366, 0.253622, 0.30278, 0.383994, 0.518406, 0.741464", \
+            "0.236007, 0.281284, 0.311509, 0.360866, 0.44266, 0.577668, 0.801091", \
+            "0.330223, 0.3776, 0.408281, 0.458195, 0.540829, 0.677262, 0.902793", \
+            "0.484811, 0.537997, 0.570574, 0.622628, 0.708061, 0.847999, 1.07757" \
           );
         }
         rise_transition (TIMING_DELAY) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0472164, 0.104775, 0.145288, 0.212602, 0.325591, 0.51416, 0.828677", \
-            "0.0472764, 0.104784, 0.145293, 0.212597, 0.32559, 0.514163, 0.828674", \
-            "0.0484935, 0.105069, 0.145363, 0.212603, 0.32559, 0.514163, 0.828675", \
-            "0.0518179, 0.107075, 0.146865, 0.213536, 0.325979, 0.514161, 0.828645", \
-            "0.0582696, 0.110818, 0.149924, 0.216159, 0.328168, 0.515692, 0.829169", \
-            "0.0700578, 0.11885, 0.156305, 0.221167, 0.332395, 0.519585, 0.832445", \
-            "0.0884142, 0.134051, 0.169453, 0.232171, 0.341942, 0.528118, 0.840162" \
+            "0.0472182, 0.104772, 0.145287, 0.212592, 0.325585, 0.51419, 0.828633", \
+            "0.0472752, 0.104781, 0.145291, 0.21261, 0.325583, 0.514189, 0.828652", \
+            "0.0484918, 0.10507, 0.145364, 0.21261, 0.32561, 0.514178, 0.82863", \
+            "0.0518084, 0.107082, 0.146866, 0.213538, 0.325981, 0.514157, 0.828634", \
+            "0.0582871, 0.110819, 0.149923, 0.216159, 0.328169, 0.515689, 0.829161", \
+            "0.070137, 0.118906, 0.156305, 0.221158, 0.332396, 0.519592, 0.832532", \
+            "0.0884163, 0.134047, 0.169453, 0.232171, 0.341942, 0.528118, 0.840161" \
           );
         }
         cell_fall (TIMING_DELAY) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0570747, 0.0845104, 0.102159, 0.130658, 0.177634, 0.255225, 0.383947", \
-            "0.0862825, 0.113723, 0.131406, 0.159956, 0.206982, 0.284588, 0.413335", \
-            "0.106984, 0.134686, 0.152494, 0.181, 0.227965, 0.305541, 0.434263", \
-            "0.136391, 0.164363, 0.182223, 0.210879, 0.257907, 0.335311, 0.463848", \
-            "0.177062, 0.206094, 0.224112, 0.252899, 0.300041, 0.377542, 0.505957", \
-            "0.232909, 0.264884, 0.283485, 0.312777, 0.360539, 0.438648, 0.567266", \
-            "0.310551, 0.348141, 0.3687, 0.3995, 0.448716, 0.528984, 0.660132" \
+            "0.0570723, 0.0845156, 0.102152, 0.130655, 0.177641, 0.25522, 0.383949", \
+            "0.0862815, 0.113721, 0.131404, 0.159953, 0.206978, 0.284588, 0.413333", \
+            "0.106986, 0.134695, 0.152497, 0.180995, 0.227961, 0.305543, 0.43427", \
+            "0.136386, 0.164358, 0.182218, 0.210874, 0.257902, 0.335306, 0.463844", \
+            "0.177071, 0.206096, 0.224114, 0.252901, 0.300044, 0.377544, 0.505959", \
+            "0.232939, 0.264891, 0.283491, 0.312785, 0.360546, 0.438654, 0.56727", \
+            "0.310539, 0.348145, 0.368705, 0.399506, 0.448723, 0.528991, 0.660139" \
           );
         }
         fall_transition (TIMING_DELAY) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0375888, 0.0705118, 0.0939742, 0.132495, 0.196951, 0.304185, 0.482712", \
-            "0.0392998, 0.0708449, 0.0941069, 0.132537, 0.196979, 0.30419, 0.482734", \
-            "0.0439398, 0.0727637, 0.095291, 0.133161, 0.197223, 0.304258, 0.482755", \
-            "0.0519464, 0.077242, 0.0987931, 0.135623, 0.198631, 0.305041, 0.483033", \
-            "0.0649317, 0.0855636, 0.105321, 0.140618, 0.202566, 0.307837, 0.484673", \
-            "0.0849106, 0.101199, 0.11831, 0.150946, 0.210585, 0.314216, 0.489637", \
-            "0.115269, 0.128662, 0.143347, 0.172086, 0.227852, 0.328987, 0.502416" \
+            "0.037574, 0.0704833, 0.0938822, 0.132498, 0.196968, 0.304187, 0.482733", \
+            "0.0392997, 0.0708217, 0.0940287, 0.132541, 0.196979, 0.304195, 0.482736", \
+            "0.0439336, 0.0727532, 0.0952929, 0.133162, 0.197196, 0.304258, 0.482705", \
+            "0.0519494, 0.0772418, 0.0987931, 0.135623, 0.198631, 0.30504, 0.483033", \
+            "0.0649317, 0.0855636, 0.105321, 0.140618, 0.202566, 0.307837, 0.484674", \
+            "0.0849085, 0.101224, 0.118384, 0.150979, 0.210612, 0.314213, 0.489639", \
+            "0.115254, 0.128644, 0.143356, 0.172098, 0.227827, 0.32895, 0.502419" \
           );
         }
       }
@@ -345,26 +345,26 @@ library (warden_sg13g2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0910293, 0.136762, 0.166787, 0.215503, 0.296185, 0.42988, 0.65215", \
-            "0.119695, 0.165112, 0.195336, 0.244395, 0.325453, 0.45951, 0.682048", \
-            "0.144271, 0.188784, 0.218855, 0.267887, 0.349056, 0.483295, 0.706018", \
-            "0.182496, 0.225975, 0.255774, 0.304571, 0.385535, 0.519776, 0.742616", \
-            "0.239029, 0.281898, 0.31125, 0.359822, 0.44102, 0.575652, 0.798714", \
-            "0.318806, 0.364456, 0.39388, 0.442514, 0.524159, 0.660005, 0.885286", \
-            "0.430173, 0.484487, 0.516347, 0.567033, 0.651006, 0.790021, 1.01977" \
+            "0.0910255, 0.136755, 0.166791, 0.215507, 0.296175, 0.429878, 0.652154", \
+            "0.119693, 0.165111, 0.195335, 0.244395, 0.325452, 0.459509, 0.682047", \
+            "0.14428, 0.188789, 0.218859, 0.267893, 0.349075, 0.483307, 0.706026", \
+            "0.182499, 0.225978, 0.255778, 0.304575, 0.38554, 0.519781, 0.742622", \
+            "0.239051, 0.281896, 0.311246, 0.359819, 0.441021, 0.575647, 0.798703", \
+            "0.318746, 0.364457, 0.393882, 0.442512, 0.524159, 0.660009, 0.88526", \
+            "0.429976, 0.484514, 0.516372, 0.567056, 0.651022, 0.790031, 1.01977" \
           );
         }
         rise_transition (TIMING_DELAY) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0469273, 0.104467, 0.144971, 0.212271, 0.325203, 0.513709, 0.828011", \
-            "0.0470187, 0.104476, 0.144968, 0.212257, 0.325212, 0.513705, 0.828096", \
-            "0.048354, 0.104766, 0.145039, 0.212265, 0.325212, 0.5137, 0.828067", \
-            "0.0527251, 0.106923, 0.146604, 0.213225, 0.325613, 0.513705, 0.82806", \
-            "0.0623383, 0.111514, 0.150012, 0.216015, 0.327986, 0.51537, 0.828646", \
-            "0.0790428, 0.121991, 0.157421, 0.221019, 0.332014, 0.519426, 0.832321", \
-            "0.101322, 0.140982, 0.172742, 0.231402, 0.338874, 0.525338, 0.838841" \
+            "0.0469231, 0.104465, 0.144967, 0.21226, 0.325213, 0.5137, 0.828072", \
+            "0.0470198, 0.104476, 0.144968, 0.212257, 0.325212, 0.513705, 0.828096", \
+            "0.0483527, 0.104764, 0.145042, 0.212263, 0.32521, 0.51371, 0.828089", \
+            "0.0527295, 0.106924, 0.146604, 0.213225, 0.325613, 0.513705, 0.82806", \
+            "0.0624036, 0.111549, 0.150032, 0.216005, 0.327992, 0.515391, 0.828636", \
+            "0.0790715, 0.121984, 0.157465, 0.221016, 0.332046, 0.519449, 0.832333", \
+            "0.101064, 0.14112, 0.172843, 0.231394, 0.338862, 0.525295, 0.838894" \
           );
         }
       }
@@ -377,26 +377,26 @@ library (warden_sg13g2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.091909, 0.13776, 0.167843, 0.216641, 0.297445, 0.431329, 0.653932", \
-            "0.12067, 0.166187, 0.196474, 0.245609, 0.326799, 0.461042, 0.683896", \
-            "0.145453, 0.190079, 0.220207, 0.269319, 0.350626, 0.485053, 0.708094", \
-            "0.184099, 0.227701, 0.257556, 0.306433, 0.387519, 0.521959, 0.745121", \
-            "0.241294, 0.284245, 0.313642, 0.362297, 0.443606, 0.578422, 0.801793", \
-            "0.322388, 0.368191, 0.397681, 0.446397, 0.528163, 0.664195, 0.889789", \
-            "0.436351, 0.490754, 0.522699, 0.573492, 0.657599, 0.796824, 1.02689" \
+            "0.0919098, 0.137757, 0.167849, 0.216649, 0.297442, 0.431337, 0.653932", \
+            "0.120669, 0.166187, 0.196475, 0.245601, 0.326795, 0.46103, 0.683894", \
+            "0.145446, 0.190069, 0.220197, 0.269314, 0.350618, 0.485049, 0.708086", \
+            "0.184101, 0.227701, 0.257556, 0.306432, 0.387518, 0.521957, 0.74512", \
+            "0.241294, 0.284244, 0.313641, 0.362296, 0.443605, 0.578421, 0.80179", \
+            "0.322305, 0.368216, 0.397706, 0.446419, 0.528187, 0.664227, 0.88979", \
+            "0.435963, 0.490733, 0.522678, 0.573476, 0.657591, 0.796814, 1.02689" \
           );
         }
         rise_transition (TIMING_DELAY) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0472268, 0.104777, 0.145289, 0.21261, 0.325584, 0.514158, 0.828676", \
-            "0.0472998, 0.104782, 0.145289, 0.212595, 0.325588, 0.514186, 0.828595", \
-            "0.0486342, 0.105064, 0.145359, 0.212606, 0.325593, 0.514155, 0.828649", \
-            "0.0530374, 0.107216, 0.146907, 0.213549, 0.32598, 0.514156, 0.828638", \
-            "0.062598, 0.111813, 0.150351, 0.216341, 0.32835, 0.515834, 0.829233", \
-            "0.0793346, 0.122355, 0.157757, 0.221362, 0.332364, 0.519885, 0.832913", \
-            "0.10154, 0.141049, 0.172886, 0.23176, 0.33923, 0.525691, 0.839331" \
+            "0.0472261, 0.104777, 0.145287, 0.212604, 0.325592, 0.514147, 0.82864", \
+            "0.047303, 0.104788, 0.145295, 0.212605, 0.325596, 0.514149, 0.828636", \
+            "0.0486242, 0.105062, 0.145353, 0.212597, 0.325581, 0.51418, 0.828631", \
+            "0.0530388, 0.107214, 0.146907, 0.213549, 0.32598, 0.514156, 0.828636", \
+            "0.0625869, 0.111814, 0.15035, 0.21634, 0.32835, 0.515833, 0.829231", \
+            "0.0795069, 0.122311, 0.157888, 0.221358, 0.332399, 0.519873, 0.832883", \
+            "0.101477, 0.141507, 0.173332, 0.231771, 0.33923, 0.525715, 0.83942" \
           );
         }
       }
@@ -407,26 +407,26 @@ library (warden_sg13g2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0182531, 0.0212741, 0.0227311, 0.0247733, 0.0278516, 0.0327119, 0.0406243", \
-            "0.0176736, 0.0207897, 0.0223636, 0.0245682, 0.0278138, 0.0328119, 0.0408223", \
-            "0.0181544, 0.0211669, 0.0227842, 0.025079, 0.0284436, 0.0335593, 0.0416653", \
-            "0.0200506, 0.0228297, 0.024438, 0.0267905, 0.0302781, 0.0355487, 0.0438015", \
-            "0.0251304, 0.0275899, 0.0291019, 0.031393, 0.0349403, 0.0403646, 0.0488142", \
-            "0.0361766, 0.0383378, 0.0397583, 0.0419784, 0.0454593, 0.0508808, 0.0594872", \
-            "0.0584554, 0.0603077, 0.061632, 0.0637601, 0.0671905, 0.0726566, 0.0813432" \
+            "0.0182472, 0.0212723, 0.0227293, 0.0247717, 0.0278498, 0.0327102, 0.0406228", \
+            "0.0176697, 0.0207867, 0.0223608, 0.0245656, 0.0278111, 0.0328097, 0.0408201", \
+            "0.0181489, 0.0211613, 0.0227788, 0.0250742, 0.0284391, 0.0335558, 0.0416621", \
+            "0.0200516, 0.0228307, 0.024439, 0.0267913, 0.0302789, 0.0355494, 0.0438021", \
+            "0.0251302, 0.0275888, 0.0291008, 0.0313919, 0.034939, 0.040363, 0.0488125", \
+            "0.0361775, 0.0383375, 0.0397579, 0.0419782, 0.0454594, 0.0508808, 0.059489", \
+            "0.0584569, 0.0603092, 0.0616334, 0.0637615, 0.0671918, 0.0726579, 0.0813444" \
           );
         }
         fall_power (POWER) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0406355, 0.0411037, 0.0411706, 0.0412166, 0.0412467, 0.0412656, 0.0412644", \
-            "0.0405205, 0.0409959, 0.041113, 0.0412076, 0.0412764, 0.0413223, 0.0413392", \
-            "0.0411609, 0.04156, 0.0416876, 0.0418009, 0.0418897, 0.0419523, 0.0419807", \
-            "0.0429319, 0.043166, 0.0432855, 0.0434059, 0.0435112, 0.0435915, 0.0436341", \
-            "0.0470965, 0.0470255, 0.0471046, 0.0472058, 0.0473109, 0.0474022, 0.0474573", \
-            "0.0564004, 0.0557227, 0.055709, 0.0557389, 0.0558, 0.055874, 0.0559285", \
-            "0.0758837, 0.0740847, 0.0738753, 0.0737467, 0.0736723, 0.073639, 0.0736239" \
+            "0.0406338, 0.0411036, 0.0411707, 0.0412168, 0.0412468, 0.0412655, 0.0412653", \
+            "0.0405208, 0.0409956, 0.0411126, 0.0412071, 0.0412758, 0.0413219, 0.0413386", \
+            "0.0411564, 0.0415546, 0.0416825, 0.0417959, 0.0418847, 0.0419472, 0.0419761", \
+            "0.0429427, 0.0431774, 0.0432972, 0.0434177, 0.0435233, 0.0436037, 0.0436464", \
+            "0.0471284, 0.0470562, 0.0471355, 0.0472369, 0.047342, 0.0474333, 0.0474883", \
+            "0.0564544, 0.0557726, 0.0557583, 0.0557877, 0.0558483, 0.0559219, 0.0559759", \
+            "0.075836, 0.0740397, 0.0738308, 0.0737028, 0.073629, 0.0735963, 0.0735813" \
           );
         }
       }
@@ -437,13 +437,13 @@ library (warden_sg13g2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0196575, 0.0227607, 0.0242225, 0.026284, 0.0293886, 0.034273, 0.0421987", \
-            "0.0195007, 0.0225082, 0.0241083, 0.0263758, 0.0297055, 0.0347851, 0.0428573", \
-            "0.0201647, 0.0229858, 0.0245923, 0.0269256, 0.0303734, 0.0355885, 0.0437807", \
-            "0.0220254, 0.0245235, 0.0260633, 0.0283881, 0.031909, 0.0372628, 0.0456132", \
-            "0.0260937, 0.0281881, 0.0295918, 0.031809, 0.0353034, 0.0407488, 0.0492771", \
-            "0.0342309, 0.0359024, 0.0371425, 0.0391843, 0.0425387, 0.04795, 0.0566", \
-            "0.0495219, 0.0508501, 0.0519704, 0.053865, 0.0570596, 0.0623564, 0.071037" \
+            "0.0196528, 0.0227581, 0.0242203, 0.0262823, 0.0293875, 0.0342717, 0.0421969", \
+            "0.0195004, 0.0225077, 0.0241078, 0.0263752, 0.0297048, 0.0347844, 0.0428565", \
+            "0.0201644, 0.0229847, 0.0245909, 0.0269242, 0.0303719, 0.0355871, 0.0437795", \
+            "0.022021, 0.0245191, 0.0260589, 0.0283838, 0.031905, 0.0372592, 0.0456101", \
+            "0.0260943, 0.0281876, 0.0295912, 0.0318084, 0.0353025, 0.0407479, 0.049276", \
+            "0.034236, 0.0359066, 0.0371466, 0.0391885, 0.0425424, 0.0479539, 0.056604", \
+            "0.049546, 0.0508676, 0.0519867, 0.0538801, 0.0570735, 0.0623691, 0.0710487" \
           );
         }
       }
@@ -454,13 +454,13 @@ library (warden_sg13g2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0196563, 0.0227669, 0.0242333, 0.0263003, 0.0294118, 0.0343053, 0.042245", \
-            "0.0195135, 0.0225225, 0.0241248, 0.0263959, 0.0297309, 0.034819, 0.042905", \
-            "0.0201896, 0.0230087, 0.0246163, 0.0269526, 0.0304057, 0.0356292, 0.0438348", \
-            "0.022066, 0.0245634, 0.0261045, 0.0284322, 0.0319584, 0.0373211, 0.0456854", \
-            "0.0261686, 0.0282588, 0.0296613, 0.0318786, 0.0353751, 0.040827, 0.0493676", \
-            "0.0343614, 0.0360281, 0.0372673, 0.0393091, 0.042665, 0.0480815, 0.056744", \
-            "0.0497481, 0.0510698, 0.0521886, 0.054082, 0.0572766, 0.0625761, 0.0712654" \
+            "0.0196565, 0.0227671, 0.0242334, 0.0263004, 0.0294124, 0.0343055, 0.0422452", \
+            "0.0195134, 0.0225222, 0.0241245, 0.0263955, 0.0297306, 0.0348183, 0.0429038", \
+            "0.0201886, 0.0230088, 0.0246166, 0.0269532, 0.0304062, 0.0356301, 0.043836", \
+            "0.0220648, 0.0245612, 0.0261019, 0.0284292, 0.0319553, 0.0373179, 0.0456823", \
+            "0.0261702, 0.0282603, 0.0296628, 0.0318801, 0.0353766, 0.0408285, 0.0493691", \
+            "0.0343668, 0.036031, 0.0372702, 0.0393122, 0.0426681, 0.0480851, 0.0567471", \
+            "0.0497675, 0.0510812, 0.0521996, 0.054093, 0.0572879, 0.0625878, 0.0712773" \
           );
         }
       }
@@ -480,8 +480,8 @@ library (warden_sg13g2_fast_1p32V_m40C) {
           index_1 ("0.0186, 1.263");
           index_2 ("0.0186, 1.263");
           values ( \
-            "-0.0202363, -0.0241035", \
-            "0.0463848, -0.107248" \
+            "-0.02077, -0.02374", \
+            "0.04543, -0.10789" \
           );
         }
       }
@@ -492,8 +492,8 @@ library (warden_sg13g2_fast_1p32V_m40C) {
           index_1 ("0.0186, 1.263");
           index_2 ("0.0186, 1.263");
           values ( \
-            "0.0897832, 0.336365", \
-            "0.323543, 0.576043" \
+            "0.089365, 0.33631", \
+            "0.323685, 0.576185" \
           );
         }
       }
@@ -517,8 +517,8 @@ library (warden_sg13g2_fast_1p32V_m40C) {
           index_1 ("0.0186, 1.263");
           index_2 ("0.0186, 1.263");
           values ( \
-            "-0.0202363, -0.0241035", \
-            "0.0463848, -0.107248" \
+            "-0.02077, -0.02374", \
+            "0.04543, -0.10789" \
           );
         }
       }
@@ -529,8 +529,8 @@ library (warden_sg13g2_fast_1p32V_m40C) {
           index_1 ("0.0186, 1.263");
           index_2 ("0.0186, 1.263");
           values ( \
-            "0.0897832, 0.336365", \
-            "0.323543, 0.576043" \
+            "0.089365, 0.33631", \
+            "0.323685, 0.576185" \
           );
         }
       }
@@ -553,11 +553,11 @@ library (warden_sg13g2_fast_1p32V_m40C) {
         timing_type : min_pulse_width;
         rise_constraint (WIDTH) {
           index_1 ("0.0186, 1.263");
-          values ("1.42297, 2.12805");
+          values ("1.42155, 2.12805");
         }
         fall_constraint (WIDTH) {
           index_1 ("0.0186, 1.263");
-          values ("0.0489334, 2.12805");
+          values ("0.04846, 2.12805");
         }
       }
       internal_power () {
@@ -635,52 +635,52 @@ library (warden_sg13g2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.155597, 0.20986, 0.246509, 0.306377, 0.405742, 0.570362, 0.843614", \
-            "0.186937, 0.241157, 0.277806, 0.337674, 0.437039, 0.60166, 0.874912", \
-            "0.215171, 0.268909, 0.305456, 0.365245, 0.464552, 0.629133, 0.902361", \
-            "0.265384, 0.317752, 0.353712, 0.412966, 0.511837, 0.676091, 0.949094", \
-            "0.345059, 0.396758, 0.432592, 0.491724, 0.590235, 0.753747, 1.02619", \
-            "0.476994, 0.528282, 0.563836, 0.623198, 0.722669, 0.888161, 1.16223", \
-            "0.7078, 0.765154, 0.802592, 0.864095, 0.966607, 1.13597, 1.41596" \
+            "0.155601, 0.20986, 0.246511, 0.306378, 0.405743, 0.570363, 0.843615", \
+            "0.186954, 0.241147, 0.277795, 0.337663, 0.437029, 0.601649, 0.874902", \
+            "0.215212, 0.268921, 0.305467, 0.365255, 0.464563, 0.629144, 0.902371", \
+            "0.265382, 0.317748, 0.353708, 0.412962, 0.511833, 0.676088, 0.949091", \
+            "0.345057, 0.396756, 0.432589, 0.491721, 0.590232, 0.753744, 1.02619", \
+            "0.476991, 0.528284, 0.563852, 0.623214, 0.722685, 0.888177, 1.16225", \
+            "0.707816, 0.765155, 0.802593, 0.864069, 0.966578, 1.13594, 1.41594" \
           );
         }
         rise_transition (TIMING_DELAY) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.108053, 0.17851, 0.225499, 0.30107, 0.424088, 0.627111, 0.963439", \
-            "0.108056, 0.178514, 0.225504, 0.301077, 0.424087, 0.627111, 0.963439", \
-            "0.10821, 0.178566, 0.225522, 0.301079, 0.424091, 0.627136, 0.963441", \
-            "0.113165, 0.180929, 0.226954, 0.301635, 0.424145, 0.627149, 0.963426", \
-            "0.125977, 0.190188, 0.234711, 0.307571, 0.42808, 0.628851, 0.963556", \
-            "0.15175, 0.209761, 0.251001, 0.320489, 0.438493, 0.637745, 0.970084", \
-            "0.198208, 0.250055, 0.286664, 0.349391, 0.459981, 0.654188, 0.985071" \
+            "0.108058, 0.178517, 0.225501, 0.301066, 0.424088, 0.627111, 0.963439", \
+            "0.108047, 0.178514, 0.225499, 0.301066, 0.424087, 0.627111, 0.963439", \
+            "0.108208, 0.178567, 0.22553, 0.301068, 0.424091, 0.627136, 0.96344", \
+            "0.113166, 0.18093, 0.226955, 0.301635, 0.424148, 0.627148, 0.963425", \
+            "0.125977, 0.190189, 0.234712, 0.307572, 0.42808, 0.628851, 0.963556", \
+            "0.151781, 0.20978, 0.251012, 0.320503, 0.438489, 0.63774, 0.970075", \
+            "0.198086, 0.250048, 0.286652, 0.349374, 0.459992, 0.654191, 0.985073" \
           );
         }
         cell_fall (TIMING_DELAY) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.144778, 0.260963, 0.340872, 0.471323, 0.685981, 1.03665, 1.60898", \
-            "0.178065, 0.298878, 0.381696, 0.516497, 0.737591, 1.0975, 1.6831", \
-            "0.199916, 0.318558, 0.400244, 0.533443, 0.752234, 1.1089, 1.68983", \
-            "0.238148, 0.34847, 0.424701, 0.550291, 0.758355, 1.09989, 1.65936", \
-            "0.301247, 0.421394, 0.49522, 0.609822, 0.802424, 1.12399, 1.65673", \
-            "0.415165, 0.567267, 0.657111, 0.791864, 0.996012, 1.31568, 1.85164", \
-            "0.606386, 0.80478, 0.917677, 1.08319, 1.32784, 1.68863, 2.22776" \
+            "0.144799, 0.260965, 0.340916, 0.471381, 0.686065, 1.03676, 1.60914", \
+            "0.178094, 0.298861, 0.381683, 0.516489, 0.73758, 1.0975, 1.68307", \
+            "0.199918, 0.318561, 0.400251, 0.533446, 0.752238, 1.10891, 1.68984", \
+            "0.238155, 0.348444, 0.424677, 0.550265, 0.758332, 1.09985, 1.65931", \
+            "0.301244, 0.421391, 0.495216, 0.609817, 0.802417, 1.12398, 1.65672", \
+            "0.415175, 0.567275, 0.657119, 0.791873, 0.996017, 1.31569, 1.85162", \
+            "0.606388, 0.804779, 0.917677, 1.0832, 1.32785, 1.68863, 2.22775" \
           );
         }
         fall_transition (TIMING_DELAY) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.217509, 0.366753, 0.46394, 0.617002, 0.861736, 1.2541, 1.88819", \
-            "0.226269, 0.379115, 0.478246, 0.634218, 0.882901, 1.28076, 1.92233", \
-            "0.223166, 0.374209, 0.472815, 0.627791, 0.875232, 1.27123, 1.91048", \
-            "0.220296, 0.35976, 0.452034, 0.600127, 0.840964, 1.22832, 1.85555", \
-            "0.240892, 0.371437, 0.453722, 0.586142, 0.80729, 1.17734, 1.79179", \
-            "0.315687, 0.467063, 0.552122, 0.679115, 0.882843, 1.22702, 1.81863", \
-            "0.452885, 0.631655, 0.727077, 0.867117, 1.0772, 1.39844, 1.93493" \
+            "0.217594, 0.3668, 0.463994, 0.617089, 0.861812, 1.2542, 1.88832", \
+            "0.226224, 0.379109, 0.478254, 0.634151, 0.882885, 1.28079, 1.92246", \
+            "0.223157, 0.374223, 0.472834, 0.627798, 0.875238, 1.27123, 1.91049", \
+            "0.220272, 0.359737, 0.452011, 0.600082, 0.840946, 1.2283, 1.85551", \
+            "0.240889, 0.371434, 0.453719, 0.586138, 0.807286, 1.17732, 1.79177", \
+            "0.315697, 0.46705, 0.552162, 0.679129, 0.882857, 1.2271, 1.81864", \
+            "0.452904, 0.631653, 0.72706, 0.867131, 1.0772, 1.39848, 1.93514" \
           );
         }
       }
@@ -693,26 +693,26 @@ library (warden_sg13g2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.132127, 0.185881, 0.222321, 0.281974, 0.381148, 0.545619, 0.818775", \
-            "0.161512, 0.215344, 0.251827, 0.311509, 0.410688, 0.575144, 0.84828", \
-            "0.187856, 0.240976, 0.277288, 0.336832, 0.4359, 0.600267, 0.873331", \
-            "0.231369, 0.283468, 0.319203, 0.378081, 0.476569, 0.640479, 0.913204", \
-            "0.299756, 0.349791, 0.384933, 0.4434, 0.541681, 0.704795, 0.976798", \
-            "0.406098, 0.455051, 0.489431, 0.547009, 0.644536, 0.808196, 1.0813", \
-            "0.57325, 0.623786, 0.658395, 0.716136, 0.814002, 0.978656, 1.25414" \
+            "0.132121, 0.185877, 0.222317, 0.28197, 0.381144, 0.545615, 0.818771", \
+            "0.161517, 0.215349, 0.251832, 0.311515, 0.410693, 0.57515, 0.848286", \
+            "0.187831, 0.24097, 0.277283, 0.336827, 0.435894, 0.600261, 0.873325", \
+            "0.231373, 0.283467, 0.319202, 0.37808, 0.476567, 0.640479, 0.913203", \
+            "0.299742, 0.349778, 0.384921, 0.443393, 0.541675, 0.704792, 0.976796", \
+            "0.406105, 0.455055, 0.489436, 0.547016, 0.644543, 0.808203, 1.08131", \
+            "0.57334, 0.623849, 0.658454, 0.716187, 0.814046, 0.978692, 1.25417" \
           );
         }
         rise_transition (TIMING_DELAY) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.107901, 0.178482, 0.225482, 0.301064, 0.424083, 0.627149, 0.963421", \
-            "0.107978, 0.178501, 0.225501, 0.301057, 0.424084, 0.627148, 0.963421", \
-            "0.108927, 0.178746, 0.225589, 0.301086, 0.424084, 0.627149, 0.96342", \
-            "0.11317, 0.181442, 0.227616, 0.302308, 0.424468, 0.627137, 0.963406", \
-            "0.121245, 0.186667, 0.232059, 0.306147, 0.427794, 0.629236, 0.964001", \
-            "0.136662, 0.196875, 0.240052, 0.312273, 0.433051, 0.634704, 0.968985", \
-            "0.158446, 0.214976, 0.255149, 0.323824, 0.441646, 0.642291, 0.977483" \
+            "0.107898, 0.178482, 0.225481, 0.301065, 0.424083, 0.627148, 0.963421", \
+            "0.107979, 0.178504, 0.225501, 0.301057, 0.424084, 0.627148, 0.963421", \
+            "0.108926, 0.178746, 0.22559, 0.301082, 0.424085, 0.627149, 0.963421", \
+            "0.113174, 0.181453, 0.227616, 0.302304, 0.424469, 0.627149, 0.963411", \
+            "0.121226, 0.186677, 0.232059, 0.306142, 0.427779, 0.629271, 0.963986", \
+            "0.136575, 0.196871, 0.240089, 0.312255, 0.433052, 0.634666, 0.968998", \
+            "0.158459, 0.21494, 0.255044, 0.323787, 0.44163, 0.64229, 0.977482" \
           );
         }
       }
@@ -725,26 +725,26 @@ library (warden_sg13g2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.131707, 0.185604, 0.222093, 0.281799, 0.381021, 0.545533, 0.818721", \
-            "0.161052, 0.214952, 0.251473, 0.311202, 0.41043, 0.574934, 0.848108", \
-            "0.187332, 0.24052, 0.276862, 0.336446, 0.435561, 0.599977, 0.873086", \
-            "0.230917, 0.28296, 0.31871, 0.377623, 0.476156, 0.640116, 0.912889", \
-            "0.299461, 0.349493, 0.384628, 0.443075, 0.541309, 0.704463, 0.976518", \
-            "0.405944, 0.454958, 0.489355, 0.54695, 0.644486, 0.808129, 1.08118", \
-            "0.573406, 0.623958, 0.658593, 0.716365, 0.814268, 0.978957, 1.25445" \
+            "0.131701, 0.1856, 0.22209, 0.281797, 0.381019, 0.54553, 0.818717", \
+            "0.161049, 0.214948, 0.251469, 0.311197, 0.410426, 0.574929, 0.848104", \
+            "0.187344, 0.240538, 0.276882, 0.336467, 0.435583, 0.6, 0.87311", \
+            "0.23091, 0.282961, 0.318712, 0.377626, 0.476159, 0.64012, 0.912893", \
+            "0.299483, 0.349508, 0.38464, 0.443089, 0.541322, 0.704477, 0.976534", \
+            "0.405997, 0.454985, 0.489372, 0.546958, 0.644485, 0.808123, 1.08116", \
+            "0.573372, 0.623949, 0.658587, 0.716365, 0.814273, 0.978968, 1.25447" \
           );
         }
         rise_transition (TIMING_DELAY) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.107912, 0.178483, 0.225488, 0.301062, 0.424095, 0.62716, 0.963435", \
-            "0.107985, 0.178512, 0.225508, 0.301066, 0.424092, 0.627156, 0.963437", \
-            "0.108879, 0.17874, 0.225594, 0.30109, 0.424093, 0.62716, 0.963434", \
-            "0.112977, 0.18128, 0.227473, 0.302212, 0.424441, 0.627154, 0.963426", \
-            "0.121118, 0.186489, 0.231858, 0.305928, 0.427579, 0.629092, 0.963953", \
-            "0.136413, 0.196796, 0.239921, 0.312125, 0.432853, 0.634459, 0.968744", \
-            "0.158599, 0.21485, 0.255077, 0.323672, 0.441469, 0.642123, 0.977265" \
+            "0.107912, 0.17848, 0.225489, 0.301069, 0.424092, 0.627156, 0.963437", \
+            "0.107986, 0.178512, 0.225507, 0.301066, 0.424092, 0.627156, 0.963437", \
+            "0.108863, 0.178739, 0.225593, 0.301087, 0.424094, 0.62716, 0.963436", \
+            "0.112958, 0.181285, 0.227472, 0.302203, 0.424446, 0.627114, 0.963432", \
+            "0.121157, 0.186531, 0.231844, 0.305929, 0.427578, 0.629088, 0.963953", \
+            "0.136522, 0.196721, 0.239952, 0.312126, 0.432852, 0.63446, 0.968761", \
+            "0.15844, 0.214818, 0.255034, 0.323678, 0.441491, 0.642122, 0.977263" \
           );
         }
       }
@@ -754,26 +754,26 @@ library (warden_sg13g2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0511653, 0.0584049, 0.0629926, 0.0702982, 0.0820999, 0.101194, 0.132178", \
-            "0.0506388, 0.0578551, 0.0624436, 0.0697482, 0.0815488, 0.100641, 0.131625", \
-            "0.0509985, 0.0581057, 0.062668, 0.0699521, 0.0817363, 0.100817, 0.131793", \
-            "0.0531015, 0.0598162, 0.0642621, 0.0714294, 0.08311, 0.10211, 0.133022", \
-            "0.0588965, 0.0650998, 0.0693101, 0.0762919, 0.0877724, 0.106542, 0.137265", \
-            "0.0724465, 0.0780275, 0.0819431, 0.088493, 0.0996344, 0.118259, 0.148807", \
-            "0.101812, 0.107095, 0.110706, 0.116784, 0.127227, 0.145309, 0.175547" \
+            "0.0511684, 0.0584042, 0.0629919, 0.0702975, 0.0820993, 0.101193, 0.132178", \
+            "0.0506381, 0.0578584, 0.0624453, 0.0697511, 0.0815521, 0.100645, 0.131628", \
+            "0.0509963, 0.0581033, 0.0626652, 0.0699494, 0.0817336, 0.100814, 0.13179", \
+            "0.0531031, 0.0598167, 0.0642615, 0.0714298, 0.0831122, 0.10211, 0.133023", \
+            "0.0588953, 0.0650985, 0.0693088, 0.0762928, 0.0877735, 0.106544, 0.137265", \
+            "0.0724396, 0.0780246, 0.0819399, 0.0884897, 0.0996335, 0.118257, 0.148806", \
+            "0.101815, 0.107098, 0.110713, 0.116789, 0.127195, 0.14526, 0.175498" \
           );
         }
         fall_power (POWER) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0534108, 0.0588933, 0.0627287, 0.0688976, 0.0788484, 0.0947016, 0.120021", \
-            "0.053447, 0.0590468, 0.0629875, 0.0693229, 0.0795162, 0.0956979, 0.121482", \
-            "0.0535971, 0.0590417, 0.0629185, 0.069174, 0.0792686, 0.0953311, 0.12094", \
-            "0.0544565, 0.0592694, 0.0628196, 0.0686699, 0.0782676, 0.0937249, 0.118561", \
-            "0.0572524, 0.0621022, 0.0651714, 0.0701599, 0.0787807, 0.0932293, 0.116988", \
-            "0.0644479, 0.0705181, 0.0740034, 0.0792716, 0.087329, 0.100637, 0.123657", \
-            "0.078726, 0.086511, 0.090656, 0.0967359, 0.105719, 0.119066, 0.139689" \
+            "0.0534152, 0.0588942, 0.0627303, 0.0688996, 0.0788513, 0.0947052, 0.120026", \
+            "0.0534415, 0.0590471, 0.0629855, 0.0693213, 0.0795136, 0.0956958, 0.121478", \
+            "0.0535949, 0.0590421, 0.062919, 0.069174, 0.0792686, 0.0953312, 0.12094", \
+            "0.054456, 0.0592694, 0.0628195, 0.0686682, 0.0782712, 0.0937237, 0.11856", \
+            "0.0572532, 0.0621029, 0.0651722, 0.0701606, 0.0787812, 0.0932295, 0.116989", \
+            "0.0644422, 0.0705117, 0.0740032, 0.079268, 0.0873246, 0.10063, 0.123655", \
+            "0.0787308, 0.0865127, 0.0906556, 0.0967385, 0.105722, 0.119068, 0.139699" \
           );
         }
       }
@@ -784,13 +784,13 @@ library (warden_sg13g2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0452224, 0.052133, 0.0566159, 0.0638226, 0.075541, 0.0945729, 0.125519", \
-            "0.0454905, 0.0524384, 0.0569318, 0.0641405, 0.0758514, 0.0948704, 0.125803", \
-            "0.0464509, 0.0532733, 0.057736, 0.0649154, 0.0765989, 0.0955928, 0.126503", \
-            "0.0490176, 0.0555209, 0.0598519, 0.0668894, 0.078438, 0.0973173, 0.128136", \
-            "0.0545526, 0.0604704, 0.0645673, 0.0713587, 0.0826677, 0.101252, 0.131807", \
-            "0.0654357, 0.0706787, 0.0743996, 0.0807049, 0.0914715, 0.109618, 0.139791", \
-            "0.0854728, 0.0902638, 0.0936379, 0.0994158, 0.109454, 0.126741, 0.156092" \
+            "0.0452217, 0.0521328, 0.0566157, 0.0638226, 0.0755411, 0.094573, 0.125519", \
+            "0.0454947, 0.0524418, 0.0569351, 0.0641437, 0.0758546, 0.0948736, 0.125806", \
+            "0.0464486, 0.053272, 0.0577346, 0.0649149, 0.0765982, 0.0955921, 0.126502", \
+            "0.0490247, 0.0555247, 0.0598556, 0.0668916, 0.0784423, 0.0973202, 0.128139", \
+            "0.0545456, 0.0604662, 0.0645617, 0.0713541, 0.0826635, 0.101252, 0.131804", \
+            "0.0654324, 0.0706746, 0.0743952, 0.0807018, 0.0914664, 0.109609, 0.139786", \
+            "0.085482, 0.090268, 0.0936416, 0.0994189, 0.109456, 0.126742, 0.156093" \
           );
         }
       }
@@ -801,13 +801,13 @@ library (warden_sg13g2_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.045337, 0.0522958, 0.0567976, 0.0640218, 0.0757598, 0.0948032, 0.125759", \
-            "0.0456039, 0.052581, 0.0570899, 0.0643172, 0.0760474, 0.0950836, 0.126033", \
-            "0.0465611, 0.0534078, 0.0578834, 0.0650795, 0.0767823, 0.0957949, 0.12672", \
-            "0.0491407, 0.0556548, 0.0599955, 0.0670473, 0.0786141, 0.0975129, 0.128349", \
-            "0.0547057, 0.0606306, 0.0647319, 0.0715274, 0.0828429, 0.101447, 0.132018", \
-            "0.0655658, 0.0708386, 0.0745669, 0.0808804, 0.0916567, 0.109813, 0.139994", \
-            "0.0856582, 0.0904447, 0.0938241, 0.0996112, 0.109662, 0.126967, 0.156338" \
+            "0.0453378, 0.0522951, 0.0567973, 0.064023, 0.075758, 0.0948028, 0.125762", \
+            "0.0456056, 0.0525823, 0.0570912, 0.0643185, 0.0760487, 0.0950848, 0.126034", \
+            "0.0465653, 0.0534131, 0.0578896, 0.0650866, 0.0767896, 0.0958022, 0.126728", \
+            "0.0491394, 0.055654, 0.0599952, 0.0670461, 0.0786148, 0.0975133, 0.12835", \
+            "0.0546722, 0.0606138, 0.064714, 0.0715115, 0.0828279, 0.101434, 0.132005", \
+            "0.0655667, 0.070838, 0.0745658, 0.0808806, 0.0916559, 0.109809, 0.139997", \
+            "0.0856308, 0.090425, 0.0938046, 0.0995926, 0.109644, 0.12695, 0.156322" \
           );
         }
       }
@@ -827,8 +827,8 @@ library (warden_sg13g2_fast_1p32V_m40C) {
           index_1 ("0.0186, 1.263");
           index_2 ("0.0186, 1.263");
           values ( \
-            "0.0138359, -0.0627754", \
-            "0.0434258, -0.202961" \
+            "0.013615, -0.06334", \
+            "0.042905, -0.203425" \
           );
         }
       }
@@ -839,8 +839,8 @@ library (warden_sg13g2_fast_1p32V_m40C) {
           index_1 ("0.0186, 1.263");
           index_2 ("0.0186, 1.263");
           values ( \
-            "0.122332, 0.445848", \
-            "0.402449, 0.710184" \
+            "0.121685, 0.445895", \
+            "0.402465, 0.710515" \
           );
         }
       }
@@ -851,8 +851,8 @@ library (warden_sg13g2_fast_1p32V_m40C) {
           index_1 ("0.0186, 1.263");
           index_2 ("0.0186, 1.263");
           values ( \
-            "0.14699, 0.430066", \
-            "0.427107, 0.727938" \
+            "0.14643, 0.42923", \
+            "0.42721, 0.727685" \
           );
         }
       }
@@ -863,8 +863,8 @@ library (warden_sg13g2_fast_1p32V_m40C) {
           index_1 ("0.0186, 1.263");
           index_2 ("0.0186, 1.263");
           values ( \
-            "0.00397266, 0.0809062", \
-            "-0.123684, -0.206828" \
+            "0.003515, 0.080275", \
+            "-0.123235, -0.207385" \
           );
         }
       }
@@ -888,8 +888,8 @@ library (warden_sg13g2_fast_1p32V_m40C) {
           index_1 ("0.0186, 1.263");
           index_2 ("0.0186, 1.263");
           values ( \
-            "0.0089043, -0.0946797", \
-            "0.0414531, -0.204895" \
+            "0.00907, -0.09502", \
+            "0.040885, -0.20491" \
           );
         }
       }
@@ -900,8 +900,8 @@ library (warden_sg13g2_fast_1p32V_m40C) {
           index_1 ("0.0186, 1.263");
           index_2 ("0.0186, 1.263");
           values ( \
-            "0.124305, 0.450779", \
-            "0.403436, 0.712156" \
+            "0.12421, 0.449935", \
+            "0.403475, 0.71203" \
           );
         }
       }
@@ -912,8 +912,8 @@ library (warden_sg13g2_fast_1p32V_m40C) {
           index_1 ("0.0186, 1.263");
           index_2 ("0.0186, 1.263");
           values ( \
-            "0.146004, 0.42908", \
-            "0.427107, 0.727938" \
+            "0.145925, 0.428725", \
+            "0.42721, 0.72718" \
           );
         }
       }
@@ -924,8 +924,8 @@ library (warden_sg13g2_fast_1p32V_m40C) {
           index_1 ("0.0186, 1.263");
           index_2 ("0.0186, 1.263");
           values ( \
-            "0.00397266, 0.0799199", \
-            "-0.123684, -0.208762" \
+            "0.003515, 0.079265", \
+            "-0.124225, -0.209365" \
           );
         }
       }
@@ -948,11 +948,11 @@ library (warden_sg13g2_fast_1p32V_m40C) {
         timing_type : min_pulse_width;
         rise_constraint (WIDTH) {
           index_1 ("0.0186, 1.263");
-          values ("1.26014, 2.12805");
+          values ("1.25945, 2.12805");
         }
         fall_constraint (WIDTH) {
           index_1 ("0.0186, 1.263");
-          values ("0.0586981, 2.12805");
+          values ("0.059065, 2.12805");
         }
       }
       internal_power () {

@@ -159,7 +159,7 @@ library (warden_sg13g2_slow_1p08V_125C) {
             "-0.000519843, -0.000312473, -0.000248879, -0.000197256, -0.000159258, -0.000133429, -0.000116935", \
             "-0.000364311, -0.000350112, -0.000297134, -0.000241789, -0.000193791, -0.00015761, -0.000132867", \
             "5.20355e-05, -0.000248776, -0.000257423, -0.000239866, -0.000207742, -0.000174043, -0.000146411", \
-            "0.00114929, 0.00034614, 0.00018999, 6.84485e-05, -1.1745e-05, -5.56406e-05, -7.64696e-05", \
+            "0.00114929, 0.00034614, 0.00018999, 6.84485e-05, -1.1745e-05, -5.56407e-05, -7.64697e-05", \
             "0.003389, 0.00182844, 0.00143111, 0.00104903, 0.000710256, 0.000442286, 0.000250274" \
           );
         }
@@ -287,52 +287,52 @@ library (warden_sg13g2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.215635, 0.32584, 0.398661, 0.517327, 0.714427, 1.04173, 1.58644", \
-            "0.247248, 0.357374, 0.430402, 0.549313, 0.746625, 1.07407, 1.61884", \
-            "0.276979, 0.387031, 0.460269, 0.57946, 0.777097, 1.10481, 1.64975", \
-            "0.334868, 0.44439, 0.517778, 0.637335, 0.835434, 1.16361, 1.70892", \
-            "0.43672, 0.545651, 0.618691, 0.738098, 0.936379, 1.26493, 1.81063", \
-            "0.604622, 0.714285, 0.787809, 0.907947, 1.10701, 1.43604, 1.9824", \
-            "0.883137, 0.997695, 1.07232, 1.19398, 1.39564, 1.72876, 2.27903" \
+            "0.215641, 0.325843, 0.398665, 0.517331, 0.714431, 1.04174, 1.58644", \
+            "0.247223, 0.357352, 0.430379, 0.549293, 0.746605, 1.07405, 1.61882", \
+            "0.276975, 0.387029, 0.460264, 0.579456, 0.777093, 1.10481, 1.64974", \
+            "0.33489, 0.444417, 0.517805, 0.637361, 0.835457, 1.16363, 1.70894", \
+            "0.436694, 0.545634, 0.618665, 0.738078, 0.936348, 1.2649, 1.81061", \
+            "0.604598, 0.714287, 0.787812, 0.907944, 1.10702, 1.43605, 1.9824", \
+            "0.883135, 0.997691, 1.07232, 1.19398, 1.39563, 1.72875, 2.27903" \
           );
         }
         rise_transition (TIMING_DELAY) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0981638, 0.236911, 0.334127, 0.495644, 0.766742, 1.21869, 1.97205", \
-            "0.0981931, 0.236909, 0.334123, 0.495653, 0.76674, 1.21869, 1.97221", \
-            "0.0982183, 0.236892, 0.334119, 0.49567, 0.766712, 1.21865, 1.97237", \
-            "0.098599, 0.236927, 0.334123, 0.495663, 0.766726, 1.21866, 1.97236", \
-            "0.104648, 0.239239, 0.335387, 0.496075, 0.766728, 1.21866, 1.97236", \
-            "0.117217, 0.246776, 0.341765, 0.501018, 0.769938, 1.21987, 1.97236", \
-            "0.140509, 0.260854, 0.352831, 0.510432, 0.778741, 1.22759, 1.9777" \
+            "0.0981874, 0.236909, 0.334125, 0.495647, 0.766742, 1.21869, 1.97209", \
+            "0.0981789, 0.236911, 0.334125, 0.495651, 0.766742, 1.21869, 1.97217", \
+            "0.0982162, 0.236894, 0.334119, 0.49567, 0.766713, 1.21865, 1.97237", \
+            "0.0985987, 0.236927, 0.334124, 0.495662, 0.766727, 1.21866, 1.97236", \
+            "0.104701, 0.239247, 0.335414, 0.496034, 0.766719, 1.21866, 1.97236", \
+            "0.117331, 0.246731, 0.341782, 0.501041, 0.769928, 1.21987, 1.97236", \
+            "0.14045, 0.260841, 0.352832, 0.510432, 0.778741, 1.22759, 1.9777" \
           );
         }
         cell_fall (TIMING_DELAY) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.125531, 0.191931, 0.234949, 0.304767, 0.420315, 0.61163, 0.929396", \
-            "0.159231, 0.225759, 0.268836, 0.338708, 0.45428, 0.645617, 0.963393", \
-            "0.193415, 0.260079, 0.303195, 0.373144, 0.488758, 0.680134, 0.997936", \
-            "0.252434, 0.31959, 0.362639, 0.432578, 0.548197, 0.739588, 1.0574", \
-            "0.337236, 0.406172, 0.4496, 0.519589, 0.634866, 0.825882, 1.14352", \
-            "0.452587, 0.525476, 0.569405, 0.639545, 0.755037, 0.945821, 1.26246", \
-            "0.604765, 0.687064, 0.732567, 0.803471, 0.919174, 1.11008, 1.42664" \
+            "0.125484, 0.191942, 0.234906, 0.304758, 0.420287, 0.61161, 0.929361", \
+            "0.159224, 0.225771, 0.268829, 0.338708, 0.454273, 0.645612, 0.963392", \
+            "0.193438, 0.260103, 0.303217, 0.373165, 0.488781, 0.680157, 0.997963", \
+            "0.252402, 0.319546, 0.362625, 0.432517, 0.548174, 0.73955, 1.05738", \
+            "0.337238, 0.40618, 0.449607, 0.519575, 0.634871, 0.82589, 1.14353", \
+            "0.452571, 0.525456, 0.569386, 0.639524, 0.755011, 0.94579, 1.26243", \
+            "0.604753, 0.687068, 0.732573, 0.803454, 0.919151, 1.11004, 1.4266" \
           );
         }
         fall_transition (TIMING_DELAY) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0792727, 0.158522, 0.214516, 0.306171, 0.459684, 0.714949, 1.13987", \
-            "0.0793756, 0.158518, 0.214587, 0.306161, 0.459677, 0.714955, 1.13987", \
-            "0.0798459, 0.158554, 0.214586, 0.30614, 0.459632, 0.714948, 1.13987", \
-            "0.0865784, 0.160118, 0.215298, 0.306356, 0.459708, 0.714933, 1.13984", \
-            "0.103541, 0.168687, 0.220997, 0.30954, 0.461214, 0.715567, 1.14", \
-            "0.1339, 0.18691, 0.235536, 0.320709, 0.468911, 0.719833, 1.14215", \
-            "0.181743, 0.221806, 0.263664, 0.342166, 0.485217, 0.732817, 1.15129" \
+            "0.0792724, 0.158522, 0.214587, 0.30615, 0.459631, 0.714955, 1.13987", \
+            "0.0793809, 0.158549, 0.214576, 0.306153, 0.459647, 0.714949, 1.13987", \
+            "0.0798607, 0.15855, 0.214585, 0.306151, 0.459663, 0.714947, 1.13986", \
+            "0.0865422, 0.160158, 0.2153, 0.306336, 0.459699, 0.714965, 1.13988", \
+            "0.103539, 0.168742, 0.220974, 0.309514, 0.461238, 0.715557, 1.13997", \
+            "0.133886, 0.186933, 0.235571, 0.320731, 0.468937, 0.719827, 1.14215", \
+            "0.181763, 0.22182, 0.263612, 0.342161, 0.485198, 0.732859, 1.15134" \
           );
         }
       }
@@ -345,26 +345,26 @@ library (warden_sg13g2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.201076, 0.310858, 0.38364, 0.502305, 0.699394, 1.0266, 1.57104", \
-            "0.232692, 0.342413, 0.415446, 0.534423, 0.731806, 1.05924, 1.60382", \
-            "0.265146, 0.374689, 0.447942, 0.567272, 0.765058, 1.09285, 1.63768", \
-            "0.328453, 0.436958, 0.510201, 0.62977, 0.827983, 1.15626, 1.70155", \
-            "0.43628, 0.542923, 0.615383, 0.734355, 0.932455, 1.26087, 1.80649", \
-            "0.609376, 0.715419, 0.787839, 0.907023, 1.10542, 1.43398, 1.97999", \
-            "0.886041, 0.998736, 1.07222, 1.19285, 1.39376, 1.72642, 2.27654" \
+            "0.20108, 0.310867, 0.383651, 0.502313, 0.699404, 1.02661, 1.57104", \
+            "0.232676, 0.342407, 0.41545, 0.534421, 0.731811, 1.05925, 1.60382", \
+            "0.265142, 0.374685, 0.44794, 0.567268, 0.765056, 1.09285, 1.63768", \
+            "0.328461, 0.436953, 0.510205, 0.629765, 0.82799, 1.15628, 1.70153", \
+            "0.436309, 0.542941, 0.615402, 0.734375, 0.932476, 1.26089, 1.80652", \
+            "0.609391, 0.715437, 0.787865, 0.907059, 1.10546, 1.43399, 1.98002", \
+            "0.886051, 0.998747, 1.07223, 1.19286, 1.39378, 1.72642, 2.27655" \
           );
         }
         rise_transition (TIMING_DELAY) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0978947, 0.236599, 0.333805, 0.495307, 0.766358, 1.21823, 1.97152", \
-            "0.0979074, 0.2366, 0.333803, 0.495314, 0.766355, 1.21822, 1.97164", \
-            "0.0979235, 0.2366, 0.333801, 0.495321, 0.766344, 1.2182, 1.97176", \
-            "0.0985169, 0.23663, 0.333829, 0.495293, 0.766358, 1.21823, 1.97142", \
-            "0.105459, 0.239067, 0.335238, 0.495861, 0.766287, 1.21819, 1.97147", \
-            "0.121666, 0.247023, 0.34162, 0.500784, 0.769643, 1.21947, 1.97176", \
-            "0.151973, 0.263402, 0.353448, 0.510276, 0.778383, 1.22724, 1.97725" \
+            "0.0978942, 0.23659, 0.333797, 0.495314, 0.766355, 1.21822, 1.97162", \
+            "0.0978866, 0.236583, 0.333796, 0.495325, 0.766339, 1.2182, 1.97176", \
+            "0.0979233, 0.236594, 0.333796, 0.495324, 0.766338, 1.21819, 1.97176", \
+            "0.0985122, 0.236614, 0.333798, 0.49533, 0.766317, 1.21818, 1.97178", \
+            "0.105408, 0.239058, 0.335239, 0.495862, 0.766286, 1.21819, 1.97148", \
+            "0.121705, 0.247039, 0.341591, 0.500829, 0.769683, 1.21951, 1.97154", \
+            "0.152378, 0.263554, 0.353476, 0.510305, 0.778351, 1.22729, 1.97724" \
           );
         }
       }
@@ -377,26 +377,26 @@ library (warden_sg13g2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.202044, 0.311925, 0.384758, 0.503501, 0.700719, 1.02814, 1.57294", \
-            "0.233642, 0.343473, 0.41656, 0.535612, 0.733124, 1.06077, 1.60571", \
-            "0.266107, 0.375758, 0.449067, 0.568476, 0.766395, 1.0944, 1.63959", \
-            "0.32955, 0.438174, 0.511486, 0.631128, 0.829487, 1.15799, 1.7036", \
-            "0.43774, 0.544491, 0.617013, 0.736088, 0.934269, 1.26296, 1.80891", \
-            "0.611503, 0.717681, 0.790157, 0.909429, 1.10795, 1.43672, 1.98309", \
-            "0.889324, 1.00218, 1.07574, 1.19646, 1.39749, 1.73037, 2.28084" \
+            "0.202009, 0.311897, 0.384733, 0.503475, 0.700696, 1.02812, 1.57292", \
+            "0.233617, 0.343448, 0.41655, 0.535595, 0.733114, 1.06077, 1.60569", \
+            "0.266111, 0.375761, 0.449071, 0.568481, 0.7664, 1.09441, 1.6396", \
+            "0.329547, 0.438178, 0.511487, 0.631131, 0.829486, 1.15798, 1.70359", \
+            "0.437742, 0.544501, 0.617023, 0.736097, 0.93428, 1.26297, 1.80892", \
+            "0.611513, 0.717678, 0.790164, 0.909436, 1.10794, 1.43672, 1.98309", \
+            "0.889385, 1.00225, 1.07581, 1.19655, 1.3976, 1.73049, 2.28099" \
           );
         }
         rise_transition (TIMING_DELAY) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0981947, 0.23691, 0.334124, 0.495648, 0.766742, 1.21869, 1.97213", \
-            "0.0981997, 0.236904, 0.334118, 0.495658, 0.766735, 1.21868, 1.97233", \
-            "0.0982321, 0.236905, 0.334116, 0.495665, 0.766723, 1.21866, 1.97236", \
-            "0.0987942, 0.236922, 0.334117, 0.495672, 0.7667, 1.21864, 1.97238", \
-            "0.105708, 0.239357, 0.335479, 0.496074, 0.76672, 1.21866, 1.97236", \
-            "0.121935, 0.247293, 0.3419, 0.501125, 0.769984, 1.21992, 1.97235", \
-            "0.152194, 0.263702, 0.353744, 0.510557, 0.778707, 1.22759, 1.97779" \
+            "0.0981938, 0.236902, 0.334119, 0.495653, 0.76674, 1.21869, 1.9722", \
+            "0.0982086, 0.236891, 0.334118, 0.495668, 0.766718, 1.21865, 1.97236", \
+            "0.0982321, 0.236905, 0.334116, 0.495665, 0.766722, 1.21866, 1.97236", \
+            "0.0987863, 0.236923, 0.334116, 0.49567, 0.766707, 1.21864, 1.97237", \
+            "0.105723, 0.239354, 0.335476, 0.496077, 0.766722, 1.21867, 1.97236", \
+            "0.121955, 0.247334, 0.341878, 0.501087, 0.769991, 1.21991, 1.97236", \
+            "0.15242, 0.263749, 0.353752, 0.510561, 0.778649, 1.2277, 1.9774" \
           );
         }
       }
@@ -407,26 +407,26 @@ library (warden_sg13g2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.011666, 0.0134674, 0.0143213, 0.0155467, 0.0174364, 0.0204649, 0.0254332", \
-            "0.0113463, 0.0131909, 0.0140795, 0.0153448, 0.0172676, 0.0203171, 0.0252966", \
-            "0.0112264, 0.0130674, 0.0139893, 0.0153014, 0.0172734, 0.0203636, 0.0253718", \
-            "0.0113415, 0.0131644, 0.0141273, 0.0155047, 0.0175546, 0.020718, 0.0257833", \
-            "0.0121236, 0.0138766, 0.0148579, 0.0162894, 0.0184246, 0.0216848, 0.0268373", \
-            "0.0142246, 0.0158958, 0.0168659, 0.018317, 0.020521, 0.023892, 0.0291691", \
-            "0.0188101, 0.020477, 0.0214381, 0.0228811, 0.0251015, 0.0285667, 0.0340015" \
+            "0.0116672, 0.0134656, 0.0143195, 0.0155448, 0.0174345, 0.020463, 0.0254314", \
+            "0.0113425, 0.0131881, 0.014077, 0.0153425, 0.0172655, 0.0203152, 0.0252948", \
+            "0.0112254, 0.0130664, 0.0139882, 0.0153003, 0.0172723, 0.0203626, 0.0253708", \
+            "0.0113424, 0.0131655, 0.0141282, 0.0155053, 0.0175549, 0.0207179, 0.0257829", \
+            "0.0121216, 0.0138751, 0.0148561, 0.0162874, 0.0184225, 0.0216825, 0.0268351", \
+            "0.0142222, 0.015895, 0.0168654, 0.0183166, 0.0205205, 0.0238916, 0.0291687", \
+            "0.0188119, 0.0204788, 0.0214396, 0.0228824, 0.0250997, 0.0285649, 0.0339997" \
           );
         }
         fall_power (POWER) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0250581, 0.0253188, 0.0253514, 0.0253731, 0.0253865, 0.0254207, 0.0250943", \
-            "0.0247305, 0.0250217, 0.025069, 0.0251022, 0.0251233, 0.0251616, 0.0248398", \
-            "0.0246119, 0.0249223, 0.0249865, 0.025035, 0.0250682, 0.025115, 0.0247955", \
-            "0.0246123, 0.024917, 0.0249968, 0.0250637, 0.0251136, 0.0251736, 0.024856", \
-            "0.0249274, 0.0251844, 0.0252714, 0.0253528, 0.0254199, 0.0254961, 0.0251761", \
-            "0.0258283, 0.0259904, 0.026071, 0.026157, 0.0262368, 0.026331, 0.0259961", \
-            "0.0283101, 0.0283072, 0.0283622, 0.0284344, 0.0285135, 0.028621, 0.0282384" \
+            "0.0250568, 0.0253186, 0.0253512, 0.0253728, 0.0253862, 0.0254198, 0.0250945", \
+            "0.024731, 0.0250224, 0.0250701, 0.0251032, 0.0251243, 0.0251631, 0.0248479", \
+            "0.0246102, 0.0249206, 0.0249847, 0.0250331, 0.0250664, 0.0251138, 0.0248009", \
+            "0.0246164, 0.0249203, 0.0249998, 0.0250665, 0.0251161, 0.0251763, 0.0248653", \
+            "0.0249209, 0.0251782, 0.0252654, 0.0253469, 0.0254139, 0.0254904, 0.0251771", \
+            "0.025851, 0.0260122, 0.0260924, 0.0261782, 0.0262578, 0.0263521, 0.0260239", \
+            "0.0282423, 0.0282384, 0.0282926, 0.0283644, 0.0284432, 0.0285516, 0.0281763" \
           );
         }
       }
@@ -437,13 +437,13 @@ library (warden_sg13g2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0125481, 0.0143531, 0.0152103, 0.016449, 0.0183569, 0.0214021, 0.0263819", \
-            "0.0124133, 0.0142236, 0.0151269, 0.0164191, 0.0183755, 0.0214573, 0.0264617", \
-            "0.0123908, 0.0141911, 0.0151348, 0.0164865, 0.0185075, 0.021645, 0.0266904", \
-            "0.0127589, 0.0145072, 0.0154756, 0.016884, 0.0189862, 0.0222082, 0.0273243", \
-            "0.0138872, 0.0155411, 0.0164996, 0.0179279, 0.0200899, 0.0234015, 0.0286123", \
-            "0.016342, 0.017917, 0.0188513, 0.0202715, 0.0224637, 0.0258538, 0.0311761", \
-            "0.0211712, 0.0227566, 0.0236897, 0.0251113, 0.0273242, 0.0307825, 0.0362417" \
+            "0.0125489, 0.0143536, 0.0152108, 0.0164494, 0.0183571, 0.0214022, 0.0263819", \
+            "0.0124118, 0.0142227, 0.0151262, 0.0164187, 0.0183753, 0.0214572, 0.0264616", \
+            "0.0123905, 0.0141907, 0.0151345, 0.0164863, 0.0185074, 0.0216449, 0.0266904", \
+            "0.0127594, 0.0145075, 0.0154757, 0.0168842, 0.0189863, 0.0222082, 0.0273243", \
+            "0.0138871, 0.0155411, 0.0164996, 0.0179279, 0.02009, 0.0234018, 0.0286128", \
+            "0.0163376, 0.0179136, 0.018848, 0.0202683, 0.0224608, 0.025851, 0.0311735", \
+            "0.0211818, 0.0227674, 0.0237006, 0.0251223, 0.0273353, 0.0307935, 0.0362525" \
           );
         }
       }
@@ -454,13 +454,13 @@ library (warden_sg13g2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0125503, 0.014354, 0.0152109, 0.0164495, 0.018358, 0.0214052, 0.0263887", \
-            "0.012418, 0.0142279, 0.0151309, 0.016423, 0.0183796, 0.0214627, 0.0264702", \
-            "0.0123931, 0.0141925, 0.0151363, 0.0164884, 0.0185102, 0.0216493, 0.0266982", \
-            "0.0127651, 0.0145133, 0.0154817, 0.0168904, 0.0189932, 0.0222164, 0.0273355", \
-            "0.0139013, 0.015556, 0.0165148, 0.0179438, 0.0201069, 0.0234199, 0.0286333", \
-            "0.0163577, 0.017933, 0.0188675, 0.0202883, 0.0224815, 0.0258735, 0.0311993", \
-            "0.0212318, 0.0228176, 0.0237509, 0.025173, 0.0273868, 0.0308468, 0.0363095" \
+            "0.0125489, 0.0143529, 0.0152101, 0.0164489, 0.0183576, 0.0214048, 0.0263884", \
+            "0.0124152, 0.0142255, 0.0151286, 0.0164211, 0.018378, 0.0214614, 0.0264692", \
+            "0.0123928, 0.0141923, 0.0151362, 0.0164882, 0.01851, 0.0216491, 0.026698", \
+            "0.0127669, 0.0145154, 0.0154837, 0.0168922, 0.0189947, 0.0222176, 0.0273363", \
+            "0.0138973, 0.0155515, 0.01651, 0.0179388, 0.0201019, 0.0234151, 0.0286288", \
+            "0.0163591, 0.0179353, 0.01887, 0.0202909, 0.0224842, 0.0258762, 0.031202", \
+            "0.0212128, 0.0227983, 0.0237323, 0.0251551, 0.0273698, 0.0308307, 0.0362934" \
           );
         }
       }
@@ -480,8 +480,8 @@ library (warden_sg13g2_slow_1p08V_125C) {
           index_1 ("0.0186, 1.263");
           index_2 ("0.0186, 1.263");
           values ( \
-            "-0.0347383, -0.107248", \
-            "-0.135285, -0.317043" \
+            "-0.03463, -0.107395", \
+            "-0.13561, -0.31777" \
           );
         }
       }
@@ -492,8 +492,8 @@ library (warden_sg13g2_slow_1p08V_125C) {
           index_1 ("0.0186, 1.263");
           index_2 ("0.0186, 1.263");
           values ( \
-            "0.175594, 0.576043", \
-            "0.593797, 0.956766" \
+            "0.17572, 0.57568", \
+            "0.593355, 0.95645" \
           );
         }
       }
@@ -517,8 +517,8 @@ library (warden_sg13g2_slow_1p08V_125C) {
           index_1 ("0.0186, 1.263");
           index_2 ("0.0186, 1.263");
           values ( \
-            "-0.0347383, -0.107248", \
-            "-0.135285, -0.317043" \
+            "-0.03463, -0.107395", \
+            "-0.13561, -0.31777" \
           );
         }
       }
@@ -529,8 +529,8 @@ library (warden_sg13g2_slow_1p08V_125C) {
           index_1 ("0.0186, 1.263");
           index_2 ("0.0186, 1.263");
           values ( \
-            "0.175594, 0.576043", \
-            "0.593797, 0.956766" \
+            "0.17572, 0.57568", \
+            "0.593355, 0.95645" \
           );
         }
       }
@@ -553,11 +553,11 @@ library (warden_sg13g2_slow_1p08V_125C) {
         timing_type : min_pulse_width;
         rise_constraint (WIDTH) {
           index_1 ("0.0186, 1.263");
-          values ("3.34847, 3.75128");
+          values ("3.34712, 3.75061");
         }
         fall_constraint (WIDTH) {
           index_1 ("0.0186, 1.263");
-          values ("0.0918979, 2.12805");
+          values ("0.091385, 2.12805");
         }
       }
       internal_power () {
@@ -635,52 +635,52 @@ library (warden_sg13g2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.344614, 0.472277, 0.559014, 0.701121, 0.937446, 1.3295, 1.98117", \
-            "0.381364, 0.509336, 0.596139, 0.738297, 0.974661, 1.36674, 2.01842", \
-            "0.417817, 0.545862, 0.632694, 0.774879, 1.01126, 1.40336, 2.05505", \
-            "0.489917, 0.617909, 0.704761, 0.846972, 1.08339, 1.47552, 2.12721", \
-            "0.62711, 0.753796, 0.840393, 0.982421, 1.2187, 1.61076, 2.26237", \
-            "0.856189, 0.981803, 1.06788, 1.20864, 1.44376, 1.83497, 2.48598", \
-            "1.2241, 1.35246, 1.4401, 1.58394, 1.82289, 2.21742, 2.86995" \
+            "0.344593, 0.472273, 0.55901, 0.701119, 0.937441, 1.3295, 1.98117", \
+            "0.381362, 0.509334, 0.596137, 0.738295, 0.974658, 1.36674, 2.01842", \
+            "0.417808, 0.545842, 0.632675, 0.774861, 1.01124, 1.40334, 2.05503", \
+            "0.489901, 0.617892, 0.704744, 0.846954, 1.08338, 1.4755, 2.12719", \
+            "0.627124, 0.753806, 0.840403, 0.982431, 1.21871, 1.61077, 2.26238", \
+            "0.856182, 0.981801, 1.06787, 1.20863, 1.44375, 1.83496, 2.48597", \
+            "1.22411, 1.35247, 1.44011, 1.58394, 1.82289, 2.21742, 2.86996" \
           );
         }
         rise_transition (TIMING_DELAY) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.221089, 0.394564, 0.510479, 0.697106, 0.998913, 1.48631, 2.28903", \
-            "0.221057, 0.394557, 0.510485, 0.697103, 0.998913, 1.48631, 2.28903", \
-            "0.221048, 0.394561, 0.51046, 0.6971, 0.998914, 1.48631, 2.28903", \
-            "0.221001, 0.394548, 0.510472, 0.697094, 0.998926, 1.48637, 2.28901", \
-            "0.223052, 0.394893, 0.51055, 0.697104, 0.998913, 1.48631, 2.28903", \
-            "0.244072, 0.407431, 0.519257, 0.702131, 1.0008, 1.48637, 2.28903", \
-            "0.289355, 0.440547, 0.547243, 0.724953, 1.01892, 1.49873, 2.29386" \
+            "0.221081, 0.394562, 0.510469, 0.697099, 0.998914, 1.48631, 2.28903", \
+            "0.221058, 0.394557, 0.510486, 0.697103, 0.998913, 1.48631, 2.28903", \
+            "0.221031, 0.394556, 0.510464, 0.697096, 0.998913, 1.48631, 2.28903", \
+            "0.220987, 0.394548, 0.510472, 0.697094, 0.998925, 1.48635, 2.28901", \
+            "0.22305, 0.394894, 0.510562, 0.697103, 0.998914, 1.48631, 2.28903", \
+            "0.244184, 0.407421, 0.519286, 0.702128, 1.0008, 1.48642, 2.28903", \
+            "0.289371, 0.440585, 0.547238, 0.724928, 1.01893, 1.49879, 2.29384" \
           );
         }
         cell_fall (TIMING_DELAY) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.324522, 0.594505, 0.781486, 1.08759, 1.59366, 2.42391, 3.78359", \
-            "0.367073, 0.64896, 0.843613, 1.16157, 1.68574, 2.5426, 3.9406", \
-            "0.406205, 0.692556, 0.890113, 1.2126, 1.74357, 2.61046, 4.02298", \
-            "0.4738, 0.762593, 0.96189, 1.28716, 1.82242, 2.69564, 4.11727", \
-            "0.586651, 0.869565, 1.0664, 1.38839, 1.91912, 2.78599, 4.19867", \
-            "0.78407, 1.06785, 1.24819, 1.54908, 2.05182, 2.8805, 4.24006", \
-            "1.11009, 1.45182, 1.64936, 1.94276, 2.39433, 3.15484, 4.42935" \
+            "0.324552, 0.5946, 0.781624, 1.08779, 1.59397, 2.42437, 3.78428", \
+            "0.367083, 0.648952, 0.843591, 1.16159, 1.68575, 2.5426, 3.94064", \
+            "0.406286, 0.692552, 0.890114, 1.21259, 1.74356, 2.61045, 4.02295", \
+            "0.473871, 0.762598, 0.961904, 1.28718, 1.82242, 2.69565, 4.11726", \
+            "0.5866, 0.869558, 1.06638, 1.38836, 1.91907, 2.78594, 4.1986", \
+            "0.784113, 1.06782, 1.24816, 1.54902, 2.05172, 2.88038, 4.23989", \
+            "1.1101, 1.45183, 1.64938, 1.94279, 2.39436, 3.15488, 4.42942" \
           );
         }
         fall_transition (TIMING_DELAY) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.471483, 0.842, 1.0819, 1.45855, 2.05479, 3.0017, 4.52657", \
-            "0.49609, 0.87527, 1.12032, 1.50455, 2.11169, 3.07446, 4.62082", \
-            "0.50457, 0.887459, 1.13466, 1.52172, 2.13317, 3.10187, 4.65571", \
-            "0.508794, 0.894655, 1.14314, 1.53232, 2.14646, 3.11905, 4.67752", \
-            "0.511974, 0.887165, 1.13391, 1.52134, 2.13309, 3.10211, 4.65623", \
-            "0.552383, 0.891916, 1.11366, 1.47176, 2.05669, 3.00426, 4.53057", \
-            "0.704652, 1.03565, 1.22564, 1.53021, 2.03463, 2.8909, 4.34969" \
+            "0.471628, 0.842191, 1.08211, 1.45885, 2.05508, 3.00211, 4.52712", \
+            "0.496092, 0.875226, 1.12036, 1.50454, 2.1117, 3.07448, 4.62085", \
+            "0.504511, 0.88741, 1.13457, 1.52171, 2.13332, 3.10175, 4.65587", \
+            "0.508875, 0.894666, 1.14319, 1.53229, 2.14651, 3.11903, 4.67818", \
+            "0.511981, 0.887163, 1.13387, 1.5213, 2.13318, 3.10197, 4.65654", \
+            "0.552293, 0.891894, 1.11364, 1.4717, 2.0566, 3.00416, 4.53044", \
+            "0.704687, 1.03572, 1.22569, 1.53026, 2.03468, 2.89097, 4.35023" \
           );
         }
       }
@@ -693,26 +693,26 @@ library (warden_sg13g2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.290906, 0.418265, 0.504811, 0.646719, 0.882901, 1.27495, 1.92651", \
-            "0.323559, 0.451233, 0.537813, 0.679707, 0.91584, 1.30783, 1.95933", \
-            "0.356407, 0.484197, 0.570835, 0.712765, 0.948918, 1.3409, 1.99238", \
-            "0.421684, 0.549041, 0.635644, 0.777562, 1.01368, 1.4056, 2.05703", \
-            "0.538848, 0.663798, 0.749552, 0.890728, 1.12622, 1.51764, 2.16869", \
-            "0.732333, 0.856092, 0.94155, 1.0825, 1.31671, 1.70703, 2.35719", \
-            "1.05307, 1.17777, 1.26342, 1.40485, 1.64136, 2.03465, 2.68617" \
+            "0.290938, 0.418266, 0.504803, 0.64671, 0.882896, 1.27494, 1.92651", \
+            "0.323535, 0.451216, 0.537797, 0.679693, 0.915822, 1.30781, 1.95932", \
+            "0.356359, 0.484178, 0.570819, 0.712754, 0.948899, 1.34087, 1.99236", \
+            "0.421667, 0.549018, 0.635622, 0.77754, 1.01366, 1.40558, 2.05701", \
+            "0.53887, 0.663818, 0.749572, 0.890748, 1.12624, 1.51766, 2.16871", \
+            "0.732349, 0.856101, 0.941557, 1.08251, 1.31672, 1.70704, 2.3572", \
+            "1.05306, 1.17777, 1.26342, 1.40485, 1.64136, 2.03466, 2.68618" \
           );
         }
         rise_transition (TIMING_DELAY) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.220751, 0.394495, 0.510467, 0.697095, 0.998906, 1.4863, 2.28901", \
-            "0.220745, 0.394492, 0.510451, 0.697087, 0.998905, 1.4863, 2.28902", \
-            "0.220746, 0.394496, 0.510451, 0.697076, 0.998892, 1.4863, 2.28901", \
-            "0.220983, 0.394542, 0.51046, 0.697087, 0.998905, 1.4863, 2.28902", \
-            "0.226197, 0.396768, 0.511597, 0.697309, 0.998915, 1.4863, 2.28902", \
-            "0.239663, 0.406055, 0.519379, 0.703351, 1.00252, 1.48735, 2.28903", \
-            "0.265502, 0.421656, 0.532386, 0.71467, 1.01342, 1.49708, 2.29479" \
+            "0.220722, 0.394503, 0.510447, 0.697083, 0.998903, 1.4863, 2.28901", \
+            "0.220739, 0.394503, 0.510448, 0.69709, 0.998906, 1.4863, 2.28902", \
+            "0.220781, 0.394505, 0.510456, 0.697085, 0.998903, 1.4863, 2.28901", \
+            "0.220964, 0.394533, 0.510466, 0.697087, 0.998905, 1.4863, 2.28902", \
+            "0.226195, 0.396768, 0.511598, 0.697309, 0.998916, 1.4863, 2.28902", \
+            "0.239925, 0.40603, 0.519354, 0.703352, 1.00252, 1.48735, 2.28903", \
+            "0.26543, 0.421621, 0.5324, 0.714672, 1.01342, 1.49708, 2.29479" \
           );
         }
       }
@@ -725,26 +725,26 @@ library (warden_sg13g2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.289614, 0.41727, 0.503928, 0.645946, 0.882217, 1.27434, 1.92596", \
-            "0.322434, 0.450325, 0.537003, 0.679005, 0.915235, 1.30731, 1.95888", \
-            "0.355262, 0.483211, 0.569934, 0.711968, 0.94821, 1.34027, 1.99183", \
-            "0.420379, 0.547823, 0.634478, 0.776469, 1.01267, 1.40468, 2.05619", \
-            "0.537337, 0.662322, 0.748105, 0.889327, 1.12487, 1.51638, 2.16748", \
-            "0.731063, 0.854731, 0.940124, 1.08098, 1.31524, 1.70562, 2.35585", \
-            "1.05202, 1.17668, 1.2623, 1.40369, 1.64011, 2.03325, 2.68479" \
+            "0.289602, 0.417284, 0.503944, 0.645963, 0.882235, 1.27436, 1.92598", \
+            "0.32244, 0.450311, 0.536989, 0.67899, 0.91522, 1.30729, 1.95887", \
+            "0.355257, 0.48319, 0.56991, 0.711943, 0.948183, 1.34025, 1.9918", \
+            "0.420354, 0.547793, 0.63445, 0.776442, 1.01264, 1.40465, 2.05616", \
+            "0.537356, 0.662341, 0.748124, 0.889345, 1.12489, 1.5164, 2.1675", \
+            "0.731083, 0.854745, 0.940136, 1.08099, 1.31524, 1.70562, 2.35585", \
+            "1.05198, 1.17666, 1.26229, 1.40368, 1.64011, 2.03325, 2.68479" \
           );
         }
         rise_transition (TIMING_DELAY) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.220789, 0.394526, 0.510432, 0.697095, 0.998914, 1.48631, 2.28903", \
-            "0.220763, 0.394515, 0.510452, 0.697101, 0.998914, 1.48631, 2.28903", \
-            "0.220775, 0.39452, 0.510455, 0.697099, 0.998915, 1.48631, 2.28903", \
-            "0.221015, 0.39456, 0.510482, 0.697104, 0.998915, 1.48631, 2.28903", \
-            "0.226031, 0.396615, 0.511555, 0.697296, 0.99891, 1.48632, 2.28904", \
-            "0.239423, 0.405645, 0.518989, 0.703001, 1.00227, 1.48726, 2.28904", \
-            "0.265387, 0.421423, 0.532056, 0.714287, 1.01295, 1.49662, 2.29446" \
+            "0.220773, 0.394515, 0.51046, 0.697099, 0.998914, 1.48631, 2.28903", \
+            "0.22077, 0.39452, 0.510444, 0.6971, 0.998914, 1.48631, 2.28903", \
+            "0.220818, 0.394521, 0.51044, 0.697092, 0.998913, 1.48631, 2.28903", \
+            "0.22098, 0.394557, 0.510459, 0.6971, 0.998914, 1.48631, 2.28903", \
+            "0.22603, 0.396613, 0.511554, 0.697296, 0.99891, 1.48632, 2.28904", \
+            "0.239489, 0.405648, 0.518967, 0.703, 1.00226, 1.48726, 2.28904", \
+            "0.265296, 0.421383, 0.532075, 0.714291, 1.01295, 1.49662, 2.29446" \
           );
         }
       }
@@ -754,26 +754,26 @@ library (warden_sg13g2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0323327, 0.0368732, 0.0396949, 0.0441554, 0.0512815, 0.0626778, 0.0810539", \
-            "0.0318846, 0.0364403, 0.0392646, 0.0437265, 0.0508532, 0.0622499, 0.0806252", \
-            "0.0317587, 0.0363238, 0.0391509, 0.0436151, 0.0507434, 0.0621414, 0.0805167", \
-            "0.0318733, 0.0364464, 0.0392792, 0.0437484, 0.0508809, 0.0622832, 0.0806577", \
-            "0.0326436, 0.0371663, 0.0399941, 0.0444607, 0.0515918, 0.0629933, 0.0813667", \
-            "0.0348029, 0.0390747, 0.0418251, 0.0462211, 0.0532826, 0.0646271, 0.0829533", \
-            "0.0399962, 0.0439568, 0.0466005, 0.050873, 0.0578053, 0.0690925, 0.0873293" \
+            "0.0323302, 0.0368716, 0.0396934, 0.0441538, 0.05128, 0.0626762, 0.0810521", \
+            "0.0318833, 0.0364389, 0.0392632, 0.043725, 0.0508517, 0.0622484, 0.0806237", \
+            "0.0317561, 0.036321, 0.0391482, 0.0436123, 0.0507407, 0.0621387, 0.080514", \
+            "0.0318742, 0.0364474, 0.0392801, 0.0437493, 0.0508818, 0.0622841, 0.0806592", \
+            "0.0326409, 0.0371642, 0.039992, 0.0444587, 0.0515898, 0.0629913, 0.0813647", \
+            "0.0348016, 0.0390738, 0.0418238, 0.0462198, 0.0532812, 0.0646256, 0.0829517", \
+            "0.0400149, 0.0439743, 0.0466199, 0.0508924, 0.0578148, 0.0691013, 0.0873361" \
           );
         }
         fall_power (POWER) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0339577, 0.0377166, 0.0402653, 0.0443463, 0.050906, 0.0614037, 0.0781536", \
-            "0.0338664, 0.0377695, 0.0404051, 0.0446241, 0.0513836, 0.0621743, 0.0793136", \
-            "0.0338326, 0.0377716, 0.0404422, 0.044711, 0.0515448, 0.0624421, 0.0797281", \
-            "0.0338563, 0.0377965, 0.040478, 0.044773, 0.0516494, 0.0626164, 0.0799982", \
-            "0.0341353, 0.0379011, 0.0405217, 0.04475, 0.0515553, 0.0624357, 0.0797247", \
-            "0.0352831, 0.0387321, 0.0410202, 0.0448442, 0.0511953, 0.0615607, 0.0782472", \
-            "0.0381342, 0.042054, 0.0442252, 0.0474842, 0.0527191, 0.0618319, 0.0772833" \
+            "0.033958, 0.0377177, 0.0402669, 0.0443499, 0.0509083, 0.06141, 0.0781615", \
+            "0.0338663, 0.0377664, 0.040406, 0.0446239, 0.0513861, 0.0621741, 0.0793141", \
+            "0.0338311, 0.0377724, 0.0404415, 0.0447089, 0.0515457, 0.0624445, 0.079733", \
+            "0.0338578, 0.0377965, 0.0404783, 0.0447711, 0.0516504, 0.062615, 0.0799933", \
+            "0.0341355, 0.0379012, 0.0405207, 0.0447478, 0.0515541, 0.062437, 0.0797273", \
+            "0.0352838, 0.0387318, 0.0410206, 0.044844, 0.0511948, 0.0615598, 0.0782459", \
+            "0.038134, 0.0420551, 0.0442263, 0.0474844, 0.052719, 0.0618318, 0.077283" \
           );
         }
       }
@@ -784,13 +784,13 @@ library (warden_sg13g2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0281868, 0.0325683, 0.0353437, 0.0397631, 0.0468636, 0.0582564, 0.0766091", \
-            "0.0282444, 0.0326423, 0.0354144, 0.0398262, 0.0469165, 0.0582994, 0.076644", \
-            "0.0283234, 0.0327449, 0.0355234, 0.0399382, 0.047029, 0.0584087, 0.0767501", \
-            "0.0287968, 0.0332057, 0.0359869, 0.0404039, 0.0474923, 0.0588671, 0.0772017", \
-            "0.0302588, 0.0345299, 0.0372704, 0.0416483, 0.048699, 0.0600403, 0.0783452", \
-            "0.0334061, 0.0374988, 0.0401597, 0.0444327, 0.0513646, 0.0625866, 0.0807928", \
-            "0.0395817, 0.0434551, 0.045998, 0.050127, 0.0568999, 0.0679579, 0.0859625" \
+            "0.0281855, 0.0325683, 0.0353434, 0.0397627, 0.0468636, 0.0582565, 0.0766093", \
+            "0.0282444, 0.0326418, 0.0354135, 0.0398252, 0.0469156, 0.0582983, 0.0766429", \
+            "0.0283222, 0.0327425, 0.0355213, 0.0399357, 0.0470261, 0.058406, 0.0767469", \
+            "0.028796, 0.0332054, 0.0359868, 0.0404038, 0.0474921, 0.0588669, 0.0772015", \
+            "0.0302541, 0.034525, 0.0372655, 0.0416435, 0.0486942, 0.0600356, 0.0783406", \
+            "0.0334078, 0.0374994, 0.0401604, 0.0444335, 0.051365, 0.0625872, 0.0807934", \
+            "0.0395883, 0.0434613, 0.0460042, 0.0501333, 0.0569064, 0.0679647, 0.0859696" \
           );
         }
       }
@@ -801,13 +801,13 @@ library (warden_sg13g2_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0282562, 0.0326679, 0.0354529, 0.0398822, 0.0469916, 0.0583909, 0.0767483", \
-            "0.0283165, 0.0327397, 0.0355214, 0.0399449, 0.0470463, 0.0584378, 0.0767888", \
-            "0.0284006, 0.0328394, 0.035627, 0.0400534, 0.0471545, 0.058544, 0.0768926", \
-            "0.0288811, 0.0332978, 0.0360849, 0.0405107, 0.047609, 0.0589935, 0.0773362", \
-            "0.0303521, 0.034627, 0.0373711, 0.0417534, 0.0488124, 0.0601605, 0.0784742", \
-            "0.0335066, 0.0376001, 0.0402636, 0.0445392, 0.0514759, 0.0627052, 0.0809191", \
-            "0.0396868, 0.0435622, 0.0461067, 0.0502377, 0.0570126, 0.0680739, 0.0860848" \
+            "0.0282589, 0.0326692, 0.0354542, 0.0398836, 0.046993, 0.0583924, 0.0767497", \
+            "0.0283181, 0.0327391, 0.0355206, 0.039944, 0.0470454, 0.0584369, 0.0767879", \
+            "0.0283994, 0.0328371, 0.035625, 0.0400512, 0.0471525, 0.058542, 0.0768905", \
+            "0.0288748, 0.0332966, 0.0360836, 0.0405095, 0.0476081, 0.0589926, 0.0773352", \
+            "0.0303493, 0.0346239, 0.037368, 0.0417502, 0.0488091, 0.0601571, 0.0784708", \
+            "0.0335068, 0.0375992, 0.0402613, 0.0445387, 0.0514742, 0.0627036, 0.0809173", \
+            "0.0396925, 0.0435692, 0.0461139, 0.0502454, 0.0570208, 0.0680826, 0.0860939" \
           );
         }
       }
@@ -827,8 +827,8 @@ library (warden_sg13g2_slow_1p08V_125C) {
           index_1 ("0.0186, 1.263");
           index_2 ("0.0186, 1.263");
           values ( \
-            "0.0138359, -0.168156", \
-            "-0.167189, -0.479465" \
+            "0.01311, -0.16828", \
+            "-0.16729, -0.479635" \
           );
         }
       }
@@ -839,8 +839,8 @@ library (warden_sg13g2_slow_1p08V_125C) {
           index_1 ("0.0186, 1.263");
           index_2 ("0.0186, 1.263");
           values ( \
-            "0.251541, 0.771336", \
-            "0.707225, 1.17968" \
+            "0.25147, 0.77162", \
+            "0.707485, 1.17915" \
           );
         }
       }
@@ -851,8 +851,8 @@ library (warden_sg13g2_slow_1p08V_125C) {
           index_1 ("0.0186, 1.263");
           index_2 ("0.0186, 1.263");
           values ( \
-            "0.337352, 0.686512", \
-            "0.785145, 1.11261" \
+            "0.336815, 0.68678", \
+            "0.785255, 1.1125" \
           );
         }
       }
@@ -863,8 +863,8 @@ library (warden_sg13g2_slow_1p08V_125C) {
           index_1 ("0.0186, 1.263");
           index_2 ("0.0186, 1.263");
           values ( \
-            "0.010877, 0.19532", \
-            "-0.302541, -0.159455" \
+            "0.01008, 0.194405", \
+            "-0.302425, -0.159865" \
           );
         }
       }
@@ -888,8 +888,8 @@ library (warden_sg13g2_slow_1p08V_125C) {
           index_1 ("0.0186, 1.263");
           index_2 ("0.0186, 1.263");
           values ( \
-            "0.002, -0.223264", \
-            "-0.17009, -0.4901" \
+            "0.001505, -0.22372", \
+            "-0.17026, -0.490525" \
           );
         }
       }
@@ -900,8 +900,8 @@ library (warden_sg13g2_slow_1p08V_125C) {
           index_1 ("0.0186, 1.263");
           index_2 ("0.0186, 1.263");
           values ( \
-            "0.258445, 0.780213", \
-            "0.710184, 1.18263" \
+            "0.25854, 0.7797", \
+            "0.709505, 1.18219" \
           );
         }
       }
@@ -912,8 +912,8 @@ library (warden_sg13g2_slow_1p08V_125C) {
           index_1 ("0.0186, 1.263");
           index_2 ("0.0186, 1.263");
           values ( \
-            "0.335379, 0.685525", \
-            "0.784158, 1.10965" \
+            "0.3353, 0.68476", \
+            "0.784245, 1.10997" \
           );
         }
       }
@@ -924,8 +924,8 @@ library (warden_sg13g2_slow_1p08V_125C) {
           index_1 ("0.0186, 1.263");
           index_2 ("0.0186, 1.263");
           values ( \
-            "0.00989063, 0.193348", \
-            "-0.302541, -0.160422" \
+            "0.01008, 0.19289", \
+            "-0.30292, -0.160855" \
           );
         }
       }
@@ -948,11 +948,11 @@ library (warden_sg13g2_slow_1p08V_125C) {
         timing_type : min_pulse_width;
         rise_constraint (WIDTH) {
           index_1 ("0.0186, 1.263");
-          values ("2.95589, 3.69993");
+          values ("2.95524, 3.6986");
         }
         fall_constraint (WIDTH) {
           index_1 ("0.0186, 1.263");
-          values ("0.114357, 2.12805");
+          values ("0.11411, 2.12805");
         }
       }
       internal_power () {

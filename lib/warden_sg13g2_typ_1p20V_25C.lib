@@ -287,52 +287,52 @@ library (warden_sg13g2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.139326, 0.210155, 0.256807, 0.332699, 0.458639, 0.667597, 1.01521", \
-            "0.167815, 0.238515, 0.285394, 0.361589, 0.487807, 0.69701, 1.04478", \
-            "0.194449, 0.264914, 0.311921, 0.38835, 0.514853, 0.724321, 1.0723", \
-            "0.241905, 0.311748, 0.358595, 0.435044, 0.561769, 0.771512, 1.11978", \
-            "0.319837, 0.389569, 0.436528, 0.513201, 0.64006, 0.850049, 1.1986", \
-            "0.447501, 0.518277, 0.565415, 0.642539, 0.770556, 0.982149, 1.332", \
-            "0.658277, 0.734587, 0.78293, 0.86144, 0.99146, 1.20609, 1.56063" \
+            "0.139339, 0.210171, 0.256823, 0.332714, 0.45866, 0.667609, 1.01523", \
+            "0.167813, 0.238512, 0.285392, 0.361587, 0.487805, 0.697008, 1.04478", \
+            "0.19446, 0.264926, 0.311932, 0.38836, 0.514863, 0.72433, 1.07231", \
+            "0.241905, 0.311745, 0.35859, 0.435043, 0.561763, 0.771518, 1.11978", \
+            "0.319849, 0.389568, 0.436527, 0.513196, 0.640064, 0.850023, 1.19861", \
+            "0.4475, 0.518277, 0.565415, 0.642538, 0.770556, 0.982148, 1.332", \
+            "0.658275, 0.734587, 0.782929, 0.86144, 0.991461, 1.20609, 1.56063" \
           );
         }
         rise_transition (TIMING_DELAY) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0658014, 0.155556, 0.218581, 0.323142, 0.498618, 0.791342, 1.27949", \
-            "0.0658145, 0.155554, 0.218569, 0.32318, 0.498629, 0.791288, 1.27936", \
-            "0.065915, 0.155561, 0.21857, 0.323177, 0.498614, 0.79134, 1.27949", \
-            "0.0686296, 0.156387, 0.218951, 0.323196, 0.498567, 0.791333, 1.27949", \
-            "0.0747585, 0.160018, 0.221925, 0.325376, 0.499791, 0.791515, 1.27936", \
-            "0.0867042, 0.166794, 0.227264, 0.329991, 0.503976, 0.79502, 1.28117", \
-            "0.10795, 0.180175, 0.237623, 0.337936, 0.510789, 0.801785, 1.28804" \
+            "0.0657993, 0.155557, 0.218582, 0.323138, 0.498608, 0.791343, 1.27949", \
+            "0.0658146, 0.155554, 0.218569, 0.32318, 0.498629, 0.791288, 1.27936", \
+            "0.0659166, 0.155559, 0.21857, 0.323177, 0.498614, 0.79134, 1.27949", \
+            "0.0686311, 0.156393, 0.218947, 0.323218, 0.498616, 0.791341, 1.27949", \
+            "0.0747455, 0.160027, 0.221937, 0.325367, 0.499731, 0.791594, 1.27948", \
+            "0.0867009, 0.166795, 0.227264, 0.329994, 0.503976, 0.79502, 1.28117", \
+            "0.108021, 0.180173, 0.237628, 0.337936, 0.510789, 0.801786, 1.28804" \
           );
         }
         cell_fall (TIMING_DELAY) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0823513, 0.122943, 0.149055, 0.191326, 0.261108, 0.376473, 0.567928", \
-            "0.114897, 0.155587, 0.181771, 0.224105, 0.293926, 0.409321, 0.600793", \
-            "0.143977, 0.184781, 0.210973, 0.253308, 0.323162, 0.43857, 0.630057", \
-            "0.186649, 0.228185, 0.254568, 0.297002, 0.366676, 0.481977, 0.6734", \
-            "0.245728, 0.288626, 0.315203, 0.357732, 0.427586, 0.542796, 0.7337", \
-            "0.324859, 0.37143, 0.398505, 0.441289, 0.511272, 0.626505, 0.817404", \
-            "0.431067, 0.485516, 0.514384, 0.558308, 0.629109, 0.745091, 0.93646" \
+            "0.0823554, 0.12294, 0.149049, 0.191307, 0.261109, 0.37647, 0.567931", \
+            "0.114879, 0.155577, 0.181757, 0.224085, 0.293912, 0.409306, 0.600781", \
+            "0.143964, 0.18478, 0.210974, 0.253321, 0.323163, 0.438573, 0.630056", \
+            "0.186659, 0.228194, 0.254576, 0.297005, 0.366684, 0.481984, 0.673408", \
+            "0.24574, 0.288628, 0.315203, 0.357726, 0.427584, 0.542795, 0.733699", \
+            "0.32489, 0.371455, 0.398519, 0.441324, 0.511293, 0.626526, 0.817415", \
+            "0.430994, 0.485468, 0.514356, 0.558298, 0.629082, 0.745076, 0.936437" \
           );
         }
         fall_transition (TIMING_DELAY) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0517589, 0.0997761, 0.133687, 0.18957, 0.282904, 0.438089, 0.69624", \
-            "0.0520442, 0.0998019, 0.133733, 0.189566, 0.2829, 0.438086, 0.696331", \
-            "0.0550943, 0.100459, 0.134036, 0.189644, 0.282934, 0.438097, 0.696319", \
-            "0.0639095, 0.104592, 0.136681, 0.19105, 0.283586, 0.438209, 0.696396", \
-            "0.0794483, 0.113567, 0.143796, 0.196426, 0.287056, 0.44017, 0.697283", \
-            "0.104189, 0.130443, 0.15733, 0.20669, 0.29494, 0.446318, 0.701229", \
-            "0.141222, 0.161337, 0.183658, 0.227488, 0.310659, 0.458565, 0.711171" \
+            "0.051789, 0.0997747, 0.13374, 0.18957, 0.282914, 0.438088, 0.696314", \
+            "0.0520563, 0.0997412, 0.133744, 0.189551, 0.282908, 0.438083, 0.696309", \
+            "0.0551056, 0.100449, 0.134035, 0.189641, 0.282934, 0.438097, 0.696322", \
+            "0.0639119, 0.104592, 0.136683, 0.19105, 0.283586, 0.438209, 0.696396", \
+            "0.0794462, 0.113565, 0.143797, 0.196422, 0.287025, 0.44016, 0.697284", \
+            "0.104207, 0.130477, 0.157327, 0.2067, 0.294902, 0.446329, 0.701209", \
+            "0.141141, 0.161292, 0.18355, 0.227428, 0.310638, 0.458571, 0.711135" \
           );
         }
       }
@@ -345,26 +345,26 @@ library (warden_sg13g2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.129982, 0.200491, 0.247107, 0.322977, 0.448857, 0.65772, 1.00505", \
-            "0.161036, 0.23137, 0.278251, 0.354499, 0.48077, 0.689949, 1.03753", \
-            "0.191262, 0.261133, 0.308073, 0.384525, 0.511123, 0.720616, 1.06847", \
-            "0.243236, 0.31172, 0.358258, 0.434517, 0.561154, 0.770882, 1.119", \
-            "0.325861, 0.393073, 0.439338, 0.515443, 0.641875, 0.851557, 1.19988", \
-            "0.454542, 0.522644, 0.568723, 0.64489, 0.772154, 0.983245, 1.33271", \
-            "0.654794, 0.731092, 0.778698, 0.856464, 0.98596, 1.20041, 1.55505" \
+            "0.129977, 0.200488, 0.247101, 0.322972, 0.448852, 0.657715, 1.00504", \
+            "0.161039, 0.231371, 0.278253, 0.354501, 0.480772, 0.689951, 1.03753", \
+            "0.191268, 0.26114, 0.308082, 0.384538, 0.51113, 0.720616, 1.06848", \
+            "0.243227, 0.311717, 0.358256, 0.434505, 0.56116, 0.770853, 1.11899", \
+            "0.325888, 0.39309, 0.439352, 0.51546, 0.641893, 0.851579, 1.1999", \
+            "0.454595, 0.522675, 0.56876, 0.644934, 0.772204, 0.983298, 1.33277", \
+            "0.654734, 0.731094, 0.778701, 0.856468, 0.985967, 1.20042, 1.55505" \
           );
         }
         rise_transition (TIMING_DELAY) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0655046, 0.15525, 0.218256, 0.322851, 0.498286, 0.790818, 1.27876", \
-            "0.0655337, 0.155253, 0.218257, 0.322846, 0.498249, 0.790893, 1.27891", \
-            "0.065685, 0.155252, 0.218266, 0.322817, 0.498252, 0.790896, 1.27891", \
-            "0.0687161, 0.156104, 0.218647, 0.322891, 0.498266, 0.790892, 1.27885", \
-            "0.0765181, 0.159883, 0.221683, 0.325035, 0.499396, 0.791156, 1.27891", \
-            "0.0929291, 0.16786, 0.227357, 0.329742, 0.503762, 0.794651, 1.28075", \
-            "0.118824, 0.184566, 0.239247, 0.337858, 0.510252, 0.801381, 1.28779" \
+            "0.065504, 0.155244, 0.218256, 0.322851, 0.498286, 0.790819, 1.27876", \
+            "0.0655389, 0.155254, 0.218257, 0.322846, 0.498249, 0.790893, 1.27891", \
+            "0.0656861, 0.155246, 0.218262, 0.322829, 0.498191, 0.790889, 1.27891", \
+            "0.0687266, 0.156124, 0.218661, 0.322845, 0.498222, 0.790897, 1.27891", \
+            "0.0765581, 0.159887, 0.221683, 0.325038, 0.499402, 0.791156, 1.27891", \
+            "0.0929688, 0.167856, 0.227353, 0.329739, 0.503759, 0.794626, 1.28069", \
+            "0.118873, 0.184363, 0.239235, 0.337859, 0.510253, 0.801373, 1.28779" \
           );
         }
       }
@@ -377,26 +377,26 @@ library (warden_sg13g2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.130903, 0.201523, 0.248197, 0.324135, 0.450154, 0.659216, 1.00689", \
-            "0.161978, 0.232428, 0.279363, 0.355677, 0.48209, 0.691456, 1.03939", \
-            "0.192313, 0.262301, 0.309301, 0.385824, 0.512554, 0.722246, 1.07044", \
-            "0.24458, 0.313181, 0.35978, 0.436113, 0.5629, 0.772809, 1.12129", \
-            "0.327742, 0.395073, 0.441392, 0.517577, 0.644124, 0.854059, 1.20269", \
-            "0.457423, 0.525639, 0.571778, 0.648027, 0.775415, 0.986705, 1.33651", \
-            "0.659399, 0.735874, 0.783559, 0.861425, 0.99106, 1.20572, 1.56069" \
+            "0.130893, 0.201514, 0.248183, 0.324135, 0.450144, 0.659209, 1.00688", \
+            "0.161981, 0.232429, 0.279365, 0.355677, 0.482099, 0.691464, 1.0394", \
+            "0.192316, 0.262299, 0.309301, 0.385827, 0.512564, 0.722246, 1.07045", \
+            "0.244571, 0.313172, 0.359771, 0.436106, 0.562884, 0.772804, 1.12128", \
+            "0.327745, 0.395083, 0.441406, 0.517591, 0.644139, 0.85407, 1.20271", \
+            "0.45742, 0.525624, 0.571764, 0.648013, 0.775401, 0.986688, 1.33649", \
+            "0.659375, 0.735863, 0.783546, 0.861411, 0.991052, 1.2057, 1.56068" \
           );
         }
         rise_transition (TIMING_DELAY) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0657989, 0.155566, 0.218578, 0.323183, 0.498636, 0.791339, 1.27948", \
-            "0.0658217, 0.155563, 0.218583, 0.323153, 0.498569, 0.791332, 1.27949", \
-            "0.0659704, 0.155569, 0.218585, 0.323146, 0.498612, 0.791345, 1.27949", \
-            "0.0689895, 0.156414, 0.218963, 0.323176, 0.498598, 0.791345, 1.27949", \
-            "0.0767947, 0.160159, 0.221935, 0.325381, 0.499719, 0.791589, 1.27949", \
-            "0.0932663, 0.168179, 0.22765, 0.330045, 0.504045, 0.795009, 1.28111", \
-            "0.119157, 0.184868, 0.23957, 0.338178, 0.510587, 0.801769, 1.28828" \
+            "0.0657987, 0.155549, 0.218569, 0.323183, 0.498642, 0.791329, 1.27948", \
+            "0.06582, 0.155562, 0.218585, 0.32314, 0.498603, 0.791344, 1.27949", \
+            "0.065981, 0.155569, 0.218585, 0.323139, 0.498595, 0.791344, 1.27949", \
+            "0.0689964, 0.156408, 0.218957, 0.323185, 0.498618, 0.791344, 1.27949", \
+            "0.0768389, 0.160169, 0.221945, 0.325378, 0.499728, 0.791591, 1.27949", \
+            "0.0932633, 0.168164, 0.227654, 0.330045, 0.504045, 0.79501, 1.28112", \
+            "0.119188, 0.184842, 0.239577, 0.338171, 0.510615, 0.801802, 1.28826" \
           );
         }
       }
@@ -407,26 +407,26 @@ library (warden_sg13g2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0146717, 0.0170022, 0.0181261, 0.0197212, 0.0221578, 0.0260404, 0.032391", \
-            "0.0141264, 0.016553, 0.0177495, 0.0194392, 0.0219662, 0.0259175, 0.0323131", \
-            "0.0141145, 0.0165232, 0.0177697, 0.0195363, 0.0221517, 0.0261828, 0.0326392", \
-            "0.0146907, 0.01701, 0.0182874, 0.0201283, 0.0228515, 0.0269974, 0.033553", \
-            "0.016574, 0.0187481, 0.0200112, 0.0218865, 0.0247044, 0.0289867, 0.0356843", \
-            "0.0210831, 0.0231362, 0.0243528, 0.0261915, 0.0290239, 0.0334259, 0.0403031", \
-            "0.0303038, 0.0323283, 0.0335448, 0.0353924, 0.0382482, 0.0426808, 0.0496754" \
+            "0.0146709, 0.0170041, 0.0181272, 0.019722, 0.0221582, 0.0260405, 0.0323911", \
+            "0.0141251, 0.0165517, 0.0177483, 0.019438, 0.021965, 0.0259163, 0.0323119", \
+            "0.0141158, 0.0165248, 0.0177712, 0.0195375, 0.0221526, 0.0261834, 0.0326396", \
+            "0.014689, 0.0170084, 0.0182857, 0.0201267, 0.02285, 0.0269961, 0.0335517", \
+            "0.0165726, 0.0187463, 0.0200095, 0.0218849, 0.0247028, 0.0289854, 0.0356829", \
+            "0.02108, 0.0231322, 0.0243488, 0.0261877, 0.0290225, 0.0334245, 0.0403017", \
+            "0.0303032, 0.0323246, 0.0335413, 0.0353893, 0.0382455, 0.0426785, 0.0496743" \
           );
         }
         fall_power (POWER) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0319742, 0.032331, 0.032377, 0.032408, 0.0324277, 0.0324383, 0.0325524", \
-            "0.0315608, 0.0319624, 0.0320411, 0.0321001, 0.0321406, 0.032165, 0.0322875", \
-            "0.031579, 0.031976, 0.0320735, 0.0321525, 0.0322105, 0.032248, 0.0323802", \
-            "0.0319541, 0.0323002, 0.0324097, 0.0325082, 0.0325865, 0.0326407, 0.0327871", \
-            "0.0330751, 0.0333118, 0.0334178, 0.0335254, 0.0336208, 0.0336929, 0.0338575", \
-            "0.0358533, 0.0358929, 0.0359739, 0.0360722, 0.0361727, 0.0362591, 0.0364485", \
-            "0.0422428, 0.0419076, 0.0419248, 0.0419753, 0.0420477, 0.0421253, 0.0423401" \
+            "0.0319719, 0.03233, 0.032376, 0.0324068, 0.0324268, 0.0324375, 0.032558", \
+            "0.0315631, 0.0319646, 0.0320434, 0.0321025, 0.032143, 0.0321677, 0.03229", \
+            "0.0315755, 0.0319737, 0.0320713, 0.0321506, 0.0322087, 0.0322458, 0.032377", \
+            "0.0319509, 0.0322964, 0.0324057, 0.032504, 0.0325823, 0.0326365, 0.0327821", \
+            "0.0330826, 0.0333163, 0.0334216, 0.0335288, 0.0336236, 0.0336953, 0.0338589", \
+            "0.0358963, 0.035934, 0.0360135, 0.0361105, 0.0362099, 0.0362956, 0.0364836", \
+            "0.0421751, 0.0418443, 0.0418641, 0.0419168, 0.0419914, 0.0420706, 0.0422856" \
           );
         }
       }
@@ -437,13 +437,13 @@ library (warden_sg13g2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0157587, 0.0181434, 0.0192699, 0.0208816, 0.0233414, 0.0272455, 0.0336104", \
-            "0.0155177, 0.017891, 0.0191138, 0.0208509, 0.0234361, 0.0274423, 0.0338794", \
-            "0.015723, 0.0180384, 0.0192994, 0.0211131, 0.0237988, 0.0279035, 0.03442", \
-            "0.0166213, 0.0187995, 0.0200541, 0.0219059, 0.0246802, 0.0289021, 0.0355324", \
-            "0.0187912, 0.0207985, 0.0220088, 0.0238472, 0.0266653, 0.030992, 0.0377606", \
-            "0.0232376, 0.0251085, 0.0262649, 0.0280563, 0.0308668, 0.0352628, 0.0421827", \
-            "0.0318196, 0.0336512, 0.0347965, 0.0365735, 0.0393809, 0.0438231, 0.0508893" \
+            "0.015758, 0.0181431, 0.0192698, 0.0208816, 0.0233414, 0.0272455, 0.0336104", \
+            "0.0155178, 0.0178908, 0.0191135, 0.0208507, 0.0234359, 0.0274421, 0.0338792", \
+            "0.0157194, 0.0180347, 0.0192959, 0.02111, 0.0237958, 0.0279009, 0.0344181", \
+            "0.0166254, 0.018804, 0.0200588, 0.0219105, 0.0246846, 0.0289063, 0.0355366", \
+            "0.0187889, 0.020796, 0.0220063, 0.0238446, 0.0266628, 0.0309898, 0.0377587", \
+            "0.0232289, 0.0251007, 0.0262575, 0.0280494, 0.0308604, 0.0352569, 0.0421773", \
+            "0.0318284, 0.0336585, 0.0348038, 0.0365808, 0.0393882, 0.0438302, 0.050896" \
           );
         }
       }
@@ -454,13 +454,13 @@ library (warden_sg13g2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0157561, 0.0181447, 0.0192733, 0.0208873, 0.0233504, 0.0272595, 0.033632", \
-            "0.0155229, 0.0178971, 0.0191212, 0.0208598, 0.0234473, 0.0274574, 0.0339022", \
-            "0.0157332, 0.0180483, 0.0193102, 0.0211252, 0.0238132, 0.0279217, 0.0344452", \
-            "0.0166387, 0.0188169, 0.0200725, 0.0219253, 0.0247022, 0.0289286, 0.0355664", \
-            "0.0188216, 0.0208287, 0.0220395, 0.0238794, 0.0266994, 0.0310306, 0.0378065", \
-            "0.0232873, 0.0251591, 0.026316, 0.0281084, 0.0309212, 0.035322, 0.0422492", \
-            "0.0319154, 0.033747, 0.034893, 0.0366711, 0.0394805, 0.0439263, 0.050999" \
+            "0.0157555, 0.018144, 0.0192727, 0.0208867, 0.0233501, 0.027259, 0.0336318", \
+            "0.0155225, 0.0178971, 0.019121, 0.0208597, 0.0234473, 0.0274575, 0.033902", \
+            "0.0157307, 0.0180454, 0.0193072, 0.0211225, 0.0238108, 0.0279198, 0.0344437", \
+            "0.0166426, 0.0188215, 0.020077, 0.02193, 0.0247066, 0.0289327, 0.0355701", \
+            "0.018819, 0.0208261, 0.0220367, 0.0238763, 0.0266968, 0.0310281, 0.0378043", \
+            "0.0232849, 0.0251567, 0.0263136, 0.0281059, 0.0309185, 0.0353192, 0.0422462", \
+            "0.0319192, 0.0337508, 0.0348968, 0.0366749, 0.0394839, 0.0439295, 0.0510012" \
           );
         }
       }
@@ -480,8 +480,8 @@ library (warden_sg13g2_typ_1p20V_25C) {
           index_1 ("0.0186, 1.263");
           index_2 ("0.0186, 1.263");
           values ( \
-            "-0.0260371, -0.0608418", \
-            "-0.0540742, -0.19426" \
+            "-0.02671, -0.060865", \
+            "-0.053935, -0.19501" \
           );
         }
       }
@@ -492,8 +492,8 @@ library (warden_sg13g2_typ_1p20V_25C) {
           index_1 ("0.0186, 1.263");
           index_2 ("0.0186, 1.263");
           values ( \
-            "0.118387, 0.437957", \
-            "0.448807, 0.747664" \
+            "0.11815, 0.43731", \
+            "0.44842, 0.74738" \
           );
         }
       }
@@ -517,8 +517,8 @@ library (warden_sg13g2_typ_1p20V_25C) {
           index_1 ("0.0186, 1.263");
           index_2 ("0.0186, 1.263");
           values ( \
-            "-0.0260371, -0.0608418", \
-            "-0.0540742, -0.19426" \
+            "-0.02671, -0.060865", \
+            "-0.053935, -0.19501" \
           );
         }
       }
@@ -529,8 +529,8 @@ library (warden_sg13g2_typ_1p20V_25C) {
           index_1 ("0.0186, 1.263");
           index_2 ("0.0186, 1.263");
           values ( \
-            "0.118387, 0.437957", \
-            "0.448807, 0.747664" \
+            "0.11815, 0.43731", \
+            "0.44842, 0.74738" \
           );
         }
       }
@@ -553,11 +553,11 @@ library (warden_sg13g2_typ_1p20V_25C) {
         timing_type : min_pulse_width;
         rise_constraint (WIDTH) {
           index_1 ("0.0186, 1.263");
-          values ("2.17864, 2.50687");
+          values ("2.17855, 2.50629");
         }
         fall_constraint (WIDTH) {
           index_1 ("0.0186, 1.263");
-          values ("0.0665098, 2.12805");
+          values ("0.06563, 2.12805");
         }
       }
       internal_power () {
@@ -635,52 +635,52 @@ library (warden_sg13g2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.223341, 0.307432, 0.364507, 0.457947, 0.613263, 0.870807, 1.2985", \
-            "0.258633, 0.342826, 0.399945, 0.493421, 0.648761, 0.906318, 1.33402", \
-            "0.292221, 0.376409, 0.433545, 0.527041, 0.682398, 0.939971, 1.36768", \
-            "0.356119, 0.439467, 0.496437, 0.58981, 0.745088, 1.00261, 1.43029", \
-            "0.464595, 0.546283, 0.602296, 0.694682, 0.849145, 1.10606, 1.53333", \
-            "0.636332, 0.7174, 0.773638, 0.866526, 1.02158, 1.27827, 1.70519", \
-            "0.924052, 1.00842, 1.06541, 1.16063, 1.31952, 1.58244, 2.01637" \
+            "0.223402, 0.307425, 0.364499, 0.45794, 0.613256, 0.8708, 1.29849", \
+            "0.258604, 0.342798, 0.399916, 0.493393, 0.648732, 0.90629, 1.33399", \
+            "0.292227, 0.376413, 0.433548, 0.527045, 0.682402, 0.939974, 1.36769", \
+            "0.356058, 0.439436, 0.496408, 0.589783, 0.745058, 1.00258, 1.43026", \
+            "0.464593, 0.546281, 0.602292, 0.694679, 0.849142, 1.10606, 1.53333", \
+            "0.63634, 0.717402, 0.773639, 0.866525, 1.02158, 1.27827, 1.7052", \
+            "0.924029, 1.0084, 1.0654, 1.1607, 1.31957, 1.58248, 2.0164" \
           );
         }
         rise_transition (TIMING_DELAY) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.154783, 0.267943, 0.343032, 0.463546, 0.657984, 0.975964, 1.50128", \
-            "0.154737, 0.267938, 0.343006, 0.463557, 0.657975, 0.975964, 1.50128", \
-            "0.154726, 0.267947, 0.343025, 0.46355, 0.657984, 0.975964, 1.50128", \
-            "0.155187, 0.268018, 0.343034, 0.463539, 0.65798, 0.975966, 1.50128", \
-            "0.165452, 0.273341, 0.346536, 0.465292, 0.658365, 0.97597, 1.50128", \
-            "0.188538, 0.290087, 0.360573, 0.476513, 0.666779, 0.980711, 1.50249", \
-            "0.232132, 0.32395, 0.388946, 0.498885, 0.684797, 0.99699, 1.5164" \
+            "0.154774, 0.267941, 0.343024, 0.463542, 0.657985, 0.975964, 1.50128", \
+            "0.15474, 0.267938, 0.343011, 0.46355, 0.657966, 0.975975, 1.50128", \
+            "0.15471, 0.267943, 0.343021, 0.46355, 0.657984, 0.975964, 1.50128", \
+            "0.155201, 0.268023, 0.343043, 0.463549, 0.657971, 0.975976, 1.50128", \
+            "0.165443, 0.273341, 0.346536, 0.465292, 0.658365, 0.97597, 1.50128", \
+            "0.188537, 0.290092, 0.360564, 0.476509, 0.666777, 0.980711, 1.50249", \
+            "0.232257, 0.323991, 0.388907, 0.498921, 0.684801, 0.99699, 1.5164" \
           );
         }
         cell_fall (TIMING_DELAY) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.200416, 0.363494, 0.47631, 0.661246, 0.967154, 1.46921, 2.29176", \
-            "0.239789, 0.410743, 0.5288, 0.721806, 1.04007, 1.56046, 2.40973", \
-            "0.27157, 0.444157, 0.563369, 0.758188, 1.07921, 1.60367, 2.45892", \
-            "0.323059, 0.493224, 0.611381, 0.804808, 1.1239, 1.64563, 2.49695", \
-            "0.413092, 0.578802, 0.688728, 0.871268, 1.17537, 1.67603, 2.49733", \
-            "0.556486, 0.748915, 0.86269, 1.03395, 1.30676, 1.76734, 2.53548", \
-            "0.817757, 1.07168, 1.21496, 1.42481, 1.7359, 2.19857, 2.95641" \
+            "0.20051, 0.363574, 0.476438, 0.661428, 0.967409, 1.46959, 2.29231", \
+            "0.239703, 0.410706, 0.528791, 0.721783, 1.04005, 1.56043, 2.40971", \
+            "0.271567, 0.444153, 0.563364, 0.758181, 1.0792, 1.60366, 2.4589", \
+            "0.323055, 0.493224, 0.611398, 0.804809, 1.12391, 1.64565, 2.49696", \
+            "0.413134, 0.578815, 0.688728, 0.87125, 1.17534, 1.67597, 2.49723", \
+            "0.556497, 0.748896, 0.862666, 1.03395, 1.30679, 1.76734, 2.53549", \
+            "0.817759, 1.07168, 1.21496, 1.42481, 1.7359, 2.19857, 2.95641" \
           );
         }
         fall_transition (TIMING_DELAY) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.295705, 0.516159, 0.659, 0.883285, 1.2395, 1.80726, 2.72315", \
-            "0.312435, 0.539013, 0.685519, 0.915237, 1.27927, 1.85841, 2.7896", \
-            "0.31535, 0.543714, 0.691118, 0.922114, 1.28805, 1.86974, 2.80455", \
-            "0.315529, 0.539976, 0.686849, 0.917111, 1.28201, 1.86207, 2.79503", \
-            "0.328747, 0.534219, 0.668758, 0.885129, 1.23788, 1.80556, 2.72117", \
-            "0.39153, 0.586373, 0.70241, 0.888524, 1.19765, 1.71939, 2.6", \
-            "0.565176, 0.793668, 0.91765, 1.10059, 1.38023, 1.84623, 2.66093" \
+            "0.29584, 0.516277, 0.659169, 0.883501, 1.23977, 1.80759, 2.72359", \
+            "0.312344, 0.538964, 0.685487, 0.915185, 1.2793, 1.85838, 2.79001", \
+            "0.315347, 0.54371, 0.691113, 0.922108, 1.28804, 1.86973, 2.80453", \
+            "0.315537, 0.539987, 0.68686, 0.917104, 1.28202, 1.86207, 2.79443", \
+            "0.328702, 0.53419, 0.668735, 0.885087, 1.23784, 1.80548, 2.72108", \
+            "0.391512, 0.586365, 0.702383, 0.888483, 1.19762, 1.7195, 2.6002", \
+            "0.565175, 0.793669, 0.91765, 1.10059, 1.38023, 1.84623, 2.66093" \
           );
         }
       }
@@ -693,26 +693,26 @@ library (warden_sg13g2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.190585, 0.274099, 0.330939, 0.424136, 0.579236, 0.836622, 1.26362", \
-            "0.222422, 0.306212, 0.363118, 0.456347, 0.611436, 0.868791, 1.29585", \
-            "0.253575, 0.337217, 0.394138, 0.48739, 0.642491, 0.899839, 1.32696", \
-            "0.309922, 0.392137, 0.448657, 0.541575, 0.696411, 0.953552, 1.38062", \
-            "0.402808, 0.483675, 0.539804, 0.631828, 0.785724, 1.0421, 1.46874", \
-            "0.553571, 0.632933, 0.688333, 0.780266, 0.934519, 1.19104, 1.61727", \
-            "0.800682, 0.881652, 0.937476, 1.03, 1.18528, 1.44419, 1.87466" \
+            "0.190575, 0.274104, 0.330943, 0.424139, 0.57924, 0.836624, 1.26362", \
+            "0.222424, 0.306217, 0.363124, 0.456353, 0.611443, 0.868799, 1.29586", \
+            "0.253574, 0.337217, 0.394138, 0.48739, 0.642491, 0.89984, 1.32696", \
+            "0.309943, 0.392132, 0.448651, 0.54157, 0.696405, 0.953545, 1.38062", \
+            "0.402767, 0.483652, 0.539782, 0.631807, 0.785707, 1.04209, 1.46872", \
+            "0.55357, 0.632932, 0.688332, 0.780265, 0.934518, 1.19104, 1.61727", \
+            "0.800685, 0.881649, 0.937472, 1.02999, 1.18528, 1.44419, 1.87466" \
           );
         }
         rise_transition (TIMING_DELAY) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.154532, 0.267904, 0.342997, 0.463547, 0.657975, 0.975955, 1.50127", \
-            "0.15455, 0.267911, 0.343001, 0.46355, 0.657975, 0.975956, 1.50127", \
-            "0.154616, 0.267922, 0.343004, 0.463549, 0.657975, 0.975956, 1.50127", \
-            "0.156854, 0.268644, 0.343271, 0.463575, 0.657969, 0.975955, 1.50127", \
-            "0.163664, 0.273268, 0.347049, 0.466194, 0.659233, 0.976024, 1.50127", \
-            "0.176679, 0.281339, 0.353836, 0.472292, 0.664851, 0.980567, 1.50315", \
-            "0.199511, 0.29665, 0.365993, 0.481656, 0.67303, 0.989342, 1.51217" \
+            "0.154552, 0.267898, 0.34301, 0.463535, 0.657948, 0.975963, 1.50127", \
+            "0.154552, 0.267911, 0.343001, 0.463549, 0.657975, 0.975956, 1.50127", \
+            "0.154617, 0.267922, 0.343005, 0.463547, 0.657974, 0.975956, 1.50127", \
+            "0.156832, 0.268636, 0.343267, 0.46357, 0.657969, 0.975956, 1.50127", \
+            "0.163585, 0.273265, 0.347047, 0.466184, 0.659233, 0.976025, 1.50127", \
+            "0.176678, 0.281339, 0.353836, 0.472292, 0.664851, 0.980567, 1.50315", \
+            "0.199453, 0.296587, 0.365975, 0.481661, 0.673025, 0.989345, 1.51216" \
           );
         }
       }
@@ -725,26 +725,26 @@ library (warden_sg13g2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.189923, 0.273625, 0.330541, 0.423816, 0.578983, 0.836423, 1.26346", \
-            "0.221739, 0.305666, 0.36263, 0.455924, 0.611088, 0.868508, 1.29562", \
-            "0.252858, 0.336563, 0.393528, 0.486837, 0.642003, 0.899417, 1.32659", \
-            "0.309111, 0.39137, 0.447922, 0.540885, 0.695774, 0.95298, 1.38011", \
-            "0.402095, 0.482907, 0.538993, 0.631049, 0.784993, 1.04143, 1.46813", \
-            "0.553052, 0.632401, 0.687787, 0.779694, 0.933893, 1.19038, 1.61668", \
-            "0.800388, 0.881369, 0.937195, 1.02972, 1.18499, 1.44388, 1.87428" \
+            "0.189894, 0.273599, 0.330514, 0.423783, 0.578956, 0.836395, 1.26343", \
+            "0.221735, 0.30566, 0.362623, 0.455919, 0.611082, 0.868501, 1.29561", \
+            "0.252858, 0.336562, 0.393527, 0.486836, 0.642002, 0.899415, 1.32659", \
+            "0.30911, 0.391363, 0.447916, 0.540878, 0.69577, 0.952972, 1.3801", \
+            "0.402096, 0.482908, 0.538993, 0.631046, 0.784994, 1.04143, 1.46813", \
+            "0.553065, 0.632411, 0.687797, 0.779702, 0.9339, 1.19039, 1.61668", \
+            "0.800392, 0.881371, 0.937198, 1.02972, 1.185, 1.44389, 1.87428" \
           );
         }
         rise_transition (TIMING_DELAY) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.154542, 0.267914, 0.343003, 0.463544, 0.657958, 0.975976, 1.50128", \
-            "0.154546, 0.267909, 0.343033, 0.46354, 0.657981, 0.975965, 1.50129", \
+            "0.154542, 0.267911, 0.342994, 0.463552, 0.657977, 0.975963, 1.50128", \
+            "0.154544, 0.26791, 0.343029, 0.463543, 0.657983, 0.975966, 1.50128", \
             "0.15463, 0.26792, 0.343009, 0.463552, 0.657956, 0.975976, 1.50128", \
-            "0.156714, 0.268599, 0.343257, 0.463583, 0.65798, 0.975968, 1.50128", \
-            "0.163431, 0.273012, 0.346818, 0.466009, 0.659126, 0.976029, 1.50129", \
-            "0.176609, 0.281111, 0.353616, 0.472006, 0.664552, 0.980313, 1.50301", \
-            "0.199442, 0.296425, 0.365796, 0.48148, 0.672803, 0.989043, 1.51183" \
+            "0.156708, 0.268594, 0.343263, 0.463584, 0.657978, 0.975966, 1.50128", \
+            "0.163446, 0.273027, 0.346814, 0.466007, 0.659094, 0.97604, 1.50129", \
+            "0.17667, 0.281076, 0.353628, 0.472005, 0.664551, 0.980314, 1.50301", \
+            "0.199478, 0.296433, 0.365799, 0.481479, 0.672796, 0.989044, 1.51183" \
           );
         }
       }
@@ -754,26 +754,26 @@ library (warden_sg13g2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0416658, 0.0479147, 0.0518332, 0.0580377, 0.0680027, 0.0840058, 0.109846", \
-            "0.041093, 0.0473653, 0.0512861, 0.0574951, 0.0674587, 0.0834642, 0.109305", \
-            "0.0411023, 0.0473763, 0.051303, 0.0575155, 0.0674861, 0.0834925, 0.109335", \
-            "0.0416583, 0.0478462, 0.0517605, 0.0579618, 0.0679236, 0.0839255, 0.109765", \
-            "0.043693, 0.0495629, 0.0533691, 0.0594622, 0.0693218, 0.0852429, 0.111025", \
-            "0.0491288, 0.05447, 0.0580817, 0.0639464, 0.0736269, 0.0893677, 0.114978", \
-            "0.061084, 0.0660144, 0.069406, 0.0750234, 0.0843904, 0.100041, 0.12566" \
+            "0.0416586, 0.0479118, 0.0518303, 0.058035, 0.0680002, 0.0840033, 0.109844", \
+            "0.0410926, 0.0473645, 0.0512854, 0.0574926, 0.0674594, 0.0834665, 0.109304", \
+            "0.0410995, 0.0473742, 0.0513008, 0.0575136, 0.0674843, 0.0834906, 0.109334", \
+            "0.04166, 0.0478483, 0.0517612, 0.0579631, 0.0679253, 0.0839289, 0.109765", \
+            "0.0436905, 0.0495619, 0.0533673, 0.0594602, 0.0693197, 0.0852408, 0.111023", \
+            "0.0491289, 0.0544701, 0.0580815, 0.0639463, 0.0736254, 0.0893654, 0.114976", \
+            "0.0610738, 0.0660057, 0.0693983, 0.0750161, 0.0843836, 0.100037, 0.12566" \
           );
         }
         fall_power (POWER) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0422703, 0.0465813, 0.049542, 0.0543139, 0.062014, 0.0743358, 0.0941117", \
-            "0.0421374, 0.0466239, 0.0497068, 0.0546641, 0.0626401, 0.0753607, 0.0956823", \
-            "0.0421498, 0.046647, 0.049749, 0.0547415, 0.0627754, 0.0755813, 0.0960123", \
-            "0.0423722, 0.0467152, 0.0497648, 0.054703, 0.0626753, 0.0754146, 0.0957585", \
-            "0.0434538, 0.0473286, 0.0500481, 0.054598, 0.0621215, 0.0743184, 0.0940048", \
-            "0.0461458, 0.0503227, 0.0527791, 0.0565579, 0.062879, 0.0737938, 0.0920867", \
-            "0.0527918, 0.0581854, 0.0610606, 0.0652945, 0.0715771, 0.0812509, 0.098142" \
+            "0.0422701, 0.0465815, 0.0495446, 0.0543164, 0.0620197, 0.0743431, 0.094123", \
+            "0.0421317, 0.0466246, 0.0497067, 0.0546629, 0.0626406, 0.0753572, 0.0956722", \
+            "0.0421498, 0.0466469, 0.049749, 0.0547413, 0.0627752, 0.0755811, 0.0960121", \
+            "0.0423711, 0.046715, 0.0497643, 0.0547025, 0.0626778, 0.0754086, 0.0957684", \
+            "0.0434539, 0.0473294, 0.0500497, 0.0545964, 0.0621222, 0.0743173, 0.0940029", \
+            "0.0461442, 0.0503219, 0.0527765, 0.0565594, 0.0628768, 0.0737935, 0.0920854", \
+            "0.0527922, 0.058186, 0.0610612, 0.0652951, 0.0715777, 0.0812515, 0.0981425" \
           );
         }
       }
@@ -784,13 +784,13 @@ library (warden_sg13g2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0366484, 0.0426552, 0.046497, 0.05263, 0.062535, 0.0784994, 0.103857", \
-            "0.0367364, 0.0427903, 0.0466367, 0.0527683, 0.062665, 0.0786177, 0.103986", \
-            "0.0370751, 0.0431283, 0.0469814, 0.0531184, 0.0630161, 0.0789655, 0.104345", \
-            "0.0383505, 0.0442486, 0.0480661, 0.0541683, 0.0640343, 0.0799558, 0.105334", \
-            "0.041277, 0.0469355, 0.0506433, 0.0566162, 0.0663485, 0.0821505, 0.107458", \
-            "0.04725, 0.0525179, 0.0560498, 0.0618271, 0.0713597, 0.0869399, 0.112015", \
-            "0.0585261, 0.063471, 0.0668073, 0.0723104, 0.0814928, 0.0967244, 0.121469" \
+            "0.0366543, 0.0426564, 0.0464976, 0.0526305, 0.062536, 0.0785023, 0.103857", \
+            "0.0367385, 0.0427924, 0.0466388, 0.0527706, 0.0626673, 0.0786201, 0.103988", \
+            "0.0370759, 0.0431289, 0.0469819, 0.0531189, 0.0630167, 0.0789661, 0.104345", \
+            "0.0383435, 0.0442463, 0.0480632, 0.0541657, 0.0640318, 0.0799534, 0.105332", \
+            "0.0412686, 0.0469293, 0.050638, 0.0566112, 0.0663445, 0.082147, 0.107455", \
+            "0.0472522, 0.0525201, 0.056052, 0.0618293, 0.0713619, 0.086942, 0.112016", \
+            "0.0585268, 0.0634715, 0.0668098, 0.0723127, 0.0814926, 0.0967268, 0.12147" \
           );
         }
       }
@@ -801,13 +801,13 @@ library (warden_sg13g2_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.036737, 0.0427861, 0.0466403, 0.0527878, 0.0627065, 0.0786826, 0.104044", \
-            "0.0368235, 0.0429042, 0.0467658, 0.0529119, 0.0628235, 0.0787898, 0.104168", \
-            "0.0371719, 0.0432414, 0.047106, 0.0532563, 0.0631691, 0.0791345, 0.104522", \
-            "0.038448, 0.0443621, 0.048186, 0.0542988, 0.0641774, 0.0801136, 0.105504", \
-            "0.0413877, 0.0470466, 0.0507594, 0.0567409, 0.0664846, 0.0823, 0.107621", \
-            "0.0473796, 0.0526497, 0.0561846, 0.0619655, 0.071502, 0.0870903, 0.112179", \
-            "0.05865, 0.0636047, 0.0669472, 0.0724543, 0.0816428, 0.0968832, 0.121634" \
+            "0.0367343, 0.0427826, 0.0466387, 0.0527874, 0.0627026, 0.0786773, 0.104042", \
+            "0.0368233, 0.0429038, 0.0467651, 0.052912, 0.0628237, 0.0787894, 0.104167", \
+            "0.0371723, 0.0432417, 0.0471063, 0.0532566, 0.0631694, 0.0791348, 0.104522", \
+            "0.0384492, 0.0443614, 0.0481869, 0.0542997, 0.0641787, 0.0801139, 0.105505", \
+            "0.0413899, 0.0470471, 0.0507586, 0.0567405, 0.0664852, 0.0823016, 0.107621", \
+            "0.0473775, 0.0526494, 0.0561837, 0.0619645, 0.0715012, 0.0870896, 0.112178", \
+            "0.0586538, 0.0636081, 0.0669508, 0.072458, 0.0816452, 0.0968871, 0.121637" \
           );
         }
       }
@@ -827,8 +827,8 @@ library (warden_sg13g2_typ_1p20V_25C) {
           index_1 ("0.0186, 1.263");
           index_2 ("0.0186, 1.263");
           values ( \
-            "0.0148223, -0.10048", \
-            "-0.0656758, -0.333479" \
+            "0.014625, -0.100465", \
+            "-0.06631, -0.33361" \
           );
         }
       }
@@ -839,8 +839,8 @@ library (warden_sg13g2_typ_1p20V_25C) {
           index_1 ("0.0186, 1.263");
           index_2 ("0.0186, 1.263");
           values ( \
-            "0.16573, 0.582947", \
-            "0.537576, 0.919285" \
+            "0.16562, 0.58275", \
+            "0.537805, 0.91908" \
           );
         }
       }
@@ -851,8 +851,8 @@ library (warden_sg13g2_typ_1p20V_25C) {
           index_1 ("0.0186, 1.263");
           index_2 ("0.0186, 1.263");
           values ( \
-            "0.218006, 0.538563", \
-            "0.588865, 0.900545" \
+            "0.217635, 0.538815", \
+            "0.588305, 0.900395" \
           );
         }
       }
@@ -863,8 +863,8 @@ library (warden_sg13g2_typ_1p20V_25C) {
           index_1 ("0.0186, 1.263");
           index_2 ("0.0186, 1.263");
           values ( \
-            "0.00693164, 0.134168", \
-            "-0.22133, -0.190393" \
+            "0.00705, 0.1333", \
+            "-0.221245, -0.190555" \
           );
         }
       }
@@ -888,8 +888,8 @@ library (warden_sg13g2_typ_1p20V_25C) {
           index_1 ("0.0186, 1.263");
           index_2 ("0.0186, 1.263");
           values ( \
-            "0.00791797, -0.142053", \
-            "-0.0676094, -0.339279" \
+            "0.007555, -0.14254", \
+            "-0.06829, -0.33955" \
           );
         }
       }
@@ -900,8 +900,8 @@ library (warden_sg13g2_typ_1p20V_25C) {
           index_1 ("0.0186, 1.263");
           index_2 ("0.0186, 1.263");
           values ( \
-            "0.169676, 0.588865", \
-            "0.539549, 0.921258" \
+            "0.16966, 0.588305", \
+            "0.53932, 0.9211" \
           );
         }
       }
@@ -912,8 +912,8 @@ library (warden_sg13g2_typ_1p20V_25C) {
           index_1 ("0.0186, 1.263");
           index_2 ("0.0186, 1.263");
           values ( \
-            "0.21702, 0.537576", \
-            "0.587879, 0.899559" \
+            "0.21713, 0.537805", \
+            "0.5878, 0.89888" \
           );
         }
       }
@@ -924,8 +924,8 @@ library (warden_sg13g2_typ_1p20V_25C) {
           index_1 ("0.0186, 1.263");
           index_2 ("0.0186, 1.263");
           values ( \
-            "0.00693164, 0.132195", \
-            "-0.22133, -0.191359" \
+            "0.006545, 0.13229", \
+            "-0.222235, -0.191545" \
           );
         }
       }
@@ -948,11 +948,11 @@ library (warden_sg13g2_typ_1p20V_25C) {
         timing_type : min_pulse_width;
         rise_constraint (WIDTH) {
           index_1 ("0.0186, 1.263");
-          values ("1.79688, 2.41706");
+          values ("1.79627, 2.4164");
         }
         fall_constraint (WIDTH) {
           index_1 ("0.0186, 1.263");
-          values ("0.0821332, 2.12805");
+          values ("0.08179, 2.12805");
         }
       }
       internal_power () {

@@ -21,12 +21,12 @@ module DOM_OR2 (A, B, CLK, Y);
     // min:typ:max from fast:typ:slow at an input slew of 0.0966 ns and a load of 0.0234 pF
     (CLK => Y) = (0.1675:0.2385:0.3574, 0.1137:0.1556:0.2258);
     (A => Y) = (0.1651:0.2314:0.3424);
-    (B => Y) = (0.1662:0.2324:0.3435);
+    (B => Y) = (0.1662:0.2324:0.3434);
     // min:typ:max from fast:typ:slow at a data slew of 0.0186 ns and a clock slew of 0.0186 ns
-    $setuphold(posedge CLK, negedge A, -0.0202:-0.0260:-0.0347, 0.0898:0.1184:0.1756);
-    $setuphold(posedge CLK, negedge B, -0.0202:-0.0260:-0.0347, 0.0898:0.1184:0.1756);
+    $setuphold(posedge CLK, negedge A, -0.0208:-0.0267:-0.0346, 0.0894:0.1182:0.1757);
+    $setuphold(posedge CLK, negedge B, -0.0208:-0.0267:-0.0346, 0.0894:0.1182:0.1757);
     // min:typ:max from fast:typ:slow at a clock slew of 0.0186 ns
-    $width(posedge CLK, 1.4230:2.1786:3.3485);
-    $width(negedge CLK, 0.0489:0.0665:0.0919);
+    $width(posedge CLK, 1.4216:2.1785:3.3471);
+    $width(negedge CLK, 0.0485:0.0656:0.0914);
   endspecify
 endmodule

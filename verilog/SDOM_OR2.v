@@ -22,16 +22,16 @@ module SDOM_OR2 (A, B, CLK, Y);
 
   specify
     // min:typ:max from fast:typ:slow at an input slew of 0.0966 ns and a load of 0.0234 pF
-    (posedge CLK => (Y +: A)) = (0.2412:0.3428:0.5093, 0.2989:0.4107:0.6490);
+    (posedge CLK => (Y +: A)) = (0.2411:0.3428:0.5093, 0.2989:0.4107:0.6490);
     (A => Y) = (0.2153:0.3062:0.4512);
-    (B => Y) = (0.2150:0.3057:0.4503);
+    (B => Y) = (0.2149:0.3057:0.4503);
     // min:typ:max from fast:typ:slow at a data slew of 0.0186 ns and a clock slew of 0.0186 ns
-    $setuphold(posedge CLK, negedge A, 0.0138:0.0148:0.0138, 0.1223:0.1657:0.2515);
-    $setuphold(negedge CLK, posedge A, 0.1470:0.2180:0.3374, 0.0040:0.0069:0.0109);
-    $setuphold(posedge CLK, negedge B, 0.0089:0.0079:0.0020, 0.1243:0.1697:0.2584);
-    $setuphold(negedge CLK, posedge B, 0.1460:0.2170:0.3354, 0.0040:0.0069:0.0099);
+    $setuphold(posedge CLK, negedge A, 0.0136:0.0146:0.0131, 0.1217:0.1656:0.2515);
+    $setuphold(negedge CLK, posedge A, 0.1464:0.2176:0.3368, 0.0035:0.0070:0.0101);
+    $setuphold(posedge CLK, negedge B, 0.0091:0.0076:0.0015, 0.1242:0.1697:0.2585);
+    $setuphold(negedge CLK, posedge B, 0.1459:0.2171:0.3353, 0.0035:0.0065:0.0101);
     // min:typ:max from fast:typ:slow at a clock slew of 0.0186 ns
-    $width(posedge CLK, 1.2601:1.7969:2.9559);
-    $width(negedge CLK, 0.0587:0.0821:0.1144);
+    $width(posedge CLK, 1.2594:1.7963:2.9552);
+    $width(negedge CLK, 0.0591:0.0818:0.1141);
   endspecify
 endmodule
