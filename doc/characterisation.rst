@@ -41,12 +41,11 @@ waveform that cannot be read, a measure that fails, or a missing or
 incomplete table stops the build with the deck's path, and no Liberty file is
 written.
 
-The delay, pin and leakage runs integrate with gear at ``reltol=1e-3``, as
-before. Trapezoidal integration kept the delays and slews of a fixed sample
-within 1 ps of gear, but the same runs give the energies, and on DOM_OR2 at
-typ_1p20V_25C it moved the pin runs' energies by up to 32 % and the leakage
-by a factor of 29, where charge rings on held nodes. The constraint trials
-integrate trapezoidally at ``reltol=1e-4``, below.
+Every run integrates with gear at ``reltol=1e-3``, as before. On a fixed
+sample, trapezoidal integration moved delays and slews by up to 1.05 ps, the
+pin runs' energies by up to 32 %, the leakage by a factor of 29, where charge
+rings on held nodes, and constraint values by up to 2.5 ps. The sample and
+its test are described under Restarts and integration.
 
 .. list-table:: Measures
    :header-rows: 1
@@ -166,31 +165,35 @@ points in the same pool as the delay runs.
 
 A search runs all its trials in one process with the circuit loaded once.
 Its trials share the sequence up to the first edge in which the two ends of
-the kind's own bracket differ. That prefix is simulated once, to 1 ns before
-that edge and before any edge that ends less than 0.5 ns earlier, and each
-trial restarts from its node voltages as a delay run does. A trial whose
+the kind's own bracket differ. That prefix is simulated once, to 1 ns after
+the last ramp before it, and at least 1 ns before that edge and 0.5 ns after
+any ramp, and each trial restarts from its node voltages as a delay run does. A trial whose
 sources differ from the prefix before that moment runs the whole sequence in
 the first kept circuit. A trial that errors, a transient that stops early or
 an output that cannot be read fails the whole search with that trial's deck.
-The trials integrate trapezoidally at ``reltol=1e-4``. At the looser
-``reltol=1e-3`` one breakpoint added to a full run moved an output edge by up
-to 0.55 ps, more than the 0.1 ps within which a restarted trial must match a
-full run.
+The kinds that restart are those whose restarted trial matched a full run
+within 0.1 ps, below. The setup from a held 1 and hold_rising run the whole
+sequence in every trial, in the same kept circuit.
 
 Trials lie on a grid of 0.5 ps from zero, or from the clock ramp for a pulse
 width, and a search returns the smallest grid point that passes with the one
 below it failing. Any bracket that holds the answer therefore gives the same
-value, and a rebuilt Liberty repeats the committed one. A search starts 4 ps
-to each side of the value that the committed Liberty publishes for the same
-cell, corner and table entry, with the guard taken off, and ``make lib``
-reads it from lib/. An entry or cell with no committed value starts from the
-kind's wide bracket in the table below. Where both ends of the bracket pass or
-both fail, the bracket moves past the passing or failing end and doubles its
-width, up to 30 times, and so has no cap that a real answer meets. A pulse
-width's bracket never goes below the clock ramp, and a passing low end is
-returned at once only where it is the ramp. A search near its committed value
-takes six trials, and ``make lib`` prints the trials and the searches started
-from committed values at every corner.
+value, and a rebuilt Liberty repeats the committed one. A search first tries
+the grid point at its own value from the last ``make lib``, which lib/ keeps
+beside each Liberty in ``warden_sg13g2_CORNER.searches``, and the point below
+it, so that a value that still holds takes two trials. Where that file has
+none, it starts the same way from the value that the committed Liberty
+publishes for the same cell, corner and table entry, with the guard taken
+off. That value is
+the larger of two searches for the setup_rising of SDOM_OR2 and its CLK-high
+width, so the other search of each pair starts away from its answer. An
+entry or cell with no committed value starts from the kind's wide bracket in
+the table below. Where both ends of the bracket pass or both fail, the
+bracket moves past the passing or failing end and doubles its width, up to 30
+times, and so has no cap that a real answer meets. A pulse width's bracket
+never goes below the clock ramp, and a passing low end is returned at once
+only where it is the ramp. ``make lib`` prints the trials and the searches
+started from committed values at every corner.
 
 .. list-table:: Constraint searches
    :header-rows: 1
@@ -266,30 +269,80 @@ Restarts and integration
 tests/test_char_session.py runs each search kind once on the schematic
 SDOM_OR2 and DOM_OR2 at typ_1p20V_25C, 2 ps past the grid point that a cold
 search found, both restarted from the search's prefix and as a full run in a
-process of its own. Every 50 % crossing of Y and N_DYN after the restart
-agrees within 0.1 ps for all eight kinds of SDOM_OR2 and all four of DOM_OR2,
-and the margins within 0.1 % of VDD, so every kind restarts. A first version,
-whose trials restarted 0.5 ns before the edge at ``reltol=1e-3``, moved
-crossings by 0.11 ps to 1.2 ps on the slow edges of Y for setup_held_1,
-hold_rising and both CLK-high widths. At that tolerance one breakpoint added
-to a full run moved an output edge by up to 0.55 ps, so the trials now run at
-``reltol=1e-4``.
+process of its own, and compares every 50 % crossing of Y and N_DYN after the
+restart and the margins. Ten of the twelve kinds agree within 0.1 ps and
+0.1 % of VDD. SDOM_OR2's setup from a held 1 and its hold_rising moved a slow
+edge of Y by 0.89 ps and 0.14 ps, so those two kinds keep the full sequence,
+and their comparisons stay in the test as listed misses. DOM_OR2's
+hold_rising passed, and keeps the full sequence with SDOM_OR2's, since the
+kind is one. With trapezoidal trials at ``reltol=1e-3`` three kinds had
+failed, by 0.10 ps to 0.22 ps, and at ``reltol=1e-4`` all twelve passed, but
+those trials moved constraint values by up to 2.5 ps, as below.
 
 The same test runs every arc of SDOM_OR2, DOM_OR2 and the three kit cells (of
 the OR4, input A for all four) at one slew and two loads, restarted 1 ns after
 the last set-up step and as a full run, and holds every crossing of the
-outputs within 0.1 ps. On a working copy before this document's commit the
-largest difference was 0.061 ps, on SDOM_OR2's CLK fall. Restarted 1 ns
-before the edge instead, seven of 21 arcs differed by more than 0.1 ps, by up
-to 0.41 ps. A further test holds DOM_OR2's reset energy at slow_1p08V_125C and
-0.3 pF within 0.5 % of a full run.
+outputs within 0.1 ps. A run of the same comparison on a working copy
+before commit a205ce5, with the same restart for the delay runs, gave
+0.061 ps at most, on SDOM_OR2's CLK fall. Restarted 1 ns before the edge
+instead, seven of 21 arcs differed by more than 0.1 ps, by up to 0.41 ps. A
+further test holds DOM_OR2's reset energy at slow_1p08V_125C and 0.3 pF within
+0.5 % of a full run. An arc with no set-up step, such as the kit inverter's,
+has no prefix and runs its whole sequence, since a quiet start costs as
+little to simulate as to restart.
 
 tests/test_char_method.py runs a fixed sample twice, trapezoidal and gear at
-the trials' ``reltol=1e-4``: DOM_OR2's CLK rise, SDOM_OR2's CLK fall and
-INV_X1's fall at slews of 0.0186 ns and 1.263 ns and loads of 1 fF and
-0.108 pF, and searches of SDOM_OR2's setup from both held levels, its
-hold_falling and its CLK-low width at the fast slews. Delays, slews and
-constraint values agree within 1 ps.
+``reltol=1e-3``: DOM_OR2's CLK rise, SDOM_OR2's CLK fall and INV_X1's fall at
+slews of 0.0186 ns and 1.263 ns and loads of 1 fF and 0.108 pF, DOM_OR2's pin
+and leakage runs, and searches of SDOM_OR2's setup from a held 0, its
+hold_falling and its CLK-low width at typ_1p20V_25C and its CLK-high width
+from a held 1 at slow_1p08V_125C, at the fast slews. Its comparisons of
+delays and slews within 1 ps, energy and leakage within 1 % and constraint
+values within 1 ps all fail, and stay in the test as listed misses, so every
+run keeps gear. In a run of that test on a working copy before commit
+13ec781 the delays and slews differed by up to 1.05 ps. A probe of the
+extracted SDOM_OR2 in review found its CLK-high width from a held 1 at
+slow_1p08V_125C 2.5 ps apart with both methods at ``reltol=1e-4``, and a
+probe of the extracted DOM_OR2 at typ_1p20V_25C, with both at
+``reltol=1e-3``, the pin energies 32 % and the leakage a factor of 29 apart.
+
+Against the earlier method
+--------------------------
+
+``python -m warden.char.compare OLD NEW`` lists every entry of two Liberty
+files of the same cells that differs by more than 2 ps and 1 %, and fails on
+an entry that only one of them holds. The Liberty that ``make lib`` wrote at
+commit 1f195b4, committed in 6cd64ac, against that of commit a3fc6f9 on the
+same extracted netlists, gave at each corner:
+
+.. list-table:: Liberty of the kept-circuit method against the earlier one
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - corner
+     - entries
+     - past 2 ps and 1 %
+   * - typ_1p20V_25C
+     - 1,602
+     - none
+   * - slow_1p08V_125C
+     - 1,602
+     - none
+   * - fast_1p32V_m40C
+     - 1,602
+     - none
+
+The earlier method run again at commit a3fc6f9 on the same netlists matched
+its committed Liberty with no entry past the bounds. At commit 040fde3, with
+trapezoidal trials at ``reltol=1e-4``, ``make lib`` put four constraint
+entries past them, by 2.07 ps to 2.47 ps: the hold_falling of SDOM_OR2's A and
+B at slow_1p08V_125C and the slow data slew, and the setup_rising of DOM_OR2's
+A and B at fast_1p32V_m40C and the slow data slew. The same DOM_OR2 search on
+the grid gave 45.9 ps with gear at ``reltol=1e-3`` and 43.9 ps with the
+trapezoidal trials, against the earlier 46.4 ps, so the integration made the
+difference. At commit 361b8c9, whose delay runs restarted 1 ns before the
+edge, DOM_OR2's CLK fall energy at slow_1p08V_125C and 0.3 pF came out 3.2 %
+to 3.6 % low.
 
 Verilog
 -------

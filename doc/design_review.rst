@@ -401,6 +401,81 @@ issues that follow. The table gives the other three.
        SDOM_OR2 at −1 ps in OpenSTA and in the domino rule.
      - covered; the ``tool:`` row warden:liberty:*/opensta stands
 
+Review of the kept-circuit characterisation
+-------------------------------------------
+
+Before it landed, the change that keeps the circuit loaded for a search and
+restarts runs from a shared prefix went to one reviewer with only the
+requirements and the change. The reviewer ran each case on the extracted
+cells at commit 361b8c9. Its findings and what became of them follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 32 26
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covering test or run
+   * - R1
+     - Delay runs restarted 1 ns before the edge put DOM_OR2's CLK fall
+       energy at slow_1p08V_125C and 0.3 pF 3.2 % to 4.1 % low, since the
+       leakage taken just before the edge read 101.6 nA against 33.4 nA.
+     - serious
+     - Runs restart 1 ns after the last shared ramp, so the leakage is taken
+       well inside the restarted run.
+     - test_energy_of_restarted_runs_equals_full_runs; the Liberty comparison
+       with no entry past 2 ps and 1 %
+   * - R2
+     - Trapezoidal trials put two entries past 2 ps and 1 % of the earlier
+       Liberty, and a CLK-high width from a held 1 at slow_1p08V_125C 2.5 ps
+       off gear at the same reltol.
+     - serious
+     - Every run integrates with gear at ``reltol=1e-3``.
+     - tests/test_char_method.py, whose trapezoidal comparisons stay as
+       listed misses; the Liberty comparison
+   * - R3
+     - The setup from a held 1 and the CLK-high width from a rise start from
+       the Liberty entry of the other search of their pair, and take 11 to
+       21 trials against 6.
+     - moderate
+     - ``make lib`` writes each search's own value beside each Liberty, and a
+       search starts from it where lib/ holds it.
+     - test_own_value_goes_before_the_liberty_entry and the read-back tests
+       of tests/test_char_constraints.py
+   * - R4
+     - A crash of ngspice ended the build in a traceback of the process
+       pool, with no deck path.
+     - moderate
+     - run_all names the deck written last in the folders of the items
+       whose process ended.
+     - test_crash_of_the_process_names_the_deck_it_ran
+   * - R5
+     - Restarted delay runs of SDOM_OR2's CLK fall at slow_1p08V_125C and
+       0.3 pF were 0.71 ps off a full run in delay and 0.87 ps in slew.
+     - moderate
+     - As R1. Not run again on the extracted cell at that corner and load;
+       the schematic comparison at typ_1p20V_25C holds every arc within
+       0.1 ps.
+     - test_arc_restart_equals_full_run
+   * - R6
+     - The comparisons of the kinds that kept the full sequence never ran,
+       since a kind changed by dataclasses.replace no longer matched in
+       trial(), and the non-strict listed misses hid the error.
+     - minor
+     - Kinds are matched by name.
+     - test_search_restart_equals_full_run, whose two listed misses now fail
+       on their crossings
+   * - R7
+     - Every delay group of a cell and corner wrote the same prefix.sp, and
+       ngspice's "Please check line" on a rejected ``.ic`` passed.
+     - minor
+     - The prefix deck is written in the item's own folder, and that
+       message fails the run.
+     - the prefix path in test_broken_netlist_fails_with_the_prefix_deck;
+       test_printed_error_fails
+
 Faults of the row template
 --------------------------
 

@@ -172,10 +172,18 @@ def test_cold_search_finds_the_grid_point_above_the_crossing(monkeypatch, tmp_pa
 
 
 @pytest.mark.parametrize("crossing", [0.0123, -0.0411, 0.7])
-def test_warm_search_from_its_own_value_takes_four_trials(monkeypatch, tmp_path, crossing):
+def test_warm_search_from_its_own_value_takes_two_trials(monkeypatch, tmp_path, crossing):
     search = synthetic(monkeypatch, tmp_path, SETUP_HELD_0, crossing, hint=on_grid(crossing))
     assert constraints.bisect(search) == pytest.approx(on_grid(crossing))
-    assert len(search.trials) == 4
+    assert [offset for offset, _ in search.trials] == pytest.approx([on_grid(crossing), on_grid(crossing) - RESOLUTION])
+
+
+@pytest.mark.parametrize("step", [1, -1])
+def test_warm_search_one_grid_step_off_takes_three_or_four_trials(monkeypatch, tmp_path, step):
+    crossing = on_grid(0.0123)
+    search = synthetic(monkeypatch, tmp_path, SETUP_HELD_0, crossing, hint=crossing + step * RESOLUTION)
+    assert constraints.bisect(search) == pytest.approx(crossing)
+    assert len(search.trials) <= 4
 
 
 @pytest.mark.parametrize("miss", [1.2, -1.2, 3.7, -3.7])
@@ -185,7 +193,7 @@ def test_warm_bracket_that_misses_by_more_than_a_nanosecond_widens(monkeypatch, 
     assert constraints.bisect(search) == pytest.approx(on_grid(crossing))
     widths = sorted(abs(offset - (crossing + miss)) for offset, _ in search.trials)
     # the bracket doubles, so it reaches the answer in a count of trials that grows with the log of the miss
-    assert len(search.trials) <= 2 * (2 + int(abs(miss) / constraints.WARM_NS).bit_length()) + 2
+    assert len(search.trials) <= 2 * (2 + int(abs(miss) / RESOLUTION).bit_length()) + 2
     assert widths[-1] >= abs(miss)
 
 

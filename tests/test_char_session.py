@@ -418,3 +418,22 @@ def test_broken_netlist_fails_with_the_prefix_deck(netlists, tmp_path):
     with pytest.raises(run.CharError) as error:
         run.execute(search)
     assert str(tmp_path / "search") in str(error.value) and ".sp" in str(error.value)
+
+
+class Printed:
+    """What Session.check reads: the lines ngspice printed, a folder for its log and no exit."""
+
+    def __init__(self, folder, lines):
+        self.folder, self.output, self.exited = folder, lines, None
+
+
+@pytest.mark.parametrize("line", ["stderr Error: unknown subckt", "stdout fatal error in model",
+                                  "stderr Error: ngspice.dll cannot recover", "stderr Please check line 12"])
+def test_printed_error_fails(tmp_path, line):
+    with pytest.raises(session.SessionError, match="loading"):
+        session.Session.check(Printed(tmp_path, ["stdout Circuit: deck", line]), "loading")
+
+
+def test_printed_warning_passes_and_is_logged(tmp_path):
+    session.Session.check(Printed(tmp_path, ["stderr Warning: a pwl time repeated"]), "loading")
+    assert "Warning" in (tmp_path / "session.log").read_text()

@@ -13,9 +13,8 @@ LOW = 0.1
 # trials lie on a grid of this step from zero, or from the shortest pulse, so that a search gives the
 # same value from any bracket that holds the answer
 RESOLUTION_NS = 0.0005
-# a search from a committed value starts this far to each side of it, and a bracket that misses the
-# answer widens by doubling, at most this many times
-WARM_NS = 0.001
+# a search from a committed value tries the grid point at or above it and the one below, and a bracket
+# that misses the answer widens by doubling, at most this many times
 WIDENINGS = 30
 # inputs of the same parallel group share tables where their one-point searches agree this well
 SHARED_NS = 0.002
@@ -323,9 +322,10 @@ def bisect(search):
 
     if search.hint is None:
         low, high = bracket(search.kind, search.clock_slew)
+        low, high = point(low, False), point(high, True)
     else:
-        low, high = search.hint - WARM_NS, search.hint + WARM_NS
-    low, high = point(low, False), point(high, True)
+        high = point(search.hint, True)
+        low = high - 1
     if least is not None:
         low = max(low, 0)
     width = max(high - low, 1)

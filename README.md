@@ -24,7 +24,7 @@ configurations whole, with the domino benches on the extracted cells, and prints
 signoff/pending. Other targets are `make gds`,
 `make lef`, `make spacing` (the dynamic-node spacing rule, report in build/spacing), `make extract`
 (netlists in build/extracted), `make lib` (Liberty at the three corners in build/lib, with the
-domino constraints, whose searches start from the committed Liberty in lib/),
+domino constraints, whose searches start from the values committed in lib/),
 `make verilog` (Verilog from the committed Liberty in build/verilog), `make views` (copies the
 built LEF, Liberty and Verilog into lef/, lib/ and verilog/ for committing), `make kitref` (the
 kit cells at the three corners, copied into lib/kitref), `make block` (the central-stage block by
