@@ -21,8 +21,11 @@ load. The run ends 2 ns plus 30 ns per pF after the measured ramp.
 The runs go through the ngspice shared library, ``libngspice.so`` of
 ngspice-45, which ``warden/char/session.py`` drives. Each process starts the
 library once, since a second start in one process loses the kit's OSDI
-devices, so ``make lib`` runs every item in a fresh process, in a pool of
-``JOBS`` processes, each with one ngspice thread. An item is one constraint
+devices, so ``make lib`` runs every item in a fresh process, forked from a
+server that has imported the characteriser and never started ngspice, in a
+pool of ``JOBS`` processes, each with one ngspice thread. A process that ends
+without a result, as a crash of ngspice ends it, stops the build with the
+deck that it wrote last. An item is one constraint
 search, or the runs of one arc, edge and side state at every slew, or one pin
 or leakage run.
 
@@ -565,59 +568,277 @@ The project's own tests cover what signoff does not re-simulate.
      - the violation netlist in OpenSTA at three corners, and its report
        reader on garbled input
 
-Run count and time
-------------------
+Cost model
+----------
 
-The first constraint search on an extracted cell was timed before the searches
-went into ``make lib``. The setup of A from a held 1 on the extracted SDOM_OR2,
-at tt and the fast slews, took 12 runs in 6.0 s on one thread, with 10
-bisections, in a working copy before commit 522b2ba. The searches now take 13 runs.
+The figures of this section come from ``.ci/run`` at commit eba654e on a
+clean clone, with an empty HOME, pinned to 2 cores of the machine with
+``taskset -c 6,7``. ``make lib`` runs the delay runs and the searches in one
+pool of two processes, so the run time of each kind below is the sum over its
+runs of the time inside their processes, and a step's wall time is about half
+its run time. Every search started from its own committed value.
 
-``.ci/run`` at commit 2bc3582 on a clean clone, pinned to 2 cores of the
-machine with ``taskset -c 6,7``, ran the characteriser with two workers on the
-extracted netlists. ``make lib`` runs the delay runs and the searches in one
-pool, so the run time of each part below is the sum over its runs on one
-thread, and the wall time is that of the step. The architecture's budget counts
-runs at three corners.
-
-.. list-table:: Characterisation against the budget
+.. list-table:: Steps of ``.ci/run`` at commit eba654e against the architecture's budget
    :header-rows: 1
-   :widths: 34 16 14 14 22
+   :widths: 46 18 18 18
 
    * - step
-     - runs
-     - budgeted runs
-     - budgeted time
-     - measured
-   * - delay and slew tables of the central cells, three corners
-     - 393
-     - about 860
-     - 8 min
-     - 433 s of run time
-   * - setup, hold and pulse width, three corners
-     - 2,427 in 195 searches
-     - about 1,500
-     - 12 min
-     - 832 s of run time
-   * - both, ``make lib`` on 2 workers
-     - 2,820
-     -
-     - 20 min
-     - 645 s
-   * - kit reference, typ_1p20V_25C
-     - 195
-     - about 190
+     - wall time (s)
+     - budget, central cells
+     - budget, second stage
+   * - install, layouts, LEF, spacing rule, extraction
+     - 17
      - 2 min
-     - 350 s
-   * - whole ``.ci/run``
-     -
-     -
-     - 60 min
-     - 1,254 s
+     - 3 min
+   * - pytest
+     - 73
+     - 1 min
+     - 2 min
+   * - characterisation, tables and constraints, three corners
+     - 309
+     - 3 + 3 min
+     - 10 + 10 min
+   * - kit reference, typ_1p20V_25C
+     - 297
+     - 2 min
+     - 2 min
+   * - block place and route, and its timing
+     - 56
+     - 1 min
+     - 4 min
+   * - ``signoff run`` of both configurations
+     - 553
+     - 9 min
+     - 22 min
+   * - whole run
+     - 1,305
+     - 21 min
+     - 53 min
 
-The constraint searches take 60 % more runs than the budget, within its time.
-SDOM_OR2's B needs tables of its own at every corner, 60 searches of 780 runs,
-and each search takes 13 runs. The kit reference is over its budgeted time by
-a factor of 2.9 with the budgeted run count. Its 73 flip-flop runs hold 12
-copies of a cell of 32 devices with its wiring, and took 562 s of the step's
-682 s of run time, about 7.7 s each.
+The characterisation took 309 s against the 6 minutes of the issue that set
+this method, and its tables alone about 205 s of it against 3 minutes, half
+their 410 s of run time. The kit reference, pytest and the sign-off are over
+their budgets, and the whole run by 45 s. signoff/pending holds each. At
+commit 2bc3582 the characterisation had taken 645 s and the kit reference
+350 s, on the same kind of machine.
+
+.. list-table:: Characterisation of the central cells, three corners
+   :header-rows: 1
+   :widths: 30 30 20 20
+
+   * - cell
+     - kind of run
+     - runs or searches
+     - run time (s)
+   * - INV_X1
+     - delay runs, pin runs, leakage
+     - 42, 6, 3
+     - 6.4, 1.0, 0.5
+   * - TIEHI, TIELO
+     - leakage
+     - 3 each
+     - 0.5, 0.6
+   * - DOM_OR2
+     - delay runs, pin runs, leakage
+     - 168, 18, 3
+     - 94.8, 4.3, 2.4
+   * - DOM_OR2
+     - setup from a held 0, hold_rising
+     - 15 of 30 trials each
+     - 8.1, 6.8
+   * - DOM_OR2
+     - CLK-high and CLK-low widths
+     - 6 of 11 and 6 of 9 trials
+     - 3.7, 2.9
+   * - SDOM_OR2
+     - delay runs, pin runs, leakage
+     - 126, 18, 3
+     - 276.4, 8.8, 14.5
+   * - SDOM_OR2
+     - setup from a held 0 and from a held 1, hold_rising, setup_falling,
+       hold_falling
+     - 27 of 54 trials each
+     - 31.6, 32.3, 37.6, 29.3, 25.6
+   * - SDOM_OR2
+     - CLK-high widths from a rise and a fall, CLK-low width
+     - 6 of 10, 11 and 9 trials
+     - 7.3, 6.7, 5.2
+   * - all
+     - ``make lib`` on 2 processes
+     - 393 runs, 195 searches of 380 trials
+     - 309 s of wall time
+
+A delay run of SDOM_OR2 takes 2.2 s and one of DOM_OR2 0.56 s, each with
+seven copies of the cell. A search from its own value takes 0.45 s to 1.4 s
+for its two trials, with the process, the circuit and, for the kinds that
+restart, the prefix. The delay runs of SDOM_OR2 are 44 % of the 622 s of run
+time.
+
+.. list-table:: Kit reference, typ_1p20V_25C
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - cell
+     - delay runs, pin runs, leakage
+     - run time (s)
+   * - sg13g2_inv_1
+     - 22, 2, 1
+     - 4.9, 0.5, 0.2
+   * - sg13g2_or4_1
+     - 88, 8, 1
+     - 103.9, 2.9, 1.5
+   * - sg13g2_dfrbpq_1
+     - 66, 6, 1
+     - 428.9, 3.9, 12.2
+   * - all, on 2 processes
+     - 195
+     - 297 s of wall time
+
+The flip-flop's 66 delay runs hold 12 copies of a cell of 32 devices with its
+wiring and take 6.5 s each, 77 % of the step. Its clear arc from RESET_B has
+four side states of CLK and D, 44 of the 66 runs, and they differ by up to
+200 ps (CLK high and D low is the slowest), so none can stand for another.
+The step stays above its 2 minutes.
+
+Projection of the second stage
+------------------------------
+
+The projection scales the measured run times of SDOM_OR2 and of the kit
+flip-flop above to the second-stage cells at three corners. It assumes:
+
+* A run or search of an SDOM cell costs SDOM_OR2's of its kind times the
+  ratio of device counts: 20 for SDOM_OR4, 24 for SDOM_OR8, 19 for SDOM_AO21
+  and 21 for SDOM_MAJ3, against 18.
+* The CLK-rise arc has one side state for each input and one with every input
+  high on the OR cells, three on SDOM_AO21 (A·B, C, all) and four on
+  SDOM_MAJ3 (each pair, all); the CLK fall one; each input's rise one; seven
+  slews each. The leakage run holds no more states than SDOM_OR2's twelve.
+* Pin groups: all inputs of an OR cell form one group; the inputs of
+  SDOM_AO21 and SDOM_MAJ3 sit in different places of the network, one group
+  each. The first pin of a group searches five data kinds at four points, and
+  every other pin a one-point search of each kind, plus tables of its own
+  for two kinds of five, as SDOM_OR2's B needed. Each cell has three pulse
+  widths at two points. Every search starts from its own committed value.
+* CLKBUF_X4 has two arcs, a run costing three of INV_X1's. DFFR_X1 has the
+  kit flip-flop's six arc sequences at seven slews with seven loads, a run
+  costing 7/12 of the kit flip-flop's, and six constraints (setup and hold of
+  D at both edges, recovery and removal of RESET_B) at four points, a search
+  costing SDOM_OR2's hold_falling search times 32/18.
+
+.. list-table:: Projected run time of the second-stage cells, three corners
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - cell
+     - delay runs
+     - tables (s)
+     - searches
+     - constraints (s)
+   * - SDOM_OR4
+     - 210
+     - 544
+     - 177
+     - 226
+   * - SDOM_OR8
+     - 378
+     - 1,160
+     - 309
+     - 475
+   * - SDOM_AO21
+     - 147
+     - 368
+     - 198
+     - 240
+   * - SDOM_MAJ3
+     - 168
+     - 461
+     - 198
+     - 266
+   * - CLKBUF_X4
+     - 42
+     - 19
+     -
+     -
+   * - DFFR_X1
+     - 126
+     - 478
+     - 72
+     - 121
+   * - all six
+     - 1,071
+     - 3,030
+     - 954
+     - 1,329
+
+With the central cells' 410 s of table runs and 197 s of searches, the
+library's characterisation comes to 28.7 minutes of tables and 12.7 minutes
+of constraints on 2 cores, against the architecture's 10 and 10. It does not
+fit, by 21.4 minutes. The delay runs of the SDOM cells are most of it. If the
+pins of a group also shared their delay tables after a one-point check at two
+slews, the tables would take 21.7 minutes, still 11.7 minutes over. The
+levers left are the delay runs' loads and settling: SDOM cells state a
+max_capacitance of 0.108 pF, yet their tables keep the kit's loads of
+0.18 pF and 0.3 pF, which set the 11 ns of settling after each edge.
+
+Sign-off and the whole run
+--------------------------
+
+The sign-off's spec check runs the project's benches, each at the corners and
+temperatures of its rows. Their run time in the same ``.ci/run``, from the
+times of the files in each run's folder:
+
+.. list-table:: Benches in ``signoff run signoff/warden.toml``
+   :header-rows: 1
+   :widths: 30 20 25 25
+
+   * - bench
+     - runs
+     - run time (s)
+     - per run (s)
+   * - cascade
+     - 9
+     - 419
+     - 46.5
+   * - domino_parked
+     - 9
+     - 252
+     - 28.0
+   * - domino_holding
+     - 9
+     - 110
+     - 12.2
+   * - dom_or2_constraints
+     - 3
+     - 91
+     - 30.5
+   * - sdom_or2_constraints
+     - 3
+     - 34
+     - 11.3
+   * - domino_cost, domino_delay, domino_keeper
+     - 3, 3, 9
+     - 12, 7, 5
+     - 3.9, 2.3, 0.6
+
+The parked, delay and cost decks now save only the vectors that their
+measures read, parked at ``reltol=1e-3``, delay at the default ``trtol`` and a
+100 ps largest step, cost at a 10 ps largest step. Every figure of old and new
+decks agreed within 0.1 % of VDD, 0.5 ps or 0.1 % of its value, at every corner
+and temperature of ``signoff sim`` runs of both on a working copy before
+commit 6c66a4c. The cascade deck saves only its measured vectors too and
+gained 2.5 % to 4.5 %. Its largest step of 5 ps stays: a 50 ps step cut a run
+to about 18 s with every level within 0.006 % of VDD, but moved the printed
+time of each dip's lowest point by up to 2.4 ps. The holding deck is
+unchanged, since every lever moved a held-0 level by about 0.15 % of VDD.
+
+The second stage adds holding, parked-current and keeper rows for its SDOM
+cells, a second simulation of each domino cell's constraints, and more arcs
+and cells to the arcs and logic checks. The checks of this run took 1,034 s
+together, on 2 cores in 492 s. Scaled by device count as above, the holding
+and parked rows of SDOM_OR8 add about 480 s, the second simulations of four
+SDOM cells about 140 s, and the arcs and logic checks, at three times today's
+cells, about 720 s. The sign-off of both configurations would then take about
+21 minutes on 2 cores against 22. With the characterisation projected above,
+the kit reference as now and the other steps at their budgets, the whole run
+would take about 74 minutes, past the 60 minutes that CI may take. The second
+stage needs the levers named above before its cells are drawn.

@@ -375,9 +375,10 @@ issues that follow. The table gives the other three.
        and per-kind run times of ``.ci/run`` pinned to 2 cores, projects each
        second-stage cell with its pin groups against the architecture's
        budget.
-     - the cost model from ``.ci/run`` at the commit that the
-       characterisation document names; the budget rows stand on
-       signoff/pending where the projection does not fit
+     - measured in ``.ci/run`` at commit eba654e: the central cells'
+       characterisation took 309 s, and the projection of the second stage
+       does not fit, by 21.4 minutes of characterisation on 2 cores; the row
+       library:budget:second_stage stands on signoff/pending
    * - 22
      - Warm-started pulse-width searches fail or publish too long: a narrow
        bracket from the tt value misses ss by 1.16 ns and three widenings

@@ -55,7 +55,7 @@ def test_deck_is_read_with_its_sources_and_transient():
     found = session.read_deck(text([(0, 0), (2, 0), (2.05, 1.2)]))
     assert found.sources["VA"] == ("in_a", [(0.0, 0.0), (2.0, 0.0), (2.05, 1.2)])
     assert found.driven == {"vss", "vdd", "in_a", "in_b"}
-    assert found.transient == session.Transient(0.002, 10.0, 0.1, ("v(out)", "i(VDD)"), "waves.txt")
+    assert found.transient == session.Transient(0.002, 10.0, 0.1, ("v(out)", "i(VDD)"))
 
 
 @pytest.mark.parametrize("broken", [

@@ -8,7 +8,7 @@ from ctypes import CFUNCTYPE, POINTER, Structure, c_bool, c_char_p, c_double, c_
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import measure
+from . import deck, measure
 
 LIBRARY = "/usr/local/lib/libngspice.so"
 # runs restart this long after the last ramp that they share, and the prefix ends at least LEAD_NS
@@ -23,7 +23,7 @@ SAME_NS = 1e-6
 SAME_V = 1e-6
 
 TRAN = re.compile(r"^tran (\S+)n (\S+)n 0 (\S+)n$", re.MULTILINE)
-WRDATA = re.compile(r"^wrdata (\S+) (.+)$", re.MULTILINE)
+WRDATA = re.compile(r"^wrdata \S+ (.+)$", re.MULTILINE)
 SOURCE = re.compile(r"^(V\S+) (\S+) 0 pwl\((.*)\)$")
 DRIVEN = re.compile(r"^V\S+ (\S+) 0 ")
 POINT = re.compile(r"(\S+)n (\S+)")
@@ -49,7 +49,6 @@ class Transient:
     end: float
     largest: float
     saved: tuple
-    out: str
 
 
 @dataclass(frozen=True)
@@ -79,7 +78,7 @@ def read_deck(text):
         if match:
             driven.add(match.group(1).lower())
     transient = Transient(float(tran.group(1)), float(tran.group(2)), float(tran.group(3)),
-                          tuple(wrdata.group(2).split()), wrdata.group(1))
+                          tuple(wrdata.group(1).split()))
     return Deck(lines, sources, frozenset(driven), transient)
 
 
@@ -158,24 +157,9 @@ def vector_name(name):
     raise SessionError(f"vector {name} is neither a v() nor an i()")
 
 
-def control(transient, end, out):
-    return [
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=9",
-        f"tran {transient.step:.6g}n {end:.9g}n 0 {transient.largest:.6g}n",
-        "let reached = time[length(time) - 1]",
-        f"if reached < {end:.9g}e-9 - 1e-13",
-        '  echo "deck: the transient stopped at $&reached s"',
-        "  quit 1",
-        "end",
-        f"wrdata {out} {' '.join(transient.saved)}",
-        "quit 0",
-        ".endc",
-        ".end",
-    ]
+def written(transient, end, out):
+    """The control section of a deck that runs alone, as deck.control writes it."""
+    return deck.control(end, transient.step, list(transient.saved), out, transient.largest)
 
 
 class Session:
@@ -321,7 +305,7 @@ class Restart:
         if self.moment is None:
             return
         prefix = self.session.folder / "prefix.sp"
-        prefix.write_text("\n".join(self.first.lines + tuple(control(self.first.transient, self.moment, "prefix.txt")))
+        prefix.write_text("\n".join(self.first.lines + tuple(written(self.first.transient, self.moment, "prefix.txt")))
                           + "\n")
         try:
             self.session.transient(self.first.transient, self.moment, saved=())
@@ -354,14 +338,14 @@ class Restart:
         folder.mkdir(parents=True, exist_ok=True)
         path = folder / "deck.sp"
         if self.full is None:
-            path.write_text("\n".join(deck_.lines + tuple(control(deck_.transient, deck_.transient.end, "waves.txt")))
+            path.write_text("\n".join(deck_.lines + tuple(written(deck_.transient, deck_.transient.end, "waves.txt")))
                             + "\n")
             self.start(path)
         restarts = self.shares(deck_)
         shift = self.moment if restarts else 0.0
         lines = self.restarted(deck_) if restarts else list(deck_.lines)
         end = deck_.transient.end - shift
-        path.write_text("\n".join(lines + control(deck_.transient, end, "waves.txt")) + "\n")
+        path.write_text("\n".join(lines + written(deck_.transient, end, "waves.txt")) + "\n")
         try:
             self.session.select(self.restart if restarts else self.full)
             for name, (_, points) in deck_.sources.items():

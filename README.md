@@ -35,26 +35,27 @@ characteriser's workers and the flow's threads.
 
 ## CI wall time
 
-`.ci/run` at commit f4614ae, pinned to 2 cores of an 8-core machine with `taskset -c 6,7` and
-an empty HOME, printed these times. The Python packages were already installed there, so the
-install step excludes the downloads of a fresh machine. The steps that this commit did not
-change ran about twice as long as at commit 2bc3582 (characterisation 645 s there, kit reference
-350 s), so the machine was slower on this run.
+`.ci/run` at commit eba654e, on a clean clone pinned to 2 cores of an 8-core machine with
+`taskset -c 6,7` and an empty HOME, printed these times. The Python packages were already
+installed there, so the install step excludes the downloads of a fresh machine.
 
 | step | wall time (s) |
 |---|---|
-| install | 2 |
-| tests | 46 |
-| layout and LEF | 3 |
-| spacing rule | 3 |
-| extraction | 14 |
-| characterisation, three corners, with the constraints | 1244 |
-| kit reference, typical corner | 630 |
-| block place and route | 61 |
+| install | 3 |
+| tests | 73 |
+| layout and LEF | 1 |
+| spacing rule | 1 |
+| extraction | 12 |
+| characterisation, three corners, with the constraints | 309 |
+| kit reference, typical corner | 297 |
+| block place and route | 55 |
 | block timing, three corners | 1 |
-| signoff, with the domino and cascade benches | 699 |
-| signoff of the kit reference | 74 |
-| whole run | 2777 |
+| signoff, with the domino and cascade benches | 492 |
+| signoff of the kit reference | 61 |
+| whole run | 1305 |
+
+doc/characterisation.rst keeps the cost model: the run time of each cell and kind of run, and
+the projection of the second stage.
 
 ## Tools
 
