@@ -25,9 +25,8 @@ devices, so ``make lib`` runs every item in a fresh process, forked from a
 server that has imported the characteriser and never started ngspice, in a
 pool of ``JOBS`` processes, each with one ngspice thread. A process that ends
 without a result, as a crash of ngspice ends it, stops the build with the
-deck that it wrote last. An item is one constraint
-search, or the runs of one arc, edge and side state at every slew, or one pin
-or leakage run.
+deck that it wrote last. An item is one constraint search, or the runs of one
+arc, edge and side state at every slew, or one pin or leakage run.
 
 The slews of one arc share their set-up steps. The item simulates the
 sequence once, up to 1 ns after the last set-up step, and keeps its circuit
@@ -44,11 +43,12 @@ waveform that cannot be read, a measure that fails, or a missing or
 incomplete table stops the build with the deck's path, and no Liberty file is
 written.
 
-Every run integrates with gear at ``reltol=1e-3``, as before. On a fixed
-sample, trapezoidal integration moved delays and slews by up to 1.05 ps, the
-pin runs' energies by up to 32 %, the leakage by a factor of 29, where charge
-rings on held nodes, and constraint values by up to 2.5 ps. The sample and
-its test are described under Restarts and integration.
+Every run integrates with gear at ``reltol=1e-3``, as before. Trapezoidal
+integration moved the delays and slews of a fixed sample by up to 1.05 ps,
+and in probes the pin runs' energies by up to 32 %, the leakage by a factor of
+29, where charge rings on held nodes, and a constraint value by 2.5 ps. The
+sample, its test and the probes are described under Restarts and
+integration.
 
 .. list-table:: Measures
    :header-rows: 1
@@ -286,8 +286,8 @@ The same test runs every arc of SDOM_OR2, DOM_OR2 and the three kit cells (of
 the OR4, input A for all four) at one slew and two loads, restarted 1 ns after
 the last set-up step and as a full run, and holds every crossing of the
 outputs within 0.1 ps. A run of the same comparison on a working copy
-before commit a205ce5, with the same restart for the delay runs, gave
-0.061 ps at most, on SDOM_OR2's CLK fall. Restarted 1 ns before the edge
+before commit a205ce5, with the same restart for every arc that has set-up
+steps, gave 0.061 ps at most, on SDOM_OR2's CLK fall. Restarted 1 ns before the edge
 instead, seven of 21 arcs differed by more than 0.1 ps, by up to 0.41 ps. A
 further test holds DOM_OR2's reset energy at slow_1p08V_125C and 0.3 pF within
 0.5 % of a full run. An arc with no set-up step, such as the kit inverter's,

@@ -334,7 +334,7 @@ def bisect(search):
             break
         low, high, width = high, high + width, 2 * width
     else:
-        raise SearchError(f"{search.folder}: no trial passes up to {origin + high * RESOLUTION_NS:.4g} ns")
+        raise SearchError(f"{search.folder}: no trial passes up to {origin + low * RESOLUTION_NS:.4g} ns")
     for _ in range(WIDENINGS):
         if least is not None and low <= 0:
             # no pulse is shorter than its own ramp, which is returned at once where it passes
@@ -346,7 +346,7 @@ def bisect(search):
             break
         low, high, width = low - width, low, 2 * width
     else:
-        raise SearchError(f"{search.folder}: every trial passes down to {origin + low * RESOLUTION_NS:.4g} ns")
+        raise SearchError(f"{search.folder}: every trial passes down to {origin + high * RESOLUTION_NS:.4g} ns")
     while high - low > 1:
         middle = (low + high) // 2
         if passes(middle):

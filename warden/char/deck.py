@@ -98,14 +98,14 @@ def waveform(pin, start, steps, vdd, gap, edge=None):
     return points
 
 
-def header(title, corner, netlist, method=None):
+def header(title, corner, netlist):
     return [
         f"* {title}",
         f".lib cornerMOSlv.lib mos_{corner.process}",
         f".temp {corner.temp:g}",
         f".param vdd={corner.vdd:g}",
         f'.include "{Path(netlist).resolve()}"',
-        OPTIONS.format(method=method or METHOD),
+        OPTIONS.format(method=METHOD),
         "VSS vss 0 0",
     ]
 
