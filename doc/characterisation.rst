@@ -622,6 +622,13 @@ their budgets, and the whole run by 45 s. signoff/pending holds each. At
 commit 2bc3582 the characterisation had taken 645 s and the kit reference
 350 s, on the same kind of machine.
 
+The machine's speed varies from run to run. A later ``.ci/run`` at commit
+19fa2bb, with the same runs, took 405 s for the characterisation, 334 s for
+the kit reference, 688 s for the two sign-offs and 1,611 s in all. SDOM_OR2's
+delay runs took 387.5 s there against 276.4 s, and every kind of run about
+40 % longer. There the characterisation missed its 6 minutes and the whole
+run the 25 minutes of the issue.
+
 .. list-table:: Characterisation of the central cells, three corners
    :header-rows: 1
    :widths: 30 30 20 20

@@ -54,8 +54,9 @@ installed there, so the install step excludes the downloads of a fresh machine.
 | signoff of the kit reference | 61 |
 | whole run | 1305 |
 
-doc/characterisation.rst keeps the cost model: the run time of each cell and kind of run, and
-the projection of the second stage.
+A later run at commit 19fa2bb, with the same runs, took 1,611 s, every run about 40 % longer, as
+the machine's speed varies from run to run. doc/characterisation.rst keeps the cost model: the
+run time of each cell and kind of run, and the projection of the second stage.
 
 ## Tools
 
