@@ -26,11 +26,12 @@ server that has imported the characteriser and never started ngspice, in a
 pool of ``JOBS`` processes, each with one ngspice thread. A process that ends
 without a result, as a crash of ngspice ends it, stops the build with the
 deck that it wrote last. An item is one constraint search, or the runs of one
-arc, edge and side state at every slew, or one pin or leakage run.
+arc and edge at every side state and slew, or one pin or leakage run. The pool
+takes the items with the most runs first and ends on short ones.
 
-The slews of one arc share their set-up steps. The item simulates the
+The slews of one side state share their set-up steps. The item simulates the
 sequence once, up to 1 ns after the last set-up step, and keeps its circuit
-loaded. Each slew's run then restarts from every node voltage at that moment
+loaded, one for each side state. Each slew's run then restarts from every node voltage at that moment
 in a second kept circuit. It holds the voltages as ``.ic`` for an operating
 point, which solves the devices' internal nodes, and then runs the transient
 with only its sources altered. Each run still writes its own ``deck.sp`` in
@@ -84,7 +85,15 @@ Arcs and their sequences
 
 Where an arc's ``when`` allows several side states, each side state is its own
 run, and the table takes the greatest delay, slew and energy of the side states
-entry by entry.
+run at each slew, entry by entry. Every side state runs at the first and the
+last slew of the table. At the slews between, only the side states needed run.
+These are the fewest, picked one at a time as the one that covers most entries
+still uncovered, such that at every entry of the two outer slews some side
+state kept comes within 0.5 ps, or 0.5 % for energy, of the greatest. The
+others are left out there, and ``make lib`` prints how many runs it left out.
+A side state that is greatest only at slews between the outer two would be
+missed. signoff's arcs check simulates every side state that the ``when``
+allows at one grid point of each table and compares the slowest with it.
 
 .. list-table:: Arcs of the central cells
    :header-rows: 1
@@ -376,10 +385,46 @@ of the four side states of CLK and D.
 
 On the kit's 7 by 7 grid the check between points failed up to 15 % on
 interpolation in ``signoff run signoff/kitref.toml`` on a working copy before
-commit 6442c1c, so these tables use the kit's points with one more in each wide
-gap, 11 slews and 12 loads. Between-point errors of up to 8.6 % remained at
-6.6 fF on the inverter with 11 loads, and the twelfth load, 6.6 fF, removed
-them. ``make kitref`` writes the three corners into lib/kitref, and CI runs
+commit 6442c1c, so the inverter's tables use the kit's points with one more in
+each wide gap, 11 slews and 12 loads. Between-point errors of up to 8.6 %
+remained at 6.6 fF on the inverter with 11 loads, and the twelfth load,
+6.6 fF, removed them.
+
+OR4 and the flip-flop keep fewer of those points, since each run of the
+flip-flop holds a copy of its 32 devices for every load. The dense tables
+committed at commit 3e0c359 gave the points kept. From the others, each table
+was interpolated bilinearly at every point left out and compared with its
+own value there, at all three corners.
+
+.. list-table:: Grids of the kit reference
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - cell
+     - slews
+     - loads
+     - largest interpolation error at the points left out
+   * - sg13g2_inv_1
+     - 11, the dense grid
+     - 12, the dense grid
+     - none left out
+   * - sg13g2_or4_1
+     - 8, the kit's and 0.0576 ns
+     - 9, the kit's, 6.6 fF and 12.2 fF
+     - 1.95 %, cell_rise at fast_1p32V_m40C
+   * - sg13g2_dfrbpq_1
+     - 7, the kit's
+     - 8, the kit's and 6.6 fF
+     - 1.33 %, cell_fall at slow_1p08V_125C
+
+With the kit's slews alone, OR4's rise_transition at fast_1p32V_m40C came
+5.92 % off at 0.0576 ns, and with the kit's loads alone the flip-flop's
+rise_transition came 6.09 % off at 6.6 fF. At the points kept, the tables
+that ``make kitref`` wrote with these grids agree with the dense tables of
+commit 3e0c359 at all three corners within 0.39 ps of delay, 0.52 % of slew
+and 1.15 % of energy. A run holds fewer copies than before, so its time steps
+differ, and the flip-flop's clear arc leaves out one side state at the slews
+between its outer two. ``make kitref`` writes the three corners into lib/kitref, and CI runs
 ``make kitref-typ``, whose typical corner the rebuilt check compares with the
 committed file.
 

@@ -1,4 +1,4 @@
-/* made by python -m warden.char --library warden --limits signoff/warden.limits.toml --corner fast_1p32V_m40C --netlists build/extracted --lef build/lef/INV_X1.lef --lef build/lef/TIEHI.lef --lef build/lef/TIELO.lef --lef build/lef/TAP.lef --lef build/lef/FILL_X1.lef --lef build/lef/FILL_X2.lef --lef build/lef/FILL_X4.lef --lef build/lef/DOM_OR2.lef --lef build/lef/SDOM_OR2.lef --out build/lib */
+/* made by python -m warden.char --library warden --limits signoff/warden.limits.toml --corner fast_1p32V_m40C --netlists build/extracted --lef build/lef/INV_X1.lef --lef build/lef/TIEHI.lef --lef build/lef/TIELO.lef --lef build/lef/TAP.lef --lef build/lef/FILL_X1.lef --lef build/lef/FILL_X2.lef --lef build/lef/FILL_X4.lef --lef build/lef/DOM_OR2.lef --lef build/lef/SDOM_OR2.lef --out build/lib --committed lib */
 library (warden_sg13g2_fast_1p32V_m40C) {
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
@@ -327,11 +327,11 @@ library (warden_sg13g2_fast_1p32V_m40C) {
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
             "0.037574, 0.0704833, 0.0938822, 0.132498, 0.196968, 0.304187, 0.482733", \
-            "0.0392997, 0.0708217, 0.0940287, 0.132541, 0.196979, 0.304195, 0.482736", \
-            "0.0439336, 0.0727532, 0.0952929, 0.133162, 0.197196, 0.304258, 0.482705", \
-            "0.0519494, 0.0772418, 0.0987931, 0.135623, 0.198631, 0.30504, 0.483033", \
-            "0.0649317, 0.0855636, 0.105321, 0.140618, 0.202566, 0.307837, 0.484674", \
-            "0.0849085, 0.101224, 0.118384, 0.150979, 0.210612, 0.314213, 0.489639", \
+            "0.0392997, 0.0708217, 0.0939938, 0.132541, 0.196977, 0.304195, 0.482731", \
+            "0.0439336, 0.0727517, 0.0952929, 0.13316, 0.19719, 0.304257, 0.482705", \
+            "0.0519451, 0.0772155, 0.0987931, 0.135623, 0.198631, 0.30504, 0.483033", \
+            "0.0649317, 0.0855636, 0.105321, 0.140618, 0.202566, 0.307837, 0.484671", \
+            "0.0849085, 0.101223, 0.118353, 0.150947, 0.210586, 0.314213, 0.489639", \
             "0.115254, 0.128644, 0.143356, 0.172098, 0.227827, 0.32895, 0.502419" \
           );
         }
@@ -651,9 +651,9 @@ library (warden_sg13g2_fast_1p32V_m40C) {
             "0.108058, 0.178517, 0.225501, 0.301066, 0.424088, 0.627111, 0.963439", \
             "0.108047, 0.178514, 0.225499, 0.301066, 0.424087, 0.627111, 0.963439", \
             "0.108208, 0.178567, 0.22553, 0.301068, 0.424091, 0.627136, 0.96344", \
-            "0.113166, 0.18093, 0.226955, 0.301635, 0.424148, 0.627148, 0.963425", \
-            "0.125977, 0.190189, 0.234712, 0.307572, 0.42808, 0.628851, 0.963556", \
-            "0.151781, 0.20978, 0.251012, 0.320503, 0.438489, 0.63774, 0.970075", \
+            "0.11316, 0.180929, 0.226955, 0.301635, 0.424148, 0.627147, 0.963425", \
+            "0.125977, 0.190189, 0.234712, 0.307572, 0.42808, 0.62885, 0.963556", \
+            "0.151684, 0.20978, 0.250987, 0.320485, 0.438489, 0.63774, 0.970068", \
             "0.198086, 0.250048, 0.286652, 0.349374, 0.459992, 0.654191, 0.985073" \
           );
         }
@@ -757,9 +757,9 @@ library (warden_sg13g2_fast_1p32V_m40C) {
             "0.0511684, 0.0584042, 0.0629919, 0.0702975, 0.0820993, 0.101193, 0.132178", \
             "0.0506381, 0.0578584, 0.0624453, 0.0697511, 0.0815521, 0.100645, 0.131628", \
             "0.0509963, 0.0581033, 0.0626652, 0.0699494, 0.0817336, 0.100814, 0.13179", \
-            "0.0531031, 0.0598167, 0.0642615, 0.0714298, 0.0831122, 0.10211, 0.133023", \
-            "0.0588953, 0.0650985, 0.0693088, 0.0762928, 0.0877735, 0.106544, 0.137265", \
-            "0.0724396, 0.0780246, 0.0819399, 0.0884897, 0.0996335, 0.118257, 0.148806", \
+            "0.0531031, 0.0598164, 0.0642611, 0.0714298, 0.08311, 0.10211, 0.133022", \
+            "0.0588953, 0.0650985, 0.0693088, 0.0762928, 0.0877735, 0.106544, 0.137264", \
+            "0.0724396, 0.0780246, 0.0819399, 0.0884897, 0.0996242, 0.118249, 0.148798", \
             "0.101815, 0.107098, 0.110713, 0.116789, 0.127195, 0.14526, 0.175498" \
           );
         }

@@ -1,4 +1,4 @@
-/* made by python -m warden.char --library warden --limits signoff/warden.limits.toml --corner slow_1p08V_125C --netlists build/extracted --lef build/lef/INV_X1.lef --lef build/lef/TIEHI.lef --lef build/lef/TIELO.lef --lef build/lef/TAP.lef --lef build/lef/FILL_X1.lef --lef build/lef/FILL_X2.lef --lef build/lef/FILL_X4.lef --lef build/lef/DOM_OR2.lef --lef build/lef/SDOM_OR2.lef --out build/lib */
+/* made by python -m warden.char --library warden --limits signoff/warden.limits.toml --corner slow_1p08V_125C --netlists build/extracted --lef build/lef/INV_X1.lef --lef build/lef/TIEHI.lef --lef build/lef/TIELO.lef --lef build/lef/TAP.lef --lef build/lef/FILL_X1.lef --lef build/lef/FILL_X2.lef --lef build/lef/FILL_X4.lef --lef build/lef/DOM_OR2.lef --lef build/lef/SDOM_OR2.lef --out build/lib --committed lib */
 library (warden_sg13g2_slow_1p08V_125C) {
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
@@ -327,11 +327,11 @@ library (warden_sg13g2_slow_1p08V_125C) {
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
             "0.0792724, 0.158522, 0.214587, 0.30615, 0.459631, 0.714955, 1.13987", \
-            "0.0793809, 0.158549, 0.214576, 0.306153, 0.459647, 0.714949, 1.13987", \
-            "0.0798607, 0.15855, 0.214585, 0.306151, 0.459663, 0.714947, 1.13986", \
-            "0.0865422, 0.160158, 0.2153, 0.306336, 0.459699, 0.714965, 1.13988", \
-            "0.103539, 0.168742, 0.220974, 0.309514, 0.461238, 0.715557, 1.13997", \
-            "0.133886, 0.186933, 0.235571, 0.320731, 0.468937, 0.719827, 1.14215", \
+            "0.0793809, 0.158549, 0.214443, 0.306153, 0.45962, 0.714949, 1.13987", \
+            "0.0798401, 0.15855, 0.214585, 0.306134, 0.459616, 0.714947, 1.13986", \
+            "0.0865422, 0.160158, 0.215198, 0.306336, 0.459651, 0.714965, 1.13988", \
+            "0.103539, 0.168742, 0.220923, 0.309514, 0.461238, 0.715524, 1.13992", \
+            "0.13386, 0.186933, 0.235571, 0.320723, 0.468937, 0.719827, 1.14215", \
             "0.181763, 0.22182, 0.263612, 0.342161, 0.485198, 0.732859, 1.15134" \
           );
         }
@@ -651,9 +651,9 @@ library (warden_sg13g2_slow_1p08V_125C) {
             "0.221081, 0.394562, 0.510469, 0.697099, 0.998914, 1.48631, 2.28903", \
             "0.221058, 0.394557, 0.510486, 0.697103, 0.998913, 1.48631, 2.28903", \
             "0.221031, 0.394556, 0.510464, 0.697096, 0.998913, 1.48631, 2.28903", \
-            "0.220987, 0.394548, 0.510472, 0.697094, 0.998925, 1.48635, 2.28901", \
-            "0.22305, 0.394894, 0.510562, 0.697103, 0.998914, 1.48631, 2.28903", \
-            "0.244184, 0.407421, 0.519286, 0.702128, 1.0008, 1.48642, 2.28903", \
+            "0.220987, 0.394548, 0.510472, 0.697094, 0.998925, 1.48635, 2.28876", \
+            "0.22305, 0.394894, 0.510542, 0.697103, 0.998914, 1.48631, 2.28903", \
+            "0.244184, 0.407412, 0.519286, 0.702128, 1.0008, 1.48637, 2.28903", \
             "0.289371, 0.440585, 0.547238, 0.724928, 1.01893, 1.49879, 2.29384" \
           );
         }
@@ -759,7 +759,7 @@ library (warden_sg13g2_slow_1p08V_125C) {
             "0.0317561, 0.036321, 0.0391482, 0.0436123, 0.0507407, 0.0621387, 0.080514", \
             "0.0318742, 0.0364474, 0.0392801, 0.0437493, 0.0508818, 0.0622841, 0.0806592", \
             "0.0326409, 0.0371642, 0.039992, 0.0444587, 0.0515898, 0.0629913, 0.0813647", \
-            "0.0348016, 0.0390738, 0.0418238, 0.0462198, 0.0532812, 0.0646256, 0.0829517", \
+            "0.0348016, 0.0390738, 0.0418226, 0.0462186, 0.05328, 0.0646245, 0.0829508", \
             "0.0400149, 0.0439743, 0.0466199, 0.0508924, 0.0578148, 0.0691013, 0.0873361" \
           );
         }

@@ -1,4 +1,4 @@
-/* made by python -m warden.char --library warden --limits signoff/warden.limits.toml --corner typ_1p20V_25C --netlists build/extracted --lef build/lef/INV_X1.lef --lef build/lef/TIEHI.lef --lef build/lef/TIELO.lef --lef build/lef/TAP.lef --lef build/lef/FILL_X1.lef --lef build/lef/FILL_X2.lef --lef build/lef/FILL_X4.lef --lef build/lef/DOM_OR2.lef --lef build/lef/SDOM_OR2.lef --out build/lib */
+/* made by python -m warden.char --library warden --limits signoff/warden.limits.toml --corner typ_1p20V_25C --netlists build/extracted --lef build/lef/INV_X1.lef --lef build/lef/TIEHI.lef --lef build/lef/TIELO.lef --lef build/lef/TAP.lef --lef build/lef/FILL_X1.lef --lef build/lef/FILL_X2.lef --lef build/lef/FILL_X4.lef --lef build/lef/DOM_OR2.lef --lef build/lef/SDOM_OR2.lef --out build/lib --committed lib */
 library (warden_sg13g2_typ_1p20V_25C) {
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
@@ -327,11 +327,11 @@ library (warden_sg13g2_typ_1p20V_25C) {
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
             "0.051789, 0.0997747, 0.13374, 0.18957, 0.282914, 0.438088, 0.696314", \
-            "0.0520563, 0.0997412, 0.133744, 0.189551, 0.282908, 0.438083, 0.696309", \
-            "0.0551056, 0.100449, 0.134035, 0.189641, 0.282934, 0.438097, 0.696322", \
+            "0.0520563, 0.0997412, 0.133742, 0.189551, 0.282908, 0.438083, 0.696304", \
+            "0.0550736, 0.100449, 0.13402, 0.189641, 0.28293, 0.438097, 0.6963", \
             "0.0639119, 0.104592, 0.136683, 0.19105, 0.283586, 0.438209, 0.696396", \
             "0.0794462, 0.113565, 0.143797, 0.196422, 0.287025, 0.44016, 0.697284", \
-            "0.104207, 0.130477, 0.157327, 0.2067, 0.294902, 0.446329, 0.701209", \
+            "0.104173, 0.130477, 0.15727, 0.2067, 0.294878, 0.446325, 0.701159", \
             "0.141141, 0.161292, 0.18355, 0.227428, 0.310638, 0.458571, 0.711135" \
           );
         }
@@ -640,7 +640,7 @@ library (warden_sg13g2_typ_1p20V_25C) {
             "0.292227, 0.376413, 0.433548, 0.527045, 0.682402, 0.939974, 1.36769", \
             "0.356058, 0.439436, 0.496408, 0.589783, 0.745058, 1.00258, 1.43026", \
             "0.464593, 0.546281, 0.602292, 0.694679, 0.849142, 1.10606, 1.53333", \
-            "0.63634, 0.717402, 0.773639, 0.866525, 1.02158, 1.27827, 1.7052", \
+            "0.636324, 0.717394, 0.773633, 0.866521, 1.02158, 1.27827, 1.7052", \
             "0.924029, 1.0084, 1.0654, 1.1607, 1.31957, 1.58248, 2.0164" \
           );
         }
@@ -649,11 +649,11 @@ library (warden_sg13g2_typ_1p20V_25C) {
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
             "0.154774, 0.267941, 0.343024, 0.463542, 0.657985, 0.975964, 1.50128", \
-            "0.15474, 0.267938, 0.343011, 0.46355, 0.657966, 0.975975, 1.50128", \
+            "0.15474, 0.267938, 0.343011, 0.46355, 0.657955, 0.975975, 1.50128", \
             "0.15471, 0.267943, 0.343021, 0.46355, 0.657984, 0.975964, 1.50128", \
-            "0.155201, 0.268023, 0.343043, 0.463549, 0.657971, 0.975976, 1.50128", \
-            "0.165443, 0.273341, 0.346536, 0.465292, 0.658365, 0.97597, 1.50128", \
-            "0.188537, 0.290092, 0.360564, 0.476509, 0.666777, 0.980711, 1.50249", \
+            "0.155201, 0.268023, 0.343043, 0.463549, 0.657957, 0.975976, 1.50128", \
+            "0.165443, 0.27334, 0.346536, 0.465292, 0.658365, 0.97597, 1.50128", \
+            "0.188537, 0.290081, 0.360507, 0.476509, 0.666777, 0.980711, 1.50249", \
             "0.232257, 0.323991, 0.388907, 0.498921, 0.684801, 0.99699, 1.5164" \
           );
         }
@@ -759,7 +759,7 @@ library (warden_sg13g2_typ_1p20V_25C) {
             "0.0410995, 0.0473742, 0.0513008, 0.0575136, 0.0674843, 0.0834906, 0.109334", \
             "0.04166, 0.0478483, 0.0517612, 0.0579631, 0.0679253, 0.0839289, 0.109765", \
             "0.0436905, 0.0495619, 0.0533673, 0.0594602, 0.0693197, 0.0852408, 0.111023", \
-            "0.0491289, 0.0544701, 0.0580815, 0.0639463, 0.0736254, 0.0893654, 0.114976", \
+            "0.0491289, 0.0544701, 0.0580815, 0.0639463, 0.0736179, 0.0893581, 0.114969", \
             "0.0610738, 0.0660057, 0.0693983, 0.0750161, 0.0843836, 0.100037, 0.12566" \
           );
         }

@@ -96,3 +96,11 @@ def test_every_sequence_of_the_libraries_makes_a_deck(tmp_path, cell):
     if cell.states:
         text, _ = deck.state_deck(cell, CORNER, netlist, deck.LOADS_PF[0])
         assert text.count(f" {cell.name}\n") == len(cell.states)
+
+
+@pytest.mark.parametrize("cell", cells.kit_library(), ids=lambda cell: cell.name)
+def test_kit_cells_keep_the_kit_points(cell):
+    slews, loads = cell.grid or (deck.DENSE_SLEWS_NS, deck.DENSE_LOADS_PF)
+    assert list(slews) == sorted(slews) and list(loads) == sorted(loads)
+    assert set(deck.SLEWS_NS) <= set(slews) <= set(deck.DENSE_SLEWS_NS)
+    assert set(deck.LOADS_PF) <= set(loads) <= set(deck.DENSE_LOADS_PF)

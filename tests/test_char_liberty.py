@@ -85,3 +85,24 @@ def test_leakage_states(written):
     assert float(cell.attributes["cell_leakage_power"]) == pytest.approx(100 * number + (len(states) - 1) / 2)
     inverter = library.find("cell", "INV_X1")
     assert [group.attributes["when"] for group in inverter.all("leakage_power")] == ["!A", "A"]
+
+
+def test_cell_of_its_own_grid(tmp_path):
+    own = cells.Cell(name="OWN_INV", inputs=("A",), output="Y", function="!A", arcs=cells.inv_x1().arcs,
+                     states=cells.inv_x1().states, pin_runs=cells.inv_x1().pin_runs,
+                     grid=((0.05, 0.8), (0.001, 0.01, 0.1)))
+    library = [cells.inv_x1(), own]
+    figures = {cell.name: figures_for(cell, number) for number, cell in enumerate(library)}
+    rows = [[1.0, 2.0, 3.0], [4.0, 5.0, 6.0]]
+    figures["OWN_INV"]["arcs"] = [{edge: {key: rows for key in ("delay", "slew", "energy")} for edge in ("rise", "fall")}]
+    path = tmp_path / "own.lib"
+    liberty.write_library(path, "own", CORNER, library, figures, {cell.name: 1.5 for cell in library},
+                          {cell.name: 0.3 for cell in library}, COMMAND, GRID)
+    written = read_liberty(path)
+    template = written.find("lu_table_template", "TIMING_DELAY")
+    assert template.numbers("index_1", template.attributes["index_1"]) == list(GRID[0])
+    mine = written.find("cell", "OWN_INV").find("pin", "Y").find("timing").find("cell_rise").table()
+    assert mine.index_1 == [0.05, 0.8] and mine.index_2 == [0.001, 0.01, 0.1]
+    assert mine.values[1][2] == 6.0
+    other = written.find("cell", "INV_X1").find("pin", "Y").find("timing").find("cell_rise").table()
+    assert other.index_1 == list(GRID[0]) and other.index_2 == list(GRID[1])

@@ -9,6 +9,7 @@ import pytest
 
 from warden.char import cells, constraints, deck, run
 from warden.char import __main__ as driver
+from warden.char.parse import read_liberty
 
 CASES = Path(__file__).resolve().parent / "cases" / "char"
 NETLIST = CASES / "inverter.spice"
@@ -65,7 +66,7 @@ def test_output_at_wrong_level_before_edge_fails(tmp_path):
         run.execute(arc_jobs(tmp_path, cell=cell, loads=(0.001,))[0])
 
 
-def fill_and_drop(dropped):
+def fill_and_drop(dropped, left_out=lambda job: False):
     def fake(items, workers):
         jobs = [job for item in items for job in (item.jobs if isinstance(item, run.Group) else [item])]
         for job in jobs:
@@ -73,8 +74,10 @@ def fill_and_drop(dropped):
                 continue
             if isinstance(job, constraints.Search):
                 job.value, job.trials = 0.01, [(0.01, 0.0)]
+            elif left_out(job):
+                job.left_out = True
             elif job.kind == "arc":
-                job.result = {key: [0.1] * len(job.loads) for key in ("delay", "slew", "energy")}
+                job.result = {key: [0.1 + 0.01 * job.side] * len(job.loads) for key in ("delay", "slew", "energy")}
             elif job.kind == "pin":
                 job.result = {"capacitance": 0.002, "energy": 0.01}
             else:
@@ -88,7 +91,7 @@ def inverter_job(kind, **values):
                         and all(getattr(job, key) == value for key, value in values.items()))
 
 
-def characterise(tmp_path, monkeypatch, dropped, extra=()):
+def characterise(tmp_path, monkeypatch, dropped, extra=(), left_out=lambda job: False):
     library = cells.library()
     limits = tmp_path / "limits.toml"
     limits.write_text(f'[[corner]]\nname = "{CORNER.name}"\nprocess = "tt"\nvdd = 1.2\ntemp = 25\n')
@@ -100,7 +103,7 @@ def characterise(tmp_path, monkeypatch, dropped, extra=()):
     for cell in library:
         (netlists / f"{cell.name}.spice").touch()
     out = tmp_path / "lib"
-    monkeypatch.setattr(run, "run_all", fill_and_drop(dropped))
+    monkeypatch.setattr(run, "run_all", fill_and_drop(dropped, left_out))
     code = driver.main(["--limits", str(limits), "--corner", CORNER.name, "--netlists", str(netlists),
                         "--lef", str(lef), "--runs", str(tmp_path / "runs"), "--out", str(out), "-j", "1",
                         *extra])
@@ -111,6 +114,19 @@ def test_complete_runs_write_liberty(tmp_path, monkeypatch):
     code, written = characterise(tmp_path, monkeypatch, lambda job: False)
     assert code == 0
     assert [path.name for path in written] == [f"warden_sg13g2_{CORNER.name}.lib"]
+
+
+def clock_rise(side=None, slew=None):
+    return lambda job: (job.cell.name == "DOM_OR2" and job.kind == "arc" and job.arc == 0 and job.edge == "rise"
+                        and side in (None, job.side) and slew in (None, job.slew))
+
+
+def test_table_takes_the_worst_of_the_side_states_run(tmp_path, monkeypatch):
+    code, written = characterise(tmp_path, monkeypatch, lambda job: False, left_out=clock_rise(2, 3))
+    assert code == 0
+    timing = read_liberty(written[0]).find("cell", "DOM_OR2").find("pin", "Y").all("timing")[0]
+    rows = timing.find("cell_rise").table().values
+    assert [row[0] for row in rows] == [pytest.approx(0.11 if slew == 3 else 0.12) for slew in range(len(rows))]
 
 
 def test_garbled_committed_liberty_stops_before_any_run(tmp_path, monkeypatch, capsys):
@@ -137,6 +153,19 @@ def test_missing_committed_liberty_starts_every_search_wide(tmp_path, monkeypatc
 ])
 def test_missing_run_writes_no_liberty(tmp_path, monkeypatch, capsys, dropped, message):
     code, written = characterise(tmp_path, monkeypatch, dropped)
+    assert code == 1
+    error = capsys.readouterr().err
+    assert error.startswith("no Liberty written") and message in error
+    assert written == []
+
+
+@pytest.mark.parametrize("dropped, left_out, message", [
+    pytest.param(clock_rise(1, 3), clock_rise(2, 3), "the CLK rise table misses a slew", id="neither"),
+    pytest.param(lambda job: False, clock_rise(slew=3), "no side state of the CLK rise table ran", id="every-side"),
+])
+def test_side_states_left_out_without_a_run_write_no_liberty(tmp_path, monkeypatch, capsys, dropped, left_out,
+                                                              message):
+    code, written = characterise(tmp_path, monkeypatch, dropped, left_out=left_out)
     assert code == 1
     error = capsys.readouterr().err
     assert error.startswith("no Liberty written") and message in error

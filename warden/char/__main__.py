@@ -59,15 +59,21 @@ def figures_of(cell, jobs, slews):
             if not sides:
                 continue
             tables[edge] = {}
+            ran = [job for job in jobs if job.cell is cell and job.kind == "arc" and job.arc == number
+                   and job.edge == edge]
+            for side in range(len(sides)):
+                found = sorted(job.slew for job in ran if job.side == side and (job.result or job.left_out))
+                if found != list(range(len(slews))):
+                    raise run.CharError(f"{cell.name}: the {arc.related} {edge} table misses a slew")
             for key in ("delay", "slew", "energy"):
-                groups = []
-                for side in range(len(sides)):
-                    rows = {job.slew: job.result[key] for job in mine
-                            if job.kind == "arc" and job.arc == number and job.edge == edge and job.side == side}
-                    if sorted(rows) != list(range(len(slews))):
-                        raise run.CharError(f"{cell.name}: the {arc.related} {edge} table misses a slew")
-                    groups.append([rows[slew] for slew in sorted(rows)])
-                tables[edge][key] = worst(groups)
+                rows = []
+                for slew in range(len(slews)):
+                    found = [[job.result[key]] for job in ran if job.slew == slew and job.result]
+                    if not found:
+                        raise run.CharError(f"{cell.name}: no side state of the {arc.related} {edge} table ran "
+                                            f"at slew {slews[slew]:g} ns")
+                    rows.append(worst(found)[0])
+                tables[edge][key] = rows
         arcs.append(tables)
     pins = {}
     for job in mine:
@@ -143,7 +149,7 @@ def main(argv=None):
                 print(f"{netlist}: no extracted netlist", file=sys.stderr)
                 return 1
             runs = Path(arguments.runs) / arguments.library
-            jobs += run.jobs_for(cell, corner, netlist, runs, *grid)
+            jobs += run.jobs_for(cell, corner, netlist, runs, *(cell.grid or grid))
             searches += constraints.searches_for(cell, corner, netlist, runs)
             searches += constraints.searches_for(cell, corner, netlist, runs, constraints.groups(cell)[1:], True)
     warm(searches, libraries)
@@ -169,8 +175,10 @@ def main(argv=None):
     for cell in library:
         for kind in ("arc", "pin", "states"):
             mine = [job for job in jobs if job.cell is cell and job.kind == kind]
+            left_out = sum(job.left_out for job in mine)
             if mine:
-                print(f"  {cell.name} {kind}: {len(mine)} runs, {sum(job.seconds for job in mine):.1f} s")
+                print(f"  {cell.name} {kind}: {len(mine) - left_out} runs, {sum(job.seconds for job in mine):.1f} s"
+                      + (f", {left_out} runs of side states left out" if left_out else ""))
         for kind in constraints.kinds_for(cell):
             theirs = [search for search in searches if search.cell is cell and search.kind == kind]
             if theirs:
@@ -178,7 +186,7 @@ def main(argv=None):
                       f"{sum(len(search.trials) for search in theirs)} trials, "
                       f"{sum(search.seconds for search in theirs):.1f} s")
     for corner in chosen:
-        mine = [job for job in jobs if job.corner == corner]
+        mine = [job for job in jobs if job.corner == corner and not job.left_out]
         theirs = [search for search in searches if search.corner == corner]
         print(f"{corner.name}: {len(mine)} runs, {len(theirs)} searches of "
               f"{sum(len(search.trials) for search in theirs)} trials, "
@@ -189,7 +197,8 @@ def main(argv=None):
     for corner in chosen:
         corner_jobs = [job for job in jobs if job.corner == corner]
         try:
-            figures = {cell.name: figures_of(cell, corner_jobs, grid[0]) for cell in library if not cell.physical}
+            figures = {cell.name: figures_of(cell, corner_jobs, (cell.grid or grid)[0])
+                       for cell in library if not cell.physical}
             for cell in library:
                 if constraints.kinds_for(cell):
                     figures[cell.name]["constraints"] = constraints.tables(cell, corner, searches)
@@ -201,7 +210,8 @@ def main(argv=None):
         name = f"{prefix}_{corner.name}"
         command = (f"python -m warden.char --library {arguments.library} --limits {arguments.limits} "
                    f"--corner {corner.name} --netlists {arguments.netlists} "
-                   + " ".join(f"--lef {path}" for path in arguments.lef) + f" --out {arguments.out}")
+                   + " ".join(f"--lef {path}" for path in arguments.lef) + f" --out {arguments.out}"
+                   + (f" --committed {arguments.committed}" if arguments.committed else ""))
         liberty.write_library(out / f"{name}.lib", name, corner, library, figures, areas,
                               {cell.name: cell.max_capacitance for cell in library}, command, grid)
         print(f"wrote {out / (name + '.lib')}")
@@ -209,7 +219,8 @@ def main(argv=None):
         if mine:
             constraints.write_found(out / f"{name}.searches", mine, command)
     trials = sum(len(search.trials) for search in searches)
-    print(f"{len(jobs)} runs and {len(searches)} searches of {trials} trials on {arguments.jobs} workers "
+    print(f"{sum(not job.left_out for job in jobs)} runs and {len(searches)} searches of {trials} trials "
+          f"on {arguments.jobs} workers "
           f"in {seconds:.0f} s")
     return 0
 

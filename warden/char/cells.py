@@ -1,5 +1,7 @@
 from dataclasses import dataclass, field
 
+from . import deck
+
 
 @dataclass(frozen=True)
 class Sequence:
@@ -51,6 +53,7 @@ class Cell:
     domino: bool = False
     supply: str = "VDD"
     ground: str = "VSS"
+    grid: tuple | None = None
 
     def sequences(self):
         for arc in self.arcs:
@@ -195,6 +198,12 @@ def physical(name):
     return Cell(name=name, inputs=(), physical=True)
 
 
+# the kit reference's tables leave out the dense grid's points where the committed tables at commit 3e0c359
+# interpolate to within 2 % on OR4 and 1.4 % on the flip-flop, at all three corners, from the points kept
+KIT_OR4_GRID = (tuple(sorted(deck.SLEWS_NS + (0.0576,))), tuple(sorted(deck.LOADS_PF + (0.0066, 0.0122))))
+KIT_FLOP_GRID = (deck.SLEWS_NS, tuple(sorted(deck.LOADS_PF + (0.0066,))))
+
+
 def kit_or4():
     inputs = ("A", "B", "C", "D")
     low = {pin: 0 for pin in inputs}
@@ -210,7 +219,7 @@ def kit_or4():
         when = " & ".join(f"{'' if levels[pin] else '!'}{pin}" for pin in inputs)
         states.append(State(when, f"inputs {levels}", levels, (), int(any(levels.values()))))
     return Cell(name="sg13g2_or4_1", inputs=inputs, output="X", function="A | B | C | D",
-                arcs=tuple(arcs), states=tuple(states), pin_runs=pins)
+                arcs=tuple(arcs), states=tuple(states), pin_runs=pins, grid=KIT_OR4_GRID)
 
 
 def kit_dfrbpq():
@@ -252,7 +261,7 @@ def kit_dfrbpq():
                     states.append(State(when, when, reset, steps, q))
     return Cell(name="sg13g2_dfrbpq_1", inputs=("CLK", "D", "RESET_B"), output="Q",
                 flop=("CLK", "D", "!RESET_B"), clock="CLK", arcs=(clock, clear), states=tuple(states),
-                pin_runs=pins)
+                pin_runs=pins, grid=KIT_FLOP_GRID)
 
 
 def kit_library():

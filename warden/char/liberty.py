@@ -213,6 +213,6 @@ def write_library(path, library, corner, cells, figures, areas, max_capacitance,
         max_capacitance=number(grid[1][-1]), max_transition=number(grid[0][-1]),
         constraint_slews=indices(CONSTRAINT_SLEWS_NS)).rstrip("\n"))
     for cell in cells:
-        write_cell(lines, cell, figures[cell.name], areas[cell.name], max_capacitance[cell.name], grid)
+        write_cell(lines, cell, figures[cell.name], areas[cell.name], max_capacitance[cell.name], cell.grid or grid)
     lines.append("}")
     path.write_text("\n".join(lines) + "\n")

@@ -12,6 +12,11 @@ HELD = 0.1
 PIN_SLEW_NS = deck.SLEWS_NS[0]
 PIN_LOAD_PF = deck.LOADS_PF[0]
 LEAKAGE_WINDOW_NS = 10e3
+# the side states of an arc run at its first and last slew, and at the slews between only those needed
+# so that some side kept comes within these of the worst side at every entry of those two slews
+SIDE_NS = 0.5e-3
+SIDE_SHARE = 0.005
+SIDE_KEYS = ("delay", "slew", "energy")
 
 
 class CharError(Exception):
@@ -35,31 +40,33 @@ class Job:
     slews: tuple = ()
     result: dict = field(default_factory=dict)
     seconds: float = 0.0
+    left_out: bool = False
 
 
 @dataclass
 class Group:
-    """Runs of one cell and corner that share their set-up sequence, in one ngspice process."""
+    """Runs of one cell, corner, arc and edge in one ngspice process, each side state from its own prefix."""
     folder: Path
     jobs: list
 
     def adopt(self, done):
         for job, finished in zip(self.jobs, done.jobs):
-            job.result, job.seconds = finished.result, finished.seconds
+            job.result, job.seconds, job.left_out = finished.result, finished.seconds, finished.left_out
 
 
 def grouped(jobs):
-    """The runs of each arc, edge and side state in one group, which its slews share; every other run alone."""
+    """The runs of each arc and edge in one group, which its side states and slews share; every other run alone."""
     found = {}
     for job in jobs:
         if job.kind == "arc":
-            key = (job.cell.name, job.corner.name, job.arc, job.edge, job.side)
-            folder = job.folder.parent / job.folder.name.rsplit(".", 1)[0]
+            key = (job.cell.name, job.corner.name, job.arc, job.edge)
+            folder = job.folder.parent / job.folder.name.rsplit(".", 2)[0]
         else:
             key, folder = id(job), job.folder
         found.setdefault(key, Group(folder, []))
         found[key].jobs.append(job)
-    return list(found.values())
+    # the largest groups first and a leakage run before a pin run, so that the pool ends on short items
+    return sorted(found.values(), key=lambda group: (-len(group.jobs), group.jobs[0].kind != "states"))
 
 
 def jobs_for(cell, corner, netlist, runs, slews=deck.SLEWS_NS, loads=deck.LOADS_PF):
@@ -169,30 +176,85 @@ def measure_states(job, waves, end):
 KINDS = {"arc": (arc_deck, measure_arc), "pin": (pin_deck, measure_pin), "states": (states_deck, measure_states)}
 
 
+def covers(value, worst, key):
+    return value >= worst - (SIDE_SHARE * abs(worst) if key == "energy" else SIDE_NS)
+
+
+def kept_sides(probes):
+    """The side states to run between the first and last slew, from each side's results at those two."""
+    sides = sorted(probes)
+    counts = {len(probes[side]) for side in sides}
+    if len(counts) != 1 or not counts.pop():
+        raise CharError("the side states do not have results at the same slews")
+    entries = []
+    for key in SIDE_KEYS:
+        for probe in range(len(probes[sides[0]])):
+            lengths = {len(probes[side][probe].get(key, ())) for side in sides}
+            if len(lengths) != 1 or not min(lengths):
+                raise CharError(f"the side states do not give the same number of {key} values")
+            for load in range(lengths.pop()):
+                values = {side: probes[side][probe][key][load] for side in sides}
+                entries.append((key, values, max(values.values())))
+    kept = []
+    left = entries
+    while left:
+        # the side that covers most of what is left, then the one that is itself the worst most often
+        side = max(sides, key=lambda side: (sum(covers(values[side], worst, key) for key, values, worst in left),
+                                            sum(values[side] == worst for _, values, worst in left), -side))
+        kept.append(side)
+        left = [(key, values, worst) for key, values, worst in left if not covers(values[side], worst, key)]
+    return sorted(kept)
+
+
+def run_job(job, ngspice, restarts, name="prefix"):
+    """One run from the kept circuit of its side state, which the first run of that side starts."""
+    started = time.monotonic()
+    make, measured = KINDS[job.kind]
+    try:
+        text, when = make(job)
+        if job.side not in restarts:
+            # the slews of an arc share every input step before the measured edge
+            restarts[job.side] = session.Restart(ngspice, session.read_deck(text),
+                                                 when.edge_start if job.kind == "arc" else None, name)
+        waves = restarts[job.side].run(session.read_deck(text), job.folder)
+    except session.SessionError as error:
+        raise CharError(str(error)) from None
+    except (measure.MeasureError, deck.DeckError) as error:
+        raise CharError(f"{job.folder / 'deck.sp'}: {error}") from None
+    try:
+        measured(job, waves, when)
+    except measure.MeasureError as error:
+        raise CharError(f"{job.folder / 'deck.sp'}: {error}") from None
+    job.seconds = time.monotonic() - started
+
+
 def perform(item):
     """Runs a group, or a constraint search, in this process, which must be a fresh one."""
     if not isinstance(item, Group):
         return item.perform()
-    runs = None
+    try:
+        ngspice = session.Session(item.folder)
+    except session.SessionError as error:
+        raise CharError(f"{item.folder}: {error}") from None
+    restarts = {}
+    sides = sorted({job.side for job in item.jobs})
+    if len(sides) == 1:
+        for job in item.jobs:
+            run_job(job, ngspice, restarts)
+        return item
+    slews = sorted({job.slew for job in item.jobs})
+    probes = (slews[0], slews[-1])
     for job in item.jobs:
-        started = time.monotonic()
-        make, measured = KINDS[job.kind]
-        try:
-            text, when = make(job)
-            if runs is None:
-                # the slews of an arc share every input step before the measured edge
-                runs = session.Restart(session.Session(item.folder), session.read_deck(text),
-                                       when.edge_start if job.kind == "arc" else None)
-            waves = runs.run(session.read_deck(text), job.folder)
-        except session.SessionError as error:
-            raise CharError(str(error)) from None
-        except (measure.MeasureError, deck.DeckError) as error:
-            raise CharError(f"{job.folder / 'deck.sp'}: {error}") from None
-        try:
-            measured(job, waves, when)
-        except measure.MeasureError as error:
-            raise CharError(f"{job.folder / 'deck.sp'}: {error}") from None
-        job.seconds = time.monotonic() - started
+        if job.slew in probes:
+            run_job(job, ngspice, restarts, f"prefix.{job.side}")
+    kept = kept_sides({side: [job.result for job in item.jobs if job.side == side and job.slew in probes]
+                       for side in sides})
+    for job in item.jobs:
+        if job.slew not in probes:
+            if job.side in kept:
+                run_job(job, ngspice, restarts, f"prefix.{job.side}")
+            else:
+                job.left_out = True
     return item
 
 

@@ -288,8 +288,9 @@ class Restart:
     """Runs of one circuit that share their sources up to a moment: the prefix is simulated once, and each
     run restarts from its node voltages in a kept circuit, with only its sources altered."""
 
-    def __init__(self, session, first, differs):
+    def __init__(self, session, first, differs, name="prefix"):
         self.session = session
+        self.name = name
         self.first = first
         self.full = None
         self.moment = prefix_end(first, differs) if differs is not None else None
@@ -304,9 +305,9 @@ class Restart:
             raise SessionError(f"{path}: {error}") from None
         if self.moment is None:
             return
-        prefix = self.session.folder / "prefix.sp"
-        prefix.write_text("\n".join(self.first.lines + tuple(written(self.first.transient, self.moment, "prefix.txt")))
-                          + "\n")
+        prefix = self.session.folder / f"{self.name}.sp"
+        ending = written(self.first.transient, self.moment, f"{self.name}.txt")
+        prefix.write_text("\n".join(self.first.lines + tuple(ending)) + "\n")
         try:
             self.session.transient(self.first.transient, self.moment, saved=())
             self.initial = self.session.state(self.first.driven)
