@@ -87,13 +87,22 @@ Where an arc's ``when`` allows several side states, each side state is its own
 run, and the table takes the greatest delay, slew and energy of the side states
 run at each slew, entry by entry. Every side state runs at the first and the
 last slew of the table. At the slews between, only the side states needed run.
-These are the fewest, picked one at a time as the one that covers most entries
-still uncovered, such that at every entry of the two outer slews some side
-state kept comes within 0.5 ps, or 0.5 % for energy, of the greatest. The
-others are left out there, and ``make lib`` prints how many runs it left out.
-A side state that is greatest only at slews between the outer two would be
-missed. signoff's arcs check simulates every side state that the ``when``
-allows at one grid point of each table and compares the slowest with it.
+They are picked one at a time, each the one that covers most entries still
+uncovered, until at every entry of the two outer slews some side state kept
+comes within 0.5 ps, or 0.5 % for energy, of the greatest. This greedy choice
+is not always the smallest set. The others are left out there, and ``make
+lib`` prints how many runs it left out.
+
+The bound holds at the outer two slews only. A side state that is greatest
+only between them would be missed, and a sequence that fails only there would
+not stop the build. In the design review of this selection every side state
+of the twelve arcs and corners with several (DOM_OR2's CLK rise and fall,
+SDOM_OR2's CLK rise and the kit flip-flop's clear arc) ran at every slew.
+The worst side state does change between the outer slews, on SDOM_OR2's CLK
+rise, but monotonically, and the published entries fell short of the worst
+by at most 0.016 ps of delay, 0.245 ps of slew and 0.009 % of energy.
+signoff's arcs check simulates every side state that the ``when`` allows at
+one grid point of each table and compares the slowest with it.
 
 .. list-table:: Arcs of the central cells
    :header-rows: 1
@@ -419,7 +428,17 @@ own value there, at all three corners.
 
 With the kit's slews alone, OR4's rise_transition at fast_1p32V_m40C came
 5.92 % off at 0.0576 ns, and with the kit's loads alone the flip-flop's
-rise_transition came 6.09 % off at 6.6 fF. At the points kept, the tables
+rise_transition came 6.09 % off at 6.6 fF.
+
+signoff checks each table between points at the middle of two neighbouring
+grid points, which the points above are not. In the design review of the
+change, the characteriser ran at every such middle point of both grids, every
+arc and side state, at all three corners, and each table was interpolated
+there. OR4 came at most 3.59 % off (B rise_transition at typ_1p20V_25C,
+1.885 ns and 3.8 fF), the flip-flop 1.99 %, against the 5 % of the check. The
+dense grid came 2.75 % off at the same points. So the margin left for the
+check's own simulation is about 1.4 points, and the reviewer's runs differed
+from signoff's ngspice by up to 1.31 % where both ran the same point. At the points kept, the tables
 that ``make kitref`` wrote with these grids agree with the dense tables of
 commit 3e0c359 at all three corners within 0.39 ps of delay, 0.52 % of slew
 and 1.15 % of energy. A run holds fewer copies than before, so its time steps
@@ -429,7 +448,7 @@ between its outer two. ``make kitref`` writes the three corners into lib/kitref,
 committed file.
 
 .. list-table:: Reference check, ``signoff run signoff/kitref.toml`` in
-   ``.ci/run`` at commit 2bc3582
+   ``.ci/run`` at commit 0d0a2be
    :header-rows: 1
    :widths: 30 20 20 30
 
@@ -438,20 +457,26 @@ committed file.
      - limit
      - furthest cell
    * - typ_1p20V_25C
-     - 1.45 %
+     - 2.15 %
      - 10 %
      - sg13g2_inv_1, 6.08 %
    * - slow_1p08V_125C
-     - 1.34 %
+     - 1.93 %
      - 10 %
      - sg13g2_inv_1, 5.11 %
    * - fast_1p32V_m40C
-     - 1.52 %
+     - 2.13 %
      - 10 %
      - sg13g2_inv_1, 5.46 %
 
-Each median is over 3,432 table entries. In the same run the arcs check passed
-all 231 items, logic and liberty passed, and liberty noted that the flip-flop's
+Each median is over 2,016 table entries, read from the check's
+models/reference.CORNER.csv. With the dense grids of every cell, at commit
+2bc3582, the medians were 1.45 %, 1.34 % and 1.52 % over 3,432 entries. The
+inverter's entries, which have the largest errors and the same median of
+their own as before, are now 26 % of the entries against 15 %, and that
+raised the medians. At typ_1p20V_25C OR4's own median is 1.78 % and the
+flip-flop's 0.90 %. In the same run the arcs check passed all 231 items,
+logic and liberty passed, and liberty noted that the flip-flop's
 setup and hold of D are left out. They come with the constraints.
 
 Checks
@@ -616,14 +641,14 @@ The project's own tests cover what signoff does not re-simulate.
 Cost model
 ----------
 
-The figures of this section come from ``.ci/run`` at commit eba654e on a
+The figures of this section come from ``.ci/run`` at commit 0d0a2be on a
 clean clone, with an empty HOME, pinned to 2 cores of the machine with
 ``taskset -c 6,7``. ``make lib`` runs the delay runs and the searches in one
 pool of two processes, so the run time of each kind below is the sum over its
 runs of the time inside their processes, and a step's wall time is about half
 its run time. Every search started from its own committed value.
 
-.. list-table:: Steps of ``.ci/run`` at commit eba654e against the architecture's budget
+.. list-table:: Steps of ``.ci/run`` at commit 0d0a2be against the architecture's budget
    :header-rows: 1
    :widths: 46 18 18 18
 
@@ -636,15 +661,15 @@ its run time. Every search started from its own committed value.
      - 2 min
      - 3 min
    * - pytest
-     - 73
+     - 100
      - 1 min
      - 2 min
    * - characterisation, tables and constraints, three corners
-     - 309
+     - 354
      - 3 + 3 min
      - 10 + 10 min
    * - kit reference, typ_1p20V_25C
-     - 297
+     - 143
      - 2 min
      - 2 min
    * - block place and route, and its timing
@@ -652,27 +677,24 @@ its run time. Every search started from its own committed value.
      - 1 min
      - 4 min
    * - ``signoff run`` of both configurations
-     - 553
+     - 578
      - 9 min
      - 22 min
    * - whole run
-     - 1,305
+     - 1,248
      - 21 min
      - 53 min
 
-The characterisation took 309 s against the 6 minutes of the issue that set
-this method, and its tables alone about 205 s of it against 3 minutes, half
-their 410 s of run time. The kit reference, pytest and the sign-off are over
-their budgets, and the whole run by 45 s. signoff/pending holds each. At
-commit 2bc3582 the characterisation had taken 645 s and the kit reference
-350 s, on the same kind of machine.
+The whole run took 20.8 minutes, and the characterisation 354 s against the
+6 minutes of the issue that set this method. The tables alone took about
+235 s of it against 3 minutes, half their 470 s of run time. pytest, the kit
+reference and the sign-off are over their budgets, and signoff/pending holds
+each.
 
-The machine's speed varies from run to run. A later ``.ci/run`` at commit
-19fa2bb, with the same runs, took 405 s for the characterisation, 334 s for
-the kit reference, 688 s for the two sign-offs and 1,611 s in all. SDOM_OR2's
-delay runs took 387.5 s there against 276.4 s, and every kind of run about
-40 % longer. There the characterisation missed its 6 minutes and the whole
-run the 25 minutes of the issue.
+The machine's speed varies from run to run. The same delay runs of SDOM_OR2
+took 2.19 s each at commit eba654e and 2.86 s here, and the searches took
+15 % longer here. At commit eba654e the whole run took 1,305 s and at commit
+19fa2bb, with the same runs as eba654e, 1,611 s.
 
 .. list-table:: Characterisation of the central cells, three corners
    :header-rows: 1
@@ -685,46 +707,47 @@ run the 25 minutes of the issue.
    * - INV_X1
      - delay runs, pin runs, leakage
      - 42, 6, 3
-     - 6.4, 1.0, 0.5
+     - 6.7, 1.3, 0.7
    * - TIEHI, TIELO
      - leakage
      - 3 each
-     - 0.5, 0.6
+     - 0.7, 0.7
    * - DOM_OR2
      - delay runs, pin runs, leakage
-     - 168, 18, 3
-     - 94.8, 4.3, 2.4
+     - 133 of 168, 18, 3
+     - 101.5, 5.4, 3.6
    * - DOM_OR2
      - setup from a held 0, hold_rising
      - 15 of 30 trials each
-     - 8.1, 6.8
+     - 10.0, 8.4
    * - DOM_OR2
      - CLK-high and CLK-low widths
      - 6 of 11 and 6 of 9 trials
-     - 3.7, 2.9
+     - 4.3, 3.7
    * - SDOM_OR2
      - delay runs, pin runs, leakage
-     - 126, 18, 3
-     - 276.4, 8.8, 14.5
+     - 111 of 126, 18, 3
+     - 317.4, 10.0, 21.5
    * - SDOM_OR2
      - setup from a held 0 and from a held 1, hold_rising, setup_falling,
        hold_falling
      - 27 of 54 trials each
-     - 31.6, 32.3, 37.6, 29.3, 25.6
+     - 35.4, 33.9, 43.6, 32.5, 31.0
    * - SDOM_OR2
      - CLK-high widths from a rise and a fall, CLK-low width
      - 6 of 10, 11 and 9 trials
-     - 7.3, 6.7, 5.2
+     - 8.5, 8.1, 6.2
    * - all
      - ``make lib`` on 2 processes
-     - 393 runs, 195 searches of 380 trials
-     - 309 s of wall time
+     - 343 runs, 195 searches of 380 trials
+     - 354 s of wall time
 
-A delay run of SDOM_OR2 takes 2.2 s and one of DOM_OR2 0.56 s, each with
-seven copies of the cell. A search from its own value takes 0.45 s to 1.4 s
-for its two trials, with the process, the circuit and, for the kinds that
-restart, the prefix. The delay runs of SDOM_OR2 are 44 % of the 622 s of run
-time.
+The side-state selection left out 35 of DOM_OR2's 168 delay runs and 15 of
+SDOM_OR2's 126. A delay run of SDOM_OR2 takes 2.86 s and one of DOM_OR2
+0.76 s, each with seven copies of the cell. A search from its own value takes
+0.6 s to 1.6 s for its two trials, with the process, the circuit and, for the
+kinds that restart, the prefix. The delay runs of SDOM_OR2 are 46 % of the
+695 s of run time.
 
 .. list-table:: Kit reference, typ_1p20V_25C
    :header-rows: 1
@@ -735,22 +758,24 @@ time.
      - run time (s)
    * - sg13g2_inv_1
      - 22, 2, 1
-     - 4.9, 0.5, 0.2
+     - 5.3, 0.4, 0.3
    * - sg13g2_or4_1
-     - 88, 8, 1
-     - 103.9, 2.9, 1.5
+     - 64, 8, 1
+     - 62.2, 2.6, 1.6
    * - sg13g2_dfrbpq_1
-     - 66, 6, 1
-     - 428.9, 3.9, 12.2
+     - 37 of 42, 6, 1
+     - 188.6, 3.7, 13.8
    * - all, on 2 processes
-     - 195
-     - 297 s of wall time
+     - 142
+     - 143 s of wall time
 
-The flip-flop's 66 delay runs hold 12 copies of a cell of 32 devices with its
-wiring and take 6.5 s each, 77 % of the step. Its clear arc from RESET_B has
-four side states of CLK and D, 44 of the 66 runs, and they differ by up to
-200 ps (CLK high and D low is the slowest), so none can stand for another.
-The step stays above its 2 minutes.
+The kit reference took 143 s against its 2 minutes, from 297 s at commit
+eba654e. The smaller grids of OR4 and the flip-flop cut its runs from 195 to
+142 and the flip-flop's copies from 12 to 8. The flip-flop's runs take 5.1 s
+each, 68 % of the step, and its clear arc is one item of 23 runs and four
+prefixes that runs on one worker. The same step run alone outside CI, on the
+same code before commit 0d0a2be, on cores 6 and 7 while other work ran on
+other cores, took 109 s of wall time and 215 s of run time.
 
 Projection of the second stage
 ------------------------------
@@ -764,18 +789,24 @@ flip-flop above to the second-stage cells at three corners. It assumes:
 * The CLK-rise arc has one side state for each input and one with every input
   high on the OR cells, three on SDOM_AO21 (A·B, C, all) and four on
   SDOM_MAJ3 (each pair, all); the CLK fall one; each input's rise one; seven
-  slews each. The leakage run holds no more states than SDOM_OR2's twelve.
+  slews each. Every side state runs at the outer two slews and two of them at
+  the five between, as on SDOM_OR2, where a single input sets the delay and
+  every input high the energy. Each further side state kept adds five runs a
+  corner. The leakage run holds no more states than SDOM_OR2's twelve.
 * Pin groups: all inputs of an OR cell form one group; the inputs of
   SDOM_AO21 and SDOM_MAJ3 sit in different places of the network, one group
   each. The first pin of a group searches five data kinds at four points, and
   every other pin a one-point search of each kind, plus tables of its own
   for two kinds of five, as SDOM_OR2's B needed. Each cell has three pulse
   widths at two points. Every search starts from its own committed value.
+  A search costs 1.145 times its cost at commit eba654e, the ratio of the
+  central searches' run time in the two runs.
 * CLKBUF_X4 has two arcs, a run costing three of INV_X1's. DFFR_X1 has the
-  kit flip-flop's six arc sequences at seven slews with seven loads, a run
-  costing 7/12 of the kit flip-flop's, and six constraints (setup and hold of
-  D at both edges, recovery and removal of RESET_B) at four points, a search
-  costing SDOM_OR2's hold_falling search times 32/18.
+  kit flip-flop's six arc sequences at seven slews with seven loads, its
+  clear arc keeping three side states of four as the kit flip-flop does, a
+  run costing 7/8 of the kit flip-flop's, and six constraints (setup and hold
+  of D at both edges, recovery and removal of RESET_B) at four points, a
+  search costing SDOM_OR2's hold_falling search times 32/18.
 
 .. list-table:: Projected run time of the second-stage cells, three corners
    :header-rows: 1
@@ -787,50 +818,52 @@ flip-flop above to the second-stage cells at three corners. It assumes:
      - searches
      - constraints (s)
    * - SDOM_OR4
-     - 210
-     - 544
+     - 165 of 210
+     - 567
      - 177
-     - 226
+     - 259
    * - SDOM_OR8
-     - 378
-     - 1,160
+     - 273 of 378
+     - 1,110
      - 309
-     - 475
+     - 544
    * - SDOM_AO21
-     - 147
-     - 368
+     - 132 of 147
+     - 435
      - 198
-     - 240
+     - 275
    * - SDOM_MAJ3
-     - 168
-     - 461
+     - 138 of 168
+     - 501
      - 198
-     - 266
+     - 305
    * - CLKBUF_X4
      - 42
-     - 19
+     - 26
      -
      -
    * - DFFR_X1
-     - 126
-     - 478
+     - 111 of 126
+     - 546
      - 72
-     - 121
+     - 139
    * - all six
-     - 1,071
-     - 3,030
+     - 861 of 1,071
+     - 3,185
      - 954
-     - 1,329
+     - 1,522
 
-With the central cells' 410 s of table runs and 197 s of searches, the
-library's characterisation comes to 28.7 minutes of tables and 12.7 minutes
+With the central cells' 470 s of table runs and 226 s of searches, the
+library's characterisation comes to 30.5 minutes of tables and 14.6 minutes
 of constraints on 2 cores, against the architecture's 10 and 10. It does not
-fit, by 21.4 minutes. The delay runs of the SDOM cells are most of it. If the
-pins of a group also shared their delay tables after a one-point check at two
-slews, the tables would take 21.7 minutes, still 11.7 minutes over. The
-levers left are the delay runs' loads and settling: SDOM cells state a
-max_capacitance of 0.108 pF, yet their tables keep the kit's loads of
-0.18 pF and 0.3 pF, which set the 11 ns of settling after each edge.
+fit, by 25.1 minutes. The side-state selection saves 746 s of run time, about
+6 minutes. The delay runs of the SDOM cells are most of what is left. If the
+pins of an OR cell also shared their delay tables after a one-point check at
+two slews, the tables would take 26.0 minutes, still 16 minutes over. The
+lever left is the SDOM cells' loads and settling: they state a
+max_capacitance of 0.108 pF, yet their tables keep the kit's loads of 0.18 pF
+and 0.3 pF, which set 7.5 ns between set-up steps and 11 ns of settling after
+each edge, and two of seven copies in every run.
 
 Sign-off and the whole run
 --------------------------
@@ -849,28 +882,28 @@ times of the files in each run's folder:
      - per run (s)
    * - cascade
      - 9
-     - 419
-     - 46.5
+     - 476
+     - 52.9
    * - domino_parked
      - 9
-     - 252
-     - 28.0
+     - 210
+     - 23.4
    * - domino_holding
      - 9
-     - 110
-     - 12.2
+     - 102
+     - 11.3
    * - dom_or2_constraints
      - 3
-     - 91
-     - 30.5
+     - 88
+     - 29.2
    * - sdom_or2_constraints
      - 3
-     - 34
-     - 11.3
+     - 49
+     - 16.4
    * - domino_cost, domino_delay, domino_keeper
      - 3, 3, 9
-     - 12, 7, 5
-     - 3.9, 2.3, 0.6
+     - 12, 6, 5
+     - 4.0, 2.1, 0.5
 
 The parked, delay and cost decks now save only the vectors that their
 measures read, parked at ``reltol=1e-3``, delay at the default ``trtol`` and a
@@ -885,12 +918,13 @@ unchanged, since every lever moved a held-0 level by about 0.15 % of VDD.
 
 The second stage adds holding, parked-current and keeper rows for its SDOM
 cells, a second simulation of each domino cell's constraints, and more arcs
-and cells to the arcs and logic checks. The checks of this run took 1,034 s
-together, on 2 cores in 492 s. Scaled by device count as above, the holding
-and parked rows of SDOM_OR8 add about 480 s, the second simulations of four
-SDOM cells about 140 s, and the arcs and logic checks, at three times today's
-cells, about 720 s. The sign-off of both configurations would then take about
-21 minutes on 2 cores against 22. With the characterisation projected above,
-the kit reference as now and the other steps at their budgets, the whole run
-would take about 74 minutes, past the 60 minutes that CI may take. The second
-stage needs the levers named above before its cells are drawn.
+and cells to the arcs and logic checks. The checks of ``signoff run
+signoff/warden.toml`` in this run took 991 s together, on 2 cores in 506 s.
+Scaled by device count as above, the holding and parked rows of SDOM_OR8 add
+about 416 s, the second simulations of four SDOM cells about 196 s, and the
+arcs and logic checks, at three times today's cells, about 630 s. With the
+kit reference's 72 s, the sign-off of both configurations would then take
+about 20 minutes on 2 cores against 22. With the characterisation projected
+above, the kit reference as now and the other steps at their budgets, the
+whole run would take about 76 minutes, past the 60 minutes that CI may take.
+The second stage needs the levers named above before its cells are drawn.

@@ -477,6 +477,89 @@ cells at commit 361b8c9. Its findings and what became of them follow.
      - the prefix path in test_broken_netlist_fails_with_the_prefix_deck;
        test_printed_error_fails
 
+Review of the side-state selection and the kit reference grids
+----------------------------------------------------------------
+
+The change that runs an arc's side states between its outer slews only where
+they are needed, and gives the kit reference's OR4 and flip-flop grids of
+their own, went to one reviewer with only the requirements and the change,
+applied to a copy of commit 3e0c359. The reviewer ran every side state at every
+slew on the twelve arcs and corners that have several, and the characteriser
+at every middle point of the new grids. Its findings and what became of them
+follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 32 26
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covering test or run
+   * - S1
+     - The 0.5 ps and 0.5 % bound holds at the outer two slews only, and the
+       worst side state does change between them. On SDOM_OR2's CLK rise at
+       typ_1p20V_25C and 1.263 ns the A side is the slowest at 1 fF to
+       64.8 fF and is left out there. The published entries fell short of the
+       worst by at most 0.016 ps of delay, 0.245 ps of slew and 0.009 % of
+       energy on the twelve cases.
+     - minor
+     - None in the selection. The crossings in these cells are monotone, so
+       the outer slews catch them. The characterisation document states the
+       limit. A second-stage cell whose side states sit in different places
+       of the network gets the same all-slews run before its tables are
+       trusted.
+     - the reviewer's all-slews runs; the listed miss
+       test_a_side_worst_only_between_the_outer_slews_runs_there
+   * - S2
+     - The grids were chosen at the dense grid's points, while signoff checks
+       between points at the middle of two neighbours. There OR4 came
+       3.59 % off (B rise_transition at typ_1p20V_25C, 1.885 ns, 3.8 fF) and
+       the flip-flop 1.99 %, against 2.75 % for the dense grid and the
+       check's 5 %.
+     - minor
+     - The characterisation document gives the middle-point figures and the
+       margin of about 1.4 points that they leave.
+     - the reviewer's middle-point runs; the arcs check of ``signoff run
+       signoff/kitref.toml``
+   * - S3
+     - A side state left out between the outer slews never runs there, so a
+       sequence that fails only there does not stop the build, as it did
+       before.
+     - minor
+     - None; a failing run at an outer slew still stops the build with its
+       deck, and the document states the limit.
+     - test_garbled_probes_fail; the reviewer's run with a wrong side state
+   * - S4
+     - The flip-flop's clear arc is one group of 23 runs, and in the order of
+       the change it started late and ran alone for 96 s while the other
+       worker was idle.
+     - minor
+     - The largest groups go first. The group's own length, about 122 s on
+       one worker in the reviewer's build, still bounds the step's wall time.
+     - test_largest_groups_go_first
+   * - S5
+     - The document called the greedy choice the fewest side states, and a
+       six-entry case gave three where two cover every entry.
+     - minor
+     - The document says the choice is not always the smallest; it costs run
+       time only.
+     - none needed
+   * - S6
+     - An error of the selection itself named no cell, arc or deck.
+     - minor
+     - The error names the group's folder.
+     - test_garbled_probe_names_the_group
+   * - S7
+     - With 8 copies instead of 12 the flip-flop's fall_transition moved by
+       up to 0.37 % at 1 fF, so the dense tables that chose the grid are not
+       exactly the new ones.
+     - minor
+     - None needed; the characterisation document gives the agreement at the
+       points kept.
+     - the comparison of ``make kitref`` at commit 0d0a2be with commit 3e0c359
+
 Faults of the row template
 --------------------------
 

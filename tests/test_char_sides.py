@@ -83,3 +83,39 @@ def test_largest_groups_go_first(tmp_path):
     singles = [group.jobs[0].kind for group in groups if len(group.jobs) == 1]
     assert singles == ["states"] + ["pin"] * 6
     assert sum(sizes) == len(jobs)
+
+
+class NoSession:
+    def __init__(self, folder):
+        self.folder = folder
+
+
+def fake_group(tmp_path, monkeypatch, delay):
+    """A group of two side states at three slews, whose runs give delay(side, slew) at every entry."""
+    sides = tuple(cells.Sequence(f"side {side}", {"A": 0, "B": 0}, ({"B": side},), "A", True, 1, 0) for side in (0, 1))
+    arc = cells.Arc("A", "Y", "combinational", "negative_unate", None, fall=sides)
+    cell = dataclasses.replace(INVERTER, inputs=("A", "B"), states=(), pin_runs={}, arcs=(arc,))
+    jobs = run.jobs_for(cell, CORNER, NETLIST, tmp_path, slews=deck.SLEWS_NS[:3], loads=(0.001,))
+
+    def ran(job, *_):
+        value = delay(job.side, job.slew)
+        job.result = {"delay": [value], "slew": [0.05], "energy": [1.0]} if value is not None else {"delay": [0.1]}
+
+    monkeypatch.setattr(run.session, "Session", NoSession)
+    monkeypatch.setattr(run, "run_job", ran)
+    (group,) = run.grouped(jobs)
+    return group
+
+
+@pytest.mark.xfail(strict=True, reason="the side states are chosen at the outer two slews only, so one that is "
+                                       "worst only between them is left out there")
+def test_a_side_worst_only_between_the_outer_slews_runs_there(tmp_path, monkeypatch):
+    group = fake_group(tmp_path, monkeypatch, lambda side, slew: 0.3 if (side, slew) == (1, 1) else 0.2 - 0.1 * side)
+    run.perform(group)
+    assert not any(job.left_out for job in group.jobs)
+
+
+def test_garbled_probe_names_the_group(tmp_path, monkeypatch):
+    group = fake_group(tmp_path, monkeypatch, lambda side, slew: None if side else 0.2)
+    with pytest.raises(run.CharError, match=str(group.folder)):
+        run.perform(group)

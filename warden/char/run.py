@@ -247,8 +247,11 @@ def perform(item):
     for job in item.jobs:
         if job.slew in probes:
             run_job(job, ngspice, restarts, f"prefix.{job.side}")
-    kept = kept_sides({side: [job.result for job in item.jobs if job.side == side and job.slew in probes]
-                       for side in sides})
+    try:
+        kept = kept_sides({side: [job.result for job in item.jobs if job.side == side and job.slew in probes]
+                           for side in sides})
+    except CharError as error:
+        raise CharError(f"{item.folder}: {error}") from None
     for job in item.jobs:
         if job.slew not in probes:
             if job.side in kept:

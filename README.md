@@ -35,28 +35,28 @@ characteriser's workers and the flow's threads.
 
 ## CI wall time
 
-`.ci/run` at commit eba654e, on a clean clone pinned to 2 cores of an 8-core machine with
+`.ci/run` at commit 0d0a2be, on a clean clone pinned to 2 cores of an 8-core machine with
 `taskset -c 6,7` and an empty HOME, printed these times. The Python packages were already
 installed there, so the install step excludes the downloads of a fresh machine.
 
 | step | wall time (s) |
 |---|---|
 | install | 3 |
-| tests | 73 |
+| tests | 100 |
 | layout and LEF | 1 |
 | spacing rule | 1 |
 | extraction | 12 |
-| characterisation, three corners, with the constraints | 309 |
-| kit reference, typical corner | 297 |
+| characterisation, three corners, with the constraints | 354 |
+| kit reference, typical corner | 143 |
 | block place and route | 55 |
 | block timing, three corners | 1 |
-| signoff, with the domino and cascade benches | 492 |
-| signoff of the kit reference | 61 |
-| whole run | 1305 |
+| signoff, with the domino and cascade benches | 506 |
+| signoff of the kit reference | 72 |
+| whole run | 1248 |
 
-A later run at commit 19fa2bb, with the same runs, took 1,611 s, every run about 40 % longer, as
-the machine's speed varies from run to run. doc/characterisation.rst keeps the cost model: the
-run time of each cell and kind of run, and the projection of the second stage.
+The machine's speed varies from run to run: at commit eba654e a delay run of SDOM_OR2 took
+2.19 s, and 2.86 s in this run. doc/characterisation.rst keeps the cost model: the run time of
+each cell and kind of run, and the projection of the second stage.
 
 ## Tools
 
