@@ -94,7 +94,8 @@ def test_cell_of_its_own_grid(tmp_path):
     library = [cells.inv_x1(), own]
     figures = {cell.name: figures_for(cell, number) for number, cell in enumerate(library)}
     rows = [[1.0, 2.0, 3.0], [4.0, 5.0, 6.0]]
-    figures["OWN_INV"]["arcs"] = [{edge: {key: rows for key in ("delay", "slew", "energy")} for edge in ("rise", "fall")}]
+    figures["OWN_INV"]["arcs"] = [{edge: {key: rows for key in ("delay", "slew", "energy")}
+                                   for edge in ("rise", "fall")}]
     path = tmp_path / "own.lib"
     liberty.write_library(path, "own", CORNER, library, figures, {cell.name: 1.5 for cell in library},
                           {cell.name: 0.3 for cell in library}, COMMAND, GRID)

@@ -199,7 +199,8 @@ def physical(name):
 
 
 # the kit reference's tables leave out the dense grid's points where the committed tables at commit 3e0c359
-# interpolate to within 2 % on OR4 and 1.4 % on the flip-flop, at all three corners, from the points kept
+# interpolate to within 2 % on OR4 and 1.4 % on the flip-flop, at all three corners, from the points kept;
+# at the middle points that signoff checks they came 3.6 % and 2 % off
 KIT_OR4_GRID = (tuple(sorted(deck.SLEWS_NS + (0.0576,))), tuple(sorted(deck.LOADS_PF + (0.0066, 0.0122))))
 KIT_FLOP_GRID = (deck.SLEWS_NS, tuple(sorted(deck.LOADS_PF + (0.0066,))))
 
