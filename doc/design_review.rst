@@ -375,9 +375,11 @@ issues that follow. The table gives the other three.
        and per-kind run times of ``.ci/run`` pinned to 2 cores, projects each
        second-stage cell with its pin groups against the architecture's
        budget.
-     - measured in ``.ci/run`` at commit eba654e: the central cells'
-       characterisation took 309 s, and the projection of the second stage
-       does not fit, by 21.4 minutes of characterisation on 2 cores; the row
+     - measured in ``.ci/run`` at commit 0d0a2be: the central cells'
+       characterisation took 354 s, and the projection of the second stage,
+       with the side-state selection, does not fit, by 25.1 minutes of
+       characterisation on 2 cores, on a day when SDOM_OR2's delay runs took
+       30 % longer than at commit eba654e; the row
        library:budget:second_stage stands on signoff/pending
    * - 22
      - Warm-started pulse-width searches fail or publish too long: a narrow
