@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG = signoff/warden.toml
 
-.PHONY: all install gds lef views spacing extract lib verilog kitref kitref-typ block block-timing signoff signoff-kitref test clean probes sizing
+.PHONY: all install gds lef views spacing extract lib verilog kitref kitref-typ block block-timing signoff signoff-kitref test clean probes sizing hardening
 
 JOBS ?= $(shell nproc)
 CELLS = INV_X1 TIEHI TIELO TAP FILL_X1 FILL_X2 FILL_X4 DOM_OR2 SDOM_OR2
@@ -85,6 +85,18 @@ signoff: lef verilog
 # verbose, so that the reference check's median error at each corner is printed
 signoff-kitref:
 	signoff run signoff/kitref.toml -v
+
+HARDENING_BENCHES = dom_or2_charge sdom_or2_charge dom_or2_noise_curve sdom_or2_noise_curve
+
+# critical charge, unity noise gain and noise immunity of the extracted domino cells at every corner
+# and temperature, with the report in doc/results
+hardening: extract spacing
+	mkdir -p build/hardening
+	for bench in $(HARDENING_BENCHES); do \
+		signoff sim $(CONFIG) $$bench --corner $(CORNERS) --at temp=-40,25,125 > build/hardening/$$bench.txt || exit 1; \
+	done
+	$(PYTHON) -m warden.hardening.report --spacing build/spacing/report.txt --out doc/results/hardening.rst \
+		$(foreach bench,$(HARDENING_BENCHES),build/hardening/$(bench).txt)
 
 test: install
 	$(PYTHON) -m pytest -q tests

@@ -354,8 +354,8 @@ Architecture review, third round
 
 The third round checked a stacked keeper, a faster characterisation method
 with a new budget, and non_seq_setup_rising for the opening-edge setup.
-Findings 19 and 20, on the keeper, are covered by the hardening and sizing
-issues that follow. The table gives the other three.
+Finding 19, on the keeper's holding of an eight-input cell, waits for the
+sizing issue that follows. The table gives the other four.
 
 .. list-table::
    :header-rows: 1
@@ -366,6 +366,20 @@ issues that follow. The table gives the other three.
      - severity
      - covering test or run
      - state
+   * - 20
+     - The stacked keeper lowers the critical charge by a third: at tt
+       SDOM_OR2's N_DYN in evaluation falls from 15.3 fC to 10.4 fC and
+       DOM_OR2's from 14.7 fC to 9.0 fC, and no limit catches it.
+     - serious
+     - The keeper stays. The benches dom_or2_charge and sdom_or2_charge
+       strike every node and state that can flip Y, and CI prints each
+       critical charge at typ_1p20V_25C as a stretch row, so a sizing shows
+       them beside its delays; ``make hardening`` runs them at every corner
+       and temperature. tests/test_hardening_charge.py compares the bisection
+       with C·VDD/2 on a plain capacitor.
+     - covered for today's cells: 13.96 fC and 15.62 fC on N_DYN at tt in
+       the bench's runs; the rows print and do not gate, so a fall still
+       needs its reason stated by the sizing that causes it
    * - 21
      - The new budget does not hold: the four second-stage SDOM cells at
        three corners take about 36 minutes of characterisation on 2 cores
@@ -403,6 +417,37 @@ issues that follow. The table gives the other three.
        50 ps, and tests/test_block_timing.py holds a late fall into
        SDOM_OR2 at −1 ps in OpenSTA and in the domino rule.
      - covered; the ``tool:`` row warden:liberty:*/opensta stands
+
+Fourth round
+------------
+
+The fourth round redrew the stage with two fingers on MN2, MN4, MPO, MN5
+and MNO. Findings 24, 25 and 27 belong to the sizing issue that follows. The
+table gives finding 26, which the hardening benches cover.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 34 26
+
+   * - #
+     - finding
+     - severity
+     - covering test or run
+     - state
+   * - 26
+     - Noise immunity falls and was not measured: with every device doubled
+       a 100 ps pulse on A flips SDOM_OR2's held 0 in evaluation at 0.84 of
+       VDD at tt, where today a full-VDD pulse does not, and UNG falls from
+       0.601 V to 0.581 V.
+     - serious
+     - The benches dom_or2_noise and sdom_or2_noise print UNG, Y's peak
+       under 30 ps pulses and the least amplitude of a 100 ps pulse on A
+       that flips Y, as stretch rows at typ_1p20V_25C in CI, and the curve
+       benches give the whole curve and ANTE under ``make hardening``.
+       tests/test_hardening_noise.py compares UNG with the DC transfer curve.
+     - covered for today's cells: SDOM_OR2's 100 ps point is 1.418 V and
+       its UNG 0.599 V at tt in the bench's runs; the sizing issue chooses
+       against these rows
 
 Review of the kept-circuit characterisation
 -------------------------------------------

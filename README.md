@@ -29,8 +29,10 @@ domino constraints, whose searches start from the values committed in lib/),
 built LEF, Liberty and Verilog into lef/, lib/ and verilog/ for committing), `make kitref` (the
 kit cells at the three corners, copied into lib/kitref), `make block` (the central-stage block by
 OpenROAD-flow-scripts, in build/block), `make block-timing` (the block's own timing at the three
-corners, report in build/block_timing/report.txt, after `make block`), and `make sizing` (the
-domino benches on the schematics of cells/, as doc/sizing.rst uses them). `JOBS=N` sets the
+corners, report in build/block_timing/report.txt, after `make block`), `make sizing` (the
+domino benches on the schematics of cells/, as doc/sizing.rst uses them), and `make hardening`
+(critical charge, unity noise gain and noise immunity of the extracted domino cells at every corner
+and temperature, report in doc/results/hardening.rst, as doc/hardening.rst describes). `JOBS=N` sets the
 characteriser's workers and the flow's threads.
 
 ## CI wall time
@@ -93,7 +95,7 @@ row.
 | lef/, lib/, verilog/ | committed views; lib/kitref holds the kit cells' Liberty of the reference check |
 | signoff/ | configurations, locked limits, open items |
 | tests/ | pytest; cases/ holds inputs made here, faults/ the planted faults |
-| doc/ | row template, domino layout, sizing, characterisation, the block, design review |
+| doc/ | row template, domino layout, sizing, characterisation, hardening studies, the block, design review |
 
 ## Status
 
