@@ -378,8 +378,9 @@ sizing issue that follows. The table gives the other four.
        and temperature. tests/test_hardening_charge.py compares the bisection
        with C·VDD/2 on a plain capacitor.
      - covered for today's cells: 13.96 fC and 15.62 fC on N_DYN at tt in
-       the bench's runs; the rows print and do not gate, so a fall still
-       needs its reason stated by the sizing that causes it
+       doc/results/hardening.rst from ``make hardening`` at commit 98cb440;
+       the rows print and do not gate, so a fall still needs its reason
+       stated by the sizing that causes it
    * - 21
      - The new budget does not hold: the four second-stage SDOM cells at
        three corners take about 36 minutes of characterisation on 2 cores
@@ -446,8 +447,9 @@ table gives finding 26, which the hardening benches cover.
        benches give the whole curve and ANTE under ``make hardening``.
        tests/test_hardening_noise.py compares UNG with the DC transfer curve.
      - covered for today's cells: SDOM_OR2's 100 ps point is 1.418 V and
-       its UNG 0.599 V at tt in the bench's runs; the sizing issue chooses
-       against these rows
+       its UNG 0.599 V at tt in doc/results/hardening.rst from ``make
+       hardening`` at commit 98cb440; the sizing issue chooses against these
+       rows
 
 Review of the kept-circuit characterisation
 -------------------------------------------

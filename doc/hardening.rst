@@ -73,16 +73,17 @@ every corner, and a node that it does not flip stops the bench.
 N_FOOT is struck downward. Below VSS it opens the pull-down network, whose
 gates are low, onto N_DYN. Pushed up, it only reverse-biases that network and,
 on SDOM_OR2, lifts a held 0 through MNO and MN5 against the footers. Both
-directions were run: DOM_OR2's N_FOOT held at 200 fC pushed up at all three
-corners, and SDOM_OR2's flipped at 172 fC against 92 fC pulled down at
-typ_1p20V_25C.
+directions were run in probes on a working copy before commit 98cb440:
+DOM_OR2's N_FOOT held at 200 fC pushed up at all three corners, and
+SDOM_OR2's flipped at 172 fC against 92 fC pulled down at typ_1p20V_25C.
 
 ngspice places no time point at the start of an ``exp()`` source and at first
 stepped over the strike. A quiet pwl source with a corner every 5 ps for the
-300 ps after the strike now bounds the step there; at typ_1p20V_25C this
-matched a 1 ps step within 0.05 fC on all twelve nodes and states. The parked
-strikes come 297 ns after CLK falls. At typ_1p20V_25C and 125 °C a park of
-10 µs gave the same verdicts 0.4 fC on either side of the 300 ns figures.
+300 ps after the strike now bounds the step there. In the same probes at
+typ_1p20V_25C this matched a 1 ps step within 0.05 fC on all twelve nodes and
+states. The parked strikes come 297 ns after CLK falls, and at typ_1p20V_25C
+and 125 °C a park of 10 µs gave the same verdicts 0.4 fC on either side of the
+300 ns figures.
 
 Magic's extraction holds no substrate network, and signoff takes the taps as
 wires. Critical charge is therefore a circuit figure of the node's
@@ -97,10 +98,11 @@ Unity noise gain
 With CLK high after a precharge with every input low, A and B rise together
 on one source from 0 to VDD over 2 µs, sampled at 600 points. UNG is the input
 level where the gain from the inputs to Y first reaches 1, interpolated
-between the two sampled gains around it. On DOM_OR2 at typ_1p20V_25C a 20 ns
-ramp read UNG 20 mV high, and slowing the ramp from 1.28 µs to 5 µs moved it
-by 0.3 mV. The sweep integrates with gear, since the trapezoidal rule rang on
-SDOM_OR2 at fast_1p32V_m40C and -40 °C with Y starting 3 mV below 0.
+between the two sampled gains around it. In probes on a working copy before
+commit 98cb440, on DOM_OR2 at typ_1p20V_25C a 20 ns ramp read UNG 20 mV high,
+and slowing the ramp from 1.28 µs to 5 µs moved it by 0.3 mV. The sweep
+integrates with gear, since the trapezoidal rule rang on SDOM_OR2 at
+fast_1p32V_m40C and -40 °C with Y starting 3 mV below 0.
 
 The thesis's form, equal 30 ps pulses of VDD on every input, never reaches
 unity gain on either cell, so it is reported as Y's peak.
@@ -115,10 +117,10 @@ amplitude after which Y crosses 50 % of VDD within 1 ns of the pulse's end.
 The widths are 100, 150, 200, 300, 400, 700, 1000 and 2000 ps. A width whose
 top does not flip Y stops the bench.
 
-The curve starts at 100 ps, not at 50 ps. In 50 ps SDOM_OR2 flipped only at
-4.0 VDD at typ_1p20V_25C, and at slow_1p08V_125C no amplitude up to 6 VDD
-flipped either cell in a probe while the bench was written: the footer
-stack, not the overdrive of A, limits how fast N_DYN falls. No coupled noise
+The curve starts at 100 ps, not at 50 ps. In the same probes, SDOM_OR2
+flipped in 50 ps only at 4.0 VDD at typ_1p20V_25C, and at slow_1p08V_125C no
+amplitude up to 6 VDD flipped either cell. The footer stack, not the
+overdrive of A, limits how fast N_DYN falls. No coupled noise
 reaches such levels, so any point above 2 VDD means that the width cannot
 flip the cell in practice.
 
@@ -154,7 +156,8 @@ Second calculations
        same state, 0.5788 V, within 3 %.
      - test_swept_unity_gain_matches_the_dc_transfer_curve
    * - ANTE
-     - Three unequal points, in both orders, against the sum by hand.
+     - Three unequal points, in both orders, against the sum written out in
+       the test.
      - test_ante_is_the_mean_of_amplitude_squared_times_width
 
 A doubled source amplitude or a moved 50 % limit fails the capacitor and the
@@ -165,7 +168,8 @@ Results
 -------
 
 doc/results/hardening.rst holds every figure at the three corners and three
-temperatures. At typ_1p20V_25C and 25 °C:
+temperatures, as ``make hardening`` wrote it at commit 98cb440. At
+typ_1p20V_25C and 25 °C:
 
 .. list-table::
    :header-rows: 1
@@ -183,6 +187,20 @@ temperatures. At typ_1p20V_25C and 25 °C:
    * - UNG (V)
      - 0.579
      - 0.599
+   * - Y's peak under 30 ps pulses of VDD (V)
+     - 0.027
+     - 0.059
    * - least amplitude of a 100 ps pulse on A (V)
      - 1.066
      - 1.418
+   * - ANTE (V²·ns)
+     - 0.312
+     - 0.357
+
+The least critical charge of any node is that of SDOM_OR2's Y held at 1 in
+precharge or parked, 10.60 fC at slow_1p08V_125C and 25 °C. N_DYN of DOM_OR2
+follows at 11.62 fC at slow_1p08V_125C and 125 °C. N_FOOT takes five to eight
+times N_DYN's charge, since the on footers restore it. At typ_1p20V_25C a
+100 ps pulse on SDOM_OR2's A must swing 0.35 V further than on DOM_OR2's to
+flip Y, and SDOM_OR2's UNG lies 18 mV to 28 mV above DOM_OR2's at every
+corner and temperature.
