@@ -928,3 +928,53 @@ about 20 minutes on 2 cores against 22. With the characterisation projected
 above, the kit reference as now and the other steps at their budgets, the
 whole run would take about 76 minutes, past the 60 minutes that CI may take.
 The second stage needs the levers named above before its cells are drawn.
+
+Later runs
+----------
+
+Two later runs of ``.ci/run``, set up the same way, passed with the same
+verdicts. At commit 624b1aa, which differs from 0d0a2be in a message, tests
+and documents, the whole run took 1,223 s. At commit d4922b6, which adds the
+hardening benches of doc/hardening.rst to the sign-off, it took 1,224 s.
+
+.. list-table:: Steps of the later runs, wall time in s
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - step
+     - 624b1aa
+     - d4922b6
+     - budget, central cells
+   * - install, layouts, LEF, spacing rule, extraction
+     - 17
+     - 16
+     - 2 min
+   * - pytest
+     - 92
+     - 93
+     - 1 min
+   * - characterisation, three corners
+     - 311
+     - 333
+     - 3 + 3 min
+   * - kit reference, typ_1p20V_25C
+     - 122
+     - 128
+     - 2 min
+   * - block place and route, and its timing
+     - 55
+     - 54
+     - 1 min
+   * - ``signoff run`` of both configurations
+     - 626
+     - 600
+     - 9 min
+   * - whole run
+     - 1,223
+     - 1,224
+     - 21 min
+
+The hardening benches ran at typ_1p20V_25C only, as stretch rows. In the run
+at commit d4922b6 dom_or2_charge took 24.5 s, sdom_or2_charge 52.2 s,
+dom_or2_noise 10.4 s and sdom_or2_noise 13.7 s, 101 s of run time together,
+while the cascade bench took 414 s.

@@ -168,8 +168,9 @@ Results
 -------
 
 doc/results/hardening.rst holds every figure at the three corners and three
-temperatures, as ``make hardening`` wrote it at commit 98cb440. At
-typ_1p20V_25C and 25 °C:
+temperatures, as ``make hardening`` wrote it at commit 98cb440. The sign-off
+in ``.ci/run`` at commit d4922b6 printed the same figures in its sixteen
+stretch rows. At typ_1p20V_25C and 25 °C:
 
 .. list-table::
    :header-rows: 1

@@ -37,28 +37,28 @@ characteriser's workers and the flow's threads.
 
 ## CI wall time
 
-`.ci/run` at commit 0d0a2be, on a clean clone pinned to 2 cores of an 8-core machine with
+`.ci/run` at commit d4922b6, on a clean clone pinned to 2 cores of an 8-core machine with
 `taskset -c 6,7` and an empty HOME, printed these times. The Python packages were already
 installed there, so the install step excludes the downloads of a fresh machine.
 
 | step | wall time (s) |
 |---|---|
 | install | 3 |
-| tests | 100 |
+| tests | 93 |
 | layout and LEF | 1 |
 | spacing rule | 1 |
-| extraction | 12 |
-| characterisation, three corners, with the constraints | 354 |
-| kit reference, typical corner | 143 |
-| block place and route | 55 |
+| extraction | 11 |
+| characterisation, three corners, with the constraints | 333 |
+| kit reference, typical corner | 128 |
+| block place and route | 53 |
 | block timing, three corners | 1 |
-| signoff, with the domino and cascade benches | 506 |
-| signoff of the kit reference | 72 |
-| whole run | 1248 |
+| signoff, with the domino, cascade and hardening benches | 541 |
+| signoff of the kit reference | 59 |
+| whole run | 1224 |
 
-The machine's speed varies from run to run: at commit eba654e a delay run of SDOM_OR2 took
-2.19 s, and 2.86 s in this run. doc/characterisation.rst keeps the cost model: the run time of
-each cell and kind of run, and the projection of the second stage.
+The machine's speed varies from run to run: the same characterisation took 311 s at commit 624b1aa
+and 354 s at commit 0d0a2be. doc/characterisation.rst keeps the cost model: the run time of each
+cell and kind of run, and the projection of the second stage.
 
 ## Tools
 
