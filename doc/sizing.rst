@@ -127,16 +127,25 @@ schematic, and in ``make sizing`` at commit bb22f8d they agreed within 2.4 % at
 every corner and temperature, which a factor of 2 or a swapped sign cannot
 pass.
 
-holding.sp runs five copies of SDOM_OR2 through two cycles, a park of 10 µs
+holding.sp runs six copies of SDOM_OR2 through two cycles, a park of 10 µs
 with CLK low and one more rise of CLK. Two copies hold 0 while an input pulses
-in precharge, rises in the park and falls 300 ps before the next rise. Two hold
-1 with one input high throughout. One holds 1 after its inputs swap in
-precharge, so that every input is low in the park. Rule 3 of the architecture
-bounds Y within 10 % of VDD of its held level on either side through precharge
-and the park, a held 0 in the same way through each rise of CLK, and a held 1
-above 80 % of VDD through each rise. holding_distance_pct is the largest such
+in precharge, rises in the park and falls 300 ps before the next rise. One
+holds 0 with every input low throughout, so that each rise of CLK evaluates 0
+again. Two hold 1 with one input high throughout. One holds 1 after its inputs
+swap in precharge, so that every input is low in the park. Rule 3 of the
+architecture bounds Y within 10 % of VDD of its held level on either side
+through precharge and the park, a held 0 in the same way through each rise of
+CLK, and a held 1 above 80 % of VDD through each rise. holding_distance_pct is the largest such
 distance, the excursion past the held rail included, and lowest_dip_pct the
 lowest level of a held 1.
+
+The copy with every input low jumps furthest at a rise of CLK. In ``signoff
+sim signoff/warden.toml domino_holding`` at every corner and temperature, on
+a working copy of commit 41595ad with that copy added, its jump was 4.80 % to
+6.62 % of VDD (fast_1p32V_m40C, 125 °C), against 4.16 % to 4.45 % for the copy
+whose input pulses in precharge. holding_distance_pct stayed at 8.13 % at
+worst, set by a held 1 driven above VDD out of evaluation at
+slow_1p08V_125C and -40 °C.
 
 parked.sp parks CLK low and high for 10 µs in each input state, with Y held at
 0 and at 1 where an evaluation can leave it. parked_ratio divides the largest

@@ -12,7 +12,7 @@ VDD = 1.2
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = ([-+0-9.eE]+)\s*$")
 
 # each cell copy of a deck is replaced by a source or a load whose figures are known
-HOLDING_COPIES = ("held0_a", "held0_b", "held1_a", "held1_b", "held1_swap")
+HOLDING_COPIES = ("held0_a", "held0_b", "held0_low", "held1_a", "held1_b", "held1_swap")
 PARKED_COPIES = ("low_y0_none", "low_y0_a", "low_y0_b", "low_y0_ab", "low_y1_none", "low_y1_a", "low_y1_b",
                  "low_y1_ab", "high_y0_none", "high_y1_a", "high_y1_b", "high_y1_ab", "high_y1_none")
 
@@ -81,6 +81,7 @@ def holding(waves, stop=None):
 BASE = {
     "held0_a": (0.0, [(2.05, -0.13)]),
     "held0_b": (0.0, [(3.1, 0.10)]),
+    "held0_low": (0.0, [(3.1, 0.05)]),
     "held1_a": (VDD, [(3.1, 0.95), (3.2, 1.30)]),
     "held1_b": (VDD, []),
     "held1_swap": (VDD, [(2.05, 1.25)]),
@@ -101,6 +102,18 @@ def test_holding_picks_the_worst_copy_in_both_orders(tmp_path, swap):
     assert figures["worst_distance_pct"] == pytest.approx(percent(0.10), abs=0.01)
     assert figures["lowest_dip_pct"] == pytest.approx(percent(0.95), abs=0.01)
     assert figures["worst_beyond_rail_pct"] == pytest.approx(percent(0.13), abs=0.01)
+
+
+@pytest.mark.parametrize("swap", [False, True], ids=["in_order", "swapped"])
+def test_holding_takes_the_jump_of_a_held_zero_with_every_input_low(tmp_path, swap):
+    waves = dict(BASE)
+    waves["held0_low"] = (0.0, [(10004.1, 0.11)])
+    if swap:
+        waves["held0_low"], waves["held0_b"] = waves["held0_b"], waves["held0_low"]
+    figures = run(holding(waves), tmp_path)
+    assert figures["worst_distance_pct"] == pytest.approx(percent(0.11), abs=0.01)
+    assert figures["held0_low_rise_after_park_pct" if not swap else "held0_b_rise_after_park_pct"] == pytest.approx(
+        percent(0.11), abs=0.01)
 
 
 @pytest.mark.parametrize("overshoot", [0.119, 0.121], ids=["inside_10pct", "just_past_10pct"])

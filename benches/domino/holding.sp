@@ -30,11 +30,14 @@ VSWAP_B swap_b 0 pwl(0 0 {2.4n-h} 0 {2.4n+h} {vdd} {4n-h} {vdd} {4n+h} 0)
 
 XHELD0_A pulse vss clk y_held0_a vdd vss SDOM_OR2
 XHELD0_B vss pulse clk y_held0_b vdd vss SDOM_OR2
+* held 0 with every input low throughout, so each rise of CLK evaluates 0 again
+XHELD0_LOW vss vss clk y_held0_low vdd vss SDOM_OR2
 XHELD1_A high vss clk y_held1_a vdd vss SDOM_OR2
 XHELD1_B vss high clk y_held1_b vdd vss SDOM_OR2
 XHELD1_SWAP swap_a swap_b clk y_held1_swap vdd vss SDOM_OR2
 C_HELD0_A y_held0_a 0 {cload}
 C_HELD0_B y_held0_b 0 {cload}
+C_HELD0_LOW y_held0_low 0 {cload}
 C_HELD1_A y_held1_a 0 {cload}
 C_HELD1_B y_held1_b 0 {cload}
 C_HELD1_SWAP y_held1_swap 0 {cload}
@@ -53,7 +56,7 @@ end
 meas tran supply find v(vdd) at=0
 
 * held 0 through the second precharge, the rise at 3 ns, the park and the rise after it
-foreach copy held0_a held0_b
+foreach copy held0_a held0_b held0_low
   meas tran {$copy}_pre_high max v(y_{$copy}) from=2n to=3n
   meas tran {$copy}_pre_low min v(y_{$copy}) from=2n to=3n
   meas tran {$copy}_rise_high max v(y_{$copy}) from=3n to=4n
@@ -92,7 +95,7 @@ end
 
 * worst of each kind
 let worst_distance_pct = 0
-foreach figure held0_a_precharge_pct held0_a_rise_pct held0_a_park_pct held0_a_rise_after_park_pct held0_b_precharge_pct held0_b_rise_pct held0_b_park_pct held0_b_rise_after_park_pct held1_a_precharge_pct held1_a_park_pct held1_b_precharge_pct held1_b_park_pct held1_swap_precharge_pct held1_swap_park_pct
+foreach figure held0_a_precharge_pct held0_a_rise_pct held0_a_park_pct held0_a_rise_after_park_pct held0_b_precharge_pct held0_b_rise_pct held0_b_park_pct held0_b_rise_after_park_pct held0_low_precharge_pct held0_low_rise_pct held0_low_park_pct held0_low_rise_after_park_pct held1_a_precharge_pct held1_a_park_pct held1_b_precharge_pct held1_b_park_pct held1_swap_precharge_pct held1_swap_park_pct
   unlet value
   let value = $figure
   echo "$figure = $&value"
@@ -106,7 +109,7 @@ foreach figure held1_a_dip_pct held1_a_dip_after_park_pct held1_b_dip_pct held1_
   let lowest_dip_pct = min(lowest_dip_pct, value)
 end
 let worst_beyond_rail_pct = 0
-foreach figure held0_a_beyond_pct held0_b_beyond_pct held1_a_beyond_pct held1_b_beyond_pct held1_swap_beyond_pct
+foreach figure held0_a_beyond_pct held0_b_beyond_pct held0_low_beyond_pct held1_a_beyond_pct held1_b_beyond_pct held1_swap_beyond_pct
   unlet value
   let value = $figure
   echo "$figure = $&value"
@@ -119,7 +122,7 @@ echo "worst_beyond_rail_pct = $&worst_beyond_rail_pct"
 * rule 3 keeps Y within 10 % of VDD of its held level on either side: a held 0 in every window,
 * a held 1 through precharge and the park, where a rise of CLK bounds only its dip
 let holding_distance_pct = worst_distance_pct
-foreach copy held0_a held0_b
+foreach copy held0_a held0_b held0_low
   let low_side = -100*min(min({$copy}_pre_low, {$copy}_rise_low), min({$copy}_park_low, {$copy}_last_low))/supply
   let holding_distance_pct = max(holding_distance_pct, low_side)
 end
