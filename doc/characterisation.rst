@@ -932,49 +932,73 @@ The second stage needs the levers named above before its cells are drawn.
 Later runs
 ----------
 
-Two later runs of ``.ci/run``, set up the same way, passed with the same
-verdicts. At commit 624b1aa, which differs from 0d0a2be in a message, tests
-and documents, the whole run took 1,223 s. At commit d4922b6, which adds the
-hardening benches of doc/hardening.rst to the sign-off, it took 1,224 s.
+Four later runs of ``.ci/run``, set up the same way, passed with the same
+verdicts. Commit 624b1aa differs from 0d0a2be in a message, tests and
+documents. Commit d4922b6 adds the hardening benches of doc/hardening.rst to
+the sign-off, 41595ad only documents, and 1f85cab a sixth copy to the holding
+bench. During the runs at 624b1aa and 41595ad other work ran on other cores of
+the machine. The run at 1f85cab had the machine to itself.
 
 .. list-table:: Steps of the later runs, wall time in s
    :header-rows: 1
-   :widths: 46 18 18 18
+   :widths: 36 12 12 12 12 16
 
    * - step
      - 624b1aa
      - d4922b6
+     - 41595ad
+     - 1f85cab
      - budget, central cells
    * - install, layouts, LEF, spacing rule, extraction
      - 17
      - 16
+     - 15
+     - 15
      - 2 min
    * - pytest
      - 92
      - 93
+     - 111
+     - 84
      - 1 min
    * - characterisation, three corners
      - 311
      - 333
+     - 366
+     - 267
      - 3 + 3 min
    * - kit reference, typ_1p20V_25C
      - 122
      - 128
+     - 148
+     - 96
      - 2 min
    * - block place and route, and its timing
      - 55
      - 54
+     - 57
+     - 57
      - 1 min
    * - ``signoff run`` of both configurations
      - 626
      - 600
+     - 597
+     - 582
      - 9 min
    * - whole run
      - 1,223
      - 1,224
+     - 1,294
+     - 1,101
      - 21 min
 
+At commit 1f85cab the kit reference took 96 s, within its 2 minutes, and the
+characterisation 267 s. SDOM_OR2's 111 delay runs took 2.04 s each there,
+against 2.86 s at commit 0d0a2be.
+
 The hardening benches ran at typ_1p20V_25C only, as stretch rows. In the run
-at commit d4922b6 dom_or2_charge took 24.5 s, sdom_or2_charge 52.2 s,
-dom_or2_noise 10.4 s and sdom_or2_noise 13.7 s, 101 s of run time together,
-while the cascade bench took 414 s.
+at commit 1f85cab dom_or2_charge took 20.6 s, sdom_or2_charge 37.9 s,
+dom_or2_noise 4.9 s and sdom_or2_noise 10.1 s, 74 s of run time together.
+The holding bench with its sixth copy took 152.8 s over its nine runs, 17.0 s
+a run, against 12.2 s with five copies at commit d4922b6, and the cascade
+bench 443 s.

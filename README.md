@@ -37,28 +37,30 @@ characteriser's workers and the flow's threads.
 
 ## CI wall time
 
-`.ci/run` at commit d4922b6, on a clean clone pinned to 2 cores of an 8-core machine with
-`taskset -c 6,7` and an empty HOME, printed these times. The Python packages were already
-installed there, so the install step excludes the downloads of a fresh machine.
+`.ci/run` at commit 1f85cab, on a clean clone pinned to 2 cores of an 8-core machine with
+`taskset -c 6,7`, an empty HOME and nothing else running, printed these times. The Python
+packages were already installed there, so the install step excludes the downloads of a fresh
+machine.
 
 | step | wall time (s) |
 |---|---|
 | install | 3 |
-| tests | 93 |
+| tests | 84 |
 | layout and LEF | 1 |
 | spacing rule | 1 |
-| extraction | 11 |
-| characterisation, three corners, with the constraints | 333 |
-| kit reference, typical corner | 128 |
-| block place and route | 53 |
-| block timing, three corners | 1 |
-| signoff, with the domino, cascade and hardening benches | 541 |
-| signoff of the kit reference | 59 |
-| whole run | 1224 |
+| extraction | 10 |
+| characterisation, three corners, with the constraints | 267 |
+| kit reference, typical corner | 96 |
+| block place and route | 57 |
+| block timing, three corners | 0 |
+| signoff, with the domino, cascade and hardening benches | 528 |
+| signoff of the kit reference | 54 |
+| whole run | 1101 |
 
-The machine's speed varies from run to run: the same characterisation took 311 s at commit 624b1aa
-and 354 s at commit 0d0a2be. doc/characterisation.rst keeps the cost model: the run time of each
-cell and kind of run, and the projection of the second stage.
+The machine's speed varies from run to run, and more so with other work on its other cores: the
+same characterisation took 354 s at commit 0d0a2be and 366 s at commit 41595ad.
+doc/characterisation.rst keeps the cost model: the run time of each cell and kind of run, and the
+projection of the second stage.
 
 ## Tools
 
