@@ -932,64 +932,73 @@ The second stage needs the levers named above before its cells are drawn.
 Later runs
 ----------
 
-Four later runs of ``.ci/run``, set up the same way, passed with the same
+Five later runs of ``.ci/run``, set up the same way, passed with the same
 verdicts. Commit 624b1aa differs from 0d0a2be in a message, tests and
 documents. Commit d4922b6 adds the hardening benches of doc/hardening.rst to
-the sign-off, 41595ad only documents, and 1f85cab a sixth copy to the holding
-bench. During the runs at 624b1aa and 41595ad other work ran on other cores of
-the machine. The run at 1f85cab had the machine to itself.
+the sign-off, 41595ad only documents, 1f85cab a sixth copy to the holding
+bench, and fe8c4ce only documents. During the runs at 624b1aa and 41595ad
+other work ran on other cores of the machine. The runs at 1f85cab and fe8c4ce
+had the machine to themselves, and still differ by 21 % in the whole run.
 
 .. list-table:: Steps of the later runs, wall time in s
    :header-rows: 1
-   :widths: 36 12 12 12 12 16
+   :widths: 30 11 11 11 11 11 15
 
    * - step
      - 624b1aa
      - d4922b6
      - 41595ad
      - 1f85cab
+     - fe8c4ce
      - budget, central cells
    * - install, layouts, LEF, spacing rule, extraction
      - 17
      - 16
      - 15
      - 15
+     - 18
      - 2 min
    * - pytest
      - 92
      - 93
      - 111
      - 84
+     - 101
      - 1 min
    * - characterisation, three corners
      - 311
      - 333
      - 366
      - 267
+     - 314
      - 3 + 3 min
    * - kit reference, typ_1p20V_25C
      - 122
      - 128
      - 148
      - 96
+     - 140
      - 2 min
    * - block place and route, and its timing
      - 55
      - 54
      - 57
      - 57
+     - 58
      - 1 min
    * - ``signoff run`` of both configurations
      - 626
      - 600
      - 597
      - 582
+     - 700
      - 9 min
    * - whole run
      - 1,223
      - 1,224
      - 1,294
      - 1,101
+     - 1,331
      - 21 min
 
 At commit 1f85cab the kit reference took 96 s, within its 2 minutes, and the
