@@ -79,6 +79,18 @@ def pwl(points):
     return f"pwl({text})"
 
 
+def ramp_source(pin, points, vdd, width):
+    """A pwl source of a pin from (time in ns, share of VDD) points, each edge a straight ramp of the given
+    width centred on its time."""
+    text = [f"0 {points[0][1] * vdd:g}"]
+    level = points[0][1]
+    for moment, new in points[1:]:
+        text.append(f"{moment - width / 2:.6f}n {level * vdd:g}")
+        text.append(f"{moment + width / 2:.6f}n {new * vdd:g}")
+        level = new
+    return f"V{pin} {pin.lower()} 0 pwl({' '.join(text)})"
+
+
 def waveform(pin, start, steps, vdd, gap, edge=None):
     """Points of one input: sharp set-up steps at multiples of gap, then the measured ramp."""
     level = start.get(pin, 0)

@@ -9,6 +9,8 @@ from warden.char import deck
 from warden.char.parse import LibertyError, read_liberty
 
 SLEW_NS = 0.0186
+# a straight ramp whose 20 % to 80 % time is the slew
+RAMP_NS = SLEW_NS / 0.6
 SMALLEST_LOAD_PF = 0.001
 # a trial short of the published value moves it by 30 %, and by 10 ps at least
 SHORT_SHARE = 0.3
@@ -66,18 +68,6 @@ def short(value):
     return value - max(SHORT_SHARE * abs(value), SHORT_LEAST_NS)
 
 
-def ramp(pin, points, vdd):
-    """A pwl source from (time in ns, level) points, each edge a straight ramp at the table's slew."""
-    width = SLEW_NS / 0.6
-    text = [f"0 {points[0][1] * vdd:g}"]
-    level = points[0][1]
-    for moment, new in points[1:]:
-        text.append(f"{moment - width / 2:.6f}n {level * vdd:g}")
-        text.append(f"{moment + width / 2:.6f}n {new * vdd:g}")
-        level = new
-    return f"V{pin} {pin.lower()} 0 pwl({' '.join(text)})"
-
-
 def sequence(entry, value, held, falling):
     """Clock and data points, the end, the measures and the margin of one trial at a value, in ns."""
     p = PHASE_NS
@@ -105,7 +95,7 @@ def sequence(entry, value, held, falling):
         return clock, data, later + 0.1, measures, margin
     if entry.name == "width_low":
         clock = [(0, 0), (p, 1), (2 * p, 0), (2 * p + value, 1)]
-        end = 2 * p + value + SLEW_NS / 0.6 / 2
+        end = 2 * p + value + RAMP_NS / 2
         measures = [f"meas tran dyn max v(x1.n_dyn) from={2 * p}n to={end}n"]
         return clock, [(0, 1)], end + 0.1, measures, "dyn / vdd - 0.9"
     raise SecondError(f"no sequence for {entry.name}")
@@ -116,7 +106,8 @@ def trial_deck(header, netlist, cell, entry, value, load, vdd, held, falling=Fal
     ports = deck.subcircuit_ports(netlist, cell)
     nodes = {"A": "a", "B": "b", "CLK": "clk", "Y": "y", "VDD": "vdd", "VSS": "0"}
     lines = [f"* {cell} {entry.name} at {value * 1e3:.2f} ps", header, f'.include "{netlist}"',
-             f"VDD vdd 0 {vdd:g}", ramp("CLK", clock, vdd), ramp("A", data, vdd), "VB b 0 0",
+             f"VDD vdd 0 {vdd:g}", deck.ramp_source("CLK", clock, vdd, RAMP_NS),
+             deck.ramp_source("A", data, vdd, RAMP_NS), "VB b 0 0",
              f"X1 {' '.join(nodes[port] for port in ports)} {cell}", f"CL y 0 {load * 1e3:.6g}f",
              ".control", "set num_threads=1", f"tran 1p {end:.6f}n 0 20p"]
     lines += measures

@@ -4,7 +4,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from itertools import count
 
-from warden.char.deck import DeckError, subcircuit_ports
+from warden.char.deck import DeckError, ramp_source, subcircuit_ports
 from warden.hardening.common import StudyError, bisect, run, setting
 
 RISE_PS = 5.0
@@ -66,17 +66,6 @@ HELD = (
 STRIKES = {"DOM_OR2": EVALUATED, "SDOM_OR2": EVALUATED + HELD}
 
 
-def ramp(pin, points, vdd):
-    """A pwl source from (time in ns, share of VDD) points, each edge a short ramp centred on its time."""
-    text = [f"0 {points[0][1] * vdd:g}"]
-    level = points[0][1]
-    for moment, new in points[1:]:
-        text.append(f"{moment - RAMP_NS / 2:.6f}n {level * vdd:g}")
-        text.append(f"{moment + RAMP_NS / 2:.6f}n {new * vdd:g}")
-        level = new
-    return f"V{pin} {pin.lower()} 0 pwl({' '.join(text)})"
-
-
 def source(node, pull, charge, moment):
     """A double-exponential current from the moment in ns whose integral is the charge in fC, drawn out
     of the node (pull -1) or pushed into it (pull 1)."""
@@ -97,8 +86,8 @@ def trial_deck(header, netlist, cell, ports, strike, charge, vdd):
     direction = "pulled down" if strike.pull < 0 else "pushed up"
     nodes = {"A": "a", "B": "b", "CLK": "clk", "Y": "y", "VDD": "vdd", "VSS": "0"}
     lines = [f"* {cell} {strike.name}, {strike.node} {direction} by {charge:.6g} fC", header,
-             f'.include "{netlist}"', f"VDD vdd 0 {vdd:g}", ramp("CLK", strike.clock, vdd),
-             ramp("A", strike.data, vdd), "VB b 0 0", grid(strike.moment),
+             f'.include "{netlist}"', f"VDD vdd 0 {vdd:g}", ramp_source("CLK", strike.clock, vdd, RAMP_NS),
+             ramp_source("A", strike.data, vdd, RAMP_NS), "VB b 0 0", grid(strike.moment),
              f"X1 {' '.join(nodes[port] for port in ports)} {cell}",
              source(strike.node, strike.pull, charge, strike.moment),
              ".control", "set num_threads=1", f"tran 1p {end:g}n 0 {LONGEST_STEP_PS:g}p",
