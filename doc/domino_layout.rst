@@ -43,6 +43,28 @@ columns or gates that it shares with an NMOS strip line up.
      - Y_N, MPI, VDD, MPH, Y; VDD, MPK, N_DYN, MPC, VDD; CLK_N, MPD1, VDD,
        MPD2, CLK_E; Y, MPO, VDD
 
+Fingers
+-------
+
+The generator takes a finger count for MN2, MN4 and MPO of an SDOM cell, and
+each finger is a full-row device of its own. The footer strip holds MN3 first
+and then every finger of MN2 and MN4 in one run, ordered by an Euler trail
+over those devices, so that one poly bar in the NMOS pad band still feeds
+every clock gate. The trail starts after MN3 on N_FOOT or on N_STACK,
+whichever leaves a trail through every finger. Columns that lie between two
+N_STACK columns keep their cuts under the Metal1 lane that joins N_STACK. With
+two fingers of each footer the strip reads N_STACK, MN3, N_FOOT, MN2, N_STACK,
+MN4, VSS, MN4, N_STACK, MN2, N_FOOT.
+
+MPO folds along its strip as Y, MPO, VDD, MPO, Y and so on. Its first Y column
+is the output column, every further Y column meets Y's lane over the PMOS row
+through a via, and a Metal1 bar in the PMOS pad band joins the gate pads and
+the N_DYN stub of MNO below them. Two PMOS strips whose pSD would stand closer
+than pSD.b are joined by a pSD bridge. The generator refuses a finger count
+for any other device, and a count that is not a whole number from 1. MN5 and
+MNO would need a second N_BUF column joined across the N_FOOT lane, and the
+architecture keeps them single.
+
 Wiring
 ------
 

@@ -104,3 +104,67 @@ def test_pin_pad_off_track_raises(monkeypatch):
     monkeypatch.setattr(domino, "nearest_track", lambda x: x + 1)
     with pytest.raises(pcells.LayoutError, match="Metal2 tracks"):
         domino.dom()
+
+
+def footer_devices(nets, gates):
+    return collections.Counter(device_key(gate, upper, lower) for gate, upper, lower in zip(gates, nets, nets[1:]))
+
+
+def test_single_fingers_keep_the_footer_strip():
+    assert domino.footer_order(1, 1) == (["N_STACK", "N_FOOT", "N_STACK", "VSS"], ["Y", "CLK", "CLK"])
+
+
+@pytest.mark.parametrize("clock, stack", [(1, 2), (2, 1), (2, 2), (3, 2), (2, 3), (4, 4)])
+def test_footer_strip_holds_every_finger_once(clock, stack):
+    nets, gates = domino.footer_order(clock, stack)
+    assert gates == ["Y"] + ["CLK"] * (clock + stack)
+    assert footer_devices(nets, gates) == collections.Counter({
+        device_key("Y", "N_STACK", "N_FOOT"): 1,
+        device_key("CLK", "N_FOOT", "N_STACK"): clock,
+        device_key("CLK", "N_STACK", "VSS"): stack,
+    })
+
+
+def test_trail_from_an_even_net_with_odd_ones_is_refused():
+    edges = [("CLK", "N_FOOT", "N_STACK"), ("CLK", "N_STACK", "VSS")]
+    assert domino.euler_trail(edges, "N_STACK") is None
+    assert domino.euler_trail(edges, "N_FOOT") == ["N_STACK", "VSS"]
+    assert domino.euler_trail(edges, "VSS") == ["N_STACK", "N_FOOT"]
+
+
+def test_trail_over_two_pieces_is_refused():
+    edges = [("CLK", "N_FOOT", "N_STACK"), ("CLK", "VSS", "N_BUF"), ("CLK", "VSS", "N_BUF")]
+    assert domino.euler_trail(edges, "N_FOOT") is None
+
+
+@pytest.mark.parametrize("fingers, message", [
+    ({"MN5": 2}, "not of MN5"),
+    ({"MNA": 2, "MN2": 2}, "not of MNA"),
+    ({"MN2": 0}, "MN2 must be whole numbers"),
+    ({"MPO": 1.5}, "MPO must be whole numbers"),
+])
+def test_fingers_the_generator_cannot_draw_raise(fingers, message):
+    with pytest.raises(pcells.LayoutError, match=message):
+        domino.sdom(fingers=fingers)
+
+
+def gate_count(cell):
+    return len(list((cell.region("GatPoly") & cell.region("Activ")).each()))
+
+
+FINGERED = [{"MN4": 2}, {"MN2": 2, "MN4": 2}, {"MN2": 2, "MN4": 1}, {"MN2": 3, "MN4": 2},
+            {"MN2": 2, "MN4": 2, "MPO": 2}, {"MPO": 3}]
+
+
+@pytest.mark.parametrize("fingers", FINGERED, ids=lambda fingers: "_".join(f"{k}{v}" for k, v in fingers.items()))
+def test_fingered_stage_draws_each_finger_with_clean_implant_and_metal1(fingers, tmp_path):
+    from conftest import CellLayout
+    path = tmp_path / "SDOM_OR2.gds"
+    domino.sdom(fingers=fingers).write(path)
+    cell = CellLayout(path, "SDOM_OR2")
+    assert gate_count(cell) == 18 + sum(count - 1 for count in fingers.values())
+    implant = cell.region("pSD")
+    assert implant.space_check(t.PSD_SPACE).is_empty()
+    assert implant.notch_check(t.PSD_SPACE).is_empty()
+    assert cell.region("Metal1").space_check(t.METAL1_SPACE).is_empty()
+    assert cell.region("Metal1").notch_check(t.METAL1_SPACE).is_empty()

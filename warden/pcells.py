@@ -214,8 +214,8 @@ def draw_strip(builder, strip):
             low, high = max(low, span[0]), min(high, span[1])
         strip.columns.append(contact_column(builder, centre, low, high))
     if strip.kind == "pmos":
-        builder.box("pSD", strip.x - 180, strip.bottom - t.PSD_GATE_SPACE,
-                    strip.right + 180, strip.top + t.PSD_GATE_SPACE)
+        builder.box("pSD", strip.x - t.PSD_STRIP_OVERHANG, strip.bottom - t.PSD_GATE_SPACE,
+                    strip.right + t.PSD_STRIP_OVERHANG, strip.top + t.PSD_GATE_SPACE)
     return strip
 
 

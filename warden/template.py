@@ -62,6 +62,9 @@ NWELL_TIE_ENCLOSURE = 240  # NW.e
 NWELL_SUBSTRATE_TIE_SPACE = 240  # NW.f
 PSD_TIE_ENCLOSURE = 30     # pSD.c1
 PSD_GATE_SPACE = 300       # pSD.i and pSD.j
+PSD_SPACE = 310            # pSD.b
+# pSD beyond a PMOS strip along the row
+PSD_STRIP_OVERHANG = 180
 
 # guard rings: p+ ptap1 around the NMOS row, n+ ntap1 around the PMOS row
 RING_WIDTH = 300

@@ -21,6 +21,8 @@ SIZES = {
     "delay_nmos_width": 300,
     "delay_pmos_width": 900,
 }
+# fingers of the stage's devices, each finger a full-row device
+FINGERS = {"MN2": 1, "MN4": 1, "MPO": 1}
 
 HALF_CUT = t.CONT_SIZE // 2
 PAD_HALF = HALF_CUT + t.METAL1_ENDCAP
@@ -353,6 +355,12 @@ def build(name, nmos, pmos, anchors):
         for index in range(len(chain.nets)):
             if chain.column(index) is not None:
                 wire.column(chain, index)
+    # the pSD of two pmos strips closer than its spacing is joined, or it leaves a notch
+    for left, right in zip(pmos, pmos[1:]):
+        low, high = left.strip.right + t.PSD_STRIP_OVERHANG, right.strip.x - t.PSD_STRIP_OVERHANG
+        if 0 < high - low < t.PSD_SPACE:
+            bottom = max(left.strip.bottom, right.strip.bottom) - t.PSD_GATE_SPACE
+            builder.box("pSD", low, bottom, high, t.PMOS_TOP + t.PSD_GATE_SPACE)
     return builder, wire
 
 
@@ -420,7 +428,65 @@ def dom(name="DOM_OR2", network=NETWORKS["OR2"], keeper_length=SIZES["keeper_len
     return builder
 
 
-def sdom(name="SDOM_OR2", network=NETWORKS["OR2"], sizes=SIZES):
+def footer_order(clock_fingers, stack_fingers):
+    """Nets and gates of the footer strip: MN3 first, then every finger of MN2 and MN4 in one run.
+
+    The clock gates stay together, so that one poly bar in the pad row feeds them all.
+    """
+    edges = [("CLK", "N_FOOT", "N_STACK")] * clock_fingers + [("CLK", "N_STACK", "VSS")] * stack_fingers
+    for start, first in (("N_STACK", "N_FOOT"), ("N_FOOT", "N_STACK")):
+        trail = euler_trail(edges, first)
+        if trail is not None:
+            return [start, first] + trail, ["Y"] + ["CLK"] * len(edges)
+    raise pcells.LayoutError(f"no single strip holds MN3 and {clock_fingers} fingers of MN2 and {stack_fingers} of MN4")
+
+
+def euler_trail(edges, start):
+    """Nets after start along a trail that uses every (gate, net, net) edge once, or None."""
+    degree = defaultdict(int)
+    adjacency = defaultdict(list)
+    for index, (_, upper, lower) in enumerate(edges):
+        degree[upper] += 1
+        degree[lower] += 1
+        adjacency[upper].append((index, lower))
+        adjacency[lower].append((index, upper))
+    odd = [net for net, count in degree.items() if count % 2]
+    if odd and start not in odd or len(odd) > 2 or not edges or start not in degree:
+        return None
+    used, stack, trail = set(), [start], []
+    while stack:
+        net = stack[-1]
+        while adjacency[net] and adjacency[net][-1][0] in used:
+            adjacency[net].pop()
+        if adjacency[net]:
+            index, other = adjacency[net].pop()
+            used.add(index)
+            stack.append(other)
+        else:
+            trail.append(stack.pop())
+    if len(used) != len(edges):
+        return None
+    return trail[::-1][1:]
+
+
+def alternating(first, second, fingers):
+    """Regions of one device folded into fingers, starting on first."""
+    return [(first, second)[index % 2] for index in range(fingers + 1)]
+
+
+def checked_fingers(name, fingers):
+    unknown = sorted(set(fingers) - set(FINGERS))
+    if unknown:
+        raise pcells.LayoutError(f"{name}: the generator draws fingers of {', '.join(FINGERS)} only, not of {', '.join(unknown)}")
+    counts = dict(FINGERS, **fingers)
+    wrong = [device for device, count in counts.items() if not isinstance(count, int) or count < 1]
+    if wrong:
+        raise pcells.LayoutError(f"{name}: fingers of {', '.join(wrong)} must be whole numbers from 1")
+    return counts
+
+
+def sdom(name="SDOM_OR2", network=NETWORKS["OR2"], sizes=SIZES, fingers=FINGERS):
+    fingers = checked_fingers(name, fingers)
     (first_nets, first_inputs), *others = pdn_chains(network)
     if others:
         raise pcells.LayoutError(f"{name}: a network of more than one chain is not drawn by sdom()")
@@ -429,8 +495,12 @@ def sdom(name="SDOM_OR2", network=NETWORKS["OR2"], sizes=SIZES):
     delay_fit = stacked(sizes["delay_nmos_lengths"], sizes["delay_pmos_lengths"], {1})
     keeper_n = Chain("nmos", ["Y_N", "VSS", "Y"], ["Y", "Y_N"], sizes["keeper_nmos_width"],
                      lengths=hold[0], pads=keeper_fit[0][0], extra=keeper_fit[0][1], rising={0, 2})
-    footers = Chain("nmos", ["N_STACK", "N_FOOT", "N_STACK", "VSS"], ["Y", "CLK", "CLK"], NMOS_WIDTH,
-                    pads={0: 0}, limits={1: (0, UNDER_HIGH_LANE)})
+    footer_nets, footer_gates = footer_order(fingers["MN2"], fingers["MN4"])
+    stack_columns = [index for index, net in enumerate(footer_nets) if net == "N_STACK"]
+    # columns between the N_STACK columns keep their cuts under the lane that joins those
+    under_lane = {index: (0, UNDER_HIGH_LANE) for index in range(stack_columns[0] + 1, stack_columns[-1])
+                  if footer_nets[index] != "N_STACK"}
+    footers = Chain("nmos", footer_nets, footer_gates, NMOS_WIDTH, pads={0: 0}, limits=under_lane)
     # the delay's first column keeps a Metal2 track free for the clock between it and MPK
     delay_n = Chain("nmos", ["CLK_N", "VSS", "CLK_E"], ["CLK", "CLK_N"], sizes["delay_nmos_width"],
                     lengths=list(sizes["delay_nmos_lengths"]), pads=delay_fit[0][0], rising={0, 2},
@@ -445,7 +515,8 @@ def sdom(name="SDOM_OR2", network=NETWORKS["OR2"], sizes=SIZES):
     delay_p = Chain("pmos", ["CLK_N", "VDD", "CLK_E"], ["CLK", "CLK_N"], sizes["delay_pmos_width"],
                     lengths=list(sizes["delay_pmos_lengths"]), pads=delay_fit[1][0], rising={0, 2},
                     extra={0: (CLOCK_ROOM, 0), **delay_fit[1][1]})
-    output = Chain("pmos", ["Y", "VDD"], ["N_DYN"], PMOS_WIDTH, pads={0: 0}, rising={0})
+    output = Chain("pmos", alternating("Y", "VDD", fingers["MPO"]), ["N_DYN"] * fingers["MPO"], PMOS_WIDTH,
+                   pads={index: 0 for index in range(fingers["MPO"])}, rising={0})
     nmos = [keeper_n, footers, delay_n, stage]
     pmos = [keeper_p, precharge, delay_p, output]
     anchors = {
@@ -515,8 +586,14 @@ def sdom(name="SDOM_OR2", network=NETWORKS["OR2"], sizes=SIZES):
     buffer_x, pull_up_x = stage.pad_x(1), output.pad_x(0)
     wire.stub("nmos", buffer_x, HIGH + VIA_REACH, half=PAD_HALF)
     wire.stub("pmos", pull_up_x, HIGH - VIA_REACH, half=PAD_HALF)
-    wire.m1(min(buffer_x, pull_up_x) - PAD_HALF, HIGH - VIA_REACH,
-            max(buffer_x, pull_up_x) + PAD_HALF, HIGH + VIA_REACH)
+    # more fingers of MPO put a pad bar over MNO's stub, so the join fills the gap up to it
+    join_top = HIGH + VIA_REACH
+    if fingers["MPO"] > 1:
+        join_top = t.PMOS_PAD_CONT + t.CONT_SIZE
+        wire.m1(pull_up_x - PAD_HALF, t.PMOS_PAD_CONT, output.pad_x(fingers["MPO"] - 1) + PAD_HALF, join_top)
+        for index in range(1, fingers["MPO"]):
+            wire.pad("pmos", output.pad_x(index))
+    wire.m1(min(buffer_x, pull_up_x) - PAD_HALF, HIGH - VIA_REACH, max(buffer_x, pull_up_x) + PAD_HALF, join_top)
     for index, net in enumerate(first_inputs, start=2):
         x = stage.pad_x(index)
         wire.stub("nmos", x, INPUT_TOP, half=INPUT_HALF)
@@ -534,7 +611,8 @@ def sdom(name="SDOM_OR2", network=NETWORKS["OR2"], sizes=SIZES):
     keeper_up = precharge.gate_x(0)
     wire.m1(keeper_gates - STUB_HALF, t.PMOS_PAD_CONT, keeper_up + STUB_HALF, t.PMOS_PAD_CONT + t.CONT_SIZE)
     wire.m1(keeper_up - STUB_HALF, t.PMOS_PAD_CONT, keeper_up + STUB_HALF, PMOS_LANE_Y + VIA_REACH)
-    wire.lane(PMOS_LANE_Y, [keeper_output, keeper_up, output_x])
+    more_outputs = [output.column(index) for index, net in enumerate(output.nets) if net == "Y" and index > 0]
+    wire.lane(PMOS_LANE_Y, [keeper_output, keeper_up, output_x] + more_outputs)
     label_inner(wire, nmos + pmos)
     return builder
 
