@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG = signoff/warden.toml
 
-.PHONY: all install gds lef views spacing extract lib verilog kitref kitref-typ block block-timing signoff signoff-kitref test clean probes sizing hardening
+.PHONY: all install gds lef views spacing extract lib verilog kitref kitref-typ block block-timing signoff signoff-kitref test clean probes sizing hardening sizing-study
 
 JOBS ?= $(shell nproc)
 CELLS = INV_X1 TIEHI TIELO TAP FILL_X1 FILL_X2 FILL_X4 DOM_OR2 SDOM_OR2
@@ -113,3 +113,31 @@ STUDY_BENCHES = domino_delay domino_keeper domino_keeper_check domino_holding do
 sizing:
 	signoff sim benches/domino/study.toml $(STUDY_BENCHES) --schematic --corner $(CORNERS) \
 		--at temp=-40,125 -j 2 --out build/sizing/study
+
+# the sizing study of SDOM_OR2's two-finger stage: each candidate drawn and extracted, its extracted
+# devices checked against its CDL, the benches at every corner and temperature, the holding bench on
+# the eight-input stand-in, and the report in doc/results
+SIZING_CANDIDATES = today mn4 footers mpo footers_mpo
+SIZING_BENCHES = domino_delay domino_keeper domino_holding domino_parked domino_cost cascade clock_pin \
+	sdom_or2_charge sdom_or2_noise
+SIZING_SIM = signoff sim benches/sizing/candidates.toml --corner $(CORNERS) --at temp=-40,25,125 -j $(JOBS)
+
+sizing-study:
+	for candidate in $(SIZING_CANDIDATES); do \
+		folder=build/sizing/$$candidate; \
+		rm -rf $$folder && mkdir -p $$folder || exit 1; \
+		fingers=$$($(PYTHON) -m warden.studies.candidates fingers $$candidate) || exit 1; \
+		$(PYTHON) -m warden.layout.build --out $$folder/gds --fingers $$fingers || exit 1; \
+		$(PYTHON) -m warden.studies.candidates schematics $$candidate --out $$folder/cells || exit 1; \
+		$(SIZING_SIM) -D candidate=$$candidate $(SIZING_BENCHES) --out $$folder/benches > $$folder/benches.txt || exit 1; \
+		$(SIZING_SIM) -D candidate=$$candidate domino_delay --at cload=23.4f --out $$folder/load > $$folder/load.txt || exit 1; \
+		$(PYTHON) -m warden.studies.candidates check --schematic $$folder/cells/SDOM_OR2.cdl \
+			$$folder/benches/spec/*/*/cells.spice $$folder/load/spec/*/*/cells.spice || exit 1; \
+		$(PYTHON) -m warden.studies.candidates stand-in --schematics $$folder/cells --out $$folder/standin_cells || exit 1; \
+		$(PYTHON) -m warden.studies.candidates stand-in --schematics $$folder/cells \
+			--wiring $$folder/benches/netlists/SDOM_OR2.spice --out $$folder/standin_wired_cells || exit 1; \
+		$(SIZING_SIM) -D candidate=$$candidate -D schematics=standin_cells domino_holding --schematic --out $$folder/standin > $$folder/standin.txt || exit 1; \
+		$(SIZING_SIM) -D candidate=$$candidate -D schematics=standin_wired_cells domino_holding --schematic --out $$folder/standin_wired \
+			> $$folder/standin_wired.txt || exit 1; \
+	done
+	$(PYTHON) -m warden.studies.sizing --runs build/sizing --out doc/results/sizing.rst $(SIZING_CANDIDATES)

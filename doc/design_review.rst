@@ -354,8 +354,6 @@ Architecture review, third round
 
 The third round checked a stacked keeper, a faster characterisation method
 with a new budget, and non_seq_setup_rising for the opening-edge setup.
-Finding 19, on the keeper's holding of an eight-input cell, waits for the
-sizing issue that follows. The table gives the other four.
 
 .. list-table::
    :header-rows: 1
@@ -366,6 +364,17 @@ sizing issue that follows. The table gives the other four.
      - severity
      - covering test or run
      - state
+   * - 19
+     - The stacked keeper breaks the eight-input holding row: a stand-in
+       with six more pull-down devices jumps 12.4 % of VDD at the rise of
+       CLK at ff and 125 °C, against 8.8 % with the landed keeper.
+     - serious
+     - The keeper stays. ``make sizing-study`` runs the holding bench on an
+       eight-input stand-in of every candidate of the two-finger study, on
+       the schematic and with the extracted wiring to ground.
+     - covered for the stand-in: 8.75 % at worst with today's stage in the
+       sizing study at a working copy of commit c694638; SDOM_OR8's own rows
+       wait for SDOM_OR8 on signoff/pending
    * - 20
      - The stacked keeper lowers the critical charge by a third: at tt
        SDOM_OR2's N_DYN in evaluation falls from 15.3 fC to 10.4 fC and
@@ -423,8 +432,9 @@ Fourth round
 ------------
 
 The fourth round redrew the stage with two fingers on MN2, MN4, MPO, MN5
-and MNO. Findings 24, 25 and 27 belong to the sizing issue that follows. The
-table gives finding 26, which the hardening benches cover.
+and MNO. The hardening benches cover finding 26, and the sizing study of the
+sizing document, section Two-finger study, covers findings 24, 25 and 27. That
+study keeps today's stage, so none of the costs below is paid yet.
 
 .. list-table::
    :header-rows: 1
@@ -435,6 +445,29 @@ table gives finding 26, which the hardening benches cover.
      - severity
      - covering test or run
      - state
+   * - 24
+     - The cascade dip fails: with MN2, MN4, MPO, MN5 and MNO doubled, the
+       DOM_OR2 pair into SDOM_OR2 dips to 40.9 % of VDD at tt, against a
+       minimum of 50 %.
+     - serious
+     - MN5 and MNO stay single, and the generator refuses fingers of either.
+       The row cascade_dip runs at every corner and temperature in CI, and
+       ``make sizing-study`` runs it on every candidate.
+       tests/test_domino.py::test_fingers_the_generator_cannot_draw_raise.
+     - covered: 58.2 % at worst with today's stage, and 50.5 % with both
+       footers doubled and 51.4 % with MPO as well, in the sizing study at a
+       working copy of commit c694638
+   * - 25
+     - The holding margin is thin with every device doubled (9.84 % of VDD at
+       ff 125 °C against 10), and a stand-in with its wiring to ground read
+       5.37 % where the extracted cell read 7.81 %.
+     - serious
+     - The study judges every candidate on its extracted layout, with the
+       holding rows at every corner and temperature, and reports the
+       stand-in beside it, not as a rule.
+     - covered: 7.44 % to 8.69 % at worst on the extracted candidates; the
+       stand-in with wiring to ground reads 0.7 to 2.3 points below the plain
+       stand-in, and the study says that it keeps no coupling
    * - 26
      - Noise immunity falls and was not measured: with every device doubled
        a 100 ps pulse on A flips SDOM_OR2's held 0 in evaluation at 0.84 of
@@ -448,8 +481,23 @@ table gives finding 26, which the hardening benches cover.
        tests/test_hardening_noise.py compares UNG with the DC transfer curve.
      - covered for today's cells: SDOM_OR2's 100 ps point is 1.418 V and
        its UNG 0.599 V at tt in doc/results/hardening.rst from ``make
-       hardening`` at commit 98cb440; the sizing issue chooses against these
-       rows
+       hardening`` at commit 98cb440; the sizing study chose against these
+       rows, and every faster candidate lowered the 100 ps point by more
+       than 10 % at typ_1p20V_25C
+   * - 27
+     - The clock pays: with the footers doubled the CLK pin rises from
+       6.97 fF to 8.57 fF, the energy of a held-0 cycle from 24.1 fJ to
+       27.9 fJ, and the CLK-low pulse width by about 19 % at ss 125 °C.
+     - minor
+     - ``make sizing-study`` measures each candidate's CLK capacitance with
+       the characteriser's definition (benches/sizing/clock_pin.sp, 6.982 fF
+       on today's cell against 6.989 fF in the committed Liberty) and the
+       supply energy of a cycle that holds 0.
+     - covered for the capacitance and energy: 6.98 fF, 8.23 fF and 9.46 fF
+       for today, mn4 and footers at typ_1p20V_25C; the supply energy of a
+       held-0 cycle fell from 14.4 fJ to 13.8 fJ, without the clock
+       source's share; a candidate's pulse widths need its characterisation
+       and were not run, and today's stage is kept
 
 Review of the kept-circuit characterisation
 -------------------------------------------

@@ -102,7 +102,13 @@ between the two sampled gains around it. In probes on a working copy before
 commit 98cb440, on DOM_OR2 at typ_1p20V_25C a 20 ns ramp read UNG 20 mV high,
 and slowing the ramp from 1.28 µs to 5 µs moved it by 0.3 mV. The sweep
 integrates with gear, since the trapezoidal rule rang on SDOM_OR2 at
-fast_1p32V_m40C and -40 °C with Y starting 3 mV below 0.
+fast_1p32V_m40C and -40 °C with Y starting 3 mV below 0. The ramp starts
+at 20 ns, later than the pulses at 2 ns, because Y may still recover from the
+rise of CLK at 2 ns. On SDOM_OR2 with MN4 in two fingers at
+slow_1p08V_125C and 25 °C, Y stood 2.45 mV below VSS at 2 ns and the first
+step of the sweep read a gain of 1.36. On today's SDOM_OR2 the later start moved
+UNG by at most 0.1 mV, in ``make sizing-study`` at a working copy of commit
+c694638.
 
 The thesis's form, equal 30 ps pulses of VDD on every input, never reaches
 unity gain on either cell, so it is reported as Y's peak.

@@ -353,6 +353,264 @@ A cycle that raises Y takes 38 fJ to 59 fJ in SDOM_OR2 on the schematic,
 against 28 fJ to 46 fJ with MN5 on CLK and 14 fJ to 23 fJ for the nine-device
 stage.
 
+Two-finger study
+----------------
+
+The architecture draws MN2, MN4 and MPO of an SDOM cell with two fingers, and
+chooses the stage's sizing against the critical-charge and noise benches as
+much as against its delays. ``make sizing-study`` draws five candidates of
+SDOM_OR2 with the layout generator, each with its own CDL written from
+cells/SDOM_OR2.cdl, and runs the benches of benches/sizing/candidates.toml on
+the extracted cells at every corner and at −40, 25 and 125 °C. It checks that
+each extracted netlist holds its candidate's devices, and writes the sizing
+study's results document, which holds every figure at every corner and
+temperature. The candidates below ran at a working copy of commit c694638.
+
+.. list-table::
+   :header-rows: 1
+
+   * - candidate
+     - MN2
+     - MN4
+     - MPO
+     - sites
+   * - today
+     - 1
+     - 1
+     - 1
+     - 21
+   * - mn4
+     - 1
+     - 2
+     - 1
+     - 23
+   * - footers
+     - 2
+     - 2
+     - 1
+     - 24
+   * - mpo
+     - 1
+     - 1
+     - 2
+     - 21
+   * - footers_mpo
+     - 2
+     - 2
+     - 2
+     - 24
+
+MN5 and MNO stay single in every candidate, as the architecture keeps them.
+The delays and the noise figures in the next table are at typ_1p20V_25C and
+25 °C. The specification rows give their worst value over every corner and
+temperature, and the critical charge its largest fall from today's over every
+node, corner and temperature.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - today
+     - mn4
+     - footers
+     - mpo
+     - footers_mpo
+   * - CLK rise to Y rise, 1 fF (ps)
+     - 221.1
+     - 199.6
+     - 179.1
+     - 177.8
+     - 136.9
+   * - CLK rise to Y fall, 1 fF (ps)
+     - 195.3
+     - 172.1
+     - 163.3
+     - 202.4
+     - 168.6
+   * - A rise to Y rise, 1 fF (ps)
+     - 191.0
+     - 177.7
+     - 164.8
+     - 145.0
+     - 119.9
+   * - holding distance (% of VDD, at most 10)
+     - 8.13
+     - 7.44
+     - 8.69
+     - 7.84
+     - 7.97
+   * - lowest held 1 (% of VDD, at least 80)
+     - 90.4
+     - 88.2
+     - 88.1
+     - 90.4
+     - 87.9
+   * - parked ratio (at most 10)
+     - 1.79
+     - 1.77
+     - 1.76
+     - 1.46
+     - 1.64
+   * - keeper margin (at least 10)
+     - 693
+     - 693
+     - 698
+     - 693
+     - 698
+   * - cascade dip (% of VDD, at least 50)
+     - 58.2
+     - 52.9
+     - 50.5
+     - 59.0
+     - 51.4
+   * - cascade held 0 (% of VDD, at most 10)
+     - 5.88
+     - 4.90
+     - 4.66
+     - 5.76
+     - 4.57
+   * - critical charge, largest fall (fC)
+     - 0
+     - 0.63
+     - 0.98
+     - 0.30
+     - 0.15
+   * - UNG (V)
+     - 0.599
+     - 0.590
+     - 0.580
+     - 0.592
+     - 0.574
+   * - 100 ps point (V)
+     - 1.418
+     - 1.266
+     - 1.160
+     - 1.172
+     - 1.055
+   * - 100 ps point, largest fall (%)
+     - 0
+     - 32.7
+     - 55.0
+     - 44.6
+     - 72.4
+   * - CLK capacitance (fF)
+     - 6.98
+     - 8.23
+     - 9.46
+     - 6.98
+     - 9.46
+   * - energy of a cycle that holds 0 (fJ)
+     - 14.4
+     - 13.8
+     - 13.8
+     - 14.6
+     - 13.8
+
+The CLK capacitance comes from benches/sizing/clock_pin.sp, which takes the
+characteriser's definition, and reads 6.982 fF on today's cell against 6.989 fF
+in the committed Liberty of typ_1p20V_25C. The larger delays at 23.4 fF and
+every corner are in the results document. The CLK-low pulse width of a
+candidate needs its characterisation and was not run.
+
+Choice
+------
+
+The issue that asked for the study set three rules. Every specification row
+passes at every corner and temperature with its limits as they stand. No
+node's critical charge falls below today's, where the study allows one step of
+the charge bench's bisection, 0.049 fC. UNG and the 100 ps point stay within
+10 % of today's at every corner and temperature. Within those, the fastest
+candidate at typ_1p20V_25C and 1 fF is chosen.
+
+Every candidate passes the specification rows, footers' cascade dip by only
+0.46 points. Each of the four faster candidates fails the other two rules.
+mn4 and footers lower the critical charge of a held 1 in evaluation at every
+corner and temperature, and mpo and footers_mpo that of N_DYN in evaluation at
+the typical and fast corners. At typ_1p20V_25C and 25 °C every faster
+candidate lowers the 100 ps point by more than 10 %, from 10.7 % for mn4 to
+25.6 % for footers_mpo. Their largest falls, 32.7 % to 72.4 %, are at the slow
+corner, where today's cell needs pulses of 3.0 V to 4.5 V to flip.
+UNG stays within 8.9 %. The 100 ps point and the delays from an input rise both
+measure how fast a pulse on A discharges N_DYN and raises Y, so no stronger
+footer or pull-up raises one without the other.
+
+The study therefore keeps today's stage, one finger on every device. Without
+rules 2 and 3 it would choose footers_mpo at 136.9 ps, and without either one
+alone it would still keep today's stage. cells/SDOM_OR2.cdl, the layout, LEF,
+Liberty and Verilog of SDOM_OR2 and the block are unchanged.
+
+Targets
+-------
+
+The issue set targets on the extracted SDOM_OR2 at typ_1p20V_25C, 18.6 ps and
+1 fF, read from the committed Liberty. The rows sdom_or2_lib_clk_rise_to_y_rise
+and sdom_or2_lib_a_rise_to_y_rise of signoff/warden.toml read them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - target
+     - bound
+     - committed Liberty
+     - closest candidate
+     - rule that stopped it
+   * - CLK rise to Y rise
+     - 180 ps
+     - 223.4 ps
+     - mpo, 177.8 ps in the delay bench
+     - 3, the 100 ps point 17.3 % lower at typ_1p20V_25C and 44.6 % at
+       slow_1p08V_125C, and 2, N_DYN's critical charge 0.30 fC lower at
+       fast_1p32V_m40C
+   * - A rise to Y rise
+     - 160 ps
+     - 190.6 ps
+     - mpo, 145.0 ps in the delay bench
+     - the same
+   * - cell width
+     - 25 sites
+     - 21 sites
+     - every candidate, 21 to 24 sites
+     - none
+
+Both delay targets stay unmet and stand on signoff/pending with these figures.
+
+Eight-input stand-in
+--------------------
+
+SDOM_OR8 will copy the stage, so the holding bench also ran on a schematic
+stand-in of each candidate, its CDL with six more pull-down devices from N_DYN
+to N_FOOT whose gates are at VSS. A second form adds each net's capacitance
+from the candidate's extracted netlist, coupling included, to ground.
+
+.. list-table::
+   :header-rows: 1
+
+   * - holding distance, worst (% of VDD)
+     - today
+     - mn4
+     - footers
+     - mpo
+     - footers_mpo
+   * - stand-in
+     - 8.75
+     - 7.17
+     - 9.25
+     - 8.62
+     - 9.11
+   * - stand-in with wiring to ground
+     - 6.45
+     - 6.50
+     - 8.03
+     - 6.40
+     - 7.89
+
+Today's stand-in reads 8.75 %, close to the 8.8 % that the architecture
+quotes without wiring. With wiring, the study reads 6.45 % where the
+architecture quotes 11.1 %. Wiring to ground adds capacitance on every net and
+keeps none of the coupling between nets, which is what raises a held 0 at the
+rise of CLK, so the form with wiring reads low. Only the extracted SDOM_OR8
+decides its holding rows.
+
 How the sizes were found
 ------------------------
 

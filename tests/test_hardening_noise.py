@@ -130,6 +130,16 @@ def test_outside_signoff_exits_1(monkeypatch, capsys):
     assert captured.out == ""
 
 
+def test_the_sweep_holds_the_inputs_low_until_it_starts_recording(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt SDOM_OR2 A B CLK Y VDD VSS\n.ends SDOM_OR2\n")
+    deck = noise.sweep_deck(Setting("typ_1p20V_25C", ".temp 25", netlist, tmp_path, VDD), "SDOM_OR2", "sweep")
+    start = f"{noise.SWEEP_START_NS:g}n"
+    assert f"VIN in 0 pwl(0n 0 {start} 0 " in deck
+    assert re.search(rf"^tran \S+ \S+ {start} ", deck, re.MULTILINE)
+    assert noise.SWEEP_START_NS >= noise.START_NS + 3
+
+
 # second calculation
 
 @pytest.fixture

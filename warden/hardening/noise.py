@@ -16,6 +16,10 @@ CLOCK_RISE_NS = 0.5
 START_NS = 2.0
 SETTLED_SHARE = 0.05
 
+# The sweep starts later than the pulses, because its first step of 1.8 mV on the inputs reads Y's
+# recovery as gain: with MN4 drawn in two fingers, at slow 25 C, Y stood 2.45 mV below VSS at 2 ns and
+# the first step read a gain of 1.36. By 5.3 ns it had settled within 5 uV.
+SWEEP_START_NS = 20.0
 # The ramp runs from 0 to VDD, together on A and B. N_DYN follows the keeper's fight with the inputs
 # slowly: on DOM_OR2 at tt a 20 ns ramp read UNG 20 mV above the DC transfer curve, and slowing 1.28 us
 # to 5 us moved it by 0.3 mV, so 2 us is slow enough.
@@ -128,12 +132,12 @@ def together(source):
 
 def sweep_deck(where, cell, name):
     step = SWEEP_NS / SWEEP_POINTS
-    end = START_NS + SWEEP_NS
-    lines = circuit("unity noise gain", where, cell, together(pwl([(0, 0), (START_NS, 0), (end, where.vdd)])))
+    end = SWEEP_START_NS + SWEEP_NS
+    lines = circuit("unity noise gain", where, cell, together(pwl([(0, 0), (SWEEP_START_NS, 0), (end, where.vdd)])))
     # The trapezoidal rule rings at steps this long: on SDOM_OR2 at ff -40 C, Y swung by 0.1 mV from
     # point to point and started 3 mV below 0. Gear's rule agreed with 0.1 ns steps to 0.04 mV.
     lines += [".options method=gear", ".control", "set num_threads=1",
-              f"tran {step:.6g}n {end:.6g}n {START_NS:g}n {step:.6g}n", "linearize v(in) v(y)",
+              f"tran {step:.6g}n {end:.6g}n {SWEEP_START_NS:g}n {step:.6g}n", "linearize v(in) v(y)",
               "set wr_singlescale", "set wr_vecnames", f"wrdata {name}.txt v(in) v(y)",
               "let points = length(v(y))", 'echo "points = $&points"', "quit 0", ".endc", ".end"]
     return "\n".join(lines) + "\n"

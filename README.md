@@ -30,10 +30,13 @@ built LEF, Liberty and Verilog into lef/, lib/ and verilog/ for committing), `ma
 kit cells at the three corners, copied into lib/kitref), `make block` (the central-stage block by
 OpenROAD-flow-scripts, in build/block), `make block-timing` (the block's own timing at the three
 corners, report in build/block_timing/report.txt, after `make block`), `make sizing` (the
-domino benches on the schematics of cells/, as doc/sizing.rst uses them), and `make hardening`
+domino benches on the schematics of cells/, as doc/sizing.rst uses them), `make hardening`
 (critical charge, unity noise gain and noise immunity of the extracted domino cells at every corner
-and temperature, report in doc/results/hardening.rst, as doc/hardening.rst describes). `JOBS=N` sets the
-characteriser's workers and the flow's threads.
+and temperature, report in doc/results/hardening.rst, as doc/hardening.rst describes), and `make
+sizing-study` (the candidates of SDOM_OR2's two-finger stage drawn, extracted and run through the
+benches at every corner and temperature, report in doc/results/sizing.rst, as doc/sizing.rst
+describes; 9 to 12 minutes a candidate on 4 cores). `JOBS=N` sets the characteriser's workers, the flow's
+threads and the study's parallel runs.
 
 ## CI wall time
 
@@ -91,7 +94,8 @@ row.
 | warden/lef.py, warden/spacing.py | the LEF writer and the dynamic-node spacing rule |
 | warden/char/ | decks, measures, the Liberty writer and reader, the Verilog writer, and the Verilog behaviour |
 | cells/ | CDL, written apart from the layout |
-| benches/ | the domino benches, and the probes of the second review |
+| warden/studies/ | the candidates and the report of the sizing study |
+| benches/ | the domino benches, the sizing study's configuration and CLK deck, and the probes of the second review |
 | block/ | the central-stage block: netlist, SDC, design configuration, the flow's platform overlay and the timing script |
 | warden/timing.py | the checks of the block's timing that OpenSTA does not make, and the report |
 | lef/, lib/, verilog/ | committed views; lib/kitref holds the kit cells' Liberty of the reference check |
