@@ -117,7 +117,7 @@ sizing:
 # the sizing study of SDOM_OR2's two-finger stage: each candidate drawn and extracted, its extracted
 # devices checked against its CDL, the benches at every corner and temperature, the holding bench on
 # the eight-input stand-in, and the report in doc/results
-SIZING_CANDIDATES = today mn4 footers mpo footers_mpo
+SIZING_CANDIDATES = today mn2 mn4 footers mpo footers_mpo
 SIZING_BENCHES = domino_delay domino_keeper domino_holding domino_parked domino_cost cascade clock_pin \
 	sdom_or2_charge sdom_or2_noise
 SIZING_SIM = signoff sim benches/sizing/candidates.toml --corner $(CORNERS) --at temp=-40,25,125 -j $(JOBS)

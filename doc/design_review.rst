@@ -494,10 +494,10 @@ study keeps today's stage, so none of the costs below is paid yet.
        on today's cell against 6.989 fF in the committed Liberty) and the
        supply energy of a cycle that holds 0.
      - covered for the capacitance and energy: 6.98 fF, 8.23 fF and 9.46 fF
-       for today, mn4 and footers at typ_1p20V_25C; the supply energy of a
-       held-0 cycle fell from 14.4 fJ to 13.8 fJ, without the clock
-       source's share; a candidate's pulse widths need its characterisation
-       and were not run, and today's stage is kept
+       for today, mn4 and footers at typ_1p20V_25C, and a held-0 cycle with
+       the clock's C·VDD² from 24.5 fJ to 27.4 fJ; a candidate's pulse
+       widths need its characterisation and were not run, and today's stage
+       is kept
 
 Review of the kept-circuit characterisation
 -------------------------------------------
@@ -656,6 +656,74 @@ follow.
      - None needed; the characterisation document gives the agreement at the
        points kept.
      - the comparison of ``make kitref`` at commit 0d0a2be with commit 3e0c359
+
+Review of the sizing decision
+-----------------------------
+
+Before the decision to keep today's SDOM_OR2 landed, a fresh reviewer got the
+architecture, the issue's rules and targets, and the study: the generator's
+fingers, the candidates, the selection code and the documents. It reran the
+selection on the study's runs, rebuilt every candidate from the committed
+generator with no difference on any layer, ran DRC, LVS and the spacing rule on
+the candidates, and drew and ran one more candidate, MN2 alone in two fingers.
+It found no candidate that the rules accept and that is faster.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 34 26
+
+   * - #
+     - finding
+     - severity
+     - fix, or reason for none
+     - covering test or state
+   * - R1
+     - The 100 ps rule compares amplitudes above VDD: today's point is 1.18
+       VDD at typ_1p20V_25C and 2.8 VDD to 4.2 VDD at slow_1p08V_125C, where
+       no driven input reaches. Capped at VDD, mn4 and mpo would pass it.
+     - serious for the stated reason, none for the choice
+     - The rule stays as the issue states it. The sizing document states
+       each point as a share of VDD and the capped reading, and the second
+       rule still removes every candidate.
+     - stated in the sizing document, section Choice; rule 3's sign and
+       both directions are in tests/test_sizing_study.py
+   * - R2
+     - The second rule's tolerance of one bisection step, 0.049 fC, is the
+       charge bench's own accuracy, and part of the fall of a held Y comes
+       from a Y wire that the redrawn footer strip shortens: 0.226 fF added
+       on mn2 raised a held Y by 0.15 fC.
+     - minor
+     - The tolerance stays one step, as the issue allows no fall. The
+       document states the accuracy and each candidate's Y wiring, and the
+       larger falls, 0.20 fC to 0.98 fC of a held 1 in evaluation, lie far
+       beyond it.
+     - stated in the sizing document, section Choice
+   * - R3
+     - Five statements of the sizing document differed from the figures:
+       the corners where mpo and footers_mpo fail the second rule, the
+       source of the stand-in's 8.8 %, a bench delay set against a Liberty
+       target, a supply energy without the clock, and "every specification
+       row" where only the nine rows of the study's benches ran.
+     - minor
+     - Each statement is restated from the runs: the failing points as they
+       are, finding 19 as the source, the bench-to-Liberty offset of 2.3 ps
+       beside mpo's 177.8 ps, a row with the clock's C·VDD², and the nine
+       rows named as such.
+     - the sizing document, sections Two-finger study, Choice, Targets and
+       Eight-input stand-in
+   * - R4
+     - The kept cell departs from the architecture, section Circuits, which
+       draws MN2, MN4 and MPO with two fingers, and nothing recorded it.
+     - minor
+     - A row of signoff/pending records the departure with its reason.
+     - library:architecture:two_finger_stage on signoff/pending
+   * - R5
+     - The third rule also rejects a rise of more than 10 %, a reading of
+       "within 10 %" that the issue does not settle.
+     - minor
+     - No candidate raised UNG or the 100 ps point, so the reading changes
+       nothing, and the document states it.
+     - tests/test_sizing_study.py holds a rise of 10.01 % as a failure
 
 Faults of the row template
 --------------------------

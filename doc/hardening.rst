@@ -108,7 +108,8 @@ rise of CLK at 2 ns. On SDOM_OR2 with MN4 in two fingers at
 slow_1p08V_125C and 25 °C, Y stood 2.45 mV below VSS at 2 ns and the first
 step of the sweep read a gain of 1.36. On today's SDOM_OR2 the later start moved
 UNG by at most 0.1 mV, in ``make sizing-study`` at a working copy of commit
-c694638.
+c694638, and ``.ci/run`` at commit 5fecfb3 printed DOM_OR2's UNG at
+typ_1p20V_25C as 0.5793 V, against 0.579 V in the results.
 
 The thesis's form, equal 30 ps pulses of VDD on every input, never reaches
 unity gain on either cell, so it is reported as Y's peak.

@@ -358,13 +358,15 @@ Two-finger study
 
 The architecture draws MN2, MN4 and MPO of an SDOM cell with two fingers, and
 chooses the stage's sizing against the critical-charge and noise benches as
-much as against its delays. ``make sizing-study`` draws five candidates of
+much as against its delays. ``make sizing-study`` draws six candidates of
 SDOM_OR2 with the layout generator, each with its own CDL written from
 cells/SDOM_OR2.cdl, and runs the benches of benches/sizing/candidates.toml on
 the extracted cells at every corner and at −40, 25 and 125 °C. It checks that
 each extracted netlist holds its candidate's devices, and writes the sizing
 study's results document, which holds every figure at every corner and
-temperature. The candidates below ran at a working copy of commit c694638.
+temperature. The candidates below ran at a working copy of commit c694638,
+and mn2 at a working copy of commit 5fecfb3 with the same generator and
+benches.
 
 .. list-table::
    :header-rows: 1
@@ -379,6 +381,11 @@ temperature. The candidates below ran at a working copy of commit c694638.
      - 1
      - 1
      - 21
+   * - mn2
+     - 2
+     - 1
+     - 1
+     - 23
    * - mn4
      - 1
      - 2
@@ -402,149 +409,208 @@ temperature. The candidates below ran at a working copy of commit c694638.
 
 MN5 and MNO stay single in every candidate, as the architecture keeps them.
 The delays and the noise figures in the next table are at typ_1p20V_25C and
-25 °C. The specification rows give their worst value over every corner and
-temperature, and the critical charge its largest fall from today's over every
-node, corner and temperature.
+25 °C, and so are the CLK capacitance and the energy. The specification rows
+give their worst value over every corner and temperature, and the critical
+charge its largest fall from today's over every node, corner and temperature.
 
 .. list-table::
    :header-rows: 1
 
    * - figure
      - today
+     - mn2
      - mn4
      - footers
      - mpo
      - footers_mpo
    * - CLK rise to Y rise, 1 fF (ps)
      - 221.1
+     - 207.1
      - 199.6
      - 179.1
      - 177.8
      - 136.9
    * - CLK rise to Y fall, 1 fF (ps)
      - 195.3
+     - 177.3
      - 172.1
      - 163.3
      - 202.4
      - 168.6
    * - A rise to Y rise, 1 fF (ps)
      - 191.0
+     - 178.3
      - 177.7
      - 164.8
      - 145.0
      - 119.9
    * - holding distance (% of VDD, at most 10)
      - 8.13
+     - 8.76
      - 7.44
      - 8.69
      - 7.84
      - 7.97
    * - lowest held 1 (% of VDD, at least 80)
      - 90.4
+     - 91.6
      - 88.2
      - 88.1
      - 90.4
      - 87.9
    * - parked ratio (at most 10)
      - 1.79
+     - 1.78
      - 1.77
      - 1.76
      - 1.46
      - 1.64
    * - keeper margin (at least 10)
      - 693
+     - 699
      - 693
      - 698
      - 693
      - 698
    * - cascade dip (% of VDD, at least 50)
      - 58.2
+     - 54.2
      - 52.9
      - 50.5
      - 59.0
      - 51.4
    * - cascade held 0 (% of VDD, at most 10)
      - 5.88
+     - 5.01
      - 4.90
      - 4.66
      - 5.76
      - 4.57
    * - critical charge, largest fall (fC)
      - 0
+     - 0.49
      - 0.63
      - 0.98
      - 0.30
      - 0.15
+   * - Y's wiring (fF)
+     - 4.34
+     - 4.11
+     - 4.16
+     - 4.21
+     - 4.63
+     - 4.51
    * - UNG (V)
      - 0.599
+     - 0.590
      - 0.590
      - 0.580
      - 0.592
      - 0.574
    * - 100 ps point (V)
      - 1.418
+     - 1.277
      - 1.266
      - 1.160
      - 1.172
      - 1.055
    * - 100 ps point, largest fall (%)
      - 0
+     - 26.1
      - 32.7
      - 55.0
      - 44.6
      - 72.4
    * - CLK capacitance (fF)
      - 6.98
+     - 8.14
      - 8.23
      - 9.46
      - 6.98
      - 9.46
-   * - energy of a cycle that holds 0 (fJ)
+   * - supply energy of a cycle that holds 0 (fJ)
      - 14.4
+     - 13.9
      - 13.8
      - 13.8
      - 14.6
      - 13.8
+   * - the same with the clock's C·VDD² (fJ)
+     - 24.5
+     - 25.6
+     - 25.6
+     - 27.4
+     - 24.6
+     - 27.5
 
 The CLK capacitance comes from benches/sizing/clock_pin.sp, which takes the
 characteriser's definition, and reads 6.982 fF on today's cell against 6.989 fF
-in the committed Liberty of typ_1p20V_25C. The larger delays at 23.4 fF and
-every corner are in the results document. The CLK-low pulse width of a
-candidate needs its characterisation and was not run.
+in the committed Liberty of typ_1p20V_25C. The supply energy leaves out the
+clock, whose driver spends the CLK capacitance times VDD² more in each cycle.
+Y's wiring is the capacitance on Y's pieces in the extracted netlist, without
+diffusion. The larger delays at 23.4 fF and every corner are in the results
+document. The CLK-low pulse width of a candidate needs its characterisation and
+was not run.
 
 Choice
 ------
 
 The issue that asked for the study set three rules. Every specification row
 passes at every corner and temperature with its limits as they stand. No
-node's critical charge falls below today's, where the study allows one step of
-the charge bench's bisection, 0.049 fC. UNG and the 100 ps point stay within
-10 % of today's at every corner and temperature. Within those, the fastest
-candidate at typ_1p20V_25C and 1 fF is chosen.
+node's critical charge falls below today's. UNG and the 100 ps point stay
+within 10 % of today's at every corner. Within those, the fastest candidate at
+typ_1p20V_25C and 1 fF is chosen. The study reads the second rule with one
+step of the charge bench's bisection, 0.049 fC, as its tolerance, and the
+third at every temperature and in both directions. No candidate raised UNG or
+the 100 ps point.
 
-Every candidate passes the specification rows, footers' cascade dip by only
-0.46 points. Each of the four faster candidates fails the other two rules.
-mn4 and footers lower the critical charge of a held 1 in evaluation at every
-corner and temperature, and mpo and footers_mpo that of N_DYN in evaluation at
-the typical and fast corners. At typ_1p20V_25C and 25 °C every faster
-candidate lowers the 100 ps point by more than 10 %, from 10.7 % for mn4 to
-25.6 % for footers_mpo. Their largest falls, 32.7 % to 72.4 %, are at the slow
-corner, where today's cell needs pulses of 3.0 V to 4.5 V to flip.
-UNG stays within 8.9 %. The 100 ps point and the delays from an input rise both
-measure how fast a pulse on A discharges N_DYN and raises Y, so no stronger
-footer or pull-up raises one without the other.
+Every candidate passes the nine specification rows that the study runs,
+footers' cascade dip by only 0.46 points. The constraint rows check a
+characterised Liberty, and ran on no candidate. Each of the five faster
+candidates fails the other two rules.
+
+mn2, mn4 and footers lower the critical charge of a held 1 in evaluation at
+every corner and temperature, by 0.20 fC to 0.98 fC. mpo lowers that of N_DYN
+in evaluation at the typical and fast corners and at slow_1p08V_125C and
+125 °C, by up to 0.30 fC, and footers_mpo at the typical and fast corners, by
+up to 0.15 fC. The bench's time grid agreed with a 1 ps step within 0.05 fC,
+about one step, so falls of two or three steps are near its accuracy. The
+largest falls are well beyond it. Part of the fall of a held Y comes from Y's
+wire, which the redrawn footer strip shortens by up to 0.23 fF. In one probe
+on mn2 at typ_1p20V_25C and 25 °C, 0.226 fF added from Y to VSS raised the
+critical charge of a held Y by 0.15 fC, against 0.136 fC for ΔC·VDD/2, and a
+held 1 in evaluation stayed two steps below today's.
+
+Every faster candidate lowers the 100 ps point by more than 10 % somewhere,
+by 26.1 % to 72.4 % at its worst, all at the slow corner. At typ_1p20V_25C and
+25 °C the falls are 9.9 % for mn2 to 25.6 % for footers_mpo. At the typical
+and slow corners today's cell does not flip for any 100 ps pulse up to VDD.
+Its point is 1.18 VDD at typ_1p20V_25C and 25 °C and 2.8 VDD to 4.2 VDD at
+the slow corner, so there the rule compares amplitudes that no driven input
+reaches. At the fast corner it flips at 0.86 VDD. With each point capped at
+VDD, mn2, mn4 and mpo would pass the third rule, footers would fail by 10.2 %
+at the fast corner only, and footers_mpo by 10.2 % to 14.3 % at the typical
+and fast corners. The second rule would still remove all five. The 100 ps
+point and the delay of an input rise both measure how fast a pulse on A
+discharges N_DYN and raises Y, so no stronger footer or pull-up raises one
+without the other.
 
 The study therefore keeps today's stage, one finger on every device. Without
-rules 2 and 3 it would choose footers_mpo at 136.9 ps, and without either one
-alone it would still keep today's stage. cells/SDOM_OR2.cdl, the layout, LEF,
-Liberty and Verilog of SDOM_OR2 and the block are unchanged.
+the second and third rules it would choose footers_mpo at 136.9 ps, and
+without either one alone it would still keep today's stage. cells/SDOM_OR2.cdl,
+the layout, LEF, Liberty and Verilog of SDOM_OR2 and the block are unchanged,
+and the architecture's two fingers on MN2, MN4 and MPO stand on
+signoff/pending as not adopted.
 
 Targets
 -------
 
 The issue set targets on the extracted SDOM_OR2 at typ_1p20V_25C, 18.6 ps and
 1 fF, read from the committed Liberty. The rows sdom_or2_lib_clk_rise_to_y_rise
-and sdom_or2_lib_a_rise_to_y_rise of signoff/warden.toml read them.
+and sdom_or2_lib_a_rise_to_y_rise of signoff/warden.toml read them. The
+candidates have no Liberty, so their figures come from the delay bench, which
+reads 2.3 ps below the Liberty for today's CLK rise to Y rise and 0.4 ps above
+it for A rise to Y rise.
 
 .. list-table::
    :header-rows: 1
@@ -557,10 +623,10 @@ and sdom_or2_lib_a_rise_to_y_rise of signoff/warden.toml read them.
    * - CLK rise to Y rise
      - 180 ps
      - 223.4 ps
-     - mpo, 177.8 ps in the delay bench
-     - 3, the 100 ps point 17.3 % lower at typ_1p20V_25C and 44.6 % at
-       slow_1p08V_125C, and 2, N_DYN's critical charge 0.30 fC lower at
-       fast_1p32V_m40C
+     - mpo, 177.8 ps in the delay bench, about 180.1 ps with today's offset,
+       so the target is met or missed within that offset
+     - 2, N_DYN's critical charge 0.30 fC lower at fast_1p32V_m40C, and 3,
+       the 100 ps point 17.3 % lower at typ_1p20V_25C
    * - A rise to Y rise
      - 160 ps
      - 190.6 ps
@@ -587,29 +653,32 @@ from the candidate's extracted netlist, coupling included, to ground.
 
    * - holding distance, worst (% of VDD)
      - today
+     - mn2
      - mn4
      - footers
      - mpo
      - footers_mpo
    * - stand-in
      - 8.75
+     - 9.58
      - 7.17
      - 9.25
      - 8.62
      - 9.11
    * - stand-in with wiring to ground
      - 6.45
+     - 8.10
      - 6.50
      - 8.03
      - 6.40
      - 7.89
 
-Today's stand-in reads 8.75 %, close to the 8.8 % that the architecture
-quotes without wiring. With wiring, the study reads 6.45 % where the
-architecture quotes 11.1 %. Wiring to ground adds capacitance on every net and
-keeps none of the coupling between nets, which is what raises a held 0 at the
-rise of CLK, so the form with wiring reads low. Only the extracted SDOM_OR8
-decides its holding rows.
+Today's stand-in reads 8.75 %, close to the 8.8 % of finding 19 of the
+architecture's design review, third round. With wiring, the study reads
+6.45 % where the architecture, section Circuits, quotes 11.1 %. Wiring to
+ground adds capacitance on every net and keeps none of the coupling between
+nets, which is what raises a held 0 at the rise of CLK, so the form with
+wiring reads low. Only the extracted SDOM_OR8 decides its holding rows.
 
 How the sizes were found
 ------------------------

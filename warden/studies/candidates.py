@@ -10,6 +10,7 @@ CELL = "SDOM_OR2"
 SIZED = ("MN2", "MN4", "MPO", "MN5", "MNO")
 CANDIDATES = {
     "today": {"MN2": 1, "MN4": 1, "MPO": 1, "MN5": 1, "MNO": 1},
+    "mn2": {"MN2": 2, "MN4": 1, "MPO": 1, "MN5": 1, "MNO": 1},
     "mn4": {"MN2": 1, "MN4": 2, "MPO": 1, "MN5": 1, "MNO": 1},
     "footers": {"MN2": 2, "MN4": 2, "MPO": 1, "MN5": 1, "MNO": 1},
     "footers_mpo": {"MN2": 2, "MN4": 2, "MPO": 2, "MN5": 1, "MNO": 1},
