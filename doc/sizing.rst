@@ -364,9 +364,9 @@ cells/SDOM_OR2.cdl, and runs the benches of benches/sizing/candidates.toml on
 the extracted cells at every corner and at −40, 25 and 125 °C. It checks that
 each extracted netlist holds its candidate's devices, and writes the sizing
 study's results document, which holds every figure at every corner and
-temperature. The candidates below ran at a working copy of commit c694638,
-and mn2 at a working copy of commit 5fecfb3 with the same generator and
-benches.
+temperature. ``make sizing-study JOBS=6`` at commit c9f4623 ran the six
+candidates below in 2,486 s on 6 cores, and every figure matched the earlier
+runs of the same candidates at a working copy of commit c694638.
 
 .. list-table::
    :header-rows: 1

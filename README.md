@@ -35,7 +35,7 @@ domino benches on the schematics of cells/, as doc/sizing.rst uses them), `make 
 and temperature, report in doc/results/hardening.rst, as doc/hardening.rst describes), and `make
 sizing-study` (the candidates of SDOM_OR2's two-finger stage drawn, extracted and run through the
 benches at every corner and temperature, report in doc/results/sizing.rst, as doc/sizing.rst
-describes; 9 to 12 minutes a candidate on 4 cores). `JOBS=N` sets the characteriser's workers, the flow's
+describes; 2,486 s for six candidates with `JOBS=6` on 6 cores at commit c9f4623). `JOBS=N` sets the characteriser's workers, the flow's
 threads and the study's parallel runs.
 
 ## CI wall time
