@@ -932,17 +932,22 @@ The second stage needs the levers named above before its cells are drawn.
 Later runs
 ----------
 
-Five later runs of ``.ci/run``, set up the same way, passed with the same
+Seven later runs of ``.ci/run``, set up the same way, passed with the same
 verdicts. Commit 624b1aa differs from 0d0a2be in a message, tests and
 documents. Commit d4922b6 adds the hardening benches of doc/hardening.rst to
 the sign-off, 41595ad only documents, 1f85cab a sixth copy to the holding
-bench, and fe8c4ce only documents. During the runs at 624b1aa and 41595ad
-other work ran on other cores of the machine. The runs at 1f85cab and fe8c4ce
-had the machine to themselves, and still differ by 21 % in the whole run.
+bench, and fe8c4ce only documents. Commit 5fecfb3 adds the fingers of the SDOM
+generator, the sizing study with its tests, and the bench that reads the
+Liberty targets of SDOM_OR2, whose two rows stand open on signoff/pending.
+Commit bae8ea8 adds documents and the study's sixth candidate. During the
+runs at 624b1aa, 41595ad and 5fecfb3 other work ran on other cores of the
+machine, at 5fecfb3 a sizing run and a review on four of them. The runs at
+1f85cab, fe8c4ce and bae8ea8 had the machine to themselves, and still differ
+by 21 % in the whole run.
 
 .. list-table:: Steps of the later runs, wall time in s
    :header-rows: 1
-   :widths: 30 11 11 11 11 11 15
+   :widths: 23 9 9 9 9 9 9 9 14
 
    * - step
      - 624b1aa
@@ -950,6 +955,8 @@ had the machine to themselves, and still differ by 21 % in the whole run.
      - 41595ad
      - 1f85cab
      - fe8c4ce
+     - 5fecfb3
+     - bae8ea8
      - budget, central cells
    * - install, layouts, LEF, spacing rule, extraction
      - 17
@@ -957,6 +964,8 @@ had the machine to themselves, and still differ by 21 % in the whole run.
      - 15
      - 15
      - 18
+     - 17
+     - 17
      - 2 min
    * - pytest
      - 92
@@ -964,6 +973,8 @@ had the machine to themselves, and still differ by 21 % in the whole run.
      - 111
      - 84
      - 101
+     - 106
+     - 100
      - 1 min
    * - characterisation, three corners
      - 311
@@ -971,6 +982,8 @@ had the machine to themselves, and still differ by 21 % in the whole run.
      - 366
      - 267
      - 314
+     - 365
+     - 323
      - 3 + 3 min
    * - kit reference, typ_1p20V_25C
      - 122
@@ -978,6 +991,8 @@ had the machine to themselves, and still differ by 21 % in the whole run.
      - 148
      - 96
      - 140
+     - 146
+     - 128
      - 2 min
    * - block place and route, and its timing
      - 55
@@ -985,6 +1000,8 @@ had the machine to themselves, and still differ by 21 % in the whole run.
      - 57
      - 57
      - 58
+     - 63
+     - 54
      - 1 min
    * - ``signoff run`` of both configurations
      - 626
@@ -992,6 +1009,8 @@ had the machine to themselves, and still differ by 21 % in the whole run.
      - 597
      - 582
      - 700
+     - 870
+     - 742
      - 9 min
    * - whole run
      - 1,223
@@ -999,6 +1018,8 @@ had the machine to themselves, and still differ by 21 % in the whole run.
      - 1,294
      - 1,101
      - 1,331
+     - 1,567
+     - 1,364
      - 21 min
 
 At commit 1f85cab the kit reference took 96 s, within its 2 minutes, and the
