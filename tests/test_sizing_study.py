@@ -252,6 +252,7 @@ def test_a_missing_figure_fails():
 
 
 LIBERTY = """library (x) {
+  capacitive_load_unit (1, pf);
   cell (DOM_OR2) {
     pin (CLK) {
       capacitance : 0.004;
@@ -282,6 +283,15 @@ def test_the_liberty_clk_capacitance_is_that_of_the_named_cell_in_ff():
         sizing.liberty_capacitance(LIBERTY, "SDOM_OR4", "CLK")
     with pytest.raises(StudyError, match="has no rise_capacitance"):
         sizing.liberty_capacitance(LIBERTY.replace("rise_capacitance : 0.00699252", "rise : 1"), "SDOM_OR2", "CLK")
+
+
+def test_the_liberty_clk_capacitance_follows_the_load_unit():
+    in_ff = LIBERTY.replace("(1, pf)", "(1, ff)").replace("0.00698906", "6.98906")
+    assert sizing.liberty_capacitance(in_ff, "SDOM_OR2", "CLK")["capacitance"] == pytest.approx(6.98906)
+    with pytest.raises(StudyError, match="capacitive_load_unit"):
+        sizing.liberty_capacitance(LIBERTY.replace("  capacitive_load_unit (1, pf);\n", ""), "SDOM_OR2", "CLK")
+    with pytest.raises(StudyError, match="the Liberty file"):
+        sizing.liberty_capacitance(LIBERTY.replace("cell (SDOM_OR2) {", "cell (SDOM_OR2 {"), "SDOM_OR2", "CLK")
 
 
 def test_the_clock_pin_deck_reads_a_plain_capacitor_as_its_value(tmp_path):

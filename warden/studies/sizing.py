@@ -8,6 +8,8 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from warden.char.parse import LibertyError, parse_liberty
+from warden.char.targets import TargetError, load_unit_ff
 from warden.hardening import charge
 from warden.hardening.common import StudyError
 from warden.hardening.report import FIGURE, table
@@ -306,20 +308,22 @@ def select(data, found, rules=(1, 2, 3)):
 
 def liberty_capacitance(text, cell, pin):
     """The capacitance of a pin in a Liberty file, in fF."""
-    start = re.search(rf"\bcell \({cell}\) \{{", text)
-    if not start:
+    try:
+        library = parse_liberty(text)
+        scale = load_unit_ff(library)
+    except (LibertyError, TargetError) as error:
+        raise StudyError(f"the Liberty file: {error}") from None
+    found = library.find("cell", cell)
+    if found is None:
         raise StudyError(f"no cell {cell} in the Liberty file")
-    following = re.search(r"\bcell \(\w+\) \{", text[start.end():])
-    body = text[start.end():start.end() + following.start()] if following else text[start.end():]
-    block = re.search(rf"\bpin \({pin}\) \{{(.*?)\n    \}}", body, re.DOTALL)
-    if not block:
+    group = found.find("pin", pin)
+    if group is None:
         raise StudyError(f"no pin {pin} in cell {cell}")
     values = {}
     for key in ("capacitance", "rise_capacitance", "fall_capacitance"):
-        match = re.search(rf"^\s*{key} : (\S+);", block.group(1), re.MULTILINE)
-        if not match:
+        if key not in group.attributes:
             raise StudyError(f"{cell} pin {pin} has no {key}")
-        values[key] = number(match.group(1), f"{cell} {pin} {key}") * 1e3
+        values[key] = number(group.attributes[key], f"{cell} {pin} {key}") * scale
     return values
 
 
