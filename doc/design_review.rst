@@ -691,7 +691,8 @@ It found no candidate that the rules accept and that is faster.
      - The second rule's tolerance of one bisection step, 0.049 fC, is the
        charge bench's own accuracy, and part of the fall of a held Y comes
        from a Y wire that the redrawn footer strip shortens: 0.226 fF added
-       on mn2 raised a held Y by 0.15 fC.
+       on mn2 raised a held Y by 0.15 fC, in a scratch run of the charge
+       bench at a working copy of commit 5fecfb3.
      - minor
      - The tolerance stays one step, as the issue allows no fall. The
        document states the accuracy and each candidate's Y wiring, and the

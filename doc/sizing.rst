@@ -577,9 +577,11 @@ up to 0.15 fC. The bench's time grid agreed with a 1 ps step within 0.05 fC,
 about one step, so falls of two or three steps are near its accuracy. The
 largest falls are well beyond it. Part of the fall of a held Y comes from Y's
 wire, which the redrawn footer strip shortens by up to 0.23 fF. In one probe
-on mn2 at typ_1p20V_25C and 25 °C, 0.226 fF added from Y to VSS raised the
-critical charge of a held Y by 0.15 fC, against 0.136 fC for ΔC·VDD/2, and a
-held 1 in evaluation stayed two steps below today's.
+of the review in the design review document, a scratch run of the charge bench
+at a working copy of commit 5fecfb3 on mn2 at typ_1p20V_25C and 25 °C, 0.226
+fF added from Y to VSS raised the critical charge of a held Y by 0.15 fC,
+against 0.136 fC for ΔC·VDD/2, and a held 1 in evaluation stayed two steps
+below today's.
 
 Every faster candidate lowers the 100 ps point by more than 10 % somewhere,
 by 26.1 % to 72.4 % at its worst, all at the slow corner. At typ_1p20V_25C and
@@ -607,7 +609,8 @@ Targets
 
 The issue set targets on the extracted SDOM_OR2 at typ_1p20V_25C, 18.6 ps and
 1 fF, read from the committed Liberty. The rows sdom_or2_lib_clk_rise_to_y_rise
-and sdom_or2_lib_a_rise_to_y_rise of signoff/warden.toml read them. The
+and sdom_or2_lib_a_rise_to_y_rise of signoff/warden.toml read them, and
+``.ci/run`` at commit bae8ea8 printed 223.4 ps and 190.6 ps. The
 candidates have no Liberty, so their figures come from the delay bench, which
 reads 2.3 ps below the Liberty for today's CLK rise to Y rise and 0.4 ps above
 it for A rise to Y rise.
