@@ -81,3 +81,51 @@ def test_command_without_its_environment_fails():
                           text=True, env={"PATH": os.environ["PATH"]})
     assert done.returncode == 1
     assert "second simulation failed" in done.stderr
+
+
+def test_clk_low_width_runs_at_both_ends_of_the_load_range(monkeypatch):
+    monkeypatch.setattr(second, "largest_load", lambda library, cell: 0.3)
+    for cell in ("DOM_OR2", "SDOM_OR2"):
+        entries = {entry.name: entry for entry in second.ENTRIES[cell]}
+        assert second.loads(entries["width_high"], None, cell) == {"": 0.3}
+        assert second.loads(entries["width_low"], None, cell) == {"": 0.3, "_light": 0.001}
+    setup = second.ENTRIES["DOM_OR2"][0]
+    assert second.loads(setup, None, "DOM_OR2") == {"": second.SMALLEST_LOAD_PF}
+
+
+def fake_check(monkeypatch, tmp_path, margins):
+    """check() of DOM_OR2 with each trial's margin taken from its load and whether it is short."""
+    monkeypatch.setattr(second, "published", lambda library, cell, entry: 0.1)
+    monkeypatch.setattr(second, "largest_load", lambda library, cell: 0.3)
+    monkeypatch.setattr(second, "trial_deck", lambda header, netlist, cell, entry, value, load, *rest:
+                        (entry.name, load, value < 0.1))
+    ran = []
+
+    def simulate(folder, name, text):
+        ran.append(name)
+        entry, load, short_ = text
+        return margins.get((entry, load, short_), 5.0)
+
+    monkeypatch.setattr(second, "simulate", simulate)
+    return second.check("DOM_OR2", None, "", tmp_path / "cell.spice", tmp_path, VDD), ran
+
+
+@pytest.mark.parametrize("light, heavy", [(-6.8, 2.0), (2.0, -6.8)])
+def test_each_load_has_its_margin_and_the_short_miss_is_the_deeper_in_both_orders(monkeypatch, tmp_path, light,
+                                                                                   heavy):
+    margins = {("width_low", 0.001, False): light, ("width_low", 0.3, False): heavy,
+               ("width_low", 0.001, True): -12.0, ("width_low", 0.3, True): 3.0}
+    figures, ran = fake_check(monkeypatch, tmp_path, margins)
+    assert figures["dom_or2_width_low_light_margin_pct"] == light
+    assert figures["dom_or2_width_low_margin_pct"] == heavy
+    assert figures["dom_or2_width_low_short_miss_pct"] == 12.0
+    assert {"width_low_works", "width_low_short", "width_low_light_works", "width_low_light_short"} <= set(ran)
+    assert "dom_or2_width_high_light_margin_pct" not in figures
+    margins[("width_low", 0.001, True)], margins[("width_low", 0.3, True)] = 3.0, -12.0
+    assert fake_check(monkeypatch, tmp_path, margins)[0]["dom_or2_width_low_short_miss_pct"] == 12.0
+
+
+def test_a_short_trial_that_passes_at_both_loads_is_no_miss(monkeypatch, tmp_path):
+    margins = {("width_low", 0.001, True): 0.5, ("width_low", 0.3, True): 4.0}
+    figures, _ = fake_check(monkeypatch, tmp_path, margins)
+    assert figures["dom_or2_width_low_short_miss_pct"] == -0.5

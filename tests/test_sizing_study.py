@@ -107,7 +107,7 @@ def test_the_limits_that_stand_are_read_from_signoff_warden_toml():
     assert bounds["sdom_or2_parked_ratio"] == (None, 10)
     constraints = [(row.name, row.figure.split(".")[0]) for row in rows
                    if row.figure.split(".")[0].endswith("_constraints")]
-    assert len(constraints) == 12 and set(constraints) <= set(left)
+    assert len(constraints) == 14 and set(constraints) <= set(left)
     assert all(row.figure.split(".")[0] in sizing.SPEC_BENCHES for row in kept)
 
 

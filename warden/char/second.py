@@ -29,6 +29,8 @@ class Entry:
     pin: str
     timing_type: str
     edge: str
+    # also simulated at the smallest load, where the CLK-low width of DOM_OR2 is longest
+    light: bool = False
 
 
 ENTRIES = {
@@ -36,11 +38,11 @@ ENTRIES = {
         Entry("setup_rising", "A", "setup_rising", "fall"),
         Entry("hold_rising", "A", "hold_rising", "fall"),
         Entry("width_high", "CLK", "min_pulse_width", "rise"),
-        Entry("width_low", "CLK", "min_pulse_width", "fall"),
+        Entry("width_low", "CLK", "min_pulse_width", "fall", light=True),
     ),
     "SDOM_OR2": (
         Entry("width_high", "CLK", "min_pulse_width", "rise"),
-        Entry("width_low", "CLK", "min_pulse_width", "fall"),
+        Entry("width_low", "CLK", "min_pulse_width", "fall", light=True),
     ),
 }
 
@@ -147,24 +149,37 @@ def deepest_miss(margins):
     return -min(margins)
 
 
+def loads(entry, library, cell):
+    """The loads of one entry by the suffix of their figures: a pulse width at the largest load, and the
+    entries marked light also at the smallest."""
+    if entry.timing_type != "min_pulse_width":
+        return {"": SMALLEST_LOAD_PF}
+    found = {"": largest_load(library, cell)}
+    if entry.light:
+        found["_light"] = SMALLEST_LOAD_PF
+    return found
+
+
 def check(cell, library, header, netlist, folder, vdd):
     held = cell == "SDOM_OR2"
     figures = {}
     for entry in ENTRIES[cell]:
         value = published(library, cell, entry)
-        load = largest_load(library, cell) if entry.timing_type == "min_pulse_width" else SMALLEST_LOAD_PF
         # the published CLK-high width of an SDOM cell is the larger of a rise and a fall from a held 1
         edges = (False, True) if held and entry.name == "width_high" else (False,)
-        works, misses = [], []
-        for falling in edges:
-            name = f"{entry.name}{'_fall' if falling else ''}"
-            works.append(simulate(folder, f"{name}_works",
-                                  trial_deck(header, netlist, cell, entry, value, load, vdd, held, falling)))
-            misses.append(simulate(folder, f"{name}_short",
-                                   trial_deck(header, netlist, cell, entry, short(value), load, vdd, held, falling)))
         prefix = f"{cell.lower()}_{entry.name}"
         figures[f"{prefix}_ps"] = value * 1e3
-        figures[f"{prefix}_margin_pct"] = least(works)
+        misses = []
+        for suffix, load in loads(entry, library, cell).items():
+            works = []
+            for falling in edges:
+                name = f"{entry.name}{'_fall' if falling else ''}{suffix}"
+                works.append(simulate(folder, f"{name}_works",
+                                      trial_deck(header, netlist, cell, entry, value, load, vdd, held, falling)))
+                misses.append(simulate(folder, f"{name}_short", trial_deck(header, netlist, cell, entry, short(value),
+                                                                           load, vdd, held, falling)))
+            figures[f"{prefix}{suffix}_margin_pct"] = least(works)
+        # the short trial need fail only at the load that sets the published value
         figures[f"{prefix}_short_miss_pct"] = deepest_miss(misses)
     return figures
 
