@@ -557,7 +557,7 @@ library (warden_sg13g2_fast_1p32V_m40C) {
         }
         fall_constraint (WIDTH) {
           index_1 ("0.0186, 1.263");
-          values ("0.04846, 2.12805");
+          values ("0.097445, 2.12805");
         }
       }
       internal_power () {

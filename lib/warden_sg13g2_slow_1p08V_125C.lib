@@ -557,7 +557,7 @@ library (warden_sg13g2_slow_1p08V_125C) {
         }
         fall_constraint (WIDTH) {
           index_1 ("0.0186, 1.263");
-          values ("0.091385, 2.12805");
+          values ("0.18279, 2.12805");
         }
       }
       internal_power () {

@@ -557,7 +557,7 @@ library (warden_sg13g2_typ_1p20V_25C) {
         }
         fall_constraint (WIDTH) {
           index_1 ("0.0186, 1.263");
-          values ("0.06563, 2.12805");
+          values ("0.13431, 2.12805");
         }
       }
       internal_power () {

@@ -8,7 +8,7 @@ import pytest
 from warden.char import cells, constraints, deck, measure, run
 from warden.char.parse import parse_liberty
 from warden.char.constraints import (HOLD_FALLING, HOLD_RISING, SETUP_FALLING, SETUP_HELD_0, SETUP_HELD_1,
-                                     WIDTH_HIGH_FALL, WIDTH_HIGH_RISE, WIDTH_LOW)
+                                     WIDTH_HIGH_FALL, WIDTH_HIGH_RISE, WIDTH_LOW, WIDTH_LOW_LIGHT)
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNER = deck.Corner("typ_1p20V_25C", "tt", 1.2, 25.0)
@@ -96,6 +96,7 @@ def test_hold_rising_falls_after_clock_rises(data, clock):
     (WIDTH_HIGH_RISE, 0, [1, 0, 1, 0], (2, 3)),
     (WIDTH_HIGH_FALL, 1, [1, 0, 1, 0], (2, 3)),
     (WIDTH_LOW, 1, [1, 0, 1], (1, 2)),
+    (WIDTH_LOW_LIGHT, 1, [1, 0, 1], (1, 2)),
 ])
 def test_width_pulse_is_the_trial_width(kind, start, clock_levels, pulse, data, clock):
     trial_ = make(kind, 2.5, data, clock)
@@ -104,7 +105,7 @@ def test_width_pulse_is_the_trial_width(kind, start, clock_levels, pulse, data, 
     assert levels(clk) == clock_levels
     assert at(clk)[pulse[1]] - at(clk)[pulse[0]] == pytest.approx(2.5)
     edges = moves(trial_, "A")
-    if kind is WIDTH_LOW:
+    if constraints.clock_low(kind):
         assert edges == []
     else:
         assert levels(edges) == [1 - start] and at(clk)[1] < at(edges)[0] < at(clk)[2]
@@ -301,6 +302,8 @@ def check(trial_):
     (WIDTH_HIGH_FALL, SDOM, 0, 1, "v(out)", stop, constraints.LOW, False),
     (WIDTH_LOW, SDOM, 1, 0, "v(x0.n_dyn)", middle, constraints.HIGH, True),
     (WIDTH_LOW, DOM, 0, 0, "v(x0.n_dyn)", middle, constraints.HIGH, True),
+    (WIDTH_LOW_LIGHT, SDOM, 1, 0, "v(x0.n_dyn)", middle, constraints.HIGH, True),
+    (WIDTH_LOW_LIGHT, DOM, 0, 0, "v(x0.n_dyn)", middle, constraints.HIGH, True),
 ])
 @pytest.mark.parametrize("step", [0.001, -0.001])
 def test_margin_at_the_limits(kind, cell, out, dynamic, node, where, limit, above, step):
@@ -324,7 +327,7 @@ def test_margin_of_a_held_one_lost_in_precharge(kind):
     assert found["DOM_OR2"] >= 0 > found["SDOM_OR2"]
 
 
-@pytest.mark.parametrize("kind", [SETUP_HELD_0, HOLD_FALLING, WIDTH_LOW])
+@pytest.mark.parametrize("kind", [SETUP_HELD_0, HOLD_FALLING, WIDTH_LOW, WIDTH_LOW_LIGHT])
 def test_margin_of_an_empty_window_fails(kind):
     trial_ = make(kind, 0.5, FAST, FAST)
     wave = measure.Waves([0.0, trial_.window[0] * 0.5e-9, trial_.end * 1e-9],
@@ -335,8 +338,8 @@ def test_margin_of_an_empty_window_fails(kind):
 
 # shared tables of a parallel group
 
-def search(kind, pin, value, data=FAST, clock=FAST):
-    found = constraints.Search(SDOM, kind, pin, CORNER, Path("SDOM_OR2.spice"),
+def search(kind, pin, value, data=FAST, clock=FAST, cell=SDOM):
+    found = constraints.Search(cell, kind, pin, CORNER, Path(f"{cell.name}.spice"),
                                Path(f"runs/{kind.name}.{pin}.{data:g}.{clock:g}"), data, clock, 0.001)
     found.value = value
     return found
@@ -364,16 +367,16 @@ def test_pin_without_a_first_pin_search_at_its_point_fails():
 
 # Liberty tables
 
-def full(values):
-    """A value for each search of SDOM_OR2 on pin A, from a value of each kind at each point."""
+def full(values, cell=SDOM):
+    """A value for each search of a cell on pin A, from a value of each kind at each point."""
     found = []
-    for kind in constraints.kinds_for(SDOM):
+    for kind in constraints.kinds_for(cell):
         if kind.timing_type == "min_pulse_width":
             points = [(FAST, clock) for clock in constraints.CONSTRAINT_SLEWS_NS]
         else:
             points = SLEWS
         for point, value in zip(points, values.get(kind, itertools.repeat(0.1))):
-            found.append(search(kind, "A", value, *point))
+            found.append(search(kind, "A", value, *point, cell=cell))
     return found
 
 
@@ -390,7 +393,28 @@ def test_clock_high_width_is_the_larger_of_rise_and_fall():
     assert found["width"] == {"rise": [0.6, 0.7], "fall": [0.3, 0.35]}
 
 
-@pytest.mark.parametrize("kind, point", [(SETUP_HELD_1, (SLOW, FAST)), (WIDTH_HIGH_FALL, (FAST, SLOW))])
+@pytest.mark.parametrize("heavy, light, expected", [
+    ([0.3, 2.11], [0.5, 2.105], [0.5, 2.11]),
+    ([0.5, 2.105], [0.3, 2.11], [0.5, 2.11]),
+])
+def test_clock_low_width_is_the_larger_of_both_loads_in_both_orders(heavy, light, expected):
+    for cell in (SDOM, DOM):
+        searches = full({WIDTH_LOW: heavy, WIDTH_LOW_LIGHT: light}, cell)
+        assert constraints.tables(cell, CORNER, searches)["width"]["fall"] == expected
+
+
+def test_clock_low_width_is_searched_at_both_ends_of_the_load_range(tmp_path):
+    for cell in (SDOM, DOM):
+        found = {(search.kind.name, search.clock_slew): search.load
+                 for search in constraints.searches_for(cell, CORNER, tmp_path / "cell.spice", tmp_path)
+                 if search.kind.timing_type == "min_pulse_width"}
+        for clock in constraints.CONSTRAINT_SLEWS_NS:
+            assert found["width_low", clock] == cell.max_capacitance
+            assert found["width_low_light", clock] == deck.LOADS_PF[0] == 0.001
+
+
+@pytest.mark.parametrize("kind, point", [(SETUP_HELD_1, (SLOW, FAST)), (WIDTH_HIGH_FALL, (FAST, SLOW)),
+                                         (WIDTH_LOW_LIGHT, (FAST, FAST))])
 def test_missing_point_fails(kind, point):
     searches = [found for found in full({}) if (found.kind, (found.data_slew, found.clock_slew)) != (kind, point)]
     with pytest.raises(run.CharError, match="misses a point"):
@@ -490,6 +514,7 @@ COMMITTED = """library (committed) {
     (WIDTH_HIGH_RISE, FAST, SLOW, 2.5),
     (WIDTH_HIGH_FALL, FAST, FAST, 1.5),
     (WIDTH_LOW, FAST, FAST, 0.05),
+    (WIDTH_LOW_LIGHT, FAST, SLOW, 2.1),
     (HOLD_RISING, FAST, FAST, None),
     (SETUP_FALLING, FAST, FAST, None),
 ])

@@ -248,7 +248,7 @@ OFFSETS = {
     ("SDOM_OR2", "setup_falling"): 0.1805, ("SDOM_OR2", "hold_falling"): -0.0035,
     ("SDOM_OR2", "width_high_rise"): 1.0495, ("SDOM_OR2", "width_high_fall"): 1.6245, ("SDOM_OR2", "width_low"): 0.08,
     ("DOM_OR2", "setup_held_0"): -0.0305, ("DOM_OR2", "hold_rising"): 0.114, ("DOM_OR2", "width_high_rise"): 0.886,
-    ("DOM_OR2", "width_low"): 0.068}
+    ("DOM_OR2", "width_low"): 0.068, ("SDOM_OR2", "width_low_light"): 0.079, ("DOM_OR2", "width_low_light"): 0.1355}
 
 
 def trial_both_ways(search, offset):

@@ -27,6 +27,6 @@ module DOM_OR2 (A, B, CLK, Y);
     $setuphold(posedge CLK, negedge B, -0.0208:-0.0267:-0.0346, 0.0894:0.1182:0.1757);
     // min:typ:max from fast:typ:slow at a clock slew of 0.0186 ns
     $width(posedge CLK, 1.4216:2.1785:3.3471);
-    $width(negedge CLK, 0.0485:0.0656:0.0914);
+    $width(negedge CLK, 0.0974:0.1343:0.1828);
   endspecify
 endmodule

@@ -120,6 +120,12 @@ WIDTH_HIGH_FALL = Kind(
 WIDTH_LOW = Kind(
     "width_low", "min_pulse_width", False,
     "N_DYN discharged by an evaluation, CLK low for the trial width; N_DYN recovers to 90 %", (0.02, 2.0), True)
+# at a light load Y falls within a short precharge and couples N_DYN down, so the CLK-low width is
+# searched at both ends of the load range and the larger published
+WIDTH_LOW_LIGHT = Kind(
+    "width_low_light", "min_pulse_width", False,
+    "N_DYN discharged by an evaluation, CLK low for the trial width at the smallest load; N_DYN recovers to 90 %",
+    (0.02, 2.0))
 
 
 def kinds_for(cell):
@@ -127,8 +133,13 @@ def kinds_for(cell):
         return ()
     if cell.latch:
         return (SETUP_HELD_0, SETUP_HELD_1, HOLD_RISING, SETUP_FALLING, HOLD_FALLING,
-                WIDTH_HIGH_RISE, WIDTH_HIGH_FALL, WIDTH_LOW)
-    return (SETUP_HELD_0, HOLD_RISING, WIDTH_HIGH_RISE, WIDTH_LOW)
+                WIDTH_HIGH_RISE, WIDTH_HIGH_FALL, WIDTH_LOW, WIDTH_LOW_LIGHT)
+    return (SETUP_HELD_0, HOLD_RISING, WIDTH_HIGH_RISE, WIDTH_LOW, WIDTH_LOW_LIGHT)
+
+
+def clock_low(kind):
+    """Whether a kind searches the CLK-low width, the fall_constraint of min_pulse_width."""
+    return kind.name in (WIDTH_LOW.name, WIDTH_LOW_LIGHT.name)
 
 
 def phase(load, data, clock):
@@ -187,7 +198,7 @@ def trial(kind, cell, pin, offset, data_slew, clock_slew, load):
         # Y is judged when CLK falls through 50 %, and a held level again at the end of the next precharge
         end = rise + offset + period if held else rise + offset
         return Trial(start, tuple(edges), end + 0.1, (rise + offset, end), rise + offset)
-    if kind.name == WIDTH_LOW.name:
+    if clock_low(kind):
         fall = 2 * period
         start[pin] = 1
         clock_at(period, fall, fall + offset)
@@ -256,7 +267,7 @@ def margin(kind, waves, trial_, vdd):
         return LOW - extreme(out, True) / vdd
     if kind.name == WIDTH_HIGH_FALL.name:
         return LOW - max(measure.value_at(time, out, check), measure.value_at(time, out, stop)) / vdd
-    if kind.name == WIDTH_LOW.name:
+    if clock_low(kind):
         return extreme(dynamic, True) / vdd - HIGH
     raise SearchError(f"no measure for {kind.name}")
 
@@ -387,7 +398,7 @@ def committed(library, cell, kind, pin, data_slew, clock_slew):
     if found is None:
         return None
     if kind.timing_type == "min_pulse_width":
-        pin, edge = cell.clock, "fall" if kind.name == WIDTH_LOW.name else "rise"
+        pin, edge = cell.clock, "fall" if clock_low(kind) else "rise"
     else:
         edge = "rise" if kind.data_rising else "fall"
     found = found.find("pin", pin)
@@ -531,7 +542,7 @@ def tables(cell, corner, searches):
         found["pins"][pin] = entries
     for kind in kinds:
         if kind.timing_type == "min_pulse_width":
-            edge = "fall" if kind.name == WIDTH_LOW.name else "rise"
+            edge = "fall" if clock_low(kind) else "rise"
             values = grid(kind, groups(cell)[0])
             if edge in found["width"]:
                 values = [max(pair) for pair in zip(found["width"][edge], values)]
