@@ -206,8 +206,9 @@ it, so that a value that still holds takes two trials. Where that file has
 none, it starts the same way from the value that the committed Liberty
 publishes for the same cell, corner and table entry, with the guard taken
 off. That value is
-the larger of two searches for the setup_rising of SDOM_OR2 and its CLK-high
-width, so the other search of each pair starts away from its answer. An
+the larger of two searches for the setup_rising of SDOM_OR2, its CLK-high
+width and the CLK-low width of both cells, so the other search of each pair
+starts away from its answer. An
 entry or cell with no committed value starts from the kind's wide bracket in
 the table below. Where both ends of the bracket pass or both fail, the
 bracket moves past the passing or failing end and doubles its width, up to 30
@@ -252,14 +253,15 @@ started from committed values at every corner.
    * - min_pulse_width, CLK high
      - both
      - The input high in precharge, and on SDOM_OR2 also a held 1 whose
-       input falls in precharge, then CLK high for the trial width at the
-       largest load.
+       input falls in precharge, then CLK high for the trial width, at
+       max_capacitance.
      - Y is within 10 % of VDD of its new level when CLK falls through 50 %,
        and on SDOM_OR2 still at the end of the next precharge.
    * - min_pulse_width, CLK low
      - both
      - N_DYN discharged by an evaluation with the input high, then CLK low
-       for the trial width.
+       for the trial width, once at max_capacitance and once at 1 fF, the
+       smallest load.
      - N_DYN recovers to 90 % of VDD.
 
 The tables are 2 by 2, at data and clock slews of 0.0186 ns and 1.263 ns, and
@@ -269,6 +271,65 @@ the ramp itself. The setup_rising table of SDOM_OR2 is the larger of the two
 held levels entry by entry, and its CLK-high width the larger of the rise and
 the fall. The largest load is max_capacitance, 0.3 pF for DOM_OR2 and
 0.108 pF for SDOM_OR2.
+
+A pulse width has no load index, so each must hold at every load of the
+cell's range. The CLK-high width is longest at the largest load, where Y
+moves slowest. The CLK-low width of each cell is the larger of its two
+searches. DOM_OR2's Y falls during precharge, and at a light load it falls
+within a short pulse and couples N_DYN down through the capacitance between
+them, so N_DYN rises more slowly until Y has fallen. At a heavy load Y
+hardly moves within the pulse. SDOM_OR2 holds Y through precharge, so its
+two loads give nearly the same width.
+
+.. list-table:: CLK-low width at the fast clock slew, ``make lib`` at commit
+   6e353c9 (search values in lib/, published values in the Liberty)
+   :header-rows: 1
+   :widths: 16 24 20 20 20
+
+   * - cell
+     - corner
+     - search at max_capacitance (ps)
+     - search at 1 fF (ps)
+     - published (ps)
+   * - DOM_OR2
+     - typ_1p20V_25C
+     - 63.0
+     - 131.0
+     - 134.3
+   * - DOM_OR2
+     - slow_1p08V_125C
+     - 88.5
+     - 179.0
+     - 182.8
+   * - DOM_OR2
+     - fast_1p32V_m40C
+     - 46.0
+     - 94.5
+     - 97.4
+   * - SDOM_OR2
+     - typ_1p20V_25C
+     - 79.0
+     - 78.5
+     - 81.8
+   * - SDOM_OR2
+     - slow_1p08V_125C
+     - 111.0
+     - 110.0
+     - 114.1
+   * - SDOM_OR2
+     - fast_1p32V_m40C
+     - 56.5
+     - 56.0
+     - 59.1
+
+At the slow clock slew every CLK-low width is the ramp, 2.105 ns before the
+guard, at both loads. Between the two ends DOM_OR2's margin is not
+monotonic in the load. The second simulation's deck at the published widths,
+at loads from 1 fF to 10 fF in 1 fF steps and at the loads of the dense grid
+up to max_capacitance, met the criterion at every corner. Its least margin was
+0.33 % of VDD at 5 fF and 6 fF at typ_1p20V_25C and 0.09 % at 7 fF at
+fast_1p32V_m40C, on the working copy of commit 6e353c9. The characteriser
+searches the two ends only.
 
 A published value lies 2 ps and 1 % of its size past the last passing trial.
 The second simulation below, at the value itself, first missed its criterion
@@ -291,13 +352,13 @@ tests/test_char_session.py runs each search kind once on the schematic
 SDOM_OR2 and DOM_OR2 at typ_1p20V_25C, 2 ps past the grid point that a cold
 search found, both restarted from the search's prefix and as a full run in a
 process of its own, and compares every 50 % crossing of Y and N_DYN after the
-restart and the margins. Ten of the twelve kinds agree within 0.1 ps and
+restart and the margins. Twelve of the fourteen kinds agree within 0.1 ps and
 0.1 % of VDD. SDOM_OR2's setup from a held 1 and its hold_rising moved a slow
 edge of Y by 0.89 ps and 0.14 ps, so those two kinds keep the full sequence,
 and their comparisons stay in the test as listed misses. DOM_OR2's
 hold_rising passed, and keeps the full sequence with SDOM_OR2's, since the
 kind is one. With trapezoidal trials at ``reltol=1e-3`` three kinds had
-failed, by 0.10 ps to 0.22 ps, and at ``reltol=1e-4`` all twelve passed, but
+failed, by 0.10 ps to 0.22 ps, and at ``reltol=1e-4`` all twelve kinds of that time passed, but
 those trials moved constraint values by up to 2.5 ps, as below.
 
 The same test runs every arc of SDOM_OR2, DOM_OR2 and the three kit cells (of
@@ -537,10 +598,12 @@ benches dom_or2_constraints and sdom_or2_constraints run
 simulates. It reads the first table entry of each such constraint from the
 Liberty, runs its own deck at that value and at a value 30 % and at least
 10 ps short of it, and prints the margin of the architecture's criterion.
-Specification rows require a margin of at least 0 at the value and a miss of
-at least 1 % of VDD short of it.
+Each deck runs at the load of the search, and the CLK-low widths at both of
+their loads. Specification rows require a margin of at least 0 at the value
+at each load, and a miss of at least 1 % of VDD short of it at the load that
+misses most.
 
-.. list-table:: Second simulation in ``.ci/run`` at commit 522b2ba, worst
+.. list-table:: Second simulation in ``.ci/run`` at commit 6e353c9, worst
    corner of each row
    :header-rows: 1
    :widths: 34 22 22 22
@@ -550,33 +613,37 @@ at least 1 % of VDD short of it.
      - least margin at the value
      - least miss short of it
    * - DOM_OR2 setup_rising of A
-     - −26.0 ps
-     - 0.94 % of VDD
-     - 8.2 % of VDD
+     - −26.7 ps
+     - 1.02 % of VDD
+     - 8.05 % of VDD
    * - DOM_OR2 hold_rising of A
-     - 118.4 ps
-     - 5.6 % of VDD
+     - 118.2 ps
+     - 5.67 % of VDD
      - 90 % of VDD
    * - DOM_OR2 CLK high
      - 2179 ps
-     - 0.46 % of VDD
+     - 0.44 % of VDD
      - 16.7 % of VDD
    * - DOM_OR2 CLK low
-     - 66.5 ps
-     - 1.9 % of VDD
-     - 27.0 % of VDD
+     - 134.3 ps
+     - 13.2 % of VDD at 0.3 pF, 0.52 % at 1 fF
+     - 0.81 % of VDD
    * - SDOM_OR2 CLK high
-     - 1797 ps
-     - 0.05 % of VDD
+     - 1796 ps
+     - 0.02 % of VDD
      - 26.8 % of VDD
    * - SDOM_OR2 CLK low
-     - 82.1 ps
-     - 2.1 % of VDD
-     - 26.4 % of VDD
+     - 81.8 ps
+     - 2.76 % of VDD at 0.108 pF, 2.84 % at 1 fF
+     - 26.8 % of VDD
 
 The CLK-high widths are long because they are taken at the largest load. At
 slow_1p08V_125C they are 3.35 ns for DOM_OR2 at 0.3 pF and 2.96 ns for
-SDOM_OR2 at 0.108 pF.
+SDOM_OR2 at 0.108 pF. The trial 30 % short of DOM_OR2's CLK-low width misses
+by 0.81 % of VDD at slow_1p08V_125C and 1 fF, under the 1 % of its row, and
+the row stands on signoff/pending. There N_DYN's peak stays between 88.6 %
+and 89.4 % of VDD for pulses from 110 ps to 170 ps while Y falls, in a sweep
+of the same deck on the working copy of commit 6e353c9.
 
 The project's own tests cover what signoff does not re-simulate.
 
@@ -615,8 +682,9 @@ The project's own tests cover what signoff does not re-simulate.
        passes at and above the ramp, the guard taken off a committed value,
        the committed value of each table entry, every margin just inside and
        just past its limit, the shared-table check and the larger of two
-       searches in both orders, a missing point, and four real searches on
-       the schematic SDOM_OR2 that fail 10 ps short
+       searches in both orders, the CLK-low width searched at both ends of
+       the load range, a missing point, and four real searches on the
+       schematic SDOM_OR2 that fail 10 ps short
    * - tests/test_char_session.py
      - reading a deck, where two decks part, the end of the prefix just
        inside and just past the quiet time, restarted runs of every arc and
@@ -632,8 +700,9 @@ The project's own tests cover what signoff does not re-simulate.
        orders, an entry in one library only, and a garbled file
    * - tests/test_char_second.py
      - the second simulation's margins on a stand-in cell just past and just
-       inside 90 %, the deepest miss and least margin in both orders, garbled
-       and failed runs
+       inside 90 %, the deepest miss and least margin in both orders, the
+       CLK-low width at both loads with the deeper miss short of it in both
+       orders, garbled and failed runs
    * - tests/test_violations.py
      - the violation netlist in OpenSTA at three corners, and its report
        reader on garbled input
@@ -932,22 +1001,28 @@ The second stage needs the levers named above before its cells are drawn.
 Later runs
 ----------
 
-Seven later runs of ``.ci/run``, set up the same way, passed with the same
-verdicts. Commit 624b1aa differs from 0d0a2be in a message, tests and
-documents. Commit d4922b6 adds the hardening benches of doc/hardening.rst to
-the sign-off, 41595ad only documents, 1f85cab a sixth copy to the holding
-bench, and fe8c4ce only documents. Commit 5fecfb3 adds the fingers of the SDOM
-generator, the sizing study with its tests, and the bench that reads the
-Liberty targets of SDOM_OR2, whose two rows stand open on signoff/pending.
-Commit bae8ea8 adds documents and the study's sixth candidate. During the
-runs at 624b1aa, 41595ad and 5fecfb3 other work ran on other cores of the
-machine, at 5fecfb3 a sizing run and a review on four of them. The runs at
-1f85cab, fe8c4ce and bae8ea8 had the machine to themselves, and still differ
-by 21 % in the whole run.
+Eight later runs of ``.ci/run``, set up the same way, passed. Commit 624b1aa
+differs from 0d0a2be in a message, tests and documents. Commit d4922b6 adds
+the hardening benches of doc/hardening.rst to the sign-off, 41595ad only
+documents, 1f85cab a sixth copy to the holding bench, and fe8c4ce only
+documents. Commit 5fecfb3 adds the fingers of the SDOM generator, the sizing
+study with its tests, and the bench that reads the Liberty targets of
+SDOM_OR2, whose two rows stand open on signoff/pending. Commit bae8ea8 adds
+documents and the study's sixth candidate. During the runs at 624b1aa, 41595ad
+and 5fecfb3 other work ran on other cores of the machine, at 5fecfb3 a sizing
+run and a review on four of them. The runs at 1f85cab, fe8c4ce and bae8ea8 had
+the machine to themselves, and still differ by 21 % in the whole run. Commit
+6e353c9 adds the search of each domino cell's CLK-low width at 1 fF, 12
+searches at the three corners that took 5.5 s of run time, and the second
+simulation of that width at 1 fF. Its run had the machine to itself and took
+620 s, about half of every earlier run, with the same verdicts but for the
+short trial of DOM_OR2's CLK-low width, whose row stands on signoff/pending.
+Its delay runs of SDOM_OR2 took 1.36 s each against 2.04 s at commit 1f85cab,
+so the machine itself ran faster.
 
 .. list-table:: Steps of the later runs, wall time in s
    :header-rows: 1
-   :widths: 23 9 9 9 9 9 9 9 14
+   :widths: 22 8 8 8 8 8 8 8 8 14
 
    * - step
      - 624b1aa
@@ -957,6 +1032,7 @@ by 21 % in the whole run.
      - fe8c4ce
      - 5fecfb3
      - bae8ea8
+     - 6e353c9
      - budget, central cells
    * - install, layouts, LEF, spacing rule, extraction
      - 17
@@ -966,6 +1042,7 @@ by 21 % in the whole run.
      - 18
      - 17
      - 17
+     - 10
      - 2 min
    * - pytest
      - 92
@@ -975,6 +1052,7 @@ by 21 % in the whole run.
      - 101
      - 106
      - 100
+     - 57
      - 1 min
    * - characterisation, three corners
      - 311
@@ -984,6 +1062,7 @@ by 21 % in the whole run.
      - 314
      - 365
      - 323
+     - 172
      - 3 + 3 min
    * - kit reference, typ_1p20V_25C
      - 122
@@ -993,6 +1072,7 @@ by 21 % in the whole run.
      - 140
      - 146
      - 128
+     - 59
      - 2 min
    * - block place and route, and its timing
      - 55
@@ -1002,6 +1082,7 @@ by 21 % in the whole run.
      - 58
      - 63
      - 54
+     - 24
      - 1 min
    * - ``signoff run`` of both configurations
      - 626
@@ -1011,6 +1092,7 @@ by 21 % in the whole run.
      - 700
      - 870
      - 742
+     - 299
      - 9 min
    * - whole run
      - 1,223
@@ -1020,6 +1102,7 @@ by 21 % in the whole run.
      - 1,331
      - 1,567
      - 1,364
+     - 620
      - 21 min
 
 At commit 1f85cab the kit reference took 96 s, within its 2 minutes, and the

@@ -317,6 +317,13 @@ covers each finding, or the issue that builds its part.
        again by the rows sdom_or2_width_high_works and
        sdom_or2_width_high_short_fails of the bench sdom_or2_constraints.
      - covered at commit 522b2ba
+   * - 16a
+     - DOM_OR2's CLK-low width, searched at 0.3 pF only, failed at 1 fF with
+       a false 1 on Y.
+     - serious
+     - Both loads searched, the larger published; the rows
+       dom_or2_width_low_light_works and sdom_or2_width_low_light_works.
+     - covered in CI at commit 6e353c9
    * - 17
      - Constraint budget short by an order of magnitude.
      - serious
