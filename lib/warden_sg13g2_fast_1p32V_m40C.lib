@@ -83,84 +83,108 @@ library (warden_sg13g2_fast_1p32V_m40C) {
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (TIMING_DELAY) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
+          index_2 ("0.001, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.0864, 0.108, 0.144, 0.18, 0.24, 0.3");
           values ( \
-            "0.0154403, 0.0557506, 0.0832581, 0.128682, 0.204675, 0.331257, 0.542106", \
-            "0.0288137, 0.0871136, 0.114757, 0.160195, 0.236217, 0.362762, 0.573869", \
-            "0.035326, 0.114851, 0.146332, 0.191744, 0.26765, 0.394338, 0.605317", \
-            "0.0431783, 0.152814, 0.197655, 0.254267, 0.331343, 0.457761, 0.668667", \
-            "0.0517557, 0.201756, 0.265489, 0.347213, 0.45154, 0.585518, 0.796244", \
-            "0.0584977, 0.261966, 0.350774, 0.466876, 0.617756, 0.809688, 1.05157", \
-            "0.0589118, 0.332732, 0.454491, 0.615425, 0.828817, 1.10578, 1.45903" \
+            "0.0154523, 0.0206373, 0.0257304, 0.0358056, 0.0556893, 0.0832486, 0.12868, 0.166667, 0.204677, 0.267986, 0.331201, 0.436665, 0.542222", \
+            "0.0238977, 0.0332783, 0.0403771, 0.0513891, 0.0712762, 0.0988645, 0.144343, 0.182369, 0.220407, 0.283718, 0.347042, 0.452559, 0.557895", \
+            "0.0288047, 0.0411047, 0.0505268, 0.0652473, 0.0871117, 0.114665, 0.160143, 0.198176, 0.236202, 0.299509, 0.362873, 0.468385, 0.573707", \
+            "0.0352592, 0.051637, 0.0643867, 0.0846278, 0.11481, 0.146248, 0.191719, 0.229715, 0.267691, 0.330967, 0.394365, 0.499853, 0.60525", \
+            "0.0432149, 0.0651004, 0.0823958, 0.110301, 0.152789, 0.197582, 0.254277, 0.293332, 0.331299, 0.394565, 0.457844, 0.563225, 0.668713", \
+            "0.0482366, 0.0742231, 0.0948411, 0.128386, 0.18005, 0.235228, 0.305451, 0.353239, 0.39491, 0.458487, 0.521677, 0.626953, 0.732432", \
+            "0.0517546, 0.0810849, 0.10446, 0.142602, 0.201725, 0.265406, 0.34712, 0.40293, 0.451518, 0.52203, 0.585608, 0.690946, 0.796153", \
+            "0.0562367, 0.0909438, 0.118819, 0.164441, 0.23566, 0.313062, 0.413753, 0.483027, 0.543582, 0.63133, 0.707673, 0.818562, 0.923903", \
+            "0.0584856, 0.0977553, 0.129294, 0.181077, 0.26207, 0.350751, 0.466716, 0.547193, 0.617868, 0.720398, 0.809814, 0.939024, 1.05162", \
+            "0.0599603, 0.106258, 0.143702, 0.205397, 0.302464, 0.409178, 0.55005, 0.648599, 0.735483, 0.862779, 0.974287, 1.13573, 1.27607", \
+            "0.0591216, 0.110797, 0.152969, 0.222738, 0.33288, 0.454308, 0.615389, 0.728435, 0.828868, 0.976321, 1.10577, 1.29448, 1.45901" \
           );
         }
         rise_transition (TIMING_DELAY) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
+          index_2 ("0.001, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.0864, 0.108, 0.144, 0.18, 0.24, 0.3");
           values ( \
-            "0.00956468, 0.0663224, 0.106356, 0.172838, 0.284813, 0.470167, 0.781613", \
-            "0.0250279, 0.0718003, 0.107531, 0.173063, 0.284504, 0.470788, 0.781866", \
-            "0.0353321, 0.0896156, 0.119404, 0.177078, 0.284605, 0.471124, 0.780228", \
-            "0.0518388, 0.127406, 0.15774, 0.204649, 0.297112, 0.471358, 0.7819", \
-            "0.0790738, 0.184757, 0.227892, 0.283689, 0.360183, 0.506523, 0.788187", \
-            "0.125287, 0.271782, 0.333013, 0.413085, 0.51533, 0.647033, 0.879051", \
-            "0.207958, 0.408365, 0.493888, 0.607036, 0.754798, 0.943093, 1.18626" \
+            "0.00951737, 0.0154765, 0.0224098, 0.0368849, 0.0658192, 0.106052, 0.173029, 0.228728, 0.284355, 0.377837, 0.470432, 0.625591, 0.781205", \
+            "0.0186098, 0.0248712, 0.0295138, 0.0404553, 0.0663207, 0.106237, 0.172815, 0.228502, 0.284823, 0.377725, 0.470742, 0.62623, 0.77993", \
+            "0.0250234, 0.0332836, 0.0396308, 0.0495029, 0.0715361, 0.107612, 0.172715, 0.228619, 0.284826, 0.377616, 0.470892, 0.626199, 0.780386", \
+            "0.0353134, 0.0464103, 0.0551979, 0.0687189, 0.0892565, 0.119337, 0.176758, 0.229633, 0.28478, 0.377368, 0.471044, 0.626041, 0.780952", \
+            "0.051921, 0.0672211, 0.0791776, 0.0983247, 0.127147, 0.157521, 0.204509, 0.249118, 0.296951, 0.381813, 0.47181, 0.625453, 0.781462", \
+            "0.0659378, 0.0844931, 0.0990518, 0.122325, 0.157705, 0.194971, 0.242998, 0.282042, 0.324238, 0.401442, 0.484012, 0.628239, 0.781524", \
+            "0.078873, 0.100083, 0.116647, 0.143566, 0.184338, 0.227833, 0.283387, 0.321379, 0.360073, 0.430209, 0.506879, 0.643294, 0.787008", \
+            "0.103023, 0.128071, 0.14843, 0.180895, 0.230469, 0.283998, 0.352339, 0.399193, 0.440674, 0.503258, 0.570431, 0.691963, 0.822018", \
+            "0.125119, 0.153562, 0.176971, 0.214154, 0.271238, 0.333112, 0.412759, 0.467437, 0.515096, 0.585493, 0.647524, 0.757261, 0.878429", \
+            "0.167417, 0.201188, 0.229067, 0.273786, 0.343171, 0.41832, 0.516493, 0.584068, 0.643131, 0.72922, 0.80563, 0.915522, 1.01979", \
+            "0.208151, 0.246117, 0.276433, 0.328269, 0.407657, 0.493996, 0.606672, 0.684945, 0.754766, 0.855441, 0.943258, 1.07172, 1.18511" \
           );
         }
         cell_fall (TIMING_DELAY) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
+          index_2 ("0.001, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.0864, 0.108, 0.144, 0.18, 0.24, 0.3");
           values ( \
-            "0.0148388, 0.048863, 0.0719852, 0.110118, 0.173925, 0.280263, 0.457467", \
-            "0.0297363, 0.0820765, 0.105218, 0.143413, 0.207271, 0.313645, 0.490872", \
-            "0.0378799, 0.110151, 0.13833, 0.176728, 0.240527, 0.346871, 0.524086", \
-            "0.0492162, 0.150373, 0.190692, 0.241385, 0.307638, 0.413837, 0.590946", \
-            "0.0643441, 0.205029, 0.263364, 0.337173, 0.430745, 0.54863, 0.725443", \
-            "0.0846321, 0.278758, 0.361157, 0.467487, 0.604287, 0.776776, 0.992939", \
-            "0.111798, 0.376052, 0.491166, 0.641785, 0.838335, 1.09034, 1.40863" \
+            "0.0148358, 0.0193553, 0.0236556, 0.032115, 0.0488132, 0.0719383, 0.110097, 0.142012, 0.173921, 0.227094, 0.280262, 0.368868, 0.457465", \
+            "0.0239671, 0.0324173, 0.0387709, 0.0486011, 0.0653138, 0.0884818, 0.126681, 0.158628, 0.19055, 0.243743, 0.296918, 0.385536, 0.474146", \
+            "0.0297026, 0.0409374, 0.0494405, 0.0626495, 0.0820458, 0.105188, 0.14339, 0.175333, 0.207261, 0.260458, 0.31364, 0.402265, 0.490871", \
+            "0.0378612, 0.0530567, 0.0647194, 0.0830701, 0.110177, 0.138262, 0.176689, 0.208607, 0.240514, 0.293694, 0.346861, 0.435479, 0.524084", \
+            "0.0491456, 0.069904, 0.0860141, 0.111707, 0.150322, 0.190632, 0.241349, 0.275771, 0.307631, 0.36073, 0.413833, 0.502389, 0.590945", \
+            "0.0576102, 0.0823896, 0.101845, 0.133064, 0.180439, 0.23043, 0.293574, 0.336347, 0.373557, 0.428134, 0.481187, 0.569654, 0.65814", \
+            "0.0643404, 0.0926059, 0.114826, 0.150616, 0.205254, 0.263314, 0.337135, 0.387232, 0.430755, 0.493692, 0.548646, 0.637037, 0.72547", \
+            "0.0753755, 0.109149, 0.13589, 0.179172, 0.245717, 0.317028, 0.408611, 0.471174, 0.525622, 0.604282, 0.672575, 0.771311, 0.860075", \
+            "0.0844703, 0.122622, 0.153045, 0.202435, 0.278814, 0.361097, 0.467437, 0.540505, 0.604315, 0.69664, 0.776806, 0.892489, 0.992975", \
+            "0.0993078, 0.144388, 0.180769, 0.240147, 0.332557, 0.432822, 0.563315, 0.653626, 0.732922, 0.848262, 0.948725, 1.09388, 1.21976", \
+            "0.111768, 0.16216, 0.203337, 0.270785, 0.376276, 0.49132, 0.641774, 0.746291, 0.838366, 0.97281, 1.09037, 1.26074, 1.40867" \
           );
         }
         fall_transition (TIMING_DELAY) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
+          index_2 ("0.001, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.0864, 0.108, 0.144, 0.18, 0.24, 0.3");
           values ( \
-            "0.00793022, 0.0528731, 0.084758, 0.137731, 0.226583, 0.374831, 0.621831", \
-            "0.0225685, 0.059171, 0.0866545, 0.137719, 0.226615, 0.37483, 0.621811", \
-            "0.0326106, 0.0772124, 0.0990021, 0.143161, 0.226807, 0.374833, 0.621831", \
-            "0.0491675, 0.112081, 0.136478, 0.171496, 0.241566, 0.376758, 0.621798", \
-            "0.0768696, 0.166768, 0.20169, 0.246683, 0.306084, 0.415721, 0.631909", \
-            "0.123911, 0.252877, 0.303144, 0.36839, 0.451846, 0.558269, 0.72853", \
-            "0.207525, 0.389791, 0.462807, 0.557002, 0.678473, 0.832029, 1.02706" \
+            "0.00793729, 0.0125278, 0.0179023, 0.0294226, 0.052476, 0.0846068, 0.137713, 0.182175, 0.226585, 0.300752, 0.374834, 0.498213, 0.621725", \
+            "0.0163688, 0.0213366, 0.0251757, 0.0333175, 0.0533109, 0.0845815, 0.137701, 0.182141, 0.226619, 0.300694, 0.374793, 0.498243, 0.621708", \
+            "0.0225004, 0.029246, 0.0343603, 0.0423927, 0.0588386, 0.0865401, 0.137712, 0.182177, 0.226595, 0.300756, 0.374835, 0.498204, 0.621734", \
+            "0.0326054, 0.0420674, 0.0491411, 0.0600424, 0.0767628, 0.0988749, 0.142989, 0.183813, 0.226799, 0.300689, 0.374772, 0.498242, 0.621729", \
+            "0.0494313, 0.0623131, 0.0723351, 0.0881938, 0.111531, 0.136293, 0.171422, 0.204922, 0.241565, 0.307203, 0.376754, 0.498232, 0.621752", \
+            "0.0636892, 0.0798729, 0.0922795, 0.111565, 0.140528, 0.170872, 0.209846, 0.238533, 0.270166, 0.328373, 0.391494, 0.503935, 0.622601", \
+            "0.0768416, 0.0955751, 0.110021, 0.132497, 0.166128, 0.20154, 0.24651, 0.27758, 0.306056, 0.358136, 0.415689, 0.520075, 0.631762", \
+            "0.101252, 0.123899, 0.141735, 0.169956, 0.211365, 0.255361, 0.311212, 0.349298, 0.38284, 0.432178, 0.48091, 0.571614, 0.671342", \
+            "0.123936, 0.15027, 0.171132, 0.203531, 0.2518, 0.302949, 0.368162, 0.412586, 0.451473, 0.508169, 0.558273, 0.638902, 0.728498", \
+            "0.166566, 0.197979, 0.22346, 0.263899, 0.323985, 0.387253, 0.46821, 0.523639, 0.5721, 0.642221, 0.703551, 0.793282, 0.873087", \
+            "0.207571, 0.243203, 0.272402, 0.318454, 0.388658, 0.462643, 0.556997, 0.621612, 0.678276, 0.760346, 0.831937, 0.935822, 1.02707" \
           );
         }
       }
       internal_power () {
         related_pin : "A";
         rise_power (POWER) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
+          index_2 ("0.001, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.0864, 0.108, 0.144, 0.18, 0.24, 0.3");
           values ( \
-            "0.00533823, 0.00583698, 0.00590188, 0.00594643, 0.00597577, 0.00599429, 0.00600574", \
-            "0.00581033, 0.00566866, 0.00572923, 0.00580189, 0.0058692, 0.00592171, 0.00595869", \
-            "0.00658503, 0.00591167, 0.00585925, 0.00585561, 0.00588267, 0.00591927, 0.00595226", \
-            "0.00833637, 0.00683785, 0.00654277, 0.0063147, 0.00616527, 0.00608393, 0.00604604", \
-            "0.0121099, 0.0093884, 0.00866743, 0.00797942, 0.00737833, 0.00691155, 0.00658313", \
-            "0.0199499, 0.0155576, 0.0141408, 0.0126461, 0.0111525, 0.00978374, 0.00863989", \
-            "0.0359667, 0.0294994, 0.0270386, 0.0242299, 0.021183, 0.0180849, 0.0151475" \
+            "0.00533581, 0.00548992, 0.00559602, 0.00572213, 0.0058361, 0.00590128, 0.00594605, 0.00596424, 0.00597552, 0.00598707, 0.00599413, 0.0060013, 0.00600564", \
+            "0.00548507, 0.00547498, 0.00549682, 0.00556033, 0.00566882, 0.00576204, 0.00584306, 0.00588056, 0.00590523, 0.0059317, 0.0059485, 0.00596603, 0.00597692", \
+            "0.00580865, 0.00570474, 0.0056604, 0.00563751, 0.00566809, 0.0057288, 0.00580157, 0.00584105, 0.00586896, 0.00590058, 0.00592155, 0.00594417, 0.00595859", \
+            "0.00658311, 0.00634658, 0.00620632, 0.00604573, 0.00591142, 0.00585898, 0.00585525, 0.00586817, 0.00588231, 0.00590286, 0.00591897, 0.00593849, 0.00595204", \
+            "0.00833341, 0.00790945, 0.00762565, 0.00725235, 0.0068363, 0.0065415, 0.00631365, 0.00621999, 0.0061644, 0.00611184, 0.00608324, 0.00605819, 0.00604551", \
+            "0.0101901, 0.00963177, 0.00923659, 0.00868944, 0.00803349, 0.00751664, 0.00705458, 0.00683283, 0.00668483, 0.00652566, 0.00642549, 0.00632288, 0.00626081", \
+            "0.0120977, 0.0114339, 0.0109481, 0.010252, 0.00938225, 0.00866168, 0.00797397, 0.0076209, 0.00737334, 0.00709311, 0.00690725, 0.00670706, 0.00657993", \
+            "0.0159859, 0.0151606, 0.0145325, 0.013592, 0.0123485, 0.0112598, 0.0101516, 0.00954359, 0.00909519, 0.00855946, 0.00818374, 0.00775658, 0.00747084", \
+            "0.0199318, 0.0189835, 0.0182447, 0.0171089, 0.0155482, 0.0141302, 0.0126352, 0.011786, 0.0111425, 0.0103502, 0.0097762, 0.00910185, 0.00863587", \
+            "0.0279086, 0.0267769, 0.0258693, 0.0244296, 0.0223544, 0.020367, 0.018175, 0.0168813, 0.0158717, 0.0145856, 0.0136181, 0.0124347, 0.0115822", \
+            "0.035949, 0.0346828, 0.0336476, 0.0319737, 0.0294906, 0.0270271, 0.0242178, 0.0225194, 0.0211719, 0.0194223, 0.018077, 0.016391, 0.0151442" \
           );
         }
         fall_power (POWER) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
+          index_2 ("0.001, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.0864, 0.108, 0.144, 0.18, 0.24, 0.3");
           values ( \
-            "-0.00106679, -0.000552096, -0.000496609, -0.000459465, -0.000435394, -0.000420334, -0.000411055", \
-            "-0.000711138, -0.000734481, -0.000658918, -0.000584444, -0.000522858, -0.000478004, -0.000447701", \
-            "2.24477e-05, -0.000556855, -0.00057135, -0.000550147, -0.000513804, -0.000478287, -0.00045036", \
-            "0.00175166, 0.000248324, 2.91613e-06, -0.000170731, -0.000276962, -0.000334285, -0.000363574", \
-            "0.00553031, 0.00259754, 0.00190739, 0.00128469, 0.000767701, 0.000378722, 0.000105493", \
-            "0.0135086, 0.00857752, 0.00708933, 0.00559935, 0.0041829, 0.00293802, 0.00192798", \
-            "0.029801, 0.0224159, 0.0196802, 0.0166601, 0.0135452, 0.0105367, 0.00779936" \
+            "-0.00106678, -0.000885537, -0.000774745, -0.000653729, -0.000552082, -0.000496603, -0.000459463, -0.000444568, -0.000435392, -0.000426026, -0.00042029, -0.000414453, -0.000410916", \
+            "-0.000988679, -0.000966499, -0.000920549, -0.000830356, -0.000708202, -0.00061726, -0.000544575, -0.000512451, -0.000491763, -0.000469925, -0.000456221, -0.000442035, -0.00043329", \
+            "-0.000708145, -0.00078872, -0.000810732, -0.00079883, -0.000733033, -0.000657945, -0.000583811, -0.000547227, -0.000522454, -0.000495284, -0.000477707, -0.000459088, -0.000447405", \
+            "3.63082e-05, -0.000198173, -0.00032607, -0.000458195, -0.000546403, -0.000562823, -0.000543684, -0.000524946, -0.000509244, -0.000489419, -0.000475211, -0.00045903, -0.000448292", \
+            "0.00176997, 0.00131037, 0.00101528, 0.000647321, 0.000266844, 1.92352e-05, -0.000157385, -0.000226475, -0.00026697, -0.000305594, -0.000327332, -0.000347595, -0.000358913", \
+            "0.00360886, 0.00298697, 0.00255783, 0.00198556, 0.001342, 0.00086803, 0.000469752, 0.000286949, 0.000167399, 4.01411e-05, -3.99657e-05, -0.000122985, -0.000174316", \
+            "0.00551801, 0.00476976, 0.00423158, 0.0034807, 0.00259152, 0.0019004, 0.00127717, 0.000970527, 0.000760386, 0.000526419, 0.000372706, 0.000207271, 0.000101467", \
+            "0.00965063, 0.00871062, 0.00800203, 0.00695746, 0.00562424, 0.00451642, 0.003442, 0.00287103, 0.00245699, 0.00196869, 0.0016291, 0.00124398, 0.000985598", \
+            "0.0134906, 0.012406, 0.0115653, 0.0102857, 0.00857141, 0.00708104, 0.0055912, 0.00477818, 0.00417635, 0.00345071, 0.00293469, 0.00233711, 0.00192831", \
+            "0.0215989, 0.0203015, 0.0192622, 0.0176214, 0.0152906, 0.0131203, 0.0108295, 0.00953322, 0.00854752, 0.0073209, 0.00641745, 0.0053325, 0.00456309", \
+            "0.0297891, 0.0283373, 0.0271494, 0.0252326, 0.0224153, 0.0196755, 0.0166547, 0.0148974, 0.0135411, 0.011825, 0.0105359, 0.00895254, 0.00780224" \
           );
         }
       }

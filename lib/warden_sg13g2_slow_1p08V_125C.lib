@@ -83,84 +83,108 @@ library (warden_sg13g2_slow_1p08V_125C) {
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (TIMING_DELAY) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
+          index_2 ("0.001, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.0864, 0.108, 0.144, 0.18, 0.24, 0.3");
           values ( \
-            "0.0285128, 0.127452, 0.194959, 0.306661, 0.493477, 0.804999, 1.3244", \
-            "0.0579344, 0.162183, 0.23015, 0.341926, 0.529041, 0.840705, 1.36015", \
-            "0.0757689, 0.197244, 0.265248, 0.377092, 0.564301, 0.876033, 1.39549", \
-            "0.0994764, 0.267921, 0.336061, 0.44798, 0.635126, 0.946913, 1.4665", \
-            "0.128039, 0.380679, 0.473617, 0.59062, 0.777646, 1.08933, 1.60888", \
-            "0.161712, 0.533992, 0.676431, 0.849369, 1.06357, 1.37514, 1.89403", \
-            "0.195682, 0.732389, 0.947486, 1.21222, 1.53958, 1.93941, 2.46684" \
+            "0.0285133, 0.0414597, 0.0539462, 0.0785465, 0.127272, 0.194894, 0.306652, 0.400088, 0.493611, 0.649342, 0.805173, 1.0647, 1.32436", \
+            "0.0453525, 0.058393, 0.0708948, 0.0956395, 0.144593, 0.212414, 0.324219, 0.417785, 0.511193, 0.667095, 0.822699, 1.08249, 1.34198", \
+            "0.0579969, 0.0754658, 0.0884145, 0.113105, 0.16211, 0.229966, 0.341933, 0.435454, 0.529049, 0.68483, 0.840719, 1.10026, 1.35999", \
+            "0.0757613, 0.101204, 0.119877, 0.148242, 0.19717, 0.265064, 0.376989, 0.470675, 0.564197, 0.72008, 0.87592, 1.13553, 1.39531", \
+            "0.0993665, 0.137062, 0.16495, 0.207257, 0.267906, 0.33597, 0.447968, 0.541544, 0.635201, 0.791042, 0.947005, 1.20659, 1.4664", \
+            "0.115491, 0.162938, 0.198275, 0.252194, 0.32935, 0.407354, 0.519274, 0.612771, 0.70644, 0.862218, 1.01823, 1.27774, 1.53766", \
+            "0.127958, 0.18344, 0.225114, 0.289095, 0.380946, 0.473517, 0.590714, 0.684238, 0.777832, 0.933626, 1.08956, 1.34913, 1.60894", \
+            "0.14705, 0.215329, 0.267403, 0.348424, 0.465855, 0.584318, 0.729584, 0.827268, 0.920842, 1.07652, 1.23236, 1.49188, 1.75154", \
+            "0.161205, 0.239871, 0.300427, 0.395699, 0.535074, 0.676358, 0.849521, 0.964613, 1.06372, 1.21958, 1.37524, 1.63468, 1.89438", \
+            "0.181462, 0.276824, 0.351194, 0.469496, 0.645536, 0.826386, 1.04851, 1.19605, 1.32265, 1.50323, 1.66148, 1.92078, 2.18051", \
+            "0.195612, 0.30418, 0.389617, 0.526729, 0.733113, 0.947326, 1.21244, 1.38869, 1.53992, 1.75511, 1.93985, 2.20718, 2.46694" \
           );
         }
         rise_transition (TIMING_DELAY) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
+          index_2 ("0.001, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.0864, 0.108, 0.144, 0.18, 0.24, 0.3");
           values ( \
-            "0.0196842, 0.159514, 0.255922, 0.415406, 0.683875, 1.13342, 1.88173", \
-            "0.0349971, 0.159813, 0.255603, 0.416064, 0.684636, 1.13285, 1.87638", \
-            "0.0516573, 0.161838, 0.255767, 0.416151, 0.684637, 1.13208, 1.87677", \
-            "0.0788041, 0.18575, 0.265065, 0.416463, 0.684522, 1.13342, 1.87927", \
-            "0.120584, 0.264387, 0.324028, 0.447391, 0.688997, 1.13351, 1.88066", \
-            "0.187282, 0.405886, 0.48326, 0.585203, 0.773281, 1.15594, 1.88201", \
-            "0.294404, 0.627307, 0.745859, 0.89243, 1.07733, 1.36914, 1.96956" \
+            "0.019716, 0.0370237, 0.0544623, 0.0892409, 0.158721, 0.255739, 0.416214, 0.54965, 0.68458, 0.907629, 1.13212, 1.50499, 1.87961", \
+            "0.0247281, 0.0384432, 0.0544557, 0.0890437, 0.158675, 0.255815, 0.415671, 0.550328, 0.683503, 0.908424, 1.13102, 1.50546, 1.87779", \
+            "0.0349661, 0.0456183, 0.0590355, 0.0900288, 0.158746, 0.25571, 0.41622, 0.54954, 0.684635, 0.907469, 1.13228, 1.50541, 1.87996", \
+            "0.0516296, 0.0659584, 0.076377, 0.100681, 0.161057, 0.255659, 0.415526, 0.550311, 0.684208, 0.908027, 1.13204, 1.50674, 1.87979", \
+            "0.0787601, 0.0994181, 0.114968, 0.139043, 0.184949, 0.265137, 0.416523, 0.549386, 0.684693, 0.907246, 1.13244, 1.50586, 1.88032", \
+            "0.100999, 0.128267, 0.147851, 0.177418, 0.221981, 0.289884, 0.426563, 0.551759, 0.684713, 0.906601, 1.13264, 1.50675, 1.88086", \
+            "0.120911, 0.153568, 0.177234, 0.21191, 0.263445, 0.32377, 0.447348, 0.563425, 0.689431, 0.90722, 1.13246, 1.50592, 1.88037", \
+            "0.155306, 0.196957, 0.227626, 0.272784, 0.337935, 0.405388, 0.507768, 0.609086, 0.721473, 0.92164, 1.13511, 1.50482, 1.87945", \
+            "0.186476, 0.235292, 0.271874, 0.327075, 0.404382, 0.483326, 0.583122, 0.673279, 0.773205, 0.957364, 1.15647, 1.51064, 1.87992", \
+            "0.242533, 0.303084, 0.349311, 0.421704, 0.521748, 0.622356, 0.746255, 0.830495, 0.912541, 1.06754, 1.2439, 1.5623, 1.90388", \
+            "0.294185, 0.364429, 0.418352, 0.503963, 0.624423, 0.745637, 0.892525, 0.991333, 1.07816, 1.21206, 1.36783, 1.65474, 1.97034" \
           );
         }
         cell_fall (TIMING_DELAY) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
+          index_2 ("0.001, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.0864, 0.108, 0.144, 0.18, 0.24, 0.3");
           values ( \
-            "0.0264589, 0.110493, 0.167981, 0.262976, 0.422033, 0.687111, 1.12887", \
-            "0.0558694, 0.146375, 0.204057, 0.299159, 0.45832, 0.723463, 1.16527", \
-            "0.0742897, 0.18237, 0.240082, 0.335277, 0.494487, 0.759674, 1.20151", \
-            "0.100123, 0.253977, 0.313101, 0.408097, 0.567237, 0.832408, 1.27425", \
-            "0.134745, 0.366154, 0.451043, 0.555139, 0.713784, 0.978679, 1.42037", \
-            "0.178513, 0.524388, 0.653873, 0.811864, 1.00669, 1.27194, 1.71276", \
-            "0.234405, 0.737807, 0.936015, 1.17881, 1.47756, 1.84194, 2.30136" \
+            "0.0264498, 0.0374487, 0.0480582, 0.068949, 0.110374, 0.167904, 0.262951, 0.342488, 0.422026, 0.554565, 0.687111, 0.907986, 1.12888", \
+            "0.0432736, 0.0548824, 0.0655473, 0.0865964, 0.128215, 0.185866, 0.280997, 0.360571, 0.440122, 0.572689, 0.705243, 0.926143, 1.14703", \
+            "0.0559144, 0.0718885, 0.0835778, 0.104575, 0.146237, 0.20395, 0.299146, 0.378737, 0.458319, 0.590898, 0.723466, 0.944382, 1.16527", \
+            "0.0744813, 0.0976583, 0.114696, 0.14058, 0.182339, 0.240045, 0.335279, 0.414898, 0.494499, 0.627102, 0.759686, 0.980618, 1.20152", \
+            "0.100114, 0.134836, 0.160334, 0.198996, 0.254246, 0.313061, 0.408151, 0.487735, 0.567326, 0.699925, 0.832511, 1.05345, 1.27436", \
+            "0.119394, 0.162774, 0.195184, 0.244502, 0.314931, 0.385931, 0.481499, 0.560962, 0.640481, 0.773015, 0.90557, 1.12647, 1.34737", \
+            "0.134646, 0.185649, 0.223993, 0.282655, 0.366581, 0.450992, 0.555179, 0.634469, 0.713879, 0.846305, 0.978795, 1.19964, 1.4205", \
+            "0.159183, 0.22259, 0.270808, 0.345396, 0.452932, 0.561167, 0.693608, 0.78173, 0.861037, 0.993144, 1.12544, 1.34608, 1.56683", \
+            "0.178674, 0.252416, 0.308828, 0.396903, 0.524878, 0.654156, 0.812201, 0.917039, 1.00709, 1.14043, 1.27243, 1.49277, 1.71334", \
+            "0.209711, 0.300104, 0.369998, 0.480281, 0.642768, 0.80849, 1.01165, 1.14624, 1.26151, 1.42598, 1.56721, 1.78678, 2.00679", \
+            "0.234677, 0.338163, 0.419104, 0.547683, 0.739173, 0.936248, 1.17909, 1.34009, 1.47793, 1.6742, 1.8423, 2.08222, 2.30171" \
           );
         }
         fall_transition (TIMING_DELAY) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
+          index_2 ("0.001, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.0864, 0.108, 0.144, 0.18, 0.24, 0.3");
           values ( \
-            "0.0157968, 0.127417, 0.203996, 0.331481, 0.545306, 0.901472, 1.49539", \
-            "0.0307213, 0.127331, 0.203915, 0.331513, 0.545351, 0.901512, 1.49543", \
-            "0.0465298, 0.130881, 0.203959, 0.33142, 0.545203, 0.901298, 1.49523", \
-            "0.072783, 0.156475, 0.216288, 0.333301, 0.545258, 0.901351, 1.49528", \
-            "0.114535, 0.234412, 0.278856, 0.36953, 0.553878, 0.901283, 1.49522", \
-            "0.180661, 0.368691, 0.432095, 0.512781, 0.648129, 0.936531, 1.49583", \
-            "0.288658, 0.582774, 0.682623, 0.80526, 0.955062, 1.16451, 1.6097" \
+            "0.0157977, 0.029545, 0.0433921, 0.071096, 0.126521, 0.203785, 0.331445, 0.438351, 0.545297, 0.723341, 0.901372, 1.19837, 1.49544", \
+            "0.0210922, 0.0314096, 0.0437822, 0.0710934, 0.126545, 0.203808, 0.331496, 0.438339, 0.545289, 0.723276, 0.901502, 1.19826, 1.49531", \
+            "0.0307189, 0.0390376, 0.0488015, 0.0724552, 0.126536, 0.203748, 0.331524, 0.438294, 0.545376, 0.7233, 0.901524, 1.19835, 1.49549", \
+            "0.0465367, 0.0580006, 0.066911, 0.0842438, 0.130007, 0.203744, 0.331523, 0.438299, 0.545376, 0.723304, 0.901521, 1.19835, 1.49549", \
+            "0.0726582, 0.0903194, 0.103116, 0.122351, 0.155982, 0.216051, 0.332766, 0.438295, 0.545376, 0.723302, 0.901522, 1.19835, 1.49549", \
+            "0.094866, 0.117659, 0.13404, 0.158552, 0.194504, 0.243148, 0.34589, 0.442914, 0.545803, 0.723342, 0.901412, 1.19842, 1.49549", \
+            "0.114527, 0.142135, 0.161954, 0.191297, 0.233378, 0.278637, 0.368926, 0.457776, 0.553976, 0.723972, 0.901504, 1.19838, 1.49551", \
+            "0.149399, 0.185903, 0.212122, 0.24994, 0.303689, 0.358314, 0.433136, 0.50756, 0.591425, 0.7444, 0.908625, 1.19838, 1.49548", \
+            "0.180755, 0.22356, 0.255883, 0.302608, 0.367128, 0.431625, 0.512457, 0.574749, 0.647601, 0.785097, 0.93647, 1.20797, 1.49582", \
+            "0.237025, 0.291547, 0.332706, 0.395541, 0.480256, 0.563867, 0.665497, 0.733991, 0.794371, 0.904769, 1.03284, 1.2716, 1.5322", \
+            "0.288486, 0.352481, 0.402177, 0.477473, 0.580797, 0.682233, 0.803802, 0.884288, 0.954272, 1.05642, 1.16413, 1.37373, 1.6096" \
           );
         }
       }
       internal_power () {
         related_pin : "A";
         rise_power (POWER) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
+          index_2 ("0.001, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.0864, 0.108, 0.144, 0.18, 0.24, 0.3");
           values ( \
-            "0.0035784, 0.0038358, 0.00385405, 0.00386575, 0.0038731, 0.00387755, 0.00388042", \
-            "0.00342358, 0.00369823, 0.00375627, 0.00380019, 0.00383099, 0.00385121, 0.00386419", \
-            "0.0034523, 0.00362658, 0.0036929, 0.00375124, 0.0037966, 0.00382846, 0.00384968", \
-            "0.00359297, 0.00358531, 0.00363403, 0.00369227, 0.00374811, 0.00379314, 0.0038258", \
-            "0.00398081, 0.00367946, 0.00366533, 0.00367971, 0.00371547, 0.00375852, 0.00379749", \
-            "0.00491168, 0.00412366, 0.00398521, 0.0038817, 0.00382135, 0.0038019, 0.00380888", \
-            "0.00700545, 0.00540171, 0.00503474, 0.00469499, 0.00440364, 0.00418305, 0.00403856" \
+            "0.00357818, 0.00369577, 0.0037497, 0.00379933, 0.00383572, 0.00385401, 0.00386571, 0.00387028, 0.00387306, 0.00387584, 0.00387751, 0.00387911, 0.0038804", \
+            "0.00344392, 0.00353707, 0.00360162, 0.00368096, 0.00375561, 0.00379961, 0.00383037, 0.00384299, 0.00385084, 0.00385889, 0.0038638, 0.00386873, 0.00387204", \
+            "0.00342172, 0.00348297, 0.00353462, 0.00361068, 0.00369701, 0.00375531, 0.00379951, 0.00381849, 0.00383055, 0.00384312, 0.00385092, 0.00385886, 0.00386403", \
+            "0.0034509, 0.00347032, 0.00349637, 0.00354759, 0.00362574, 0.0036922, 0.00375072, 0.00377811, 0.00379624, 0.00381578, 0.00382822, 0.00384118, 0.00384954", \
+            "0.0035926, 0.00355782, 0.00354755, 0.00355139, 0.00358501, 0.00363375, 0.00369202, 0.0037245, 0.00374791, 0.00377487, 0.003793, 0.00381274, 0.00382572", \
+            "0.00377665, 0.00369944, 0.00366071, 0.00362582, 0.00361434, 0.00363254, 0.00367238, 0.00370038, 0.00372272, 0.00375056, 0.00377048, 0.00379322, 0.00380868", \
+            "0.00398094, 0.00386621, 0.00380234, 0.00373301, 0.00367978, 0.00366565, 0.00368001, 0.00369835, 0.00371572, 0.00373992, 0.0037587, 0.00378148, 0.00379763", \
+            "0.0044286, 0.00424604, 0.00413659, 0.0040049, 0.00387504, 0.00379762, 0.00375405, 0.00374553, 0.0037461, 0.00375409, 0.0037642, 0.0037799, 0.00379295", \
+            "0.0049095, 0.00466615, 0.00451468, 0.00432509, 0.0041235, 0.0039852, 0.00388168, 0.00384215, 0.00382134, 0.00380613, 0.0038019, 0.00380365, 0.0038089", \
+            "0.00592867, 0.00558007, 0.00535193, 0.0050545, 0.00471774, 0.0044629, 0.00424025, 0.0041351, 0.00406623, 0.00399477, 0.00395255, 0.0039135, 0.00389343", \
+            "0.00699357, 0.00655633, 0.00625965, 0.00586207, 0.0053973, 0.00503074, 0.00469133, 0.00451974, 0.0044004, 0.00426699, 0.00418044, 0.00409057, 0.00403668" \
           );
         }
         fall_power (POWER) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
+          index_2 ("0.001, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.0864, 0.108, 0.144, 0.18, 0.24, 0.3");
           values ( \
-            "-0.000364246, -0.000129509, -0.00011464, -0.000105224, -9.92974e-05, -9.55933e-05, -9.35152e-05", \
-            "-0.000547814, -0.000247029, -0.000195335, -0.000158072, -0.000132714, -0.000116293, -0.000106175", \
-            "-0.000519843, -0.000312473, -0.000248879, -0.000197256, -0.000159258, -0.000133429, -0.000116935", \
-            "-0.000364311, -0.000350112, -0.000297134, -0.000241789, -0.000193791, -0.00015761, -0.000132867", \
-            "5.20355e-05, -0.000248776, -0.000257423, -0.000239866, -0.000207742, -0.000174043, -0.000146411", \
-            "0.00114929, 0.00034614, 0.00018999, 6.84485e-05, -1.1745e-05, -5.56407e-05, -7.64697e-05", \
-            "0.003389, 0.00182844, 0.00143111, 0.00104903, 0.000710256, 0.000442286, 0.000250274" \
+            "-0.000364234, -0.000250577, -0.000202236, -0.000159669, -0.000129504, -0.000114647, -0.000105243, -0.000101588, -9.93434e-05, -9.70104e-05, -9.56019e-05, -9.4289e-05, -9.35765e-05", \
+            "-0.000516715, -0.000408614, -0.000340137, -0.00026284, -0.000195865, -0.000158554, -0.000133303, -0.000123121, -0.000116808, -0.00011029, -0.000106315, -0.000102396, -0.000100096", \
+            "-0.000547835, -0.000471959, -0.000411554, -0.000330145, -0.000247069, -0.000195374, -0.000158107, -0.00014255, -0.000132771, -0.000122601, -0.000116338, -0.000110042, -0.000106273", \
+            "-0.000520553, -0.000493184, -0.000458952, -0.000396718, -0.000312739, -0.000249096, -0.000197423, -0.000174365, -0.000159425, -0.000143545, -0.000133572, -0.000123341, -0.000117098", \
+            "-0.000369304, -0.000402289, -0.000409765, -0.00039861, -0.00035389, -0.000300362, -0.000244324, -0.000215561, -0.000195665, -0.000173438, -0.000158894, -0.000143449, -0.000133745", \
+            "-0.000161051, -0.000238103, -0.000277058, -0.000310404, -0.000315406, -0.000291464, -0.000251288, -0.000226303, -0.000207522, -0.000185198, -0.000169865, -0.000152969, -0.000142029", \
+            "5.73279e-05, -5.69302e-05, -0.000122163, -0.000193135, -0.00024459, -0.000254282, -0.000237747, -0.000221028, -0.000206455, -0.000187354, -0.000173281, -0.000156977, -0.000146007", \
+            "0.000535416, 0.000356978, 0.000245793, 0.000108649, -2.78979e-05, -0.000107404, -0.000150653, -0.000159963, -0.000161262, -0.00015752, -0.000152015, -0.000143439, -0.000136542", \
+            "0.00106563, 0.000832086, 0.00068057, 0.000484836, 0.00027101, 0.000122955, 1.22859e-05, -3.10775e-05, -5.55437e-05, -7.69802e-05, -8.74119e-05, -9.51956e-05, -9.82027e-05", \
+            "0.00226112, 0.00193586, 0.00171449, 0.00141449, 0.00105854, 0.000776866, 0.000521283, 0.000396521, 0.000312207, 0.000220332, 0.00016165, 0.000100546, 6.29183e-05", \
+            "0.00334826, 0.00294753, 0.00266598, 0.00227392, 0.00179342, 0.00139785, 0.00101915, 0.000823396, 0.000685334, 0.000528119, 0.000423197, 0.000309439, 0.000236709" \
           );
         }
       }

@@ -83,84 +83,108 @@ library (warden_sg13g2_typ_1p20V_25C) {
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (TIMING_DELAY) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
+          index_2 ("0.001, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.0864, 0.108, 0.144, 0.18, 0.24, 0.3");
           values ( \
-            "0.020534, 0.083883, 0.127321, 0.198572, 0.318011, 0.517134, 0.849017", \
-            "0.0421392, 0.117182, 0.160706, 0.232148, 0.351738, 0.5509, 0.882861", \
-            "0.0532095, 0.150751, 0.19415, 0.265683, 0.385318, 0.584601, 0.916493", \
-            "0.0674394, 0.207974, 0.261315, 0.333402, 0.452978, 0.652095, 0.983979", \
-            "0.0846, 0.285844, 0.365041, 0.463122, 0.589038, 0.788211, 1.12002", \
-            "0.102747, 0.386483, 0.50311, 0.649202, 0.832588, 1.06039, 1.39227", \
-            "0.118241, 0.509847, 0.677458, 0.892382, 1.16585, 1.50673, 1.92882" \
+            "0.0205301, 0.0288057, 0.0368437, 0.0526433, 0.083875, 0.127113, 0.198587, 0.258328, 0.318051, 0.417636, 0.517054, 0.683013, 0.848879", \
+            "0.0338831, 0.0449947, 0.0532632, 0.0690482, 0.100394, 0.143785, 0.21533, 0.275127, 0.334834, 0.434438, 0.53406, 0.699869, 0.865891", \
+            "0.0421479, 0.0572883, 0.0685422, 0.0858574, 0.117156, 0.160537, 0.232152, 0.291973, 0.351766, 0.451404, 0.550836, 0.716884, 0.882716", \
+            "0.0532148, 0.0745741, 0.0905286, 0.115041, 0.150732, 0.194093, 0.265673, 0.325502, 0.385347, 0.484991, 0.584521, 0.750554, 0.916269", \
+            "0.0675531, 0.0974308, 0.120324, 0.155963, 0.207944, 0.261226, 0.333434, 0.393212, 0.452967, 0.55262, 0.652163, 0.818061, 0.984104", \
+            "0.0771576, 0.113429, 0.141516, 0.185831, 0.251048, 0.317962, 0.401334, 0.461254, 0.521051, 0.620577, 0.720216, 0.886131, 1.05198", \
+            "0.084491, 0.125909, 0.158236, 0.209644, 0.286185, 0.365043, 0.463127, 0.529183, 0.589152, 0.688719, 0.788177, 0.954131, 1.11986", \
+            "0.0952559, 0.144916, 0.184113, 0.247088, 0.342207, 0.441434, 0.565307, 0.648578, 0.720519, 0.824772, 0.92449, 1.09015, 1.25612", \
+            "0.102645, 0.159186, 0.203998, 0.276346, 0.38663, 0.50307, 0.649303, 0.747666, 0.832568, 0.95474, 1.06045, 1.22638, 1.39233", \
+            "0.112606, 0.179886, 0.233732, 0.321292, 0.45619, 0.600527, 0.784401, 0.908739, 1.01639, 1.17103, 1.30459, 1.49611, 1.66467", \
+            "0.118135, 0.19437, 0.255541, 0.355466, 0.510344, 0.677369, 0.892199, 1.03877, 1.16616, 1.34904, 1.5067, 1.73324, 1.92861" \
           );
         }
         rise_transition (TIMING_DELAY) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
+          index_2 ("0.001, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.0864, 0.108, 0.144, 0.18, 0.24, 0.3");
           values ( \
-            "0.0126798, 0.103161, 0.165666, 0.269237, 0.442938, 0.733433, 1.21436", \
-            "0.0301896, 0.104021, 0.165628, 0.26932, 0.442704, 0.733274, 1.21532", \
-            "0.043381, 0.114258, 0.168782, 0.269121, 0.443441, 0.733404, 1.21792", \
-            "0.0639302, 0.15154, 0.194223, 0.280577, 0.443534, 0.732395, 1.21793", \
-            "0.0968093, 0.224811, 0.272843, 0.34115, 0.476364, 0.738949, 1.21681", \
-            "0.148624, 0.337155, 0.408004, 0.497872, 0.613379, 0.824897, 1.24015", \
-            "0.238417, 0.506477, 0.612754, 0.748166, 0.915726, 1.12867, 1.45698" \
+            "0.0126594, 0.0237264, 0.0350176, 0.0575206, 0.10267, 0.165438, 0.269445, 0.356259, 0.442643, 0.588353, 0.731928, 0.974802, 1.2175", \
+            "0.0219759, 0.0291923, 0.0377958, 0.0580591, 0.102575, 0.165532, 0.269031, 0.356369, 0.443175, 0.58774, 0.733089, 0.97323, 1.21681", \
+            "0.0302101, 0.0393605, 0.0464274, 0.0631764, 0.103482, 0.165402, 0.269482, 0.356198, 0.442842, 0.588369, 0.731964, 0.975015, 1.21736", \
+            "0.0434068, 0.0564234, 0.0661911, 0.0811838, 0.113964, 0.168433, 0.269507, 0.356012, 0.443199, 0.5883, 0.732645, 0.975263, 1.21681", \
+            "0.0642108, 0.083033, 0.0972369, 0.118828, 0.150978, 0.194203, 0.280188, 0.359978, 0.443235, 0.588239, 0.732531, 0.974085, 1.21753", \
+            "0.0810236, 0.104775, 0.122654, 0.149847, 0.189819, 0.231785, 0.30623, 0.377439, 0.455009, 0.590389, 0.733298, 0.974981, 1.21501", \
+            "0.0962452, 0.123739, 0.144878, 0.176893, 0.22394, 0.272781, 0.340803, 0.405212, 0.475896, 0.603529, 0.737552, 0.975209, 1.21707", \
+            "0.124027, 0.157588, 0.1837, 0.223961, 0.283722, 0.34478, 0.421801, 0.476989, 0.53739, 0.648946, 0.771723, 0.988467, 1.21953", \
+            "0.148986, 0.187093, 0.217388, 0.265652, 0.335728, 0.40774, 0.49753, 0.559043, 0.61348, 0.712739, 0.824692, 1.02548, 1.24102", \
+            "0.194694, 0.241244, 0.278268, 0.337798, 0.425671, 0.517371, 0.631032, 0.707049, 0.773341, 0.870458, 0.963988, 1.13872, 1.331", \
+            "0.238689, 0.291538, 0.333832, 0.401466, 0.504573, 0.61302, 0.747372, 0.836841, 0.915556, 1.02826, 1.12837, 1.28173, 1.45521" \
           );
         }
         cell_fall (TIMING_DELAY) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
+          index_2 ("0.001, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.0864, 0.108, 0.144, 0.18, 0.24, 0.3");
           values ( \
-            "0.0189281, 0.0695135, 0.104036, 0.160982, 0.25633, 0.415234, 0.680029", \
-            "0.0410601, 0.104557, 0.139224, 0.19626, 0.291691, 0.450648, 0.715488", \
-            "0.0534135, 0.139569, 0.174468, 0.23148, 0.326907, 0.485874, 0.750722", \
-            "0.0703513, 0.196246, 0.243097, 0.302611, 0.397885, 0.556759, 0.821584", \
-            "0.0927108, 0.276714, 0.346723, 0.433121, 0.540872, 0.699391, 0.963936", \
-            "0.121645, 0.385711, 0.490777, 0.620976, 0.782834, 0.982439, 1.24945", \
-            "0.158821, 0.529765, 0.683349, 0.878276, 1.12304, 1.42493, 1.79571" \
+            "0.0189281, 0.0255751, 0.0319831, 0.0445679, 0.0694562, 0.10397, 0.160966, 0.208649, 0.256324, 0.335782, 0.415233, 0.547637, 0.680044", \
+            "0.0323412, 0.0421139, 0.0493007, 0.0619163, 0.0869058, 0.12151, 0.178576, 0.226287, 0.27399, 0.353459, 0.432919, 0.565347, 0.697764", \
+            "0.0410643, 0.0544938, 0.0644009, 0.0795389, 0.104544, 0.139156, 0.196248, 0.243984, 0.291693, 0.371185, 0.450657, 0.58309, 0.715497", \
+            "0.053472, 0.0725823, 0.0867732, 0.10842, 0.139651, 0.174428, 0.231493, 0.279222, 0.326937, 0.406429, 0.485909, 0.618346, 0.750779", \
+            "0.0703773, 0.0978051, 0.118474, 0.150332, 0.196337, 0.243073, 0.302623, 0.350268, 0.397935, 0.477384, 0.556834, 0.689257, 0.821668", \
+            "0.0829244, 0.116427, 0.142081, 0.182036, 0.240186, 0.299269, 0.372308, 0.421731, 0.4693, 0.548636, 0.628022, 0.760367, 0.892747", \
+            "0.092686, 0.131592, 0.16138, 0.208159, 0.276777, 0.346771, 0.433158, 0.490947, 0.540938, 0.620167, 0.699465, 0.831731, 0.964048", \
+            "0.108772, 0.156008, 0.192565, 0.250542, 0.336756, 0.42556, 0.535396, 0.608694, 0.671821, 0.762437, 0.842472, 0.974487, 1.10664", \
+            "0.121664, 0.175749, 0.217847, 0.285054, 0.385892, 0.490685, 0.62099, 0.707999, 0.782859, 0.890054, 0.982436, 1.11749, 1.24942", \
+            "0.142208, 0.207138, 0.25833, 0.340611, 0.465498, 0.596989, 0.762303, 0.873218, 0.968711, 1.10531, 1.22269, 1.39066, 1.53548", \
+            "0.158761, 0.232244, 0.290912, 0.385484, 0.5301, 0.683625, 0.878294, 1.00969, 1.12314, 1.28553, 1.42506, 1.62439, 1.79581" \
           );
         }
         fall_transition (TIMING_DELAY) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
+          index_2 ("0.001, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.0864, 0.108, 0.144, 0.18, 0.24, 0.3");
           values ( \
-            "0.00967314, 0.076837, 0.123252, 0.200337, 0.329614, 0.545033, 0.904007", \
-            "0.0260487, 0.0786437, 0.123272, 0.200324, 0.32964, 0.545006, 0.904067", \
-            "0.0385794, 0.0902142, 0.128278, 0.200704, 0.329626, 0.545018, 0.904045", \
-            "0.0589042, 0.128175, 0.156485, 0.215458, 0.331862, 0.544968, 0.90413", \
-            "0.0913051, 0.195472, 0.232356, 0.280791, 0.371403, 0.556018, 0.903988", \
-            "0.143894, 0.302067, 0.358053, 0.42842, 0.516234, 0.654393, 0.944273", \
-            "0.234099, 0.467991, 0.554988, 0.662954, 0.795223, 0.957307, 1.17851" \
+            "0.00967591, 0.0177235, 0.0261096, 0.0428677, 0.0763784, 0.123093, 0.200344, 0.264946, 0.329571, 0.437314, 0.545137, 0.724645, 0.904243", \
+            "0.0182888, 0.0235856, 0.0295369, 0.043791, 0.0763917, 0.1231, 0.200302, 0.26494, 0.329646, 0.437374, 0.545069, 0.724612, 0.904247", \
+            "0.0260484, 0.0331531, 0.0386053, 0.0496454, 0.0780075, 0.123119, 0.20033, 0.264966, 0.329615, 0.437352, 0.545126, 0.724569, 0.90415", \
+            "0.0386601, 0.0488242, 0.0564595, 0.0681263, 0.0898963, 0.128077, 0.20051, 0.264917, 0.329624, 0.437356, 0.54511, 0.72464, 0.904261", \
+            "0.058725, 0.0744936, 0.0857445, 0.102513, 0.127384, 0.156286, 0.215231, 0.271646, 0.331825, 0.43738, 0.54506, 0.72452, 0.904165", \
+            "0.0759483, 0.0955018, 0.110087, 0.131782, 0.1628, 0.195085, 0.244055, 0.29296, 0.346846, 0.443612, 0.546276, 0.724642, 0.904261", \
+            "0.091204, 0.114682, 0.131849, 0.157856, 0.194595, 0.232227, 0.280464, 0.323016, 0.371297, 0.460135, 0.555991, 0.726055, 0.904231", \
+            "0.118893, 0.147928, 0.170024, 0.203473, 0.250922, 0.298619, 0.357769, 0.398439, 0.437437, 0.512325, 0.596297, 0.749519, 0.913951", \
+            "0.144287, 0.177658, 0.203677, 0.244108, 0.30079, 0.357922, 0.427765, 0.474825, 0.516188, 0.581038, 0.65461, 0.792743, 0.944416", \
+            "0.190047, 0.23296, 0.264989, 0.315891, 0.388546, 0.462422, 0.551991, 0.611277, 0.662694, 0.737033, 0.802533, 0.915273, 1.04448", \
+            "0.234133, 0.282443, 0.320566, 0.379159, 0.46637, 0.554737, 0.662441, 0.733272, 0.794185, 0.881275, 0.957118, 1.06796, 1.17842" \
           );
         }
       }
       internal_power () {
         related_pin : "A";
         rise_power (POWER) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
+          index_2 ("0.001, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.0864, 0.108, 0.144, 0.18, 0.24, 0.3");
           values ( \
-            "0.00437677, 0.0047747, 0.00481256, 0.0048376, 0.00485369, 0.00486368, 0.00486979", \
-            "0.00434073, 0.0045551, 0.00463961, 0.00471331, 0.00477019, 0.00480995, 0.00483614", \
-            "0.00452767, 0.00451106, 0.00457461, 0.00464842, 0.00471728, 0.00477173, 0.00481048", \
-            "0.00501365, 0.00462615, 0.00461143, 0.00463364, 0.00468067, 0.00473388, 0.00478015", \
-            "0.00616605, 0.0051811, 0.00500648, 0.00487916, 0.00480868, 0.00478837, 0.00479774", \
-            "0.00871761, 0.00677585, 0.00631466, 0.00588665, 0.00552271, 0.00525206, 0.00507766", \
-            "0.0141035, 0.0107435, 0.00978108, 0.00880239, 0.00785171, 0.00699935, 0.00630248" \
+            "0.00437677, 0.00452951, 0.00461488, 0.00470335, 0.00477462, 0.00481254, 0.00483757, 0.00484753, 0.00485365, 0.00485987, 0.00486365, 0.00486746, 0.00486976", \
+            "0.00428887, 0.00435955, 0.00442312, 0.00451973, 0.00463172, 0.00470818, 0.00476648, 0.00479159, 0.00480757, 0.00482428, 0.00483467, 0.00484535, 0.00485188", \
+            "0.00433921, 0.00435794, 0.00438915, 0.00445395, 0.00455418, 0.0046389, 0.00471277, 0.00474713, 0.00476981, 0.00479419, 0.0048097, 0.00482591, 0.00483598", \
+            "0.00452497, 0.00447571, 0.00446042, 0.00446445, 0.00450923, 0.00457309, 0.00464724, 0.00468766, 0.00471643, 0.00474925, 0.00477116, 0.00479491, 0.00481012", \
+            "0.00501373, 0.00486634, 0.00478358, 0.00469368, 0.00462648, 0.00461172, 0.00463381, 0.00465842, 0.00468076, 0.00471099, 0.00473394, 0.0047613, 0.00478017", \
+            "0.00557021, 0.00534197, 0.00520342, 0.00503545, 0.00486995, 0.00477358, 0.0047229, 0.00471495, 0.00471746, 0.00472895, 0.00474203, 0.00476142, 0.00477682", \
+            "0.00616354, 0.00586467, 0.00567573, 0.00543679, 0.00518088, 0.00500638, 0.00487903, 0.00483224, 0.00480847, 0.00479203, 0.00478815, 0.00479119, 0.00479755", \
+            "0.00740964, 0.0069923, 0.00671358, 0.00634517, 0.00592262, 0.00560091, 0.00532143, 0.00519126, 0.00510708, 0.00502094, 0.00497071, 0.00492469, 0.00490094", \
+            "0.00870409, 0.00819057, 0.00783411, 0.00734829, 0.00677112, 0.00631065, 0.00588311, 0.00566805, 0.00551957, 0.00535515, 0.00524949, 0.00514074, 0.00507579", \
+            "0.011364, 0.0107004, 0.0102161, 0.00952506, 0.00866381, 0.00794359, 0.00723326, 0.00685133, 0.00657285, 0.00624383, 0.00601607, 0.00576156, 0.00559522", \
+            "0.014083, 0.0133038, 0.0127173, 0.0118531, 0.010735, 0.00977155, 0.00879247, 0.00824892, 0.0078421, 0.0073465, 0.00699106, 0.00657798, 0.00629639" \
           );
         }
         fall_power (POWER) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
+          index_2 ("0.001, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.0864, 0.108, 0.144, 0.18, 0.24, 0.3");
           values ( \
-            "-0.000682911, -0.000308873, -0.000279467, -0.000260462, -0.000248387, -0.000240815, -0.000236193", \
-            "-0.000777334, -0.000497428, -0.000418369, -0.000355744, -0.000310451, -0.000279978, -0.000260425", \
-            "-0.000597061, -0.000544568, -0.000473431, -0.000404228, -0.000347016, -0.000305146, -0.000276825", \
-            "-0.000115797, -0.000453771, -0.000447273, -0.000413069, -0.000367634, -0.000325203, -0.000292258", \
-            "0.0010425, 6.84864e-05, -8.67551e-05, -0.000190071, -0.00024248, -0.0002588, -0.000257545", \
-            "0.00365225, 0.00166993, 0.00121357, 0.00080034, 0.000459298, 0.000209242, 4.18503e-05", \
-            "0.00924935, 0.00578567, 0.00479858, 0.00380496, 0.00285005, 0.00200313, 0.00131411" \
+            "-0.000682948, -0.000522387, -0.000442709, -0.000366424, -0.000308873, -0.000279469, -0.000260464, -0.000252983, -0.000248414, -0.00024378, -0.000240954, -0.000238102, -0.00023639", \
+            "-0.00081198, -0.000714217, -0.000635964, -0.000531288, -0.000425689, -0.000360602, -0.000313944, -0.000294523, -0.000282357, -0.000269785, -0.000262028, -0.000254111, -0.000249295", \
+            "-0.000777524, -0.000738207, -0.000690122, -0.00060586, -0.000497415, -0.00041834, -0.000355716, -0.000328163, -0.000310455, -0.000291792, -0.000280094, -0.00026801, -0.000260589", \
+            "-0.000606289, -0.000642729, -0.000645529, -0.000619893, -0.000551027, -0.000478565, -0.00040799, -0.000373197, -0.000349615, -0.000323725, -0.000306964, -0.000289216, -0.000278077", \
+            "-0.000124151, -0.000266741, -0.000343048, -0.000419113, -0.000461311, -0.000454011, -0.000418575, -0.000392492, -0.00037177, -0.000346254, -0.000328213, -0.000307817, -0.000294342", \
+            "0.000463394, 0.000234646, 9.82793e-05, -6.2738e-05, -0.000212143, -0.000288979, -0.000321537, -0.000323868, -0.000320201, -0.000311109, -0.00030229, -0.000290358, -0.000281473", \
+            "0.00103509, 0.000731809, 0.000541952, 0.000306421, 6.36663e-05, -9.10245e-05, -0.000193696, -0.000228404, -0.000245419, -0.000257422, -0.000261117, -0.000261255, -0.000259245", \
+            "0.00231777, 0.00189076, 0.001606, 0.00123258, 0.000812683, 0.000502287, 0.000243077, 0.00012648, 5.21249e-05, -2.41848e-05, -6.99415e-05, -0.000114691, -0.000140589", \
+            "0.00372982, 0.00320291, 0.00283711, 0.00233954, 0.00175495, 0.00129554, 0.000875514, 0.00066694, 0.000523622, 0.000364274, 0.000260193, 0.000149338, 7.94403e-05", \
+            "0.00635298, 0.00566982, 0.00517134, 0.00445895, 0.00357527, 0.00284661, 0.00213997, 0.00176571, 0.00149573, 0.00117995, 0.000962942, 0.000720617, 0.000561028", \
+            "0.00925397, 0.00845131, 0.0078474, 0.00695566, 0.00580109, 0.00481251, 0.00381788, 0.00326995, 0.00286189, 0.00236725, 0.00201406, 0.00160427, 0.00132411" \
           );
         }
       }

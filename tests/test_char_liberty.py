@@ -8,16 +8,18 @@ CORNER = deck.Corner("typ_1p20V_25C", "tt", 1.2, 25.0)
 COMMAND = "python -m warden.char --library warden --corner typ_1p20V_25C"
 
 
-def table(base):
+def table(base, grid=GRID):
     """Unequal entries, base + 10 per slew step + 1 per load step."""
-    return [[base + 10 * slew + load for load in range(len(GRID[1]))] for slew in range(len(GRID[0]))]
+    return [[base + 10 * slew + load for load in range(len(grid[1]))] for slew in range(len(grid[0]))]
 
 
 def figures_for(cell, number):
     base = 100 * number
     arcs = []
     for arc in cell.arcs:
-        arcs.append({edge: {"delay": table(base), "slew": table(base + 0.5), "energy": table(base + 0.25)}
+        grid = cell.grid or GRID
+        arcs.append({edge: {"delay": table(base, grid), "slew": table(base + 0.5, grid),
+                            "energy": table(base + 0.25, grid)}
                      for edge in ("rise", "fall") if getattr(arc, edge)})
     pins = {pin: {"rise": {"capacitance": 0.002 + number * 1e-4, "energy": 0.01},
                   "fall": {"capacitance": 0.004 + number * 1e-4, "energy": 0.02}} for pin in cell.inputs}
@@ -107,3 +109,11 @@ def test_cell_of_its_own_grid(tmp_path):
     assert mine.values[1][2] == 6.0
     other = written.find("cell", "INV_X1").find("pin", "Y").find("timing").find("cell_rise").table()
     assert other.index_1 == list(GRID[0]) and other.index_2 == list(GRID[1])
+
+
+def test_inverter_tables_hold_the_kit_points_and_more(written):
+    _, library = written
+    rise = library.find("cell", "INV_X1").find("pin", "Y").find("timing").find("cell_rise").table()
+    assert set(deck.SLEWS_NS) < set(rise.index_1) and set(deck.LOADS_PF) < set(rise.index_2)
+    assert {0.0038, 0.0066, 0.0122} < set(rise.index_2) and 0.0576 in rise.index_1
+    assert rise.values == table(0, cells.INV_X1_GRID)

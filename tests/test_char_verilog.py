@@ -126,7 +126,8 @@ def entries(cell, related, edge, timing_type="combinational"):
         pin = read_liberty(LIBERTY[corner]).find("cell", cell).find("pin", "Y")
         timing, = [timing for timing in pin.all("timing") if timing.attributes["related_pin"] == related
                    and timing.attributes.get("timing_type", "combinational") == timing_type]
-        found.append(timing.find(f"cell_{edge}").table().values[verilog.SLEW_INDEX][verilog.LOAD_INDEX])
+        table = timing.find(f"cell_{edge}").table()
+        found.append(table.values[table.index_1.index(verilog.SLEW_NS)][table.index_2.index(verilog.LOAD_PF)])
     return found
 
 
@@ -410,8 +411,8 @@ def test_flip_flop_paths(tmp_path):
     ("typ", "variable_1 : input_net_transition;", "variable_1 : constrained_pin_transition;",
      r"cell INV_X1, pin Y, timing on line 33 of \S*case_typ\S*: cell_rise on line 37 has variables"),
     ("slow", 'index_2 ("0.001, 0.0234, 0.039");\n  }', 'index_2 ("0.001, 0.024, 0.039");\n  }',
-     r"cell DOM_OR2: combinational A to Y has its delays at slews and loads "
-     r"\[\(0.0966, 0.0234\), \(0.0966, 0.024\)\]"),
+     r"cell DOM_OR2, pin Y, timing on line \d+ of \S*case_slow\S*: cell_rise on line \d+: load \(pF\) 0.0234 is "
+     r"no point in its index \(0.001, 0.024, 0.039\)"),
     ("fast", "        cell_fall (delay_3x3) {\n          index_1",
      "        cell_x (delay_3x3) {\n          index_1",
      r"cell INV_X1: combinational A to Y has \['fall', 'rise'\] in \S*case_typ\S* "
@@ -449,7 +450,29 @@ def test_too_small_table_fails(tmp_path, capsys):
     text = text.replace('"9, 9", "9, 0.3"', '"9", "0.3"').replace('"9, 9", "9, 0.1"', '"9", "0.1"')
     liberty["typ"].write_text(text)
     assert run(tmp_path / "out", liberty, behaviour_folder(tmp_path)) == 1
-    assert "has 2 slews and 1 loads, too few for entry 1, 1" in capsys.readouterr().err
+    assert "load (pF) 0.0234 is no point in its index (0.001)" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("loads, values, expected", [
+    ("0.001, 0.0066, 0.0234", '"9, 9, 9", "9, 9, VALUE"', None),
+    ("0.001, 0.0234, 0.0234", '"9, 9, 9", "9, VALUE, 9"', "load (pF) 0.0234 is twice in its index"),
+])
+def test_delay_is_taken_at_the_slew_and_load_by_value(tmp_path, capsys, loads, values, expected):
+    liberty = inverter_corners(tmp_path, [(0.3, 0.1)])
+    for corner, scale in SCALES.items():
+        text = liberty[corner].read_text().replace('index_2 ("0.001, 0.0234")', f'index_2 ("{loads}")')
+        for edge, value in (("rise", 0.3), ("fall", 0.1)):
+            text = text.replace(f'cell_{edge} (t2) {{ values ("9, 9", "9, {value * scale}"); }}',
+                                f'cell_{edge} (t2) {{ values ({values.replace("VALUE", str(value * scale))}); }}')
+        liberty[corner].write_text(text)
+    code = run(tmp_path / "out", liberty, behaviour_folder(tmp_path))
+    if expected is None:
+        assert code == 0
+        model = (tmp_path / "out" / "INV_X1.v").read_text()
+        assert f"{0.3 * SCALES['fast']:.4f}:{0.3 * SCALES['typ']:.4f}:{0.3 * SCALES['slow']:.4f}" in model
+    else:
+        assert code == 1
+        assert expected in capsys.readouterr().err
 
 
 def test_missing_liberty_file_fails(tmp_path, capsys):

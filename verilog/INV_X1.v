@@ -8,6 +8,6 @@ module INV_X1 (A, Y);
 
   specify
     // min:typ:max from fast:typ:slow at an input slew of 0.0966 ns and a load of 0.0234 pF
-    (A => Y) = (0.0871:0.1172:0.1622, 0.0821:0.1046:0.1464);
+    (A => Y) = (0.0871:0.1172:0.1621, 0.0820:0.1045:0.1462);
   endspecify
 endmodule

@@ -176,7 +176,7 @@ def _domino_pin_runs():
     }
 
 
-def inv_x1(name="INV_X1"):
+def inv_x1(name="INV_X1", grid=None):
     arc = Arc("A", "Y", "combinational", "negative_unate", None,
               rise=(Sequence("A falls and Y rises", {"A": 1}, (), "A", False, 0, 1),),
               fall=(Sequence("A rises and Y falls", {"A": 0}, (), "A", True, 1, 0),))
@@ -186,7 +186,7 @@ def inv_x1(name="INV_X1"):
     pins = {"A": (Sequence("A rises and Y falls", {"A": 0}, (), "A", True, 1, 0),
                   Sequence("A falls and Y rises", {"A": 1}, (), "A", False, 0, 1))}
     return Cell(name=name, inputs=("A",), output="Y", function="!A", arcs=(arc,),
-                states=states, pin_runs=pins)
+                states=states, pin_runs=pins, grid=grid)
 
 
 def tie(name, level):
@@ -269,8 +269,13 @@ def kit_library():
     return (inv_x1("sg13g2_inv_1"), kit_or4(), kit_dfrbpq())
 
 
+# INV_X1's delay is concave in load between 1 fF and 23.4 fF, where lookups on the kit's grid came up to 15 %
+# fast; the kit reference inverter's grid left 5.1 % between 1 fF and 6.6 fF, so 3.8 fF is added
+INV_X1_GRID = (deck.DENSE_SLEWS_NS, tuple(sorted(deck.DENSE_LOADS_PF + (0.0038,))))
+
+
 def library():
     return (
-        inv_x1(), tie("TIEHI", 1), tie("TIELO", 0), physical("TAP"),
+        inv_x1(grid=INV_X1_GRID), tie("TIEHI", 1), tie("TIELO", 0), physical("TAP"),
         physical("FILL_X1"), physical("FILL_X2"), physical("FILL_X4"),
         dom_or2(), sdom_or2())

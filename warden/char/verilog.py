@@ -6,10 +6,11 @@ import shlex
 import sys
 
 from warden.char.parse import LibertyError, read_liberty
+from warden.char.targets import TargetError, position
 
-# each delay is the table entry at these positions, 0.0966 ns and 0.0234 pF in the kit's grid
-SLEW_INDEX = 1
-LOAD_INDEX = 1
+# each delay is the table entry at the kit's second slew and second load, which every cell's grid holds
+SLEW_NS = 0.0966
+LOAD_PF = 0.0234
 # each timing check limit is the table entry at these positions, 0.0186 ns data and clock slews in the grid
 DATA_SLEW_INDEX = 0
 CLOCK_SLEW_INDEX = 0
@@ -27,7 +28,6 @@ RELATED = "related_pin_transition"
 STATES = (("latch", "data_in"), ("ff", "next_state"))
 IDENTIFIER = re.compile(r"[A-Za-z_]\w*")
 
-Delay = collections.namedtuple("Delay", "value slew load")
 Arc = collections.namedtuple("Arc", "timing_type related output data")
 Limit = collections.namedtuple("Limit", "value slews line")
 Check = collections.namedtuple("Check", "kind clock clock_edge data data_edge")
@@ -49,17 +49,19 @@ def pick(table_group, where):
     table = table_group.table()
     if table.variables == [SLEW, LOAD]:
         slews, loads = table.index_1, table.index_2
-        row, column = SLEW_INDEX, LOAD_INDEX
     elif table.variables == [LOAD, SLEW]:
         slews, loads = table.index_2, table.index_1
-        row, column = LOAD_INDEX, SLEW_INDEX
     else:
         raise ModelError(f"{where}: {table_group.kind} on line {table_group.line} has variables "
                          f"{table.variables}, expected {SLEW} and {LOAD}")
-    if len(slews) <= SLEW_INDEX or len(loads) <= LOAD_INDEX:
-        raise ModelError(f"{where}: {table_group.kind} on line {table_group.line} has {len(slews)} slews "
-                         f"and {len(loads)} loads, too few for entry {SLEW_INDEX}, {LOAD_INDEX}")
-    return Delay(table.values[row][column], slews[SLEW_INDEX], loads[LOAD_INDEX])
+    label = f"{where}: {table_group.kind} on line {table_group.line}"
+    try:
+        slew = position(slews, SLEW_NS, 1.0, "slew (ns)", label)
+        load = position(loads, LOAD_PF, 1.0, "load (pF)", label)
+    except TargetError as error:
+        raise ModelError(str(error)) from None
+    row, column = (slew, load) if table.variables == [SLEW, LOAD] else (load, slew)
+    return table.values[row][column]
 
 
 def data_pin(cell, output, inputs):
@@ -75,7 +77,7 @@ def data_pin(cell, output, inputs):
 
 
 def cell_arcs(library, name, source):
-    """Arc -> {"rise": Delay, "fall": Delay}, the larger where several timing groups share an arc."""
+    """Arc -> {"rise": delay, "fall": delay}, the larger where several timing groups share an arc."""
     cell = library.find("cell", name)
     inputs = {pin.name for pin in cell.all("pin") if pin.attributes.get("direction") == "input"}
     arcs = {}
@@ -102,7 +104,7 @@ def cell_arcs(library, name, source):
                 for edge, group in tables.items():
                     if group is not None:
                         delay = pick(group, where)
-                        if edge not in delays or delay.value > delays[edge].value:
+                        if edge not in delays or delay > delays[edge]:
                             delays[edge] = delay
     return arcs
 
@@ -250,7 +252,6 @@ def timing_checks(name, checks, sources):
 def specify(name, arcs, sources):
     """The lines of the specify block from the arcs of each corner."""
     lines = []
-    point = None
     for arc, typical in arcs["typ"].items():
         for corner in ("fast", "slow"):
             if arcs[corner].get(arc, {}).keys() != typical.keys():
@@ -259,15 +260,10 @@ def specify(name, arcs, sources):
                                  f"{sources[corner]}")
         delays = {edge: [arcs[corner][arc][edge] for corner in CORNERS]
                   for edge in ("rise", "fall") if edge in typical}
-        points = {(delay.slew, delay.load) for picks in delays.values() for delay in picks}
-        if len(points) > 1:
-            raise ModelError(f"cell {name}: {describe(arc)} has its delays at slews and loads "
-                             f"{sorted(points)} across corners and edges")
-        if points != {point}:
-            point = points.pop()
-            lines.append(f"    // min:typ:max from fast:typ:slow at an input slew of {point[0]:g} ns "
-                         f"and a load of {point[1]:g} pF")
-        triplets = [":".join(f"{delay.value:.4f}" for delay in picks) for picks in delays.values()]
+        if not lines:
+            lines.append(f"    // min:typ:max from fast:typ:slow at an input slew of {SLEW_NS:g} ns "
+                         f"and a load of {LOAD_PF:g} pF")
+        triplets = [":".join(f"{delay:.4f}" for delay in picks) for picks in delays.values()]
         target = arc.output if arc.data is None else f"({arc.output} +: {arc.data})"
         lines.append(f"    ({EDGES[arc.timing_type]}{arc.related} => {target}) = "
                      f"({', '.join(triplets)});")
