@@ -175,6 +175,75 @@ after CLK rises, and the minimum CLK-high pulse at that load would exceed
 table of the slow Liberty that ``make lib`` wrote at commit 6442c1c. The tables keep the kit's full load
 index, so they compare with the kit's entry by entry.
 
+Grids
+-----
+
+DOM_OR2 and SDOM_OR2 use the kit's 7 slews and 7 loads. INV_X1 uses 11 slews
+and 13 loads: the kit's, the points that the kit reference's inverter adds in
+the wide gaps (0.0576, 0.4851, 0.9519 and 1.8852 ns, and 6.6, 12.2, 86.4, 144
+and 240 fF), and 3.8 fF. A timer reads a table bilinearly between its points.
+INV_X1's delay is strongly concave in load between 1 fF and 23.4 fF at the
+slower slews, so on the kit's grid the lookup there lay up to 14.6 % below the
+cell, and on the reference inverter's grid still 5.1 % below it at 3.8 fF, in
+``signoff sim`` of the bench below on a working copy before commit 0fcbfaf.
+Every grid holds the kit's points, so every table compares with the kit's
+entry by entry.
+
+The bench inv_x1_between of signoff/warden.toml checks INV_X1 between its
+points at every corner. ``python -m warden.char.between`` drives one copy of
+the extracted cell for each point with the Liberty's own waveform, a straight
+ramp whose 20 % to 80 % time is the slew, measures the delay from 50 % to
+50 % and the transition from 20 % to 80 %, and looks up the committed tables
+at the same point as OpenSTA does. The points lie at the middle between
+neighbouring index points up to 0.33 ns and 23.4 fF, in slew, in load or in
+both, and at 50 ps and 250 ps with 10 fF. A lookup misses when it is more than
+5 % and more than 2 ps off the cell, and the row inv_x1_between_misses allows
+none. The error is the Liberty's figure less the simulated one, over the
+simulated one.
+
+.. list-table:: inv_x1_between on the kit's grid (``signoff sim`` on the
+   working copy of commit c97ddae) and on the 11 by 13 grid (``.ci/run``
+   at commit 0fcbfaf)
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - corner
+     - kit's grid, misses of 60
+     - kit's grid, furthest (%)
+     - kit's grid, furthest (ps)
+     - 11 by 13, misses of 232
+     - 11 by 13, furthest (%)
+     - 11 by 13, furthest (ps)
+   * - typ_1p20V_25C
+     - 30
+     - −14.60
+     - −18.43
+     - 0
+     - 6.88
+     - −4.19
+   * - slow_1p08V_125C
+     - 24
+     - −12.93
+     - −23.74
+     - 0
+     - 9.37
+     - 4.14
+   * - fast_1p32V_m40C
+     - 31
+     - −14.21
+     - −12.76
+     - 0
+     - 5.04
+     - −3.17
+
+The furthest lookups by share lie at 38.1 ps, on edges of 17 ps to 27 ps,
+within 2 ps, and the furthest by time at 251.7 ps and 17.8 fF, within 3 %. The
+nearest to both bounds is the rise_transition at slow_1p08V_125C, 38.1 ps and
+1 fF, 8.04 % and 1.65 ps off. At the index points themselves the same bench
+puts the Liberty's delays 0.56 % below to 0.08 % above the cell and its
+transitions 0.04 % to 1.67 % above it, so the characteriser's own transitions
+take up to 1.7 points of the 5 %.
+
 Constraints
 -----------
 
@@ -432,9 +501,10 @@ Verilog
 ``python -m warden.char.verilog`` adds a ``specify`` block to the behaviour
 of ``warden/char/behaviour/NAME.v`` and writes ``build/verilog``, which
 ``make views`` copies to ``verilog/``. Each delay is a min:typ:max triplet
-from the fast, typical and slow Liberty at the second slew index (0.0966 ns)
-and the second load index (0.0234 pF), the larger of two timing groups of one
-pin pair. The behaviour keeps N_DYN as state in DOM_OR2 and SDOM_OR2.
+from the fast, typical and slow Liberty at a slew of 0.0966 ns and a load of
+0.0234 pF, the kit's second index points, which every grid holds, and the
+larger of two timing groups of one pin pair. A table without that point
+stops the writer. The behaviour keeps N_DYN as state in DOM_OR2 and SDOM_OR2.
 
 The constraints become ``$setuphold`` checks of the falling data at the rise
 of CLK and of the rising data at its fall, and ``$width`` checks of both CLK
@@ -698,6 +768,14 @@ The project's own tests cover what signoff does not re-simulate.
    * - tests/test_char_compare.py
      - the Liberty comparison just past the 2 ps and the 1 % bounds, both
        orders, an entry in one library only, and a garbled file
+   * - tests/test_char_between.py
+     - the points between a grid's index points, the highest index just
+       inside and just past 0.33 ns and 23.4 fF, a lookup just inside and
+       just past 5 % and 2 ps on either side, the furthest lookup in both
+       orders, the bilinear lookup in the library's units, the delay and
+       transition of an ideal inverter through a resistor against the closed
+       form within 0.2 % at both edges, a missing table, and garbled and
+       failed runs
    * - tests/test_char_second.py
      - the second simulation's margins on a stand-in cell just past and just
        inside 90 %, the deepest miss and least margin in both orders, the
@@ -1001,7 +1079,7 @@ The second stage needs the levers named above before its cells are drawn.
 Later runs
 ----------
 
-Eight later runs of ``.ci/run``, set up the same way, passed. Commit 624b1aa
+Nine later runs of ``.ci/run``, set up the same way, passed. Commit 624b1aa
 differs from 0d0a2be in a message, tests and documents. Commit d4922b6 adds
 the hardening benches of doc/hardening.rst to the sign-off, 41595ad only
 documents, 1f85cab a sixth copy to the holding bench, and fe8c4ce only
@@ -1018,11 +1096,15 @@ simulation of that width at 1 fF. Its run had the machine to itself and took
 620 s, about half of every earlier run, with the same verdicts but for the
 short trial of DOM_OR2's CLK-low width, whose row stands on signoff/pending.
 Its delay runs of SDOM_OR2 took 1.36 s each against 2.04 s at commit 1f85cab,
-so the machine itself ran faster.
+so the machine itself ran faster. Commit 0fcbfaf gives INV_X1 11 slews and 13
+loads, 66 delay runs at the three corners that took 6.2 s of run time against
+3.0 s at commit 6e353c9, and adds the bench inv_x1_between, 39 s of run time
+over its three runs, to the sign-off. The projection of the second stage moves
+by less than its rounding.
 
 .. list-table:: Steps of the later runs, wall time in s
    :header-rows: 1
-   :widths: 22 8 8 8 8 8 8 8 8 14
+   :widths: 20 8 8 8 8 8 8 8 8 8 10
 
    * - step
      - 624b1aa
@@ -1033,6 +1115,7 @@ so the machine itself ran faster.
      - 5fecfb3
      - bae8ea8
      - 6e353c9
+     - 0fcbfaf
      - budget, central cells
    * - install, layouts, LEF, spacing rule, extraction
      - 17
@@ -1043,6 +1126,7 @@ so the machine itself ran faster.
      - 17
      - 17
      - 10
+     - 8
      - 2 min
    * - pytest
      - 92
@@ -1053,6 +1137,7 @@ so the machine itself ran faster.
      - 106
      - 100
      - 57
+     - 47
      - 1 min
    * - characterisation, three corners
      - 311
@@ -1063,6 +1148,7 @@ so the machine itself ran faster.
      - 365
      - 323
      - 172
+     - 151
      - 3 + 3 min
    * - kit reference, typ_1p20V_25C
      - 122
@@ -1073,6 +1159,7 @@ so the machine itself ran faster.
      - 146
      - 128
      - 59
+     - 66
      - 2 min
    * - block place and route, and its timing
      - 55
@@ -1083,6 +1170,7 @@ so the machine itself ran faster.
      - 63
      - 54
      - 24
+     - 32
      - 1 min
    * - ``signoff run`` of both configurations
      - 626
@@ -1093,6 +1181,7 @@ so the machine itself ran faster.
      - 870
      - 742
      - 299
+     - 324
      - 9 min
    * - whole run
      - 1,223
@@ -1103,6 +1192,7 @@ so the machine itself ran faster.
      - 1,567
      - 1,364
      - 620
+     - 628
      - 21 min
 
 At commit 1f85cab the kit reference took 96 s, within its 2 minutes, and the

@@ -317,13 +317,6 @@ covers each finding, or the issue that builds its part.
        again by the rows sdom_or2_width_high_works and
        sdom_or2_width_high_short_fails of the bench sdom_or2_constraints.
      - covered at commit 522b2ba
-   * - 16a
-     - DOM_OR2's CLK-low width, searched at 0.3 pF only, failed at 1 fF with
-       a false 1 on Y.
-     - serious
-     - Both loads searched, the larger published; the rows
-       dom_or2_width_low_light_works and sdom_or2_width_low_light_works.
-     - covered in CI at commit 6e353c9
    * - 17
      - Constraint budget short by an order of magnitude.
      - serious
@@ -732,6 +725,32 @@ It found no candidate that the rules accept and that is faster.
      - No candidate raised UNG or the 100 ps point, so the reading changes
        nothing, and the document states it.
      - tests/test_sizing_study.py holds a rise of 10.01 % as a failure
+
+Faults found in the views
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 32 26
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+   * - V1
+     - DOM_OR2's CLK-low width, searched at 0.3 pF only, failed at 1 fF with
+       a false 1 on Y.
+     - serious
+     - Both loads searched, the larger published.
+     - the rows dom_or2_width_low_light_works and
+       sdom_or2_width_low_light_works, in CI at commit 6e353c9
+   * - V2
+     - INV_X1's tables on the kit's grid, looked up between index points,
+       came up to 14.6 % faster than the extracted cell.
+     - moderate
+     - 11 slews and 13 loads, 3.8 fF among them.
+     - the row inv_x1_between_misses, in CI at commit 0fcbfaf
 
 Faults of the row template
 --------------------------

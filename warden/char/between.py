@@ -16,7 +16,7 @@ INPUT = "A"
 OUTPUT = "Y"
 SLEW = "input_net_transition"
 LOAD = "total_output_net_capacitance"
-# a lookup passes within 5 % or 2 ps of the simulated cell, as signoff's arcs check judges a grid point
+# a lookup passes within 5 % or 2 ps of the simulated cell, the bound that the library's Liberty is held to
 BOUND_SHARE = 0.05
 BOUND_PS = 2.0
 # the middle points lie between the table's index points up to these, and two more points inside them
@@ -131,7 +131,7 @@ def edge_deck(header, netlist, edge, points_, vdd):
             raise BetweenError(f"{netlist}: {CELL} port {' '.join(missing)} has no node in the deck")
         lines.append(f"X{number} {' '.join(names[port] for port in ports)} {CELL}")
         lines.append(f"C{number} {names[OUTPUT]} 0 {load * 1e3:.6g}f")
-        into, out = (names[INPUT], names[OUTPUT])
+        into, out = names[INPUT], names[OUTPUT]
         direction = "rise" if rising else "fall"
         measures.append(f"meas tran delay{number} trig v({into}) val={vdd / 2:g} {'fall' if rising else 'rise'}=1 "
                         f"targ v({out}) val={vdd / 2:g} {direction}=1")

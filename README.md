@@ -92,7 +92,7 @@ row.
 | warden/pcells.py | ringed transistor strips, contacts and vias on klayout.db |
 | warden/layout/ | one generator per cell topology |
 | warden/lef.py, warden/spacing.py | the LEF writer and the dynamic-node spacing rule |
-| warden/char/ | decks, measures, the Liberty writer and reader, the Verilog writer, and the Verilog behaviour |
+| warden/char/ | decks, measures, the Liberty writer and reader, the Verilog writer, the Verilog behaviour, and the second simulations of the constraints and of INV_X1's tables between their points |
 | cells/ | CDL, written apart from the layout |
 | warden/studies/ | the candidates and the report of the sizing study |
 | benches/ | the domino benches, the sizing study's configuration and CLK deck, and the probes of the second review |
