@@ -6,6 +6,7 @@ from pathlib import Path
 import pytest
 
 from warden.char import between, deck
+from warden.hardening.common import StudyError
 from warden.char.parse import parse_liberty
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -130,20 +131,30 @@ def test_missing_arc_fails():
 
 # the simulator's output
 
-@pytest.mark.parametrize("output, message", [
-    ("delay0 = 1e-11\n", "no transition0"),
-    ("delay0 = 1e-11\ntransition0 = 2e-11\ndelay0 = 1e-11\n", "printed twice"),
-    ("delay0 = 1e-11\ntransition0 = $&transition0\n", "not a number"),
-    ("delay0 = -1e-12\ntransition0 = 2e-11\n", "not a time"),
+def printing(tmp_path, lines):
+    """A deck that prints the given lines, as a run of the bench would."""
+    echoes = "\n".join(f'echo "{line}"' for line in lines)
+    return f"* printed figures\nV1 a 0 0\nR1 a 0 1k\n.control\nop\n{echoes}\nquit 0\n.endc\n.end\n"
+
+
+@pytest.mark.parametrize("lines, message", [
+    (["delay0 = 1e-11"], "no transition0"),
+    (["delay0 = 1e-11", "transition0 = 2e-11", "delay0 = 1e-11"], "printed twice"),
+    (["delay0 = 1e-11", "transition0 = not-a-number"], "not a number"),
 ])
-def test_garbled_output_fails(output, message):
-    with pytest.raises(between.BetweenError, match=message):
-        between.read_printed(output, 1, "deck.sp")
+def test_garbled_output_fails(tmp_path, lines, message):
+    with pytest.raises(StudyError, match=message):
+        between.simulate(tmp_path, "rise", printing(tmp_path, lines), 1)
 
 
-def test_printed_figures_read_in_picoseconds():
-    assert between.read_printed("delay0 = 1.5e-11\ntransition0 = 2.5e-11\n", 1, "deck.sp") == [
-        (pytest.approx(15.0), pytest.approx(25.0))]
+def test_a_time_before_the_input_fails(tmp_path):
+    with pytest.raises(between.BetweenError, match="not times after the input"):
+        between.simulate(tmp_path, "rise", printing(tmp_path, ["delay0 = -1e-12", "transition0 = 2e-11"]), 1)
+
+
+def test_printed_figures_read_in_picoseconds(tmp_path):
+    found = between.simulate(tmp_path, "rise", printing(tmp_path, ["delay0 = 1.5e-11", "transition0 = 2.5e-11"]), 1)
+    assert found == [(pytest.approx(15.0), pytest.approx(25.0))]
 
 
 # the measure against a closed form: an ideal inverter through a resistor into the load
@@ -192,7 +203,15 @@ def test_a_run_that_errors_fails(tmp_path):
     netlist = tmp_path / "stub.spice"
     netlist.write_text(STUB.replace("R1 inner Y", "R1 inner"))
     text = between.edge_deck(".temp 25", netlist, "rise", [(0.0186, 0.001)], VDD)
-    with pytest.raises(between.BetweenError):
+    with pytest.raises(StudyError, match="ngspice failed"):
+        between.simulate(tmp_path, "rise", text, 1)
+
+
+def test_an_output_that_never_switches_fails(tmp_path):
+    netlist = tmp_path / "stub.spice"
+    netlist.write_text(STUB.replace("E1 inner VSS VDD A 1", "E1 inner VSS VSS A 0"))
+    text = between.edge_deck(".temp 25", netlist, "rise", [(0.0186, 0.001)], VDD)
+    with pytest.raises(StudyError):
         between.simulate(tmp_path, "rise", text, 1)
 
 

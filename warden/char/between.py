@@ -1,7 +1,4 @@
 import itertools
-import os
-import re
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -9,6 +6,7 @@ from pathlib import Path
 from warden.char import deck
 from warden.char.parse import LibertyError, read_liberty
 from warden.char.targets import TargetError, load_unit_ff, time_unit_ps
+from warden.hardening.common import StudyError, run, setting
 from warden.timing import TimingError, table_value
 
 CELL = "INV_X1"
@@ -27,7 +25,6 @@ EXTRA_POINTS = ((0.25, 0.01), (0.05, 0.01))
 START_NS = 0.2
 SETTLE_NS = 1.5
 STEP_PS = 1
-PRINTED = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$", re.MULTILINE)
 TABLES = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
 
 
@@ -148,40 +145,17 @@ def edge_deck(header, netlist, edge, points_, vdd):
     return "\n".join(lines) + "\n"
 
 
-def read_printed(output, count, where):
-    """Each copy's delay and transition in ps; a missing, doubled or garbled figure fails."""
-    found = {}
-    for name, value in PRINTED.findall(output):
-        if name in found:
-            raise BetweenError(f"{where}: {name} printed twice")
-        found[name] = value
+def simulate(folder, edge, text, count):
+    """Each copy's delay and transition in ps; a figure that is not a time after the input fails."""
+    names = [f"{kind}{number}" for number in range(count) for kind in ("delay", "transition")]
+    printed = run(folder, f"between_{edge}", text, names)
     figures = []
     for number in range(count):
-        pair = []
-        for kind in ("delay", "transition"):
-            name = f"{kind}{number}"
-            if name not in found:
-                raise BetweenError(f"{where}: no {name} in the output")
-            try:
-                value = float(found[name]) * 1e12
-            except ValueError:
-                raise BetweenError(f"{where}: {name} is '{found[name]}', not a number") from None
-            if not value > 0:
-                raise BetweenError(f"{where}: {name} is {value:g} ps, not a time after the input")
-            pair.append(value)
-        figures.append(tuple(pair))
+        pair = tuple(printed[f"{kind}{number}"] * 1e12 for kind in ("delay", "transition"))
+        if not min(pair) > 0:
+            raise BetweenError(f"{folder}/between_{edge}.sp: copy {number} gives {pair} ps, not times after the input")
+        figures.append(pair)
     return figures
-
-
-def simulate(folder, edge, text, count):
-    path = Path(folder) / f"between_{edge}.sp"
-    path.write_text(text)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    output = done.stdout + done.stderr
-    path.with_suffix(".log").write_text(output)
-    if done.returncode != 0 or re.search(r"^\s*error", output, re.IGNORECASE | re.MULTILINE):
-        raise BetweenError(f"{path}: ngspice failed")
-    return read_printed(output, count, path)
 
 
 def compare(library, found, points_, edge):
@@ -243,14 +217,10 @@ def main(argv=None):
         print("usage: python -m warden.char.between, with signoff's environment set", file=sys.stderr)
         return 2
     try:
-        corner = os.environ["SIGNOFF_CORNER"]
-        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        library = read_liberty(Path(f"lib/warden_sg13g2_{corner}.lib"))
-        found = check(library, header, netlist, folder, vdd)
-    except (KeyError, ValueError, OSError, LibertyError, TargetError, BetweenError, deck.DeckError) as error:
+        bench = setting()
+        library = read_liberty(Path(f"lib/warden_sg13g2_{bench.corner}.lib"))
+        found = check(library, bench.header, bench.netlist, bench.folder, bench.vdd)
+    except (OSError, LibertyError, TargetError, BetweenError, StudyError, deck.DeckError) as error:
         print(f"no figure: {error}", file=sys.stderr)
         return 1
     for name, value in found.items():
