@@ -774,7 +774,8 @@ The project's own tests cover what signoff does not re-simulate.
        just past 5 % and 2 ps on either side, the furthest lookup in both
        orders, the bilinear lookup in the library's units, the delay and
        transition of an ideal inverter through a resistor against the closed
-       form within 0.2 % at both edges, a missing table, an output that
+       form within 0.2 % at both edges, a missing table, a table on another
+       grid, an output that
        never switches, a time before the input, and garbled and failed runs
    * - tests/test_char_second.py
      - the second simulation's margins on a stand-in cell just past and just

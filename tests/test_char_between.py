@@ -81,12 +81,12 @@ def test_no_lookup_fails():
 
 # the Liberty
 
-def library_with(names, values=(0.01, 0.03, 0.02, 0.06)):
-    """INV_X1's arc from A with each named table on the same 2 by 2 grid, in ns and pF."""
+def library_with(names, values=(0.01, 0.03, 0.02, 0.06), moved=()):
+    """INV_X1's arc from A with each named table on one 2 by 2 grid in ns and pF, the moved ones on another."""
     tables = "".join(f"""
         {name} (T) {{
           index_1 ("0.02, 0.1");
-          index_2 ("0.001, 0.021");
+          index_2 ("{'0.001, 0.03' if name in moved else '0.001, 0.021'}");
           values ("{values[0]}, {values[1]}", "{values[2]}, {values[3]}");
         }}""" for name in names)
     return parse_liberty(f"""library (case) {{
@@ -116,6 +116,15 @@ def test_lookup_is_bilinear_in_the_library_units():
     assert found[0].liberty_ps == pytest.approx(30.0)
     assert found[0].simulated_ps == 30.0 and found[1].simulated_ps == 40.0
     assert [lookup_.table for lookup_ in found] == ["cell_rise", "rise_transition"]
+
+
+def test_tables_on_one_grid_give_it():
+    assert between.shared_grid(between.tables(library_with(NAMES))) == ([0.02, 0.1], [0.001, 0.021])
+
+
+def test_a_table_on_another_grid_fails():
+    with pytest.raises(between.BetweenError, match="fall_transition not on the grid of cell_rise"):
+        between.shared_grid(between.tables(library_with(NAMES, moved=("fall_transition",))))
 
 
 def test_missing_table_fails():

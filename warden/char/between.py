@@ -195,9 +195,19 @@ def report(lookups):
     return "\n".join(lines) + "\n"
 
 
+def shared_grid(groups):
+    """The index of the arc's tables, which the points are taken from; tables of different grids fail."""
+    grids = {name: grid(group) for name, group in groups.items()}
+    first = next(iter(grids.values()))
+    differ = sorted(name for name, found in grids.items() if found != first)
+    if differ:
+        raise BetweenError(f"{CELL} {', '.join(differ)} not on the grid of {next(iter(grids))}")
+    return first
+
+
 def check(library, header, netlist, folder, vdd):
     time_scale, load_scale = time_unit_ps(library), load_unit_ff(library) / 1e3
-    slews, loads = grid(tables(library)["cell_rise"])
+    slews, loads = shared_grid(tables(library))
     slews, loads = [value * time_scale / 1e3 for value in slews], [value * load_scale for value in loads]
     between = points(slews, loads)
     index = list(itertools.product(middles(slews, HIGHEST_SLEW_NS)[0], middles(loads, HIGHEST_LOAD_PF)[0]))
