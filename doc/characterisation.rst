@@ -1080,7 +1080,7 @@ The second stage needs the levers named above before its cells are drawn.
 Later runs
 ----------
 
-Nine later runs of ``.ci/run``, set up the same way, passed. Commit 624b1aa
+Ten later runs of ``.ci/run``, set up the same way, passed. Commit 624b1aa
 differs from 0d0a2be in a message, tests and documents. Commit d4922b6 adds
 the hardening benches of doc/hardening.rst to the sign-off, 41595ad only
 documents, 1f85cab a sixth copy to the holding bench, and fe8c4ce only
@@ -1101,11 +1101,12 @@ so the machine itself ran faster. Commit 0fcbfaf gives INV_X1 11 slews and 13
 loads, 66 delay runs at the three corners that took 6.2 s of run time against
 3.0 s at commit 6e353c9, and adds the bench inv_x1_between, 39 s of run time
 over its three runs, to the sign-off. The projection of the second stage moves
-by less than its rounding.
+by less than its rounding. Commit 0dc0ade differs from 0fcbfaf in the bench's
+runner, a check that the arc's tables share one grid, and documents.
 
 .. list-table:: Steps of the later runs, wall time in s
    :header-rows: 1
-   :widths: 20 8 8 8 8 8 8 8 8 8 10
+   :widths: 19 7 7 7 7 7 7 7 7 7 7 9
 
    * - step
      - 624b1aa
@@ -1117,6 +1118,7 @@ by less than its rounding.
      - bae8ea8
      - 6e353c9
      - 0fcbfaf
+     - 0dc0ade
      - budget, central cells
    * - install, layouts, LEF, spacing rule, extraction
      - 17
@@ -1127,6 +1129,7 @@ by less than its rounding.
      - 17
      - 17
      - 10
+     - 8
      - 8
      - 2 min
    * - pytest
@@ -1139,6 +1142,7 @@ by less than its rounding.
      - 100
      - 57
      - 47
+     - 47
      - 1 min
    * - characterisation, three corners
      - 311
@@ -1150,6 +1154,7 @@ by less than its rounding.
      - 323
      - 172
      - 151
+     - 167
      - 3 + 3 min
    * - kit reference, typ_1p20V_25C
      - 122
@@ -1161,6 +1166,7 @@ by less than its rounding.
      - 128
      - 59
      - 66
+     - 68
      - 2 min
    * - block place and route, and its timing
      - 55
@@ -1172,6 +1178,7 @@ by less than its rounding.
      - 54
      - 24
      - 32
+     - 37
      - 1 min
    * - ``signoff run`` of both configurations
      - 626
@@ -1183,6 +1190,7 @@ by less than its rounding.
      - 742
      - 299
      - 324
+     - 386
      - 9 min
    * - whole run
      - 1,223
@@ -1194,6 +1202,7 @@ by less than its rounding.
      - 1,364
      - 620
      - 628
+     - 714
      - 21 min
 
 At commit 1f85cab the kit reference took 96 s, within its 2 minutes, and the
